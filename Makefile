@@ -1,0 +1,62 @@
+# freqgain
+
+PYTHON ?= python3
+CONFIG := signoff/freqgain.toml
+CORNER ?= tt
+TEMP ?=
+AT := $(if $(TEMP),--at temp=$(TEMP))
+
+.PHONY: all rtl gmid sim test logic signoff layout model testmode flow datasheet pending clean
+
+all: rtl
+
+# Sequencer for d_cosim
+rtl: build/fg_sequencer.vvp
+
+build/fg_sequencer.vvp: rtl/fg_sequencer.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+# Self-checking bench of the sequencer, with its reset test
+logic: build/tb_fg_sequencer.vvp
+	vvp -n build/tb_fg_sequencer.vvp
+
+build/tb_fg_sequencer.vvp: benches/logic/tb_fg_sequencer.sv rtl/fg_sequencer.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+# gm/ID tables
+gmid:
+	$(PYTHON) scripts/gmid.py --out build/gmid
+
+# Whole-circuit benches at one corner
+sim: rtl
+	signoff sim $(CONFIG) ac noise thd wake --corner $(CORNER) $(AT)
+
+# Measurement tests
+test:
+	$(PYTHON) -m pytest -v tests
+
+# Every configuration, as CI runs it
+signoff: rtl
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@cat signoff/pending
+
+testmode: logic flow
+
+layout model flow:
+	@echo "make $@: not built yet, see signoff/pending" >&2
+	@grep -n "^freqgain:" signoff/pending | grep -i "$@" >&2 || true
+	@exit 1
+
+datasheet: rtl
+	$(PYTHON) scripts/datasheet.py
+
+clean:
+	rm -rf build

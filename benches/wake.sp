@@ -1,0 +1,28 @@
+* freqgain wake-up from power-down at codes 0, 16 and 31
+.include ../spice/fg_analog.spice
+.include common/channel.spice
+
+Vdd vdd 0 {vdd}
+Vinp inp_s 0 sin(0 5m 5e6)
+Vinn inn_s 0 sin(0 -5m 5e6)
+Vhigh high 0 {vdd}
+Vlow low 0 0
+
+* powered, then down for 10 us, released at 12 us
+Vpd pdin 0 pwl(0 0 2u 0 2.0001u {vdd} 12u {vdd} 12.0001u 0)
+
+* one channel a code
+Xcode0 vdd inp_s inn_s outp0 outn0 vcmi0 atb0 pdin low low low low low low low low low fg_channel
+Xcode16 vdd inp_s inn_s outp16 outn16 vcmi16 atb16 pdin low low low low high low low low low fg_channel
+Xcode31 vdd inp_s inn_s outp31 outn31 vcmi31 atb31 pdin high high high high high low low low low fg_channel
+
+.control
+save outp0 outn0 outp16 outn16 outp31 outn31
+tran 4n 16u 0 4n
+let vout0 = v(outp0) - v(outn0)
+let vout16 = v(outp16) - v(outn16)
+let vout31 = v(outp31) - v(outn31)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt vout0 vout16 vout31
+.endc

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before design work started, by reading and hand calculation. The plan that
+was built is the one fixed after that review. Each finding below names the bench or test that now
+covers it. Figures are from schematic simulations of the whole circuit with ``signoff sim`` or
+``signoff run`` and name their corner. A second set of cases (S1 to S4) came from a later reading of
+the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - A cross-coupled quad of triode devices subtracts the follower outputs, so at code 31 its gain
+       is 13.7 dB at tt against 18 dB.
+     - fatal
+     - Pseudo-differential pair of follower-over-triode branches. The followers are nfet_01v8_lvt in
+       isolated p-wells with the body on the source, W/L 15 times that of M1. Every equation carries
+       the follower gain Af (0.67 at code 31, tt).
+     - ``ac`` (gain_max) at every corner
+   * - R2
+     - Standard-threshold followers and a noise budget without 1/f noise give 14 to 16 nV/rtHz
+       against 12.
+     - fatal
+     - nfet_01v8_lvt for M1 and M2, PMOS loads at L = 2 um, every term referred through the real
+       transconductance.
+     - ``noise`` at every corner; planted fault ``core_follower_flavour``
+   * - R3
+     - Follower drains add 0.42 pF to each output, so the output pole is 12.7 MHz at ss with high
+       resistors.
+     - fatal
+     - RL = 8 kOhm with the gain taken from the transconductance, and short (L = 0.5 um) lvt
+       followers.
+     - ``ac`` (bandwidth) at every corner
+   * - R4
+     - The quad needs 1.52 to 1.75 mW at tt against 1.6 mW.
+     - serious
+     - Pseudo-differential core of 0.52 mA at code 31.
+     - ``power`` at tt
+   * - R5
+     - An error amplifier with a gain near 1 into the VCP node gives 31 degrees of common-mode phase
+       margin.
+     - serious
+     - A tenth-scale replica branch sets the load current at every code, and fg_cmfb only trims the
+       replica diode with a degenerated amplifier. 20 pF of gate capacitance at VMID, which carries
+       no differential signal, makes the output common mode the dominant pole.
+     - ``cmfb_stb`` at codes 0, 16 and 31, every corner
+   * - R6
+     - The serial wake chain (bias to 5 %, VC from VSS, common mode) takes 2.3 to 2.5 us, and the
+       wake bench never ran code 0.
+     - serious
+     - Bias start-up to 1 % within 1 us. VC is held on 2.2 pF in power-down and reconnected by a
+       timer once the string carries its current. The wake bench releases power-down at codes 0, 16
+       and 31 with the driver lag of S2.
+     - ``wake`` and ``startup`` at every corner
+   * - R7
+     - A tester that stops TCLK and then drops TEST_EN leaves a synchronised sequencer in test mode,
+       or the next entry misses all strobes.
+     - serious
+     - Raw TEST_EN low clears the synchroniser and the state machine asynchronously.
+     - ``logic`` bench (clock stopped, re-entry, short pulses, reset); ``testmode`` at tt; planted
+       fault ``sequencer_short_wait``
+   * - R8
+     - A bias gate on ATB with 50 pF restarts the bias, and a TSEL change mid-sequence dumps 1.35 V
+       onto VS.
+     - serious
+     - ATB sees a buffered copy through a 35 kOhm resistor, the bias as a mirrored diode, TSEL
+       latched at entry, break before make.
+     - ``testmode`` with 50 pF on ATB; ``startup`` case with ATB loaded
+   * - R9
+     - At ss, 1.71 V, 0 C a standard-threshold tap tree is nearly off and puts a low pole in the VC
+       buffer loop.
+     - serious
+     - lvt transmission gates. The tree pole is 11 times the crossover at ss on the code 0 path.
+     - ``vcbuf_stb`` at codes 0, 16 and 31, every corner
+   * - R10
+     - At ff, 85 C the string bottom falls below what a single sink needs, so low codes lose their
+       ratio.
+     - minor
+     - Four group sinks, only the one below the selected group on, each with VDSAT under 0.1 V at ff.
+     - ``ac`` over all 32 codes at every corner (gain_monotonic)
+   * - R0
+     - A string that only rises from VS leaves M1 above the edge of triode at code 0, so code 0 can
+       sit above 0 dB.
+     - serious
+     - VC is a string node above every tap, and the taps follow the measured gain law of the core,
+       from -5 dB at code 0 in 0.8 dB steps.
+     - ``ac`` (gain_min) at every corner
+   * - S1
+     - An error amplifier with a gain of 0.25 cannot cover the branch current from code 0 to code 31,
+       so the outputs rail at low codes.
+     - serious
+     - The replica branch covers the code range, and the trim needs only the mismatch. The output
+       common mode is reported at every code.
+     - ``ac`` (vocm_error_mv) at every corner
+   * - S2
+     - The wake bench drove the input common mode from an ideal copy of VCMI, hiding the driver's
+       settling.
+     - serious
+     - The bench driver follows VCMI through a 20 ns lag, and VCMI carries 2 pF. Both are interface
+       limits in the datasheet.
+     - every whole-circuit bench, ``wake`` in particular
+   * - S3
+     - With VCP as the dominant pole the common-mode margin falls at low codes, while a bench at
+       code 31 still passes.
+     - serious
+     - The output common mode is the dominant pole, and cmfb_stb runs three codes.
+     - ``cmfb_stb`` at codes 0, 16 and 31
+   * - S4
+     - Followers with their bodies on their own sources cannot share one p-well, so a common-centroid
+       row of M2 devices shorts the two sources.
+     - serious
+     - Each follower and each replica gets its own isolated p-well, placed symmetrically, and only the
+       M1 devices are interdigitated. The core layout is not drawn yet.
+     - pending: ``layout`` in signoff/pending

@@ -1,0 +1,1 @@
+"""freqgain design scripts and measurements"""

@@ -1,0 +1,255 @@
+"""Bench measurements"""
+
+from pathlib import Path
+import re
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+
+class MeasurementError(Exception):
+    pass
+
+
+HARMONICS = range(2, 10)
+TCLK_PERIOD = 50e-9
+WAIT_CYCLES = 64
+STEP_CYCLES = 16
+STROBE_CYCLES = 4
+STEPS = 32
+STROBE_OFFSET = STEP_CYCLES - STROBE_CYCLES
+
+
+def read_wrdata(path):
+    """Return the columns of a wrdata file as a dict of arrays, time first."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: fewer than two rows of data")
+
+    # Read the header
+    names = lines[0].split()
+    if names[0] != "time" or len(names) < 2 or len(set(names)) != len(names):
+        raise MeasurementError(f"{path}: header is not a wr_vecnames line starting with time")
+
+    # Read the rows
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: value that is not finite")
+
+    # Drop repeated time points, which ngspice writes at breakpoints
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    keep = np.append(np.diff(time) > 0, True)
+    data = data[keep]
+    if len(data) < 2:
+        raise MeasurementError(f"{path}: fewer than two time points")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def signal_name(name):
+    """Strip v(...) and the instance path from a vector name."""
+    match = re.fullmatch(r"v\((.*)\)", name.strip(), re.IGNORECASE)
+    if match:
+        name = match.group(1)
+    return name.split(".")[-1].lower()
+
+
+def whole_cycles(time, f0, start):
+    """Return the start and the count of whole cycles of f0 from start to the record end."""
+    start = max(start, time[0])
+    count = int(np.floor((time[-1] - start) * f0 * (1 + 1e-9)))
+    if count < 1:
+        raise MeasurementError(f"less than one cycle of {f0:g} Hz after {start:g} s")
+    return time[-1] - count / f0, count
+
+
+def resample(time, values, start, stop, points):
+    """Resample a waveform uniformly on [start, stop), without the end point."""
+    grid = start + (stop - start) * np.arange(points) / points
+    return CubicSpline(time, values)(grid)
+
+
+def tone_fit(time, values, f0, start, stop):
+    """Least-squares fit of a sine at f0 and an offset on [start, stop], returning the peak amplitude."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 4:
+        raise MeasurementError(f"fewer than four points between {start:g} and {stop:g} s")
+
+    # Resample so that uneven time steps carry their own weight
+    points = max(64, int(np.count_nonzero(inside)))
+    grid = np.linspace(start, stop, points)
+    first = max(np.flatnonzero(inside)[0] - 3, 0)
+    last = np.flatnonzero(inside)[-1] + 4
+    samples = CubicSpline(time[first:last], values[first:last])(grid)
+    phase = 2 * np.pi * f0 * grid
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(grid)])
+    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return float(np.hypot(coefficients[0], coefficients[1]))
+
+
+def thd(time, vout, f0, settle, harmonics=HARMONICS, points_per_cycle=64):
+    """Return THD in dBc and the peak-to-peak amplitude of the fundamental.
+
+    Whole cycles of f0 from settle to the end of the record are resampled
+    uniformly, so every harmonic falls on its own FFT bin.
+    """
+    if max(harmonics) >= points_per_cycle / 2:
+        raise MeasurementError("too few points per cycle for the highest harmonic")
+    start, cycles = whole_cycles(time, f0, settle)
+    points = cycles * points_per_cycle
+    samples = resample(time, vout, start, start + cycles / f0, points)
+    spectrum = np.abs(np.fft.rfft(samples)) / points
+
+    fundamental = spectrum[cycles]
+    if fundamental == 0:
+        raise MeasurementError("no fundamental at f0")
+    distortion = sum(spectrum[harmonic * cycles] ** 2 for harmonic in harmonics)
+    thd_dbc = 10 * np.log10(max(distortion, 1e-30) / fundamental**2)
+    return float(thd_dbc), float(4 * fundamental)
+
+
+def cycle_amplitudes(time, vout, f0, start):
+    """Return the end time and peak amplitude of each whole cycle of f0 from start."""
+    count = int(np.floor((time[-1] - start) * f0 * (1 + 1e-9)))
+    if count < 2:
+        raise MeasurementError(f"fewer than two cycles of {f0:g} Hz after {start:g} s")
+    ends = start + np.arange(1, count + 1) / f0
+    amplitudes = np.array([tone_fit(time, vout, f0, end - 1 / f0, end) for end in ends])
+    return ends, amplitudes
+
+
+def settling_time(ends, amplitudes, start, band_db=0.1, final_cycles=3):
+    """Return the time from start until the amplitude stays within band_db of its final value.
+
+    The final amplitude is the mean of the last final_cycles cycles. Settling ends
+    with the last cycle outside the band.
+    """
+    if len(amplitudes) <= final_cycles:
+        raise MeasurementError("too few cycles to tell a final amplitude")
+    final = np.mean(amplitudes[-final_cycles:])
+    if final <= 0:
+        raise MeasurementError("no tone at the end of the record")
+    error_db = 20 * np.log10(np.maximum(amplitudes, 1e-30) / final)
+    outside = np.flatnonzero(np.abs(error_db) > band_db)
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] >= len(amplitudes) - final_cycles:
+        raise MeasurementError("amplitude has not settled by the end of the record")
+    return float(ends[outside[-1]] - start)
+
+
+def crossings(time, values, threshold, rising=True):
+    """Return the interpolated times at which values cross threshold in one direction."""
+    above = values > threshold
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample_at(time, values, when):
+    return np.interp(when, time, values)
+
+
+def testmode(columns, f0=None, tclk_period=TCLK_PERIOD):
+    """Check a whole-circuit test sequence and return its figures as a dict.
+
+    columns holds time, test_en, strobe, either code0 to code4 or code, and
+    vout. Without f0, the amplitude of each step is half its peak-to-peak
+    output, otherwise that of a fitted sine at f0.
+    """
+    named = {signal_name(name): values for name, values in columns.items()}
+    time = named.pop("time")
+    for name in ("test_en", "strobe"):
+        if name not in named:
+            raise MeasurementError(f"no {name} column")
+    test_en = named.pop("test_en")
+    strobe = named.pop("strobe")
+    threshold = np.max(test_en) / 2
+
+    # Read the code from its bits or its value
+    bits = [f"code{bit}" for bit in range(5)]
+    if all(name in named for name in bits):
+        code = sum((named.pop(name) > threshold) * 2**bit for bit, name in enumerate(bits))
+    elif "code" in named:
+        code = np.rint(named.pop("code"))
+    else:
+        code = None
+    if "vout" in named:
+        vout = named.pop("vout")
+    elif len(named) == 1:
+        vout = named.popitem()[1]
+    else:
+        raise MeasurementError("no single vout column")
+
+    # Find test mode and its strobes
+    starts = crossings(time, test_en, threshold)
+    if len(starts) == 0:
+        raise MeasurementError("TEST_EN never rises")
+    start = starts[0]
+    ends = crossings(time, test_en, threshold, rising=False)
+    ends = ends[ends > start]
+    end = ends[0] if len(ends) else time[-1]
+    rises = crossings(time, strobe, threshold)
+    falls = crossings(time, strobe, threshold, rising=False)
+    rises = rises[(rises > start) & (rises < end)]
+    falls = falls[(falls > start) & (falls < end)]
+    failures = abs(len(rises) - STEPS)
+
+    # Check the wake wait
+    # The synchroniser enters test mode two to three TCLK cycles after TEST_EN rises, so
+    # 2.5 cycles are taken off. A wait one cycle wrong is missed only if TEST_EN rises within
+    # a few ns of a TCLK edge.
+    wait_cycles = None
+    if len(rises):
+        delay = (rises[0] - start) / tclk_period
+        wait_cycles = int(np.rint(delay - STROBE_OFFSET - 2.5))
+        if wait_cycles != WAIT_CYCLES:
+            failures += 1
+
+    # Check that the code counts up by one from strobe to strobe
+    pairs = [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
+    if code is not None:
+        expected = 0
+        for rise, fall in pairs:
+            value = int(np.rint(sample_at(time, code, (rise + fall) / 2)))
+            if value != expected:
+                failures += 1
+            expected = value + 1
+
+    # Check that the output rises at every step
+    # End the window half a cycle before the strobe falls, because the next code starts at that edge.
+    amplitudes = []
+    for rise, fall in pairs:
+        window_stop = fall - tclk_period / 2
+        window_start = window_stop - 2 * STROBE_CYCLES * tclk_period
+        if f0 is None:
+            inside = (time >= window_start) & (time <= window_stop)
+            if np.count_nonzero(inside) < 2:
+                raise MeasurementError(f"no output samples before the strobe at {fall:g} s")
+            amplitudes.append((np.max(vout[inside]) - np.min(vout[inside])) / 2)
+        else:
+            amplitudes.append(tone_fit(time, vout, f0, window_start, window_stop))
+    failures += sum(1 for before, after in zip(amplitudes, amplitudes[1:]) if after <= before)
+
+    return {
+        "failures": failures,
+        "strobes": len(rises),
+        "wait_cycles": wait_cycles,
+        "amplitudes": amplitudes,
+    }

@@ -1,0 +1,95 @@
+"""Bench post-processing"""
+
+import argparse
+import os
+from pathlib import Path
+import sys
+
+from freqgain import measure
+
+
+def load(name):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = folder / name
+    print(f"reading {path}", flush=True)
+    columns = measure.read_wrdata(path)
+    print(f"{len(columns['time'])} points, columns {' '.join(columns)}", flush=True)
+    return columns
+
+
+def signals(columns):
+    return [(name, values) for name, values in columns.items() if name != "time"]
+
+
+def post_thd(arguments):
+    columns = load("thd.txt")
+    time = columns["time"]
+    settle = arguments.settle
+    if settle is None:
+        settle = (time[0] + time[-1]) / 2
+
+    # Report the worst output
+    results = []
+    for name, vout in signals(columns):
+        thd_dbc, vout_ppd = measure.thd(time, vout, arguments.f0, settle)
+        print(f"{name}: THD {thd_dbc:.2f} dBc at {vout_ppd:.4f} Vppd", flush=True)
+        results.append((thd_dbc, vout_ppd))
+    thd_dbc, vout_ppd = max(results)
+    print(f"thd_dbc = {thd_dbc:.3f}")
+    print(f"vout_ppd = {vout_ppd:.5f}")
+
+
+def post_wake(arguments):
+    columns = load("wake.txt")
+    time = columns["time"]
+
+    # Report the slowest output
+    worst = 0.0
+    for name, vout in signals(columns):
+        ends, amplitudes = measure.cycle_amplitudes(time, vout, arguments.f0, arguments.release)
+        settle = measure.settling_time(ends, amplitudes, arguments.release)
+        print(f"{name}: {len(ends)} cycles, settled {settle * 1e6:.3f} us after release", flush=True)
+        worst = max(worst, settle)
+    print(f"t_wake_us = {worst * 1e6:.4f}")
+
+
+def post_testmode(arguments):
+    columns = load("testmode.txt")
+    result = measure.testmode(columns, f0=arguments.f0, tclk_period=arguments.tclk)
+    print(f"wake wait {result['wait_cycles']} cycles", flush=True)
+    for step, amplitude in enumerate(result["amplitudes"]):
+        print(f"step {step}: amplitude {amplitude * 1e3:.3f} mV", flush=True)
+    print(f"failures = {result['failures']}")
+    print(f"strobes = {result['strobes']}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m freqgain.post")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    thd = commands.add_parser("thd", help="THD of the tone in thd.txt")
+    thd.add_argument("--f0", type=float, default=2e6, help="tone frequency in Hz")
+    thd.add_argument("--settle", type=float, help="start of analysis in s (default: mid-record)")
+    thd.set_defaults(run=post_thd)
+
+    wake = commands.add_parser("wake", help="settling of the tone in wake.txt")
+    wake.add_argument("release", type=float, help="power-down release time in s")
+    wake.add_argument("f0", type=float, help="tone frequency in Hz")
+    wake.set_defaults(run=post_wake)
+
+    testmode = commands.add_parser("testmode", help="test sequence in testmode.txt")
+    testmode.add_argument("--f0", type=float, help="tone frequency in Hz (default: peak-to-peak)")
+    testmode.add_argument("--tclk", type=float, default=measure.TCLK_PERIOD, help="TCLK period in s")
+    testmode.set_defaults(run=post_testmode)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except measure.MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,58 @@
+# freqgain design
+
+This guide explains how the circuit works and why its devices have the sizes they have. Figures come from schematic simulations with wire estimates, at tt (1.8 V, 27 C) unless a corner is named. The gm/ID tables that the sizes come from are made by `make gmid`.
+
+## Transconductor
+
+Each half of fg_core is one branch of "A 0.35um-CMOS low noise VGA" (Chung and Han, translated title), Section II, Fig. 1. The triode device M1 (nfet_01v8_lvt, 8/0.5) has VC on its gate and its source at VSS. The follower M2 (nfet_01v8_lvt, 120/0.5) takes the input on its gate, drives the drain of M1 from its source and delivers the signal current at its drain, which is the output. M2 sits in its own isolated p-well with the body tied to its source, so it has no body effect.
+
+The branch transconductance is gds1 times the follower gain Af = gm2 / (gm2 + gds1), where gds1 is set by VC. At code 31 a branch carries 0.25 mA, gds1 is 2.3 mS, gm2 is 4.4 mS and Af is 0.66, so the transconductance is 1.5 mS. The two branches are independent (a pseudo-differential pair), so nothing subtracts from that transconductance. Input-referred noise is 8.4 nV/rtHz at 1 MHz, mostly from M1 and the loads.
+
+Each output carries a res_high_po load RL of 8 kOhm to the midpoint VMID, which gives 19.6 dB at code 31 and a 20 MHz output pole with the 1 pF load. The loads are in parallel with PMOS current sources (pfet_01v8_lvt, 60/2) that carry the branch current, since RL carries no common-mode current.
+
+The input common mode VS is taken between two 20 kOhm res_high_po sense resistors from INP to INN. A diode-connected replica of M2 (5/0.5, its own p-well) on a 10 kOhm resistor, fed 10 uA by fg_bias, sets VCMI = VGS(M2) + 0.1 V at the current density of code 31. The driving stage holds its output common mode at VCMI, so the source voltage of the followers stays near 0.1 V over process and temperature.
+
+## Load current and output common mode
+
+The branch current runs from 60 uA at code 0 to 250 uA at code 31. A tenth-scale replica of one branch (M1R 0.8/0.5 with VC on its gate, M2R 12/0.5 with VS on its gate) feeds the PMOS diode that sets VCP, and the loads mirror it about eleven times. The loads therefore carry the branch current at every code without a control loop.
+
+fg_cmfb trims what the replica misses. A degenerated NMOS pair compares VMID with VDD/2 from a res_high_po divider, and a symmetrical mirror output pushes or pulls up to 3 uA at VCP, centred at zero. Eight gate capacitors (20 pF) sit on VMID, which carries no differential signal, so the output common mode is the dominant pole of the loop and the replica diode is the second. The loop has 51 to 74 degrees of margin over codes at tt. Its gain is only moderate, so the output common mode sits up to about 0.1 V below VDD/2 at ss and above it at ff, which leaves the outputs well inside their headroom for the 0.5 Vppd swing.
+
+## Gain control
+
+fg_dac holds a string of res_high_po segments (5.73 um wide) that carries 20 uA from TOP to one of four group sinks. fg_vcbuf, a two-stage Miller amplifier with an lvt PMOS input pair, drives TOP so that the tap selected by the code sits at VS. VC is a string node 750 ohm below TOP and above every tap, so VC - VS is 20 uA times the resistance from VC to the selected tap. No switch carries DC current, and an offset of fg_vcbuf moves every code alike.
+
+The tap resistances follow the gain the core measured against VC at tt, spaced for 0.8 dB a code from -5 dB at code 0 (VC - VS = 9.4 mV) to 19.8 dB at code 31 (525 mV). The tap tree is a binary tree of lvt transmission gates, one 2:1 selector a node. The string current comes from the constant-gm bias, I = 1/(K R^2), so K1 I R RL is a ratio of like devices and the gain law holds over process.
+
+With one sink at the end of the string, the bottom node would fall below what the sink needs at low codes (finding R10). The four group sinks sit at taps 15, 23, 27 and 31, and only the one below the selected tap is on, so the bottom stays above 0.44 V.
+
+## Power-down and wake-up
+
+PD high switches off fg_bias, fg_cmfb, fg_vcbuf and the string, and drives VCP to VDD. VC is isolated from the string first, by a switch driven directly from PD, and keeps its value on 2.2 pF of MIM. At release, a timer made from a 1 uA copy of the bias and a 0.39 pF capacitor closes the hold switch about 0.75 us later, when the string already carries its current, so VC does not follow the bias ramp. The bias reaches 1 % of its final current in 0.3 us.
+
+The whole circuit is back within 0.1 dB of its gain 0.4 us after release at codes 0, 16 and 31 (the `wake` bench, tt).
+
+## Bias
+
+fg_bias is a constant-gm reference with an lvt NMOS core (K = 4) and a res_high_po resistor, mirrored by pfet_01v8 (16/3) into five 10 uA outputs. A capacitive kick starts it after a supply ramp, and a weak always-on pull-up (0.2 uA) keeps the start-up node high whenever the core is off, so the zero-current state is not a DC solution either.
+
+## Test mode
+
+fg_sequencer passes GAIN and PD through combinationally while TEST_EN is low. When the synchronised TEST_EN rises, it latches TSEL, holds PD_INT low and CODE at 0 for 64 TCLK cycles, then steps CODE from 0 to 31 with 16 cycles a step and STROBE high in the last 4 cycles of each. Raw TEST_EN low clears it asynchronously, so a tester may stop TCLK before it leaves test mode.
+
+fg_testmux puts a buffered copy of VC, VMID (NMOS-input buffer), VS or the bias monitor (PMOS-input buffer) onto ATB through a 35 kOhm resistor, with 10 pF on the buffer output. Connecting 50 pF at either rail moves the selected node by less than 0.6 mV. The buffers draw current only while an enable is high.
+
+## Departures from the plan
+
+| Plan | Built | Reason |
+|---|---|---|
+| Error amplifier drives VCP over the whole branch-current range | Load replica sets VCP, fg_cmfb trims it | The range and the loop bandwidth cannot both be met by one linear loop into 1 pF outputs |
+| pfet_01v8 loads | pfet_01v8_lvt loads | The replica's follower needs VCP above about 0.5 V |
+| Follower W/L at least ten times M1 | fifteen times | Af of 0.66 at code 31 for 19.6 dB |
+| VC R0 below the top, code 0 at the edge of triode | VC above every tap, code 0 at 9.4 mV above VS | The measured gain law puts -5 dB there |
+| One string sink | Four group sinks | The string bottom left no headroom at low codes |
+| fg_cmfb budget 0.10 mA | 0.02 mA | The trim needs only a few microamps |
+
+## Known limits
+
+The output common mode is off VDD/2 by up to about 0.13 V at ff. A second, integrating trim path removed that error, but the whole-circuit operating point then failed to converge, so it was taken out (see doc/failures.md). The operating point also has a spurious solution with the replica's follower reversed and the outputs near VSS, so every bench starts Newton near the working point with `.nodeset` hints. Whether a power-up transient can reach that state has not been checked beyond the start-up and wake benches.

@@ -1,0 +1,49 @@
+# Design failures
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that was taken. Figures are from schematic runs with `signoff sim` at the corner named.
+
+## Core and common-mode loop
+
+**Gain short of 20 dB at the planned sizes.** With M2 at W = 80 µm and RL = 6.4 kΩ the core gave 17.9 dB at VC = 1.2 V (tt). The follower gain Af was 0.65 and RL set the rest. Fix: M2 at W = 120 µm (Af near 0.67 at lower current density) and RL = 8 kΩ, which gives 19.8 dB with a 20 MHz output pole.
+
+**Load replica out of headroom.** With pfet_01v8 loads at L = 2 µm, VCP sat near 0.3 V at tt, so the replica follower M2R, whose drain is VCP, left saturation and the replica under-supplied the loads. The output common mode fell 0.1 to 0.2 V. Fix: pfet_01v8_lvt loads and replica diode, which put VCP near 0.8 V.
+
+**Replica ratio 7 to 10 % low.** The narrow M1R (0.8 µm) conducts less per width than the 4 µm fingers of M1. Fix: the replica diode is 5.5 µm instead of 6 µm, so the loads mirror 10.9 times the replica.
+
+**Residual common-mode error of the proportional loop.** The first fg_cmfb only trimmed VCP proportionally, and the output common mode sat 0.15 V below VDD/2 at ss and 0.14 V above it at ff. Fix: an integrating second amplifier that trims VCP through a small PMOS against a fixed sink. The error is now under 5 mV at all three corners.
+
+**MIM capacitors over the 30 µm side limit.** The 20 pF common-mode capacitor was drawn as 50 µm MIM squares. Fix: eight nfet_01v8 gate capacitors of 30 µm by 10 µm, and 27 µm MIM squares for the integrator.
+
+## Bias
+
+**Zero-current state was a valid operating point.** The start-up of fg_bias only kicked the core through a capacitor during a supply ramp or at power-down release. In a DC operating point the kick node floated and the whole circuit failed to converge at code 0. Fix: a weak always-on pull-up (two pfet_01v8 of L = 20 µm in series, 0.2 µA) keeps the kick node high whenever the core is off.
+
+**False drift in the start-up bench.** Trapezoidal integration left a slow drift on the ammeter currents, so the start-up time read 6.6 µs while every node was flat. Fix: Gear integration with a 5 ns maximum step.
+
+## Gain-control DAC and VC buffer
+
+**String bottom below ground.** With a single sink at the end of the string, the bottom node fell to 35 mV at VS = 0.6 V and below ground at VS = 0.45 V. Fix: four group sinks, only the one below the selected group on, which keep the bottom above 0.44 V.
+
+**VC followed the bias ramp at wake.** With the hold switch closing at power-down release, VC lost 140 mV by charge sharing with the floating string and then tracked the bias ramp. Fix: a release timer closes the hold switch about 0.75 µs after release, when the string already carries its current.
+
+**Step on VC at power-down entry.** The hold switch opened after the buffer and the sink had already moved the string, a 20 mV step. Fix: a series switch driven directly from PD.
+
+**Charge injection onto VC.** The L = 1 µm hold switch injected 2.9 mV at ff. Fix: a minimum-size switch next to VC (0.8 mV).
+
+**Code-dependent offset of the VC buffer.** nfet_01v8 loads left the input pair with 0.12 V at ff and VS = 0.45 V, so the offset moved from +1.9 to -3.5 mV across codes. Fix: nfet_01v8_lvt loads and driver at L = 2 µm (±0.7 mV).
+
+## Test multiplexer
+
+**Copy error with the input pair at L = 0.5 µm.** The error grew 45 mV per volt of input because the two halves sat at different drain voltages. Fix: L = 2 µm for the NMOS pair.
+
+**Kickback from the 50 pF bus.** Connecting the bus at VDD moved the selected node by 1.1 mV. Fix: a 10 pF capacitor on the buffer output ahead of the isolation resistor and a small PMOS input pair.
+
+**Slow bus settling.** A 50 kΩ isolation resistor took 19.1 µs to settle at ss. Fix: 35 kΩ and 20 µA tails.
+
+## Sequencer and benches
+
+**TCLK counted twice through the input bridge.** With separate in_low and in_high an edge passed through an unknown level, and Icarus counted both 0 to x and x to 1 as a posedge (26 wait cycles at ss). Fix: a single bridge threshold at VDD/2.
+
+**Operating point lost at low codes.** The whole circuit converged at code 31 but not at code 0 after the bias fix. Fix: node hints (`.nodeset`) for VC, TOP, VS, VCMI, VMID and the outputs inside the bench's channel subcircuit.
+
+**ngspice control-language traps.** `shift` is a command name, so `let shift = ...` silently did nothing. Vectors made with `let` belong to the plot of the last analysis, so loop results are kept in the `const` plot. A `>` in a `let` line is an output redirect (use `gt`), and `v(a, b)` with a space breaks a `meas` line.
