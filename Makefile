@@ -56,7 +56,7 @@ layout model flow:
 	@exit 1
 
 datasheet: rtl
-	$(PYTHON) scripts/datasheet.py
+	PYTHONPATH=. $(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build

@@ -21,8 +21,10 @@ Vpd pd 0 0
 * Tian probe: Vprobe in series from the fg_cmfb output to the load gates, Iprobe into the output side.
 Vprobe vcp_drive vcp dc 0 ac 0
 Iprobe 0 vcp_drive dc 0 ac 0
+* Start the operating point near the working point, as the channel benches do.
+.nodeset v(vs)=0.67 v(vcmi)=0.67 v(vmid)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2} v(vcp)={vdd-0.85} v(xcore.snl)=0.1 v(xcore.snp)=0.1 v(xcore.snn)=0.1
 Xbias vdd 0 pd idac icmfb ivcbuf vcmi imon fg_bias
-Xcore vdd 0 inp inn outp outn vc vs vmid vcp vcmi fg_core
+Xcore vdd 0 inp inn outp outn vc vs vmid vcp vcmi pd fg_core
 Xcmfb vdd 0 vmid vcp_drive icmfb pd fg_cmfb
 Xdac vdd 0 top vc tap codein0 codein1 codein2 codein3 codein4 idac pd fg_dac
 Xvcbuf vdd 0 vs tap top ivcbuf pd fg_vcbuf

@@ -4,8 +4,8 @@
 .include common/sequencer.spice
 
 Vdd vdd 0 {vdd}
-Vinp inp_s 0 sin(0 5m 5e6)
-Vinn inn_s 0 sin(0 -5m 5e6)
+Vinp inp_s 0 sin(0 10m 5e6)
+Vinn inn_s 0 sin(0 -10m 5e6)
 
 * pins: power-down asserted, test mode from 1 us, VC selected onto ATB
 Vgain4 gain4_a 0 0

@@ -5,7 +5,8 @@ The plan was reviewed before design work started, by reading and hand calculatio
 was built is the one fixed after that review. Each finding below names the bench or test that now
 covers it. Figures are from schematic simulations of the whole circuit with ``signoff sim`` or
 ``signoff run`` and name their corner. A second set of cases (S1 to S4) came from a later reading of
-the plan.
+the plan. The departures of the first cut from the plan (doc/design.md) were reviewed again in the
+same way, by hand, which gave C1 and C2.
 
 .. list-table::
    :header-rows: 1
@@ -119,3 +120,19 @@ the plan.
      - Each follower and each replica gets its own isolated p-well, placed symmetrically, and only the
        M1 devices are interdigitated. The core layout is not drawn yet.
      - pending: ``layout`` in signoff/pending
+   * - C1
+     - At ff, 85 C and 1.71 V with low resistors, the PMOS loads need up to 0.67 V of overdrive at
+       code 31, and the output common mode 0.13 V above VDD/2 leaves them near triode at the
+       positive peak, so THD could reach -38 dBc.
+     - serious
+     - None yet. The corner sits between the locked ff corner (1.89 V) and a crossed case, so it is
+       run with the crossings. A better-centred output common mode is the first fix to try.
+     - pending: ``crossings`` and the ``output_common_mode`` row in signoff/pending
+   * - C2
+     - In power-down the load replica is a DC path from VCP to VSS that only the input common mode
+       turns off, about 25 uA with the input held at its working point.
+     - minor
+     - fg_core takes PD, and a switch in series with the replica follower opens the branch in
+       power-down. The supply current in power-down is 0.04 uA at ff, 85 C with the input common
+       mode held at 0.6 V.
+     - ``pd`` at every corner, with a second circuit whose input common mode is held

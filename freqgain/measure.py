@@ -97,6 +97,13 @@ def tone_fit(time, values, f0, start, stop):
     phase = 2 * np.pi * f0 * grid
     basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(grid)])
     coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+
+    # Refit without outliers, so that a short glitch does not move the amplitude
+    residual = np.abs(samples - basis @ coefficients)
+    spread = np.median(residual)
+    keep = residual <= max(6 * spread, 1e-12)
+    if np.count_nonzero(keep) >= 0.75 * len(grid) and not keep.all():
+        coefficients, *_ = np.linalg.lstsq(basis[keep], samples[keep], rcond=None)
     return float(np.hypot(coefficients[0], coefficients[1]))
 
 

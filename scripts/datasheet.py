@@ -2,7 +2,6 @@
 """Datasheet plots and results table from the last sign-off run"""
 
 import argparse
-import csv
 import re
 import sys
 from pathlib import Path
@@ -53,9 +52,9 @@ def plot_wake(spec, target):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for name in ("vout31", "vout16", "vout0"):
         axes.plot(data["time"] * 1e6, data[name] * 1e3, linewidth=0.6, label=name.replace("vout", "code "))
-    axes.axvline(12, color="grey", linestyle=":")
-    axes.set_xlim(10, 16)
-    axes.set_xlabel("time (us), power-down released at 12 us")
+    axes.axvline(14, color="grey", linestyle=":")
+    axes.set_xlim(12, 18)
+    axes.set_xlabel("time (us), power-down released at 14 us")
     axes.set_ylabel("differential output (mV)")
     axes.set_title("Wake-up at tt, schematic")
     axes.legend(loc="lower left")
@@ -65,16 +64,10 @@ def plot_wake(spec, target):
 
 
 def results_table(spec):
-    rows = {}
-    with open(spec / "values.csv") as stream:
-        for entry in csv.DictReader(stream):
-            rows.setdefault(entry["row"], []).append(entry)
-    lines = [START, "", "| Row | Worst figure | Where | Netlist |", "|---|---|---|---|"]
-    for name, entries in rows.items():
-        worst = entries[0]
-        lines.append(f"| {name} | {float(worst['value']):.4g} {worst['unit']} | {worst['where']} | {worst['netlist']} |")
-    lines += ["", END]
-    return "\n".join(lines)
+    table = spec / "table.md"
+    if not table.exists():
+        sys.exit(f"datasheet: {table} is missing")
+    return "\n".join([START, "", table.read_text().strip(), "", END])
 
 
 def main():

@@ -15,7 +15,7 @@ XBE3 ENIN3 VSS VSS VDD VDD EN3 sky130_fd_sc_hd__buf_2
 
 * blocks
 XBIAS VDD VSS PD IDAC ICMFB IVCBUF VCMI IMON fg_bias
-XCORE VDD VSS INP INN OUTP OUTN VC VS VMID VCP VCMI fg_core
+XCORE VDD VSS INP INN OUTP OUTN VC VS VMID VCP VCMI PD fg_core
 XCMFB VDD VSS VMID VCP ICMFB PD fg_cmfb
 XDAC VDD VSS TOP VC TAP CODE0 CODE1 CODE2 CODE3 CODE4 IDAC PD fg_dac
 XVCBUF VDD VSS VS TAP TOP IVCBUF PD fg_vcbuf

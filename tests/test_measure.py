@@ -355,3 +355,26 @@ def test_repeated_time_points_are_merged():
     columns = measure.read_wrdata(write_wrdata("repeated.txt", time, {"vout": np.arange(4.0)}))
     assert list(columns) == ["time", "vout"]
     assert np.all(np.diff(columns["time"]) > 0)
+
+
+# Tone fit
+
+@pytest.mark.parametrize("amplitude", [4e-3, 8e-3])
+def test_tone_fit_known_amplitude(amplitude):
+    time = np.linspace(0, 400e-9, 801)
+    vout = 0.9 + amplitude * np.sin(2 * np.pi * 5e6 * time + 0.3)
+    assert measure.tone_fit(time, vout, 5e6, 0, 400e-9) == pytest.approx(amplitude, rel=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tone_fit_ignores_a_short_spike(sign):
+    time = np.linspace(0, 400e-9, 801)
+    vout = 4e-3 * np.sin(2 * np.pi * 5e6 * time)
+    vout[300:306] += sign * 40e-3
+    assert measure.tone_fit(time, vout, 5e6, 0, 400e-9) == pytest.approx(4e-3, rel=0.01)
+
+
+def test_tone_fit_needs_points():
+    time = np.linspace(0, 400e-9, 801)
+    with pytest.raises(measure.MeasurementError):
+        measure.tone_fit(time, np.sin(time), 5e6, 500e-9, 600e-9)

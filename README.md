@@ -15,7 +15,42 @@ freqgain is a fully differential low-noise variable-gain amplifier for one recei
 
 ## Results
 
-RESULTS_TABLE
+Figures from the whole circuit, simulated from its schematics with estimated wire loads (no layout is extracted yet), by `signoff run` at the three corners of the specification: tt (1.8 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and ff (1.89 V, 85 C, low). Each row gives the worst corner. The table below is written by `make datasheet` from the last run. Rows that are missed or not built are listed in `signoff/pending`.
+
+<!-- results start -->
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Maximum gain at 1 MHz (code 31) | at least 18 | 18.452 | dB | ff | 18.452 | 19.662 | met on the schematic |
+| Minimum gain at 1 MHz (code 0) | at most 0 | -2.3213 | dB | ff | -7.2759 | -2.3213 | met on the schematic |
+| Smallest rise in gain from one code to the next, over all 32 codes (two codes on one tap fail) | at least 0.01 | 0.53002 | dB | ff | 0.53002 | 0.72918 | met on the schematic |
+| -3 dB bandwidth at maximum gain | at least 15 | 20.087 | MHz | ss | 20.087 | 28.201 | met on the schematic |
+| -3 dB bandwidth at maximum gain, stretch target at typical | at least 25 | 22.56 | MHz | tt | 22.56 | 22.56 | missed on the schematic (stretch) |
+| Input-referred noise at 1 MHz and maximum gain, from .noise | at most 12 | 9.9487 | nV/rtHz | ff | 8.113 | 9.9487 | met on the schematic |
+| Input-referred noise at 1 MHz and maximum gain, stretch target at typical | at most 8 | 8.5782 | nV/rtHz | tt | 8.5782 | 8.5782 | missed on the schematic (stretch) |
+| THD at 0.5 Vppd output, 2 MHz, maximum gain | at most -40 | -50.911 | dBc | ff | -66.208 | -50.911 | met on the schematic |
+| THD at 0.5 Vppd output, 2 MHz, maximum gain, every mismatch sample at typical | at most -40 | -56.059 | dBc | tt sample 6 | -63.679 | -56.059 | met on the schematic |
+| Untrimmed differential output offset at maximum gain, standard deviation over mismatch (reported) | no limit | 13.278 | mV | tt, sigma of 10 samples | 13.278 | 13.278 | measured on the schematic (stretch) |
+| From power-down release to within 0.1 dB of final gain, at codes 0, 16 and 31 | at most 2 | 0.8 | us | ss | 0.4 | 0.8 | met on the schematic |
+| Supply power at maximum gain, from a transient | at most 1.6 | 1.2057 | mW | tt | 1.2057 | 1.2057 | met on the schematic |
+| Supply current in power-down at 85 C | at most 5 | 0.04416 | uA | ff temp=85 | 0.0018549 | 0.04416 | met on the schematic |
+| Whole circuit wakes from power-down with code 31 on the pins and amplifies a 1 MHz tone, from a transient | at least 18 | 18.23 | dB | ff | 18.23 | 19.658 | met on the schematic |
+| Test sequence on the whole circuit: missing strobes, wrong wake wait and steps whose output does not rise | at most 0 |  |  |  |  |  | not measured |
+| Output common-mode loop phase margin | at least 45 |  | deg |  |  |  | not measured |
+| Vc buffer loop phase margin, with its string and gate load | at least 45 | 58.408 | deg | ff | 58.408 | 76.158 | met on the schematic |
+| Bias current within 1% of final after a supply ramp and after power-down release | at most 1 | 0.35304 | us | ss | 0 | 0.35304 | met on the schematic |
+| Model maximum gain against the transistors, magnitude of the difference | at most 0.5 |  | dB |  |  |  | not measured |
+| Self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| Setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Largest distance of the output common mode from VDD/2 over the 32 codes | at most 100 | 129.85 | mV | ff | 45.041 | 129.85 | missed on the schematic |
+
+<!-- results end -->
+
+![Gain against code](doc/plots/gain_vs_code.png)
+![Wake-up at tt](doc/plots/wake_tt.png)
 
 ## Setting up and running
 

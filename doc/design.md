@@ -16,7 +16,7 @@ The input common mode VS is taken between two 20 kOhm res_high_po sense resistor
 
 The branch current runs from 60 uA at code 0 to 250 uA at code 31. A tenth-scale replica of one branch (M1R 0.8/0.5 with VC on its gate, M2R 12/0.5 with VS on its gate) feeds the PMOS diode that sets VCP, and the loads mirror it about eleven times. The loads therefore carry the branch current at every code without a control loop.
 
-fg_cmfb trims what the replica misses. A degenerated NMOS pair compares VMID with VDD/2 from a res_high_po divider, and a symmetrical mirror output pushes or pulls up to 3 uA at VCP, centred at zero. Eight gate capacitors (20 pF) sit on VMID, which carries no differential signal, so the output common mode is the dominant pole of the loop and the replica diode is the second. The loop has 51 to 74 degrees of margin over codes at tt. Its gain is only moderate, so the output common mode sits up to about 0.1 V below VDD/2 at ss and above it at ff, which leaves the outputs well inside their headroom for the 0.5 Vppd swing.
+fg_cmfb trims what the replica misses. A degenerated NMOS pair compares VMID with VDD/2 from a res_high_po divider, and a symmetrical mirror output pushes or pulls up to 3 uA at VCP, centred at zero. Eight gate capacitors (20 pF) sit on VMID, which carries no differential signal, so the output common mode is the dominant pole of the loop and the replica diode is the second. The loop has at least 52 degrees of margin over codes 0, 16 and 31 at every corner (the `cmfb_stb` bench). Its gain is only moderate, so the output common mode sits 45 mV from VDD/2 at tt and 130 mV at ff (worst code), which costs gain at ff: 18.2 dB there in the `func` bench against 19.5 dB at tt. A detector on VMID pulls VCP down while VMID is under about 0.45 V, so the outputs cannot rest near VSS with the trim starved.
 
 ## Gain control
 
@@ -28,9 +28,9 @@ With one sink at the end of the string, the bottom node would fall below what th
 
 ## Power-down and wake-up
 
-PD high switches off fg_bias, fg_cmfb, fg_vcbuf and the string, and drives VCP to VDD. VC is isolated from the string first, by a switch driven directly from PD, and keeps its value on 2.2 pF of MIM. At release, a timer made from a 1 uA copy of the bias and a 0.39 pF capacitor closes the hold switch about 0.75 us later, when the string already carries its current, so VC does not follow the bias ramp. The bias reaches 1 % of its final current in 0.3 us.
+PD high switches off fg_bias, fg_cmfb, fg_vcbuf and the string, drives VCP to VDD and opens the load replica, which would otherwise conduct whenever the input common mode stays up. VC is isolated from the string first, by a switch driven directly from PD, and keeps its value on 2.2 pF of MIM. At release, a timer made from a 1 uA copy of the bias and a 0.39 pF capacitor closes the hold switch about 0.75 us later, when the string already carries its current, so VC does not follow the bias ramp. The bias reaches 1 % of its final current in 0.3 us.
 
-The whole circuit is back within 0.1 dB of its gain 0.4 us after release at codes 0, 16 and 31 (the `wake` bench, tt).
+The whole circuit is back within 0.1 dB of its gain 0.4 to 0.8 us after release at codes 0, 16 and 31 over the three corners (the `wake` bench, slowest at ss).
 
 ## Bias
 
@@ -55,4 +55,4 @@ fg_testmux puts a buffered copy of VC, VMID (NMOS-input buffer), VS or the bias 
 
 ## Known limits
 
-The output common mode is off VDD/2 by up to about 0.13 V at ff. A second, integrating trim path removed that error, but the whole-circuit operating point then failed to converge, so it was taken out (see doc/failures.md). The operating point also has a spurious solution with the replica's follower reversed and the outputs near VSS, so every bench starts Newton near the working point with `.nodeset` hints. Whether a power-up transient can reach that state has not been checked beyond the start-up and wake benches.
+The output common mode is off VDD/2 by up to about 0.13 V at ff. A second, integrating trim path removed that error, but the whole-circuit operating point then failed to converge, so it was taken out (see doc/failures.md). Newton needs `.nodeset` hints near the working point and often gmin stepping to find the operating point of the whole circuit.

@@ -10,9 +10,13 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Replica ratio 7 to 10 % low.** The narrow M1R (0.8 µm) conducts less per width than the 4 µm fingers of M1. Fix: the replica diode is 5.5 µm instead of 6 µm, so the loads mirror 10.9 times the replica.
 
-**Residual common-mode error of the proportional loop.** The first fg_cmfb only trimmed VCP proportionally, and the output common mode sat 0.15 V below VDD/2 at ss and 0.14 V above it at ff. Fix: an integrating second amplifier that trims VCP through a small PMOS against a fixed sink. The error is now under 5 mV at all three corners.
+**Residual common-mode error of the proportional loop.** fg_cmfb only trims VCP proportionally, and the output common mode sits up to 0.1 V below VDD/2 at ss and 0.13 V above it at ff. An integrating second amplifier that trimmed VCP through a small PMOS against a fixed sink brought the error under 5 mV at all three corners (core and fg_cmfb alone). Not fixed: with it in place the whole circuit had no operating point at several codes, not even through ngspice's transient fallback, so it was taken out. The error stays listed in signoff/pending.
+
+**False operating point with the outputs near VSS.** At ss, codes 1, 3 and 5 converged to a state with VMID near 40 mV. There the tails of the fg_cmfb pair starve, so the trim cannot pull VCP down and the replica follower sits reversed. Fix: a common-mode start-up in fg_cmfb, a detector on VMID that pulls VCP down while VMID is under about 0.45 V and draws 0.2 uA otherwise.
 
 **MIM capacitors over the 30 µm side limit.** The 20 pF common-mode capacitor was drawn as 50 µm MIM squares. Fix: eight nfet_01v8 gate capacitors of 30 µm by 10 µm, and 27 µm MIM squares for the integrator.
+
+**Deep n-well junction model.** With the p-well junctions of the followers and replicas modelled by sky130_fd_pr__model__parasitic__diode_pw2dn, the gain at code 0 rose by 4 dB at ss and ff and the low-code steps shrank to 0.5 dB. A lone diode at the same bias drew no current, so the cause is not understood. The junctions stay modelled with sky130_fd_pr__diode_pw2nd_05v5, with which every figure in this project was taken. It is to be settled when the core is drawn and extracted.
 
 ## Bias
 
@@ -44,6 +48,12 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **TCLK counted twice through the input bridge.** With separate in_low and in_high an edge passed through an unknown level, and Icarus counted both 0 to x and x to 1 as a posedge (26 wait cycles at ss). Fix: a single bridge threshold at VDD/2.
 
-**Operating point lost at low codes.** The whole circuit converged at code 31 but not at code 0 after the bias fix. Fix: node hints (`.nodeset`) for VC, TOP, VS, VCMI, VMID and the outputs inside the bench's channel subcircuit.
+**Operating point lost at low codes.** The whole circuit converged at code 31 but not at code 0 after the bias fix, and an AC loop that altered the code sources carried one code's trouble into the next. Fix: node hints (`.nodeset`) for VS, VCMI, VMID, VCP, the outputs and the follower sources inside the bench's channel subcircuit, and a fresh operating point for each code (`alterparam` and `reset`).
+
+**Wake bench without an operating point.** Three whole circuits at codes 0, 16 and 31 in one deck had no operating point at tt, and a start from zero with a supply ramp stopped on a tiny time step. Fix: the bench starts in power-down, where every loop is off and the point is simple, powers up at 1 us and powers down again from 4 us to 14 us.
+
+**Spikes on the test-mode output.** With a 5 ns step the output showed spikes of 5 mV on a 4 mV tone at code 0, so two steps read lower than the one before. Gear integration stopped on a tiny time step at a bridge edge instead. Fix: a 20 mV input, 1 ns edges on the output bridges, and a sine fit that drops outliers and fits again.
+
+**Load replica conducting in power-down.** With VC held and the input common mode still up, the replica branch drew about 25 uA in power-down (review case C2). Fix: fg_core takes PD and opens the replica with a series switch. The `pd` bench holds the input common mode of a second circuit at 0.6 V to show it (0.04 uA at ff, 85 C).
 
 **ngspice control-language traps.** `shift` is a command name, so `let shift = ...` silently did nothing. Vectors made with `let` belong to the plot of the last analysis, so loop results are kept in the `const` plot. A `>` in a `let` line is an output redirect (use `gt`), and `v(a, b)` with a space breaks a `meas` line.
