@@ -15,7 +15,7 @@ freqgain is a fully differential low-noise variable-gain amplifier for one recei
 
 ## Results
 
-Figures from the whole circuit, simulated from its schematics with estimated wire loads (no layout is extracted yet), by `signoff run` at the three corners of the specification: tt (1.8 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and ff (1.89 V, 85 C, low). Each row gives the worst corner. The table below is written by `make datasheet` from the last run. Rows that are missed or not built are listed in `signoff/pending`.
+Figures from the whole circuit, simulated from its schematics with estimated wire loads (no layout is extracted yet), by `signoff run` at the three corners of the specification: tt (1.8 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and ff (1.89 V, 85 C, low). Each row gives the worst corner. The table below was written by `make datasheet` from the `signoff run` of commit ff57857 in a clean clone. Rows that are missed or not built are listed in `signoff/pending`.
 
 <!-- results start -->
 
@@ -34,9 +34,9 @@ Figures from the whole circuit, simulated from its schematics with estimated wir
 | From power-down release to within 0.1 dB of final gain, at codes 0, 16 and 31 | at most 2 | 0.8 | us | ss | 0.4 | 0.8 | met on the schematic |
 | Supply power at maximum gain, from a transient | at most 1.6 | 1.2057 | mW | tt | 1.2057 | 1.2057 | met on the schematic |
 | Supply current in power-down at 85 C | at most 5 | 0.04416 | uA | ff temp=85 | 0.0018549 | 0.04416 | met on the schematic |
-| Whole circuit wakes from power-down with code 31 on the pins and amplifies a 1 MHz tone, from a transient | at least 18 | 18.23 | dB | ff | 18.23 | 19.658 | met on the schematic |
-| Test sequence on the whole circuit: missing strobes, wrong wake wait and steps whose output does not rise | at most 0 |  |  |  |  |  | not measured |
-| Output common-mode loop phase margin | at least 45 |  | deg |  |  |  | not measured |
+| Whole circuit wakes from power-down with code 31 on the pins and amplifies a 1 MHz tone, from a transient | at least 18 | 18.229 | dB | ff | 18.229 | 19.658 | met on the schematic |
+| Test sequence on the whole circuit: missing strobes, wrong wake wait and steps whose output does not rise | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Output common-mode loop phase margin | at least 45 | 51.674 | deg | ff | 51.674 | 108.89 | met on the schematic |
 | Vc buffer loop phase margin, with its string and gate load | at least 45 | 58.408 | deg | ff | 58.408 | 76.158 | met on the schematic |
 | Bias current within 1% of final after a supply ramp and after power-down release | at most 1 | 0.35304 | us | ss | 0 | 0.35304 | met on the schematic |
 | Model maximum gain against the transistors, magnitude of the difference | at most 0.5 |  | dB |  |  |  | not measured |
@@ -75,8 +75,9 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, then `signoff 
 | `make logic` | Icarus self-checking bench and reset test of the sequencer |
 | `make gmid` | gm/ID tables for the devices used, at tt, ss and ff, in build/gmid |
 | `make signoff` | `signoff run` on every configuration, as CI runs it |
-| `make datasheet` | plots from the last runs into doc/plots |
-| `make layout`, `make model`, `make testmode` | not built yet; they stop with an error that names the entry in `signoff/pending` |
+| `make datasheet` | plots into doc/plots and the results table of this page, from the last `make signoff` run |
+| `make testmode` | the Icarus bench of the sequencer, then the OpenROAD flow, which is not built yet, so it stops with an error |
+| `make layout`, `make model` | not built yet; they stop with an error that names the entry in `signoff/pending` |
 
 ## Interface
 
