@@ -12,6 +12,8 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Residual common-mode error of the proportional loop.** fg_cmfb only trims VCP proportionally, and the output common mode sits up to 0.1 V below VDD/2 at ss and 0.13 V above it at ff. An integrating second amplifier that trimmed VCP through a small PMOS against a fixed sink brought the error under 5 mV at all three corners (core and fg_cmfb alone). Not fixed: with it in place the whole circuit had no operating point at several codes, not even through ngspice's transient fallback, so it was taken out. The error stays listed in signoff/pending.
 
+**More trim gain made ff worse.** To cut the common-mode error, the trim pair was given 2.4 times the transconductance (15 kOhm, later 30 kOhm with 6 uA tails) and 50 pF at VMID to keep the crossover. The core with ideal bias improved at ss and ff, but in the whole circuit the output common mode at ff rose to 213 mV and the gain at code 31 fell to 17.5 dB (15.3 dB in the `func` bench). The cause was not found in the time, so fg_cmfb went back to 72 kOhm, 3 uA tails and 20 pF.
+
 **False operating point with the outputs near VSS.** At ss, codes 1, 3 and 5 converged to a state with VMID near 40 mV. There the tails of the fg_cmfb pair starve, so the trim cannot pull VCP down and the replica follower sits reversed. Fix: a common-mode start-up in fg_cmfb, a detector on VMID that pulls VCP down while VMID is under about 0.45 V and draws 0.2 uA otherwise.
 
 **MIM capacitors over the 30 µm side limit.** The 20 pF common-mode capacitor was drawn as 50 µm MIM squares. Fix: eight nfet_01v8 gate capacitors of 30 µm by 10 µm, and 27 µm MIM squares for the integrator.
@@ -45,6 +47,8 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **Slow bus settling.** A 50 kΩ isolation resistor took 19.1 µs to settle at ss. Fix: 35 kΩ and 20 µA tails.
 
 ## Sequencer and benches
+
+**First planted circuit fault did not fail at every corner.** Standard-threshold followers in place of the lvt ones gave 11.9 nV/rtHz at tt, just inside the noise row. Fix: the planted fault is now a decimal slip in the load length (RL about 1 kOhm), which takes the `func` gain to 3.4 dB at tt.
 
 **TCLK counted twice through the input bridge.** With separate in_low and in_high an edge passed through an unknown level, and Icarus counted both 0 to x and x to 1 as a posedge (26 wait cycles at ss). Fix: a single bridge threshold at VDD/2.
 
