@@ -60,4 +60,6 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Load replica conducting in power-down.** With VC held and the input common mode still up, the replica branch drew about 25 uA in power-down (review case C2). Fix: fg_core takes PD and opens the replica with a series switch. The `pd` bench holds the input common mode of a second circuit at 0.6 V to show it (0.04 uA at ff, 85 C).
 
+**Shared stability deck lost its operating point.** The two stability benches were merged into one include with both loop breaks as 0 V sources. At ss one code then had no operating point, although the circuit was unchanged, because the extra sources change Newton's path through a fragile DC solution. Not fixed: the two decks stay separate, each with only its own break, as they were when they passed at every corner.
+
 **ngspice control-language traps.** `shift` is a command name, so `let shift = ...` silently did nothing. Vectors made with `let` belong to the plot of the last analysis, so loop results are kept in the `const` plot. A `>` in a `let` line is an output redirect (use `gt`), and `v(a, b)` with a space breaks a `meas` line.
