@@ -6,9 +6,9 @@ CORNER ?= tt
 TEMP ?=
 AT := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all rtl gmid sim test logic signoff layout model testmode flow datasheet pending clean
+.PHONY: all rtl gds gmid sim test logic signoff layout model testmode flow datasheet crossings pending clean
 
-all: rtl
+all: rtl gds
 
 # Sequencer for d_cosim
 rtl: build/fg_sequencer.vvp
@@ -30,7 +30,7 @@ gmid:
 	$(PYTHON) scripts/gmid.py --out build/gmid
 
 # Whole-circuit benches at one corner
-sim: rtl
+sim: rtl gds
 	signoff sim $(CONFIG) ac noise thd wake --corner $(CORNER) $(AT)
 
 # Measurement tests
@@ -38,7 +38,7 @@ test:
 	$(PYTHON) -m pytest -v tests
 
 # Every configuration, as CI runs it
-signoff: rtl
+signoff: rtl gds
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
@@ -50,13 +50,26 @@ pending:
 
 testmode: logic flow
 
-layout model flow:
+# Drawn core, signed off drawn and extracted
+gds: build/gds/fg_core.gds
+
+build/gds/fg_core.gds: layout/fg_core.py
+	$(PYTHON) layout/fg_core.py $@
+
+layout: gds
+	signoff run signoff/fg_core.toml
+
+model flow:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@grep -n "^freqgain:" signoff/pending | grep -i "$@" >&2 || true
 	@exit 1
 
 datasheet: rtl
 	PYTHONPATH=. $(PYTHON) scripts/datasheet.py
+
+# Shortest bench of each block at the crossed cases, outside CI
+crossings: rtl
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before design work started, by reading and hand calculation. The plan that
 was built is the one fixed after that review. Each finding below names the bench or test that now
-covers it. Figures are from schematic simulations of the whole circuit with ``signoff sim`` or
-``signoff run`` and name their corner. A second set of cases (S1 to S4) came from a later reading of
-the plan. The departures of the first cut from the plan (doc/design.md) were reviewed again in the
-same way, by hand, which gave C1 and C2.
+covers it. Figures are from simulations of the whole circuit with ``signoff sim`` or ``signoff run``
+and name their corner. Since fg_core is drawn, they simulate its extracted netlist with the other
+blocks as schematics. A second set of cases (S1 to S4) came from a later reading of the plan. The
+departures of the first cut from the plan (doc/design.md) were reviewed again in the same way, by
+hand, which gave C1 and C2. The first cut was then run at more cases than its own benches (F1 to F6).
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +32,7 @@ same way, by hand, which gave C1 and C2.
      - fatal
      - nfet_01v8_lvt for M1 and M2, PMOS loads at L = 2 um, every term referred through the real
        transconductance.
-     - ``noise`` at every corner; planted fault ``core_follower_flavour``
+     - ``noise`` at every corner (8.0 to 9.5 nV/rtHz, extracted core)
    * - R3
      - Follower drains add 0.42 pF to each output, so the output pole is 12.7 MHz at ss with high
        resistors.
@@ -48,7 +49,7 @@ same way, by hand, which gave C1 and C2.
      - An error amplifier with a gain near 1 into the VCP node gives 31 degrees of common-mode phase
        margin.
      - serious
-     - A tenth-scale replica branch sets the load current at every code, and fg_cmfb only trims the
+     - A sixth-scale replica branch sets the load current at every code, and fg_cmfb only trims the
        replica diode with a degenerated amplifier. 20 pF of gate capacitance at VMID, which carries
        no differential signal, makes the output common mode the dominant pole.
      - ``cmfb_stb`` at codes 0, 16 and 31, every corner
@@ -118,16 +119,18 @@ same way, by hand, which gave C1 and C2.
        row of M2 devices shorts the two sources.
      - serious
      - Each follower and each replica gets its own isolated p-well, placed symmetrically, and only the
-       M1 devices are interdigitated. The core layout is not drawn yet.
-     - pending: ``layout`` in signoff/pending
+       M1 devices are interdigitated. layout/fg_core.py draws four pockets in one deep n-well,
+       split by n-well walls.
+     - signoff/fg_core.toml: DRC, LVS and ``core`` row; planted fault ``core_follower_wells``
    * - C1
      - At ff, 85 C and 1.71 V with low resistors, the PMOS loads need up to 0.67 V of overdrive at
        code 31, and the output common mode 0.13 V above VDD/2 leaves them near triode at the
        positive peak, so THD could reach -38 dBc.
      - serious
-     - None yet. The corner sits between the locked ff corner (1.89 V) and a crossed case, so it is
-       run with the crossings. A better-centred output common mode is the first fix to try.
-     - pending: ``crossings`` and the ``output_common_mode`` row in signoff/pending
+     - Found true (F1): the loads were near triode there. Loads of 120/2, a replica that tracks the
+       branch and an lvt trim amplifier hold the output common mode within 41 mV, and THD at ff
+       is -59 dBc.
+     - ``gain_max_edges`` (vdd 1.71 V at every corner); ``thd`` at every corner; ``make crossings``
    * - C2
      - In power-down the load replica is a DC path from VCP to VSS that only the input common mode
        turns off, about 25 uA with the input held at its working point.
@@ -136,3 +139,53 @@ same way, by hand, which gave C1 and C2.
        power-down. The supply current in power-down is 0.04 uA at ff, 85 C with the input common
        mode held at 0.6 V.
      - ``pd`` at every corner, with a second circuit whose input common mode is held
+   * - F1
+     - At ff, 1.71 V, 85 C with low resistors, maximum gain was 17.39 dB and the output common mode
+       127 mV above VDD/2. The PMOS loads had a VDSAT of 0.65 V with 0.73 V across them, so they
+       shunted RL with 59 uS.
+     - fatal
+     - Loads of 120/2, the branch 20 % wider and RL 7.2 kOhm. M1 in 1.6 um fingers with M1R one of
+       them, so the replica tracks the branch within 2.5 %. An lvt trim pair with lvt 4/1 mirror
+       diodes. Maximum gain is now 19.46 dB at worst (ff, 1.71 V, driver 25 mV low), output common
+       mode within 41 mV. The integrating trim was not needed.
+     - ``gain_max_edges`` at vdd 1.71 and 1.89 V, every corner; ``output_common_mode`` at every
+       corner
+   * - F2
+     - With the driver's common mode 50 mV above VCMI, code 0 rose from -5.0 to -1.5 dB at tt, and at
+       ff code 31 fell below 18 dB. 50 mV below, code 0 had no operating point.
+     - serious
+     - The driver may be off VCMI by at most 25 mV (README interface table). The sensitivity comes
+       from the follower source sitting only 0.1 V above VSS and was not reduced. Code 0 moved to
+       3.8 mV above VS. At the window edges gain_min is -1.35 dB at worst and gain_max 19.46 dB,
+       and every code has an operating point.
+     - ``gain_max_edges`` and ``gain_min_edges`` (cm_offset -25 and +25 mV at both supply edges),
+       every corner
+   * - F3
+     - A supply ramp with PD low and code 31 stopped at 0.17 us on a tiny time step, so no run showed
+       the chip reaching its working state by itself.
+     - serious
+     - The cause was the p-well diode model of the core (doc/failures.md), not the circuit. With the
+       junctions as Magic extracts them, a 10 us ramp without hints ends within 0.0013 dB of the
+       ``ac`` gain at every corner.
+     - project row ``powerup_gain`` at every corner
+   * - F4
+     - The two test-bus buffers of fg_testmux are feedback amplifiers whose stability was not shown.
+     - serious
+     - Each buffer is a subcircuit of its own, probed with a Tian probe at six inputs with 50 pF on
+       ATB. The margin is 104.8 degrees at worst (tt), because 35 kOhm and 50 pF act as a lead.
+     - locked row ``test_buffer_phase_margin`` at every corner
+   * - F5
+     - The pw2dn p-well diode moved the code-0 gain by 4 dB for an unknown reason.
+     - serious
+     - Found: ngspice's pw2dn model at area 180 takes 6.7 uA at its anode that never leaves at its
+       cathode (ff, 85 C), which adds current to the follower. Magic extracts the junction as area
+       capacitance only, so the schematic carries no diode and the extracted core carries the
+       capacitance.
+     - doc/failures.md; every extracted row at every corner
+   * - F6
+     - The review table named a planted fault ``core_follower_flavour`` that the configuration did not
+       plant.
+     - minor
+     - The table names only faults that signoff/freqgain.toml and signoff/fg_core.toml plant:
+       ``cmfb_trim_swapped``, ``sequencer_short_wait`` and ``core_follower_wells``.
+     - ``faults`` check of ``signoff run``

@@ -17,15 +17,15 @@ XMTB SB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=2 nf=1 ad=0.17 as=0.17 pd=
 
 * degenerated input pair
 * The 72 kohm between the sources cuts gm to about 20 uS, which keeps the loop crossover near 3 MHz.
-XMA DA VMID SA VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 25, weak inversion
-XMB2 DB VOCM SB VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 25, weak inversion
+XMA DA VMID SA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 25, weak inversion
+XMB2 DB VOCM SB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 25, weak inversion
 XRD SA SB VSS sky130_fd_pr__res_high_po w=0.35 l=70 $ 72 kohm degeneration
 
 * PMOS diodes and mirrors
-XMPA DA DA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 uA diode
-XMPB DB DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 uA diode
-XMPO VCP DA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pushes into VCP as VMID rises
-XMPM DN DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the other side
+XMPA DA DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3 uA diode
+XMPB DB DB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3 uA diode
+XMPO VCP DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pushes into VCP as VMID rises
+XMPM DN DB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the other side
 XMND DN DN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS diode
 XMNO VCP DN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls from VCP
 

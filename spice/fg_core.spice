@@ -2,34 +2,34 @@
 .subckt fg_core VDD VSS INP INN OUTP OUTN VC VS VMID VCP VCMI PD
 
 * power-down complement
-XINV PD VSS VSS VDD VDD PDB sky130_fd_sc_hd__inv_1
+XMIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
 * triode devices
-XM1P SNP VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ K1 near 4 mA/V2, L matches M2
-XM1N SNN VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ K1 near 4 mA/V2, L matches M2
+XM1P SNP VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.5 nf=6 ad=1.39 as=1.86 pd=11.34 ps=15.12 $ K1 near 5 mA/V2, L matches M2, 1.6 um fingers as M1R
+XM1N SNN VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.5 nf=6 ad=1.39 as=1.86 pd=11.34 ps=15.12 $ K1 near 5 mA/V2, L matches M2, 1.6 um fingers as M1R
 
 * followers in isolated p-wells, body on source
-XM2P OUTN INP SNP SNP sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=19.14 pd=137.7 ps=151.4 $ gm/ID 19 at 0.28 mA for Af near 0.7
-XM2N OUTP INN SNN SNN sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=19.14 pd=137.7 ps=151.4 $ gm/ID 19 at 0.28 mA for Af near 0.7
-XDWP SNP VDD sky130_fd_pr__diode_pw2nd_05v5 area=180 perim=54 $ p-well to deep n-well junction
-XDWN SNN VDD sky130_fd_pr__diode_pw2nd_05v5 area=180 perim=54 $ p-well to deep n-well junction
+XM2P OUTN INP SNP SNP sky130_fd_pr__nfet_01v8_lvt w=144 l=0.5 nf=12 ad=20.88 as=24.36 pd=146.9 ps=171.4 $ gm/ID 19 at 0.3 mA for Af near 0.7
+XM2N OUTP INN SNN SNN sky130_fd_pr__nfet_01v8_lvt w=144 l=0.5 nf=12 ad=20.88 as=24.36 pd=146.9 ps=171.4 $ gm/ID 19 at 0.3 mA for Af near 0.7
+* Magic extracts each p-well to deep n-well junction as an area capacitance to VDD, not as a diode,
+* so the junctions XDWP, XDWN, XDWL and XDWR appear only in the extracted netlist.
 
 * PMOS current-source loads
-XMLP OUTP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=6 ad=7.54 as=10.15 pd=72.5 ps=84.6 $ gm/ID 4, lvt keeps VCP above the replica headroom
-XMLN OUTN VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=6 ad=7.54 as=10.15 pd=72.5 ps=84.6 $ gm/ID 4, lvt keeps VCP above the replica headroom
+XMLP OUTP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ VDSAT under 0.45 V at ff, 85 C, so the load stays saturated at 1.71 V
+XMLN OUTN VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ VDSAT under 0.45 V at ff, 85 C, so the load stays saturated at 1.71 V
 
-* load replica, a tenth of one branch
+* load replica, a sixth of one branch
 * The replica sets the load current at every code, so fg_cmfb only trims the mismatch. XSWL opens
 * it in power-down, because VC stays held and the input common mode may stay up.
-XM1R SNL VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ M1 over 10
+XM1R SNL VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.5 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ one finger of M1, so narrow-width shifts cancel
 XSWL VCP PDB DRL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ opens the replica in power-down, 7 mV at code 31
-XM2R DRL VS SNL SNL sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=14.6 ps=29.2 $ M2 over 10
-XDWL SNL VDD sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=25 $ p-well to deep n-well junction
-XMLR VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=2 nf=1 ad=1.6 as=1.6 pd=11.6 ps=11.6 $ load over 10.9, makes up the narrow M1R
+XM2R DRL VS SNL SNL sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ M2 over 6
+XMLR VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ load over 6, same 10 um fingers
 
 * load resistors, midpoint senses output common mode
-XRLP OUTP VMID VSS sky130_fd_pr__res_high_po w=1.41 l=33.5 $ 8 kohm sets gain and the 20 MHz pole
-XRLN OUTN VMID VSS sky130_fd_pr__res_high_po w=1.41 l=33.5 $ 8 kohm sets gain and the 20 MHz pole
+XRLP OUTP VMID VSS sky130_fd_pr__res_high_po w=1.41 l=30 $ 7.2 kohm sets gain and the 22 MHz pole
+XRLN OUTN VMID VSS sky130_fd_pr__res_high_po w=1.41 l=30 $ 7.2 kohm sets gain and the 22 MHz pole
 
 * input common-mode sense
 XRSP INP VS VSS sky130_fd_pr__res_high_po w=1.41 l=85 $ 20 kohm, negligible load on 50 ohm
@@ -38,15 +38,4 @@ XRSN INN VS VSS sky130_fd_pr__res_high_po w=1.41 l=85 $ 20 kohm, negligible load
 * follower replica for the input common mode
 XMR VCMI VCMI SNR SNR sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ M2 density at 0.24 mA, code 31
 XRR SNR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm, 0.1 V at 10 uA
-XDWR SNR VDD sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=25 $ p-well to deep n-well junction
-
-* wire estimates
-Cw_snp SNP VSS 5f
-Cw_snn SNN VSS 5f
-Cw_outp OUTP VSS 10f
-Cw_outn OUTN VSS 10f
-Cw_vcp VCP VSS 5f
-Cw_vc VC VSS 10f
-Cw_snl SNL VSS 2f
-Cw_drl DRL VSS 1f
 .ends

@@ -84,7 +84,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, then `signoff 
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V, 0 to 85 C |
-| INP, INN | analog in | 50 ohm source each, common mode VCMI |
+| INP, INN | analog in | 50 ohm source each, common mode VCMI ± 25 mV |
 | OUTP, OUTN | analog out | 1 pF each, common mode VDD/2 |
 | VCMI | analog out | input common-mode reference for the driving stage, valid while PD is low |
 | GAIN[4:0], PD | digital in | gain code, power-down (high) |
@@ -92,7 +92,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, then `signoff 
 | STROBE | digital out | one pulse a test step |
 | ATB | analog inout | test bus, up to 50 pF |
 
-The driving stage must hold its output common mode at VCMI and follow it with a time constant of 20 ns or less, and VCMI may carry at most 2 pF. Every whole-circuit bench models the driver that way.
+The driving stage must hold its output common mode within 25 mV of VCMI and follow it with a time constant of 20 ns or less, and VCMI may carry at most 2 pF. Every whole-circuit bench models the driver that way, and the gain rows are also held with the driver 25 mV above and below VCMI at both supply edges.
 
 ## Documents
 

@@ -1,28 +1,30 @@
 # freqgain design
 
-This guide explains how the circuit works and why its devices have the sizes they have. Figures come from schematic simulations with wire estimates, at tt (1.8 V, 27 C) unless a corner is named. The gm/ID tables that the sizes come from are made by `make gmid`.
+This guide explains how the circuit works and why its devices have the sizes they have. Figures come from `signoff sim` runs at tt (1.8 V, 27 C) unless a corner is named. fg_core is drawn (layout/fg_core.py) and every whole-circuit figure below simulates its extracted netlist, with the other blocks as schematics with wire estimates. The gm/ID tables that the sizes come from are made by `make gmid`.
 
 ## Transconductor
 
-Each half of fg_core is one branch of "A 0.35um-CMOS low noise VGA" (Chung and Han, translated title), Section II, Fig. 1. The triode device M1 (nfet_01v8_lvt, 8/0.5) has VC on its gate and its source at VSS. The follower M2 (nfet_01v8_lvt, 120/0.5) takes the input on its gate, drives the drain of M1 from its source and delivers the signal current at its drain, which is the output. M2 sits in its own isolated p-well with the body tied to its source, so it has no body effect.
+Each half of fg_core is one branch of "A 0.35um-CMOS low noise VGA" (Chung and Han, translated title), Section II, Fig. 1. The triode device M1 (nfet_01v8_lvt, 9.6/0.5 in six fingers of 1.6 um) has VC on its gate and its source at VSS. The follower M2 (nfet_01v8_lvt, 144/0.5) takes the input on its gate, drives the drain of M1 from its source and delivers the signal current at its drain, which is the output. M2 sits in its own isolated p-well with the body tied to its source, so it has no body effect.
 
-The branch transconductance is gds1 times the follower gain Af = gm2 / (gm2 + gds1), where gds1 is set by VC. At code 31 a branch carries 0.25 mA, gds1 is 2.3 mS, gm2 is 4.4 mS and Af is 0.66, so the transconductance is 1.5 mS. The two branches are independent (a pseudo-differential pair), so nothing subtracts from that transconductance. Input-referred noise is 8.4 nV/rtHz at 1 MHz, mostly from M1 and the loads.
+The branch transconductance is gds1 times the follower gain Af = gm2 / (gm2 + gds1), where gds1 is set by VC. At code 31 a branch carries 0.30 mA, gds1 is 2.6 mS, gm2 is 5.2 mS and Af is 0.66, so the transconductance is 1.7 mS. The two branches are independent (a pseudo-differential pair), so nothing subtracts from that transconductance. Input-referred noise is 8.3 nV/rtHz at 1 MHz, mostly from M1 and the loads.
 
-Each output carries a res_high_po load RL of 8 kOhm to the midpoint VMID, which gives 19.6 dB at code 31 and a 20 MHz output pole with the 1 pF load. The loads are in parallel with PMOS current sources (pfet_01v8_lvt, 60/2) that carry the branch current, since RL carries no common-mode current.
+Each output carries a res_high_po load RL of 7.2 kOhm to the midpoint VMID, which gives 20.1 dB at code 31 and a 23 MHz output pole with the 1 pF load. The loads are in parallel with PMOS current sources (pfet_01v8_lvt, 120/2) that carry the branch current, since RL carries no common-mode current. Their width keeps VDSAT near 0.5 V at ff, 85 C, so at 1.71 V they stay saturated with 0.85 V across them and shunt RL with only 18 uS.
 
 The input common mode VS is taken between two 20 kOhm res_high_po sense resistors from INP to INN. A diode-connected replica of M2 (5/0.5, its own p-well) on a 10 kOhm resistor, fed 10 uA by fg_bias, sets VCMI = VGS(M2) + 0.1 V at the current density of code 31. The driving stage holds its output common mode at VCMI, so the source voltage of the followers stays near 0.1 V over process and temperature.
 
+The follower source sits only 0.1 to 0.14 V above VSS, so a common-mode error of the driver is a large share of it, and the gain follows. With the driver 25 mV above VCMI, code 0 rises by about 2.2 dB and code 31 by 0.3 dB (tt). This is inherent in a follower over a triode device and was not reduced. Instead the string puts code 0 low enough that the window of plus or minus 25 mV, which the interface allows, holds both gain rows at both supply edges (the project rows `gain_max_edges` and `gain_min_edges`).
+
 ## Load current and output common mode
 
-The branch current runs from 60 uA at code 0 to 250 uA at code 31. A tenth-scale replica of one branch (M1R 0.8/0.5 with VC on its gate, M2R 12/0.5 with VS on its gate) feeds the PMOS diode that sets VCP, and the loads mirror it about eleven times. The loads therefore carry the branch current at every code without a control loop.
+The branch current runs from 65 uA at code 0 to 300 uA at code 31. A sixth-scale replica of one branch (M1R, one 1.6 um finger of M1, with VC on its gate, and M2R 24/0.5 with VS on its gate) feeds the PMOS diode that sets VCP (20/2, in the 10 um fingers of the loads), and the loads mirror it six times. The loads therefore carry the branch current at every code without a control loop. Because M1R is exactly one finger of M1, its narrow-width threshold shift is that of M1, and the replica tracks the branch within 2.5 % from code 0 to 31 at tt, ss and ff.
 
-fg_cmfb trims what the replica misses. A degenerated NMOS pair compares VMID with VDD/2 from a res_high_po divider, and a symmetrical mirror output pushes or pulls up to 3 uA at VCP, centred at zero. Eight gate capacitors (20 pF) sit on VMID, which carries no differential signal, so the output common mode is the dominant pole of the loop and the replica diode is the second. The loop has at least 52 degrees of margin over codes 0, 16 and 31 at every corner (the `cmfb_stb` bench). Its gain is only moderate, so the output common mode sits 45 mV from VDD/2 at tt and 130 mV at ff (worst code), which costs gain at ff: 18.2 dB there in the `func` bench against 19.5 dB at tt. A detector on VMID pulls VCP down while VMID is under about 0.45 V, so the outputs cannot rest near VSS with the trim starved.
+fg_cmfb trims what the replica misses. A degenerated lvt NMOS pair compares VMID with VDD/2 from a res_high_po divider, and a symmetrical mirror output pushes or pulls up to 3 uA at VCP, centred at zero. The mirror diodes are pfet_01v8_lvt 4/1, so they need only about 0.5 V and leave the pair's drains above its sources at 1.71 V. Eight gate capacitors (20 pF) sit on VMID, which carries no differential signal, so the output common mode is the dominant pole of the loop and the replica diode is the second. The loop has at least 74 degrees of margin over codes 0, 16 and 31 at every corner (the `cmfb_stb` bench). The output common mode sits within 21 mV of VDD/2 at tt and 41 mV over every corner, supply edge and common-mode edge (worst code, the `ac` bench). A detector on VMID pulls VCP down while VMID is under about 0.45 V, so the outputs cannot rest near VSS with the trim starved.
 
 ## Gain control
 
 fg_dac holds a string of res_high_po segments (5.73 um wide) that carries 20 uA from TOP to one of four group sinks. fg_vcbuf, a two-stage Miller amplifier with an lvt PMOS input pair, drives TOP so that the tap selected by the code sits at VS. VC is a string node 750 ohm below TOP and above every tap, so VC - VS is 20 uA times the resistance from VC to the selected tap. No switch carries DC current, and an offset of fg_vcbuf moves every code alike.
 
-The tap resistances follow the gain the core measured against VC at tt, spaced for 0.8 dB a code from -5 dB at code 0 (VC - VS = 9.4 mV) to 19.8 dB at code 31 (525 mV). The tap tree is a binary tree of lvt transmission gates, one 2:1 selector a node. The string current comes from the constant-gm bias, I = 1/(K R^2), so K1 I R RL is a ratio of like devices and the gain law holds over process.
+The tap resistances follow the gain the core measured against VC at tt, spaced for about 0.8 dB a code from -7 dB at code 0 (VC - VS = 3.8 mV) to 20.1 dB at code 31 (520 mV). The tap tree is a binary tree of lvt transmission gates, one 2:1 selector a node. The string current comes from the constant-gm bias, I = 1/(K R^2), so K1 I R RL is a ratio of like devices and the gain law holds over process.
 
 With one sink at the end of the string, the bottom node would fall below what the sink needs at low codes (finding R10). The four group sinks sit at taps 15, 23, 27 and 31, and only the one below the selected tap is on, so the bottom stays above 0.44 V.
 
@@ -48,11 +50,19 @@ fg_testmux puts a buffered copy of VC, VMID (NMOS-input buffer), VS or the bias 
 |---|---|---|
 | Error amplifier drives VCP over the whole branch-current range | Load replica sets VCP, fg_cmfb trims it | The range and the loop bandwidth cannot both be met by one linear loop into 1 pF outputs |
 | pfet_01v8 loads | pfet_01v8_lvt loads | The replica's follower needs VCP above about 0.5 V |
-| Follower W/L at least ten times M1 | fifteen times | Af of 0.66 at code 31 for 19.6 dB |
-| VC R0 below the top, code 0 at the edge of triode | VC above every tap, code 0 at 9.4 mV above VS | The measured gain law puts -5 dB there |
+| Follower W/L at least ten times M1 | fifteen times | Af of 0.66 at code 31 for 20 dB |
+| VC R0 below the top, code 0 at the edge of triode | VC above every tap, code 0 at 3.8 mV above VS | The measured gain law puts -7 dB there, which keeps code 0 under 0 dB at ff with the driver 25 mV high |
 | One string sink | Four group sinks | The string bottom left no headroom at low codes |
 | fg_cmfb budget 0.10 mA | 0.02 mA | The trim needs only a few microamps |
 
+## Layout of the core
+
+layout/fg_core.py draws fg_core with gdstk (96 by 107 um). The resistors form one matched bank of res_high_po segments with dummy ends (sense resistors, loads and the VCMI resistor). The two M1 devices are interdigitated on one diffusion with dummies. Each follower and each replica sits in its own p-well pocket of one deep n-well, because every body is tied to its own source. Walls of n-well split the pockets, and the two replica pockets are of equal size, so the row is symmetrical. The PMOS loads are interdigitated with dummies, with the replica diode beside them. Every port is labelled on metal 3.
+
+Magic extracts each p-well pocket's junction to the deep n-well as an area capacitance only (0.12 fF/um2 on the grown p-well), with no diode. The schematic therefore carries no p-well diode either, and the extracted netlist carries 11 to 28 fF from each follower source to VDD.
+
+![Layout of fg_core](plots/fg_core_layout.png)
+
 ## Known limits
 
-The output common mode is off VDD/2 by up to about 0.13 V at ff. A second, integrating trim path removed that error, but the whole-circuit operating point then failed to converge, so it was taken out (see doc/failures.md). Newton needs `.nodeset` hints near the working point and often gmin stepping to find the operating point of the whole circuit.
+Newton needs `.nodeset` hints near the working point to find the operating point of the whole circuit. A supply ramp without hints reaches the same state (the `powerup` bench).

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that was taken. Figures are from schematic runs with `signoff sim` at the corner named.
+Each entry is a failure met while the circuit was built, with its cause and the fix that was taken. Figures are from `signoff sim` runs at the corner named, on schematics until the core was drawn and on the extracted core after that.
 
 ## Core and common-mode loop
 
@@ -10,15 +10,29 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Replica ratio 7 to 10 % low.** The narrow M1R (0.8 µm) conducts less per width than the 4 µm fingers of M1. Fix: the replica diode is 5.5 µm instead of 6 µm, so the loads mirror 10.9 times the replica.
 
-**Residual common-mode error of the proportional loop.** fg_cmfb only trims VCP proportionally, and the output common mode sits up to 0.1 V below VDD/2 at ss and 0.13 V above it at ff. An integrating second amplifier that trimmed VCP through a small PMOS against a fixed sink brought the error under 5 mV at all three corners (core and fg_cmfb alone). Not fixed: with it in place the whole circuit had no operating point at several codes, not even through ngspice's transient fallback, so it was taken out. The error stays listed in signoff/pending.
+**Residual common-mode error of the proportional loop.** fg_cmfb only trims VCP proportionally, and the output common mode sat up to 0.1 V below VDD/2 at ss and 0.13 V above it at ff. An integrating second amplifier that trimmed VCP through a small PMOS against a fixed sink brought the error under 5 mV at all three corners (core and fg_cmfb alone), but with it in place the whole circuit had no operating point at several codes, so it was taken out. The causes of the error were found later and fixed at the replica and in fg_cmfb (the three entries below), which leaves 41 mV at worst, so the integrating trim was not tried again.
 
-**More trim gain made ff worse.** To cut the common-mode error, the trim pair was given 2.4 times the transconductance (15 kOhm, later 30 kOhm with 6 uA tails) and 50 pF at VMID to keep the crossover. The core with ideal bias improved at ss and ff, but in the whole circuit the output common mode at ff rose to 213 mV and the gain at code 31 fell to 17.5 dB (15.3 dB in the `func` bench). The cause was not found in the time, so fg_cmfb went back to 72 kOhm, 3 uA tails and 20 pF.
+**More trim gain made ff worse.** To cut the common-mode error, the trim pair was given 2.4 times the transconductance (15 kOhm, later 30 kOhm with 6 uA tails) and 50 pF at VMID to keep the crossover. The core with ideal bias improved at ss and ff, but in the whole circuit the output common mode at ff rose to 213 mV and the gain at code 31 fell to 17.5 dB (15.3 dB in the `func` bench), so fg_cmfb went back to 72 kOhm, 3 uA tails and 20 pF. The likely cause is the headroom of the mirror diodes, found later (below), which larger tail currents make worse.
 
 **False operating point with the outputs near VSS.** At ss, codes 1, 3 and 5 converged to a state with VMID near 40 mV. There the tails of the fg_cmfb pair starve, so the trim cannot pull VCP down and the replica follower sits reversed. Fix: a common-mode start-up in fg_cmfb, a detector on VMID that pulls VCP down while VMID is under about 0.45 V and draws 0.2 uA otherwise.
 
 **MIM capacitors over the 30 µm side limit.** The 20 pF common-mode capacitor was drawn as 50 µm MIM squares. Fix: eight nfet_01v8 gate capacitors of 30 µm by 10 µm, and 27 µm MIM squares for the integrator.
 
-**Deep n-well junction model.** With the p-well junctions of the followers and replicas modelled by sky130_fd_pr__model__parasitic__diode_pw2dn, the gain at code 0 rose by 4 dB at ss and ff and the low-code steps shrank to 0.5 dB. A lone diode at the same bias drew no current, so the cause is not understood. The junctions stay modelled with sky130_fd_pr__diode_pw2nd_05v5, with which every figure in this project was taken. It is to be settled when the core is drawn and extracted.
+**Gain short at ff, 85 C and 1.71 V.** With resistors low the `ac` bench read 17.39 dB at code 31 against 18 dB (review case C1). The PMOS loads (60/2) had a VDSAT of 0.65 V with only 0.73 V across them, so each shunted RL with 59 uS against RL's 139 uS. Fix: loads of 120/2 (VDSAT 0.51 V, 18 uS), the branch 20 % wider (M1 9.6/0.5, M2 144/0.5) and RL 7.2 kOhm, which give 19.5 dB there and 23 MHz at tt.
+
+**Wider loads alone moved the output common mode by 250 mV.** With the loads at 120/2 and nothing else changed, the output common mode sat 204 mV low at ss and 254 mV high at ff, 1.71 V. The higher output impedance exposed the replica's error, which the proportional trim cannot remove. The narrow M1R (0.8 um) has a higher threshold than the 4 um fingers of M1, so the replica ran 11 to 26 % low at ss. Fix: M1 is drawn in 1.6 um fingers and M1R is exactly one of them, so the replica is a sixth of a branch and tracks it within 2.5 % (from 0.72 V to 1.4 V of VC at tt, ss and ff).
+
+**Trim pair starved at ss and stuck at ff, 1.71 V.** At ss the nfet_01v8 pair needed so much gate voltage that its tails sat in triode (1.3 uA of 3 uA). At ff and 1.71 V the pfet_01v8 1/2 mirror diodes needed about 1.4 V, so the drains of the pair fell below their sources and the trim gave 0.3 uA for a 170 mV error. Fix: an lvt pair and lvt mirror diodes of 4/1. The error is now 41 mV at worst over the corners, both supply edges and both common-mode edges.
+
+**Code 0 near 0 dB at ff.** With the driver's common mode 25 mV above VCMI, code 0 read -0.24 dB at ff and 1.89 V, with code 0 at 9.4 mV above VS. Fix: the first string segment is 190 ohm instead of 470 ohm, which puts code 0 at 3.8 mV and -1.35 dB in that case.
+
+**P-well junction models.** The first cut modelled each follower's p-well junction to the deep n-well with sky130_fd_pr__diode_pw2nd_05v5, which is the model of an n+ diffusion in p-well (about 0.79 fF/um2 at this bias) and not of this junction. With the junction model that belongs here, sky130_fd_pr__model__parasitic__diode_pw2dn, the gain at code 0 had risen by 4 dB at ss and ff. The cause is in the simulation of that model: with area=180 at ff, 85 C, 6.7 uA flowed into the diode at the follower source while only 4.6 pA left at its cathode, so Kirchhoff's current law failed at the element (a lone branch of M1 and M2 with a 0 V ammeter in series with the diode). At area=18 it drew 2.6 pA, as it should. The extra 6.7 uA through the follower raises its gm, which matters most at code 0, where the branch carries 65 uA. The pw2nd_05v5 model in turn has a series resistance near 1e-9 ohm, with which a supply ramp stopped on a tiny time step at 0.18 to 0.6 us in every integration setting tried. Fix: Magic extracts this junction as an area capacitance only (0.12 fF/um2, no diode), so the schematic carries no p-well diode and the extracted netlist carries the capacitance.
+
+**Core bench read 17.4 dB at ff.** The first core bench held VC 0.525 V above VS, its value at tt. At ff the string gives 0.70 V at code 31, so the bench understated the gain by 2.5 dB. Fix: the bench drives VC through fg_bias, fg_dac and fg_vcbuf as schematics at code 31, so VC follows the corner as in the product.
+
+**Layout, first checks.** LVS found four pw2nd_05v5 diodes in the schematic and none in the layout (the entry above). The first DRC run found gate contact bars of single-finger 0.15 um devices only 0.15 um wide (li.1, ct.4, met1.4), NPC of dummy gates 0.09 um from the bar's (npc.2), tap-ring corner contacts (licon.2) and resistor PSDM against ring PSDM (psdm.1). Fix: a 0.45 um bar under one NPC, contacts kept clear of ring corners and one PSDM over the resistor bank.
+
+**Planted circuit fault no longer reached the simulation.** The fault `core_load_length` shortened RL in spice/fg_core.spice. Once the whole circuit simulates the extracted core, that patch changes only the schematic that LVS compares, not what is simulated. Fix: the planted circuit fault is now a swapped input pair in fg_cmfb (`cmfb_trim_swapped`), which moves the output common mode by 760 to 870 mV at every corner.
 
 ## Bias
 
@@ -59,6 +73,8 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **Spikes on the test-mode output.** With a 5 ns step the output showed spikes of 5 mV on a 4 mV tone at code 0, so two steps read lower than the one before. Gear integration stopped on a tiny time step at a bridge edge instead. Fix: a 20 mV input, 1 ns edges on the output bridges, and a sine fit that drops outliers and fits again.
 
 **Load replica conducting in power-down.** With VC held and the input common mode still up, the replica branch drew about 25 uA in power-down (review case C2). Fix: fg_core takes PD and opens the replica with a series switch. The `pd` bench holds the input common mode of a second circuit at 0.6 V to show it (0.04 uA at ff, 85 C).
+
+**Test-bus buffers out of reach of a probe.** The buffers of fg_testmux were flat in the block, so a loop break needed a source inside the product netlist. Fix: each buffer is a subcircuit of its own in the same file (fg_testmux_nbuf and fg_testmux_pbuf). A deck that instantiates only those subcircuits failed with 'unknown subckt', because signoff copies a cell's netlist only into decks that instantiate the cell itself. The `tmux_stb` bench therefore also runs fg_testmux as a closed follower in four cases and reports their peaking.
 
 **Shared stability deck lost its operating point.** The two stability benches were merged into one include with both loop breaks as 0 V sources. At ss one code then had no operating point, although the circuit was unchanged, because the extra sources change Newton's path through a fragile DC solution. Not fixed: the two decks stay separate, each with only its own break, as they were when they passed at every corner.
 
