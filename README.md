@@ -1,6 +1,6 @@
 # freqgain
 
-freqgain is a fully differential low-noise variable-gain amplifier for one receive channel of a battery-powered handheld ultrasound chip, on SKY130 at 1.8 V. Its gain is set by NMOS devices in the triode region, each under a source follower, as in "A 0.35um-CMOS low noise VGA" (Chung and Han, translated title), Section II. A 5-bit code sets the gain from about -5 dB to about 19.5 dB in 0.8 dB steps. The amplifier powers down between transmit bursts and is back at its gain within a microsecond of release, and a production tester can step it through every code in a test mode.
+freqgain is a fully differential low-noise variable-gain amplifier for one receive channel of a battery-powered handheld ultrasound chip, on SKY130 at 1.8 V. Its gain is set by NMOS devices in the triode region, each under a source follower, as in "A 0.35um-CMOS low noise VGA" (Chung and Han, translated title), Section II. A 5-bit code sets the gain from about -7 dB to about 20 dB in steps of about 0.8 dB (tt). The amplifier powers down between transmit bursts and is back at its gain within a microsecond of release, and a production tester can step it through every code in a test mode.
 
 ```
  INP,INN ──50 Ω── fg_core: follower M2 over triode M1, a branch a side ── OUTP,OUTN (1 pF each)
@@ -15,7 +15,9 @@ freqgain is a fully differential low-noise variable-gain amplifier for one recei
 
 ## Results
 
-Figures from the whole circuit, simulated from its schematics with estimated wire loads (no layout is extracted yet), by `signoff run` at the three corners of the specification: tt (1.8 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and ff (1.89 V, 85 C, low). Each row gives the worst corner. The table below was written by `make datasheet` from the `signoff run` of commit ff57857 in a clean clone. Rows that are missed or not built are listed in `signoff/pending`.
+Figures from the whole circuit by `signoff run` at the three corners of the specification: tt (1.8 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and ff (1.89 V, 85 C, low). The core (fg_core) is simulated from its extracted layout, and every other block from its schematic with estimated wire loads. signoff calls such a mixed run "on the schematic", as the Status column shows. Each row gives the worst corner. The table below was written by `make datasheet` from the `signoff run` of commit COMMIT. Rows that are missed or not built are listed in `signoff/pending`.
+
+The drawn core alone passes DRC and LVS and gives 20.1 dB at tt, 20.0 dB at ss and 20.0 dB at ff, extracted, with VC set by the gain-control path at code 31 (`signoff run signoff/fg_core.toml`, which ends SIGNOFF PASS). The crossed cases of the specification are in doc/crossings.md.
 
 <!-- results start -->
 
@@ -51,6 +53,7 @@ Figures from the whole circuit, simulated from its schematics with estimated wir
 
 ![Gain against code](doc/plots/gain_vs_code.png)
 ![Wake-up at tt](doc/plots/wake_tt.png)
+![Layout of fg_core](doc/plots/fg_core_layout.png)
 
 ## Setting up and running
 
@@ -64,7 +67,7 @@ This passes the tests:
 
     make test
 
-CI runs `.ci/run`, which installs what it uses, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+CI runs `.ci/run`, which installs what it uses, builds the sequencer and draws the core, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Make targets
 
@@ -77,7 +80,9 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, then `signoff 
 | `make signoff` | `signoff run` on every configuration, as CI runs it |
 | `make datasheet` | plots into doc/plots and the results table of this page, from the last `make signoff` run |
 | `make testmode` | the Icarus bench of the sequencer, then the OpenROAD flow, which is not built yet, so it stops with an error |
-| `make layout`, `make model` | not built yet; they stop with an error that names the entry in `signoff/pending` |
+| `make layout` | draws fg_core into build/gds with layout/fg_core.py, then runs `signoff run signoff/fg_core.toml` (DRC, LVS, extraction and the core row) |
+| `make crossings` | the shortest bench of each block at the five crossed cases, outside CI, into doc/crossings.md (about 15 minutes on 8 cores) |
+| `make model` | not built yet; it stops with an error that names the entry in `signoff/pending` |
 
 ## Interface
 
@@ -99,4 +104,5 @@ The driving stage must hold its output common mode within 25 mV of VCMI and foll
 - doc/design.md: how the circuit works and why it is sized as it is
 - doc/design_review.rst: the review of the plan and the bench that covers each finding
 - doc/failures.md: design failures met while building, with cause and fix
+- doc/crossings.md: the crossed cases, written by `make crossings`
 - signoff/pending: every figure not met yet and every part not built yet

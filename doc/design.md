@@ -42,7 +42,7 @@ fg_bias is a constant-gm reference with an lvt NMOS core (K = 4) and a res_high_
 
 fg_sequencer passes GAIN and PD through combinationally while TEST_EN is low. When the synchronised TEST_EN rises, it latches TSEL, holds PD_INT low and CODE at 0 for 64 TCLK cycles, then steps CODE from 0 to 31 with 16 cycles a step and STROBE high in the last 4 cycles of each. Raw TEST_EN low clears it asynchronously, so a tester may stop TCLK before it leaves test mode.
 
-fg_testmux puts a buffered copy of VC, VMID (NMOS-input buffer), VS or the bias monitor (PMOS-input buffer) onto ATB through a 35 kOhm resistor, with 10 pF on the buffer output. Connecting 50 pF at either rail moves the selected node by less than 0.6 mV. The buffers draw current only while an enable is high.
+fg_testmux puts a buffered copy of VC, VMID (NMOS-input buffer), VS or the bias monitor (PMOS-input buffer) onto ATB through a 35 kOhm resistor, with 10 pF on the buffer output. Connecting 50 pF at either rail moves the selected node by less than 0.6 mV. The buffers draw current only while an enable is high. Each buffer is a unity-gain follower in a subcircuit of its own (fg_testmux_nbuf, fg_testmux_pbuf), so that the `tmux_stb` bench can open its loop. The 35 kOhm resistor and the 50 pF bus form a lead at the buffer output, which gives at least 104 degrees of margin at every corner.
 
 ## Departures from the plan
 
