@@ -15,7 +15,7 @@ freqgain is a fully differential low-noise variable-gain amplifier for one recei
 
 ## Results
 
-Figures from the whole circuit by `signoff run` at the three corners of the specification: tt (1.8 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and ff (1.89 V, 85 C, low). The core (fg_core) is simulated from its extracted layout, and every other block from its schematic with estimated wire loads. signoff calls such a mixed run "on the schematic", as the Status column shows. Each row gives the worst corner. The table below was written by `make datasheet` from the `signoff run` of commit COMMIT. Rows that are missed or not built are listed in `signoff/pending`.
+Figures from the whole circuit by `signoff run` at the three corners of the specification: tt (1.8 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and ff (1.89 V, 85 C, low). The core (fg_core) is simulated from its extracted layout, and every other block from its schematic with estimated wire loads. signoff calls such a mixed run "on the schematic", as the Status column shows. Each row gives the worst corner. The table below was written by `make datasheet` from the `signoff run` of commit 83b8d7c, whose circuit this release carries unchanged. Rows that are missed or not built are listed in `signoff/pending`.
 
 The drawn core alone passes DRC and LVS and gives 20.1 dB at tt, 20.0 dB at ss and 20.0 dB at ff, extracted, with VC set by the gain-control path at code 31 (`signoff run signoff/fg_core.toml`, which ends SIGNOFF PASS). The crossed cases of the specification are in doc/crossings.md.
 
@@ -23,23 +23,24 @@ The drawn core alone passes DRC and LVS and gives 20.1 dB at tt, 20.0 dB at ss a
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Maximum gain at 1 MHz (code 31) | at least 18 | 18.452 | dB | ff | 18.452 | 19.662 | met on the schematic |
-| Minimum gain at 1 MHz (code 0) | at most 0 | -2.3213 | dB | ff | -7.2759 | -2.3213 | met on the schematic |
-| Smallest rise in gain from one code to the next, over all 32 codes (two codes on one tap fail) | at least 0.01 | 0.53002 | dB | ff | 0.53002 | 0.72918 | met on the schematic |
-| -3 dB bandwidth at maximum gain | at least 15 | 20.087 | MHz | ss | 20.087 | 28.201 | met on the schematic |
-| -3 dB bandwidth at maximum gain, stretch target at typical | at least 25 | 22.56 | MHz | tt | 22.56 | 22.56 | missed on the schematic (stretch) |
-| Input-referred noise at 1 MHz and maximum gain, from .noise | at most 12 | 9.9487 | nV/rtHz | ff | 8.113 | 9.9487 | met on the schematic |
-| Input-referred noise at 1 MHz and maximum gain, stretch target at typical | at most 8 | 8.5782 | nV/rtHz | tt | 8.5782 | 8.5782 | missed on the schematic (stretch) |
-| THD at 0.5 Vppd output, 2 MHz, maximum gain | at most -40 | -50.911 | dBc | ff | -66.208 | -50.911 | met on the schematic |
-| THD at 0.5 Vppd output, 2 MHz, maximum gain, every mismatch sample at typical | at most -40 | -56.059 | dBc | tt sample 6 | -63.679 | -56.059 | met on the schematic |
-| Untrimmed differential output offset at maximum gain, standard deviation over mismatch (reported) | no limit | 13.278 | mV | tt, sigma of 10 samples | 13.278 | 13.278 | measured on the schematic (stretch) |
-| From power-down release to within 0.1 dB of final gain, at codes 0, 16 and 31 | at most 2 | 0.8 | us | ss | 0.4 | 0.8 | met on the schematic |
-| Supply power at maximum gain, from a transient | at most 1.6 | 1.2057 | mW | tt | 1.2057 | 1.2057 | met on the schematic |
-| Supply current in power-down at 85 C | at most 5 | 0.04416 | uA | ff temp=85 | 0.0018549 | 0.04416 | met on the schematic |
-| Whole circuit wakes from power-down with code 31 on the pins and amplifies a 1 MHz tone, from a transient | at least 18 | 18.229 | dB | ff | 18.229 | 19.658 | met on the schematic |
+| Maximum gain at 1 MHz (code 31) | at least 18 | 19.906 | dB | ff | 19.906 | 20.055 | met on the schematic |
+| Minimum gain at 1 MHz (code 0) | at most 0 | -2.7267 | dB | ff | -10.251 | -2.7267 | met on the schematic |
+| Smallest rise in gain from one code to the next, over all 32 codes (two codes on one tap fail) | at least 0.01 | 0.6089 | dB | ff | 0.6089 | 0.78799 | met on the schematic |
+| -3 dB bandwidth at maximum gain | at least 15 | 20.361 | MHz | ss | 20.361 | 26.372 | met on the schematic |
+| -3 dB bandwidth at maximum gain, stretch target at typical | at least 25 | 22.811 | MHz | tt | 22.811 | 22.811 | missed on the schematic (stretch) |
+| Input-referred noise at 1 MHz and maximum gain, from .noise | at most 12 | 9.5469 | nV/rtHz | ff | 8.0892 | 9.5469 | met on the schematic |
+| Input-referred noise at 1 MHz and maximum gain, stretch target at typical | at most 8 | 8.3596 | nV/rtHz | tt | 8.3596 | 8.3596 | missed on the schematic (stretch) |
+| THD at 0.5 Vppd output, 2 MHz, maximum gain | at most -40 | -59.274 | dBc | ff | -67.995 | -59.274 | met on the schematic |
+| THD at 0.5 Vppd output, 2 MHz, maximum gain, every mismatch sample at typical | at most -40 | -62.971 | dBc | tt sample 9 | -67.228 | -62.971 | met on the schematic |
+| Untrimmed differential output offset at maximum gain, standard deviation over mismatch (reported) | no limit | 19.353 | mV | tt, sigma of 10 samples | 19.353 | 19.353 | measured on the schematic (stretch) |
+| From power-down release to within 0.1 dB of final gain, at codes 0, 16 and 31 | at most 2 | 0.6 | us | ss | 0.4 | 0.6 | met on the schematic |
+| Supply power at maximum gain, from a transient | at most 1.6 | 1.4343 | mW | tt | 1.4343 | 1.4343 | met on the schematic |
+| Supply current in power-down at 85 C | at most 5 | 0.14216 | uA | ff temp=85 | 0.0037696 | 0.14216 | met on the schematic |
+| Whole circuit wakes from power-down with code 31 on the pins and amplifies a 1 MHz tone, from a transient | at least 18 | 19.901 | dB | ff | 19.901 | 20.052 | met on the schematic |
 | Test sequence on the whole circuit: missing strobes, wrong wake wait and steps whose output does not rise | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Output common-mode loop phase margin | at least 45 | 51.674 | deg | ff | 51.674 | 108.89 | met on the schematic |
-| Vc buffer loop phase margin, with its string and gate load | at least 45 | 58.408 | deg | ff | 58.408 | 76.158 | met on the schematic |
+| Output common-mode loop phase margin | at least 45 | 73.769 | deg | ff | 73.769 | 100.83 | met on the schematic |
+| Vc buffer loop phase margin, with its string and gate load | at least 45 | 58.765 | deg | ff | 58.765 | 76.708 | met on the schematic |
+| Test-bus buffer loop phase margin, worst of its buffers, with 50 pF on ATB | at least 45 | 104.75 | deg | tt | 104.75 | 105.44 | met on the schematic |
 | Bias current within 1% of final after a supply ramp and after power-down release | at most 1 | 0.35304 | us | ss | 0 | 0.35304 | met on the schematic |
 | Model maximum gain against the transistors, magnitude of the difference | at most 0.5 |  | dB |  |  |  | not measured |
 | Self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -47,7 +48,10 @@ The drawn core alone passes DRC and LVS and gives 20.1 dB at tt, 20.0 dB at ss a
 | Routing violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
 | Setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Largest distance of the output common mode from VDD/2 over the 32 codes | at most 100 | 129.85 | mV | ff | 45.041 | 129.85 | missed on the schematic |
+| Largest distance of the output common mode from VDD/2 over the 32 codes | at most 100 | 36.541 | mV | ff | 20.919 | 36.541 | met on the schematic |
+| Maximum gain at both supply edges, with the driver's common mode 25 mV either side of VCMI | at least 18 | 19.462 | dB | ff cm_offset=-0.025 vdd=1.71 | 19.462 | 20.53 | met on the schematic |
+| Minimum gain at both supply edges, with the driver's common mode 25 mV either side of VCMI | at most 0 | -1.3497 | dB | ff cm_offset=0.025 vdd=1.89 | -13.629 | -1.3497 | met on the schematic |
+| Gain at code 31 after a 10 us supply ramp with PD low and no node hints, against the ac bench | at most 0.1 | 0.00069807 | dB | ff | 0.00027509 | 0.00069807 | met on the schematic |
 
 <!-- results end -->
 

@@ -6,7 +6,7 @@ This guide explains how the circuit works and why its devices have the sizes the
 
 Each half of fg_core is one branch of "A 0.35um-CMOS low noise VGA" (Chung and Han, translated title), Section II, Fig. 1. The triode device M1 (nfet_01v8_lvt, 9.6/0.5 in six fingers of 1.6 um) has VC on its gate and its source at VSS. The follower M2 (nfet_01v8_lvt, 144/0.5) takes the input on its gate, drives the drain of M1 from its source and delivers the signal current at its drain, which is the output. M2 sits in its own isolated p-well with the body tied to its source, so it has no body effect.
 
-The branch transconductance is gds1 times the follower gain Af = gm2 / (gm2 + gds1), where gds1 is set by VC. At code 31 a branch carries 0.30 mA, gds1 is 2.6 mS, gm2 is 5.2 mS and Af is 0.66, so the transconductance is 1.7 mS. The two branches are independent (a pseudo-differential pair), so nothing subtracts from that transconductance. Input-referred noise is 8.3 nV/rtHz at 1 MHz, mostly from M1 and the loads.
+The branch transconductance is gds1 times the follower gain Af = gm2 / (gm2 + gds1), where gds1 is set by VC. At code 31 a branch carries 0.30 mA, gds1 is 2.6 mS, gm2 is 5.2 mS and Af is 0.66, so the transconductance is 1.7 mS. The two branches are independent (a pseudo-differential pair), so nothing subtracts from that transconductance. Input-referred noise is 8.4 nV/rtHz at 1 MHz, mostly from M1 and the loads.
 
 Each output carries a res_high_po load RL of 7.2 kOhm to the midpoint VMID, which gives 20.1 dB at code 31 and a 23 MHz output pole with the 1 pF load. The loads are in parallel with PMOS current sources (pfet_01v8_lvt, 120/2) that carry the branch current, since RL carries no common-mode current. Their width keeps VDSAT near 0.5 V at ff, 85 C, so at 1.71 V they stay saturated with 0.85 V across them and shunt RL with only 18 uS.
 
