@@ -13,17 +13,17 @@ XM1N SNN VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.5 nf=6 ad=1.39 as=1.86
 XM2P OUTN INP SNP SNP sky130_fd_pr__nfet_01v8_lvt w=144 l=0.5 nf=12 ad=20.88 as=24.36 pd=146.9 ps=171.4 $ gm/ID 19 at 0.3 mA for Af near 0.7
 XM2N OUTP INN SNN SNN sky130_fd_pr__nfet_01v8_lvt w=144 l=0.5 nf=12 ad=20.88 as=24.36 pd=146.9 ps=171.4 $ gm/ID 19 at 0.3 mA for Af near 0.7
 * Magic extracts each p-well to deep n-well junction as an area capacitance to VDD, not as a diode,
-* so the junctions XDWP, XDWN, XDWL and XDWR appear only in the extracted netlist.
+* so the schematic carries no junction and the extracted netlist carries the capacitance.
 
 * PMOS current-source loads
-XMLP OUTP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ VDSAT under 0.45 V at ff, 85 C, so the load stays saturated at 1.71 V
-XMLN OUTN VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ VDSAT under 0.45 V at ff, 85 C, so the load stays saturated at 1.71 V
+XMLP OUTP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ VDSAT near 0.5 V at ff, 85 C, saturated with 0.85 V across it at 1.71 V
+XMLN OUTN VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ VDSAT near 0.5 V at ff, 85 C, saturated with 0.85 V across it at 1.71 V
 
 * load replica, a sixth of one branch
 * The replica sets the load current at every code, so fg_cmfb only trims the mismatch. XSWL opens
 * it in power-down, because VC stays held and the input common mode may stay up.
 XM1R SNL VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.5 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ one finger of M1, so narrow-width shifts cancel
-XSWL VCP PDB DRL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ opens the replica in power-down, 7 mV at code 31
+XSWL VCP PDB DRL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ opens the replica in power-down, 14 mV at code 31
 XM2R DRL VS SNL SNL sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ M2 over 6
 XMLR VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ load over 6, same 10 um fingers
 
@@ -36,6 +36,6 @@ XRSP INP VS VSS sky130_fd_pr__res_high_po w=1.41 l=85 $ 20 kohm, negligible load
 XRSN INN VS VSS sky130_fd_pr__res_high_po w=1.41 l=85 $ 20 kohm, negligible load on 50 ohm
 
 * follower replica for the input common mode
-XMR VCMI VCMI SNR SNR sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ M2 density at 0.24 mA, code 31
+XMR VCMI VCMI SNR SNR sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ M2 density at 0.3 mA, code 31
 XRR SNR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm, 0.1 V at 10 uA
 .ends
