@@ -3,33 +3,37 @@
 
 import itertools
 import os
+import re
 import sys
+from pathlib import Path
 
 import gdstk
 
-# device sizes, named as in spice/fg_core.spice (um)
-DEVICES = {
-    "XMIP": dict(w=1, l=0.15, nf=1),
-    "XMIN": dict(w=0.65, l=0.15, nf=1),
-    "XM1P": dict(w=9.6, l=0.5, nf=6),
-    "XM1N": dict(w=9.6, l=0.5, nf=6),
-    "XM2P": dict(w=144, l=0.5, nf=12),
-    "XM2N": dict(w=144, l=0.5, nf=12),
-    "XMLP": dict(w=120, l=2, nf=12),
-    "XMLN": dict(w=120, l=2, nf=12),
-    "XM1R": dict(w=1.6, l=0.5, nf=1),
-    "XSWL": dict(w=8, l=0.15, nf=2),
-    "XM2R": dict(w=24, l=0.5, nf=2),
-    "XMLR": dict(w=20, l=2, nf=2),
-    "XMR": dict(w=5, l=0.5, nf=1),
-}
-RESISTORS = {
-    "XRLP": dict(w=1.41, l=30, segments=2),
-    "XRLN": dict(w=1.41, l=30, segments=2),
-    "XRSP": dict(w=1.41, l=85, segments=5),
-    "XRSN": dict(w=1.41, l=85, segments=5),
-    "XRR": dict(w=1.41, l=42.2, segments=2),
-}
+# sizes from the schematic, which LVS holds the layout to
+SCHEMATIC = Path(__file__).resolve().parent.parent / "spice" / "fg_core.spice"
+
+# resistor segments joined in metal 1
+SEGMENTS = {"XRLP": 2, "XRLN": 2, "XRSP": 5, "XRSN": 5, "XRR": 2}
+
+
+def read_sizes(path):
+    devices, resistors = {}, {}
+    for line in path.read_text().splitlines():
+        if not line.startswith("X"):
+            continue
+        name = line.split()[0]
+        size = {key: float(value) for key, value in re.findall(r"\b(w|l|nf)=([\d.]+)", line.split("$")[0])}
+        if "nf" in size:
+            devices[name] = dict(w=size["w"], l=size["l"], nf=int(size["nf"]))
+        elif name in SEGMENTS:
+            resistors[name] = dict(w=size["w"], l=size["l"], segments=SEGMENTS[name])
+    missing = set(SEGMENTS) - set(resistors)
+    if missing:
+        sys.exit(f"{path} has no resistor {', '.join(sorted(missing))}")
+    return devices, resistors
+
+
+DEVICES, RESISTORS = read_sizes(SCHEMATIC)
 
 # GDS layers of the SKY130 kit
 NWELL, DNWELL, DIFF, TAP = (64, 20), (64, 18), (65, 20), (65, 44)

@@ -76,7 +76,7 @@ def write_config(source):
     target = OUT / Path(source).name
     text = Path(source).read_text().rstrip("\n") + "\n\n# Crossed cases, run by make crossings\n"
     target.write_text(text + "".join(corner_table(case) for case in CASES))
-    return target, config
+    return target
 
 
 def prepare():
@@ -86,7 +86,7 @@ def prepare():
             configs[source] = {"error": f"{source} does not exist"}
             continue
         try:
-            target, config = write_config(source)
+            target = write_config(source)
         except (OSError, tomllib.TOMLDecodeError, RuntimeError) as error:
             configs[source] = {"error": f"{source} can't be copied: {error}"}
             continue
@@ -96,13 +96,13 @@ def prepare():
         if check.returncode != 0:
             configs[source] = {"error": f"signoff validate {target} failed: {message}"}
             continue
-        configs[source] = {"path": target, "about": {row["about"]: row["name"] for row in config.get("spec", []) if "about" in row}}
+        configs[source] = {"path": target}
     return configs
 
 
 def run(job, configs):
     case, (block, source, bench, schematic) = job
-    result = {"case": case["name"], "block": block, "bench": bench, "rows": [], "extracted": []}
+    result = {"case": case["name"], "block": block, "bench": bench, "table": "", "extracted": []}
     config = configs[source]
     if "error" in config:
         result.update(returncode=None, message=config["error"], seconds=0, failed=True)
@@ -134,24 +134,18 @@ def run(job, configs):
     message = own[0] if own else (lines[-1] if lines else "no output")
     result.update(returncode=returncode, message=message, seconds=seconds)
 
-    # Copy the rows that signoff judged
+    # Keep the table of the rows that signoff judged
     table = folder / "spec" / "table.md"
     if table.exists():
-        for line in table.read_text().splitlines()[2:]:
-            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-            if len(cells) == 8:
-                row, limit, worst, unit, where, _, _, status = cells
-                name = config["about"].get(row, row)
-                result["rows"].append({"name": name, "limit": limit, "worst": worst, "unit": unit, "where": where, "status": status})
+        result["table"] = table.read_text().strip()
 
     # Note the blocks that signoff took from a layout
     # The status column says "schematic" as soon as one block is a schematic, so read the netlists folder instead.
     result["extracted"] = sorted(path.stem for path in (folder / "netlists").glob("*.spice")
                                  if not path.name.endswith(".schematic.spice"))
 
-    ran = returncode == 0 or any(row["status"].startswith("missed") for row in result["rows"])
-    result["failed"] = not ran
-    print(f"crossings: {case['name']} {bench}: signoff exit {returncode} in {seconds:.0f} s, {len(result['rows'])} rows", flush=True)
+    result["failed"] = returncode != 0 and "missed" not in result["table"]
+    print(f"crossings: {case['name']} {bench}: signoff exit {returncode} in {seconds:.0f} s", flush=True)
     return result
 
 
@@ -214,13 +208,10 @@ def write_doc(results, circuit, minutes):
                 drawn.setdefault(", ".join(result["extracted"]), []).append(result["bench"])
         for cells, benches in drawn.items():
             lines += [f"These blocks were simulated from their extracted layout in {', '.join(benches)}: {cells}.", ""]
-        rows = [(result["bench"], row) for result in own for row in result["rows"]]
-        if rows:
-            lines += ["| Row | Bench | Limit | Figure | Unit | Where | Status |", "|---|---|---|---|---|---|---|"]
-            for bench, row in rows:
-                lines.append(f"| {row['name']} | {bench} | {row['limit']} | {row['worst']} | {row['unit']} | {row['where']} | {row['status']} |")
-            lines.append("")
-        ran = [result["bench"] for result in own if not result["failed"] and not result["rows"]]
+        for result in own:
+            if result["table"].count("\n") >= 2:
+                lines += [f"Rows read by {result['bench']}:", "", result["table"], ""]
+        ran = [result["bench"] for result in own if not result["failed"] and result["table"].count("\n") < 2]
         if ran:
             lines += [f"These benches ran with no row to judge: {', '.join(ran)}.", ""]
         if failed:
