@@ -1,0 +1,408 @@
+"""Gain and noise model of the freqgain core"""
+
+import argparse
+import csv
+from dataclasses import dataclass
+import math
+import os
+from pathlib import Path
+import sys
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import brentq, least_squares
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+CODES = 32
+SPOT_HZ = 1e6
+THD_HZ = 2e6
+OUTPUT_PPD = 0.5
+SOURCE_OHM = 50.0
+STEP_V = 0.05
+
+CODE_COLUMNS = ["code", "vc_minus_vs_mv", "gds1_us", "af", "gm_us", "rout_kohm", "gain_db",
+                "f3db_mhz", "noise_nv", "thermal_nv", "flicker_nv", "hd3_dbc"]
+DENSITY_COLUMNS = ["freq_hz", "total_nv", "thermal_nv", "flicker_nv"]
+
+
+class ModelError(Exception):
+    pass
+
+
+# Device law
+
+@dataclass(frozen=True)
+class Channel:
+    """EKV law of a long channel, source at 0 and body on source
+
+    I = Is (F(VP / Ut) - F((VP - n VDS) / Ut)) / (1 + theta q), with F(x) = ln^2(1 + e^(x / 2)),
+    VP = (VGS - VT) / n, Is = 2 n beta Ut^2 and q the smoothed overdrive. In strong inversion and
+    triode it is beta ((VGS - VT) VDS - n VDS^2 / 2), so beta is K1 of "A 0.35um-CMOS low noise VGA",
+    Section II, and the conductance is beta (VGS - VT - n VDS). In saturation the output conductance
+    is lambda I.
+    """
+    beta: float
+    vt: float
+    slope: float
+    theta: float
+    thermal_voltage: float
+    lambda_: float = 0.0
+
+
+def half_charge(x):
+    return np.logaddexp(0, x / 2) ** 2
+
+
+def channel_current(device, vgs, vds):
+    ut, n = device.thermal_voltage, device.slope
+    pinch = (vgs - device.vt) / n
+    overdrive = 2 * n * ut * np.logaddexp(0, (vgs - device.vt) / (2 * n * ut))
+    current = 2 * n * device.beta * ut ** 2 * (half_charge(pinch / ut) - half_charge((pinch - vds) / ut))
+    return current * (1 + device.lambda_ * vds) / (1 + device.theta * overdrive)
+
+
+def derivative(function, value, step=1e-5):
+    return (function(value + step) - function(value - step)) / (2 * step)
+
+
+def triode_conductance(device, vgs, vds):
+    """gds1, the conductance that the follower's source sees"""
+    return derivative(lambda v: channel_current(device, vgs, v), vds)
+
+
+def channel_conductance(device, vgs):
+    """Conductance at zero drain-source voltage, which sets the channel's thermal noise"""
+    return derivative(lambda v: channel_current(device, vgs, v), 0.0)
+
+
+def transconductance(device, vgs, vds):
+    return derivative(lambda v: channel_current(device, v, vds), vgs)
+
+
+# Branch
+
+@dataclass(frozen=True)
+class Branch:
+    """One half of the core at one code: triode M1 under follower M2, on its load"""
+    control: float      # VC - VS
+    common: float       # VS
+    source: float       # VSN
+    current: float
+    gds1: float
+    gm1: float
+    gch1: float
+    gm2: float
+    gds2: float
+
+
+def source_voltage(triode, follower, vc, vs, vout):
+    """VSN where M1's current equals the follower's"""
+    def balance(vsn):
+        return channel_current(triode, vc, vsn) - channel_current(follower, vs - vsn, vout - vsn)
+    if balance(0.0) * balance(vs) > 0:
+        raise ModelError(f"no source voltage balances the branch at VC {vc:.3f} V, VS {vs:.3f} V")
+    return brentq(balance, 0.0, vs, xtol=1e-9)
+
+
+def branch_point(triode, follower, control, common, vout):
+    vc = common + control
+    vsn = source_voltage(triode, follower, vc, common, vout)
+    return Branch(
+        control=control, common=common, source=vsn,
+        current=float(channel_current(triode, vc, vsn)),
+        gds1=float(triode_conductance(triode, vc, vsn)),
+        gm1=float(transconductance(triode, vc, vsn)),
+        gch1=float(channel_conductance(triode, vc)),
+        gm2=float(transconductance(follower, common - vsn, vout - vsn)),
+        gds2=float(triode_conductance(follower, common - vsn, vout - vsn)),
+    )
+
+
+def follower_gain(gm2, gds1):
+    """Af, the share of the input that reaches M1's drain"""
+    return gm2 / (gm2 + gds1)
+
+
+def branch_transconductance(branch):
+    """Gm = gds1 Af, the output current per volt at the follower's gate"""
+    return branch.gds1 * follower_gain(branch.gm2, branch.gds1)
+
+
+def output_resistance(load_resistance, load_conductance, branch):
+    """RL in parallel with the load's ro and the follower's ro raised by M1's degeneration"""
+    follower = branch.gds2 * branch.gds1 / (branch.gm2 + branch.gds1)
+    return 1 / (1 / load_resistance + load_conductance + follower)
+
+
+def output_pole(resistance, capacitance):
+    return 1 / (2 * math.pi * resistance * capacitance)
+
+
+def input_share(sense_resistance):
+    """The 50 ohm source against the input common-mode sense resistor"""
+    return sense_resistance / (sense_resistance + SOURCE_OHM)
+
+
+def voltage_gain(transconductance, resistance, share, pole, frequency):
+    return share * transconductance * resistance / math.hypot(1, frequency / pole)
+
+
+# Noise
+
+@dataclass(frozen=True)
+class NoiseCoefficients:
+    """Excess thermal factors, 1/f constants (V^2 m^2 Hz^(EF - 1)) and 1/f exponents of the branch's devices"""
+    gamma1: float
+    kf1: float
+    gamma2: float
+    kf2: float
+    gamma_load: float
+    kf_load: float
+    ef1: float = 1.0
+    ef2: float = 1.0
+    ef_load: float = 1.0
+
+
+@dataclass(frozen=True)
+class Geometry:
+    w1: float
+    l1: float
+    w2: float
+    l2: float
+    w_load: float
+    l_load: float
+
+
+def thermal_noise(branch, coefficients, load_resistance, load_gm, temperature):
+    """Input-referred thermal noise of one branch, V^2/Hz at the follower's gate"""
+    four_kt = 4 * BOLTZMANN * temperature
+    transconductance = branch_transconductance(branch)
+    triode = four_kt * coefficients.gamma1 * branch.gch1 / branch.gds1 ** 2
+    follower = four_kt * coefficients.gamma2 / branch.gm2
+    load = four_kt * (1 / load_resistance + coefficients.gamma_load * load_gm) / transconductance ** 2
+    return triode + follower + load
+
+
+def flicker_noise(branch, coefficients, geometry, load_gm, frequency):
+    """Input-referred 1/f noise of one branch, V^2/Hz at the follower's gate"""
+    transconductance = branch_transconductance(branch)
+    triode = (branch.gm1 / branch.gds1) ** 2 * coefficients.kf1 / (geometry.w1 * geometry.l1 * frequency ** coefficients.ef1)
+    follower = coefficients.kf2 / (geometry.w2 * geometry.l2 * frequency ** coefficients.ef2)
+    load = (load_gm ** 2 * coefficients.kf_load / (geometry.w_load * geometry.l_load * frequency ** coefficients.ef_load)
+            / transconductance ** 2)
+    return triode + follower + load
+
+
+def input_noise(branch_density, share, temperature):
+    """Differential input-referred density, V^2/Hz: two branches and the two 50 ohm sources"""
+    return 2 * branch_density / share ** 2 + 2 * 4 * BOLTZMANN * temperature * SOURCE_OHM
+
+
+# Linearity
+
+def differential_current(triode, follower, branch, swing, vout):
+    """Output current difference of the two branches for a differential input swing"""
+    vc = branch.common + branch.control
+
+    def one_side(delta):
+        vs = branch.common + delta
+        return channel_current(triode, vc, source_voltage(triode, follower, vc, vs, vout))
+    return np.array([one_side(x / 2) - one_side(-x / 2) for x in np.atleast_1d(swing)])
+
+
+def harmonic_ratio(transfer, amplitude, order=3, points=64):
+    """Harmonic of the given order against the fundamental, in dBc, for a sine through a static transfer"""
+    phase = 2 * math.pi * np.arange(points) / points
+    spectrum = np.abs(np.fft.rfft(transfer(amplitude * np.sin(phase))))
+    return 20 * math.log10(max(spectrum[order], 1e-30) / spectrum[1])
+
+
+def third_harmonic(triode, follower, branch, amplitude, vout):
+    """HD3 of the branch pair for a differential input amplitude"""
+    return harmonic_ratio(lambda swing: differential_current(triode, follower, branch, swing, vout), amplitude)
+
+
+# Fits
+
+def fit_channel(vgs, vds, current, temperature, lambda_=0.0):
+    """beta, VT, n and theta of the channel law, by relative least squares"""
+    vgs, vds, current = (np.asarray(values, dtype=float) for values in (vgs, vds, current))
+    if len(current) < 5 or np.any(current <= 0):
+        raise ModelError("channel fit needs at least five positive currents")
+    thermal_voltage = BOLTZMANN * temperature / CHARGE
+
+    def law(parameters):
+        return Channel(*parameters, thermal_voltage, lambda_)
+
+    def residual(parameters):
+        return channel_current(law(parameters), vgs, vds) / current - 1
+    result = least_squares(residual, [5e-3, 0.4, 1.3, 0.1], x_scale=[5e-3, 0.1, 0.1, 0.1],
+                           bounds=([1e-6, -0.5, 1.0, 0.0], [10, 1.5, 3.0, 5.0]))
+    if not result.success:
+        raise ModelError(f"channel fit failed: {result.message}")
+    return law(result.x)
+
+
+def fit_flicker(frequency, density):
+    """White level A, 1/f coefficient B and exponent EF of a density S = A + B / f^EF"""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if len(density) < 4 or np.any(density <= 0) or np.any(frequency <= 0):
+        raise ModelError("noise density or frequency is not positive")
+    reference = 1e6
+
+    # Fit in logarithms, so that every decade weighs alike
+    def residual(parameters):
+        log_white, log_flicker, exponent = parameters
+        model = np.exp(log_white) + np.exp(log_flicker) * (reference / frequency) ** exponent
+        return np.log(model / density)
+    guess = math.log(density.min())
+    result = least_squares(residual, [guess, guess, 1.0], bounds=([-np.inf, -np.inf, 0.5], [np.inf, np.inf, 1.5]))
+    if not result.success:
+        raise ModelError(f"noise fit failed: {result.message}")
+    log_white, log_flicker, exponent = result.x
+    return math.exp(log_white), math.exp(log_flicker) * reference ** exponent, exponent
+
+
+# Tables
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temperature: float
+    control: list          # VC - VS at each code
+    common: float          # VS
+    triode: Channel
+    follower: Channel
+    load_current: CubicSpline       # load current against its gate voltage
+    load_conductance: CubicSpline   # load ro^-1 against its gate voltage
+    load_resistance: float
+    sense_resistance: float
+    output_capacitance: float
+    coefficients: NoiseCoefficients = None
+    geometry: Geometry = None
+
+
+def load_point(corner, current):
+    """Gate voltage, transconductance and output conductance of the load at a current"""
+    gates = corner.load_current.x
+    lowest, highest = gates[0], gates[-1]
+    if not min(corner.load_current(lowest), corner.load_current(highest)) < current < max(
+            corner.load_current(lowest), corner.load_current(highest)):
+        raise ModelError(f"load sweep does not reach {current * 1e6:.1f} uA")
+    gate = brentq(lambda v: corner.load_current(v) - current, lowest, highest)
+    return gate, abs(float(corner.load_current(gate, 1))), float(corner.load_conductance(gate))
+
+
+def code_row(corner, code):
+    branch = branch_point(corner.triode, corner.follower, corner.control[code], corner.common, corner.vdd / 2)
+    _, load_gm, load_gds = load_point(corner, branch.current)
+    transconductance = branch_transconductance(branch)
+    resistance = output_resistance(corner.load_resistance, load_gds, branch)
+    pole = output_pole(resistance, corner.output_capacitance)
+    share = input_share(corner.sense_resistance)
+    gain = voltage_gain(transconductance, resistance, share, pole, SPOT_HZ)
+    thermal = input_noise(thermal_noise(branch, corner.coefficients, corner.load_resistance, load_gm,
+                                        corner.temperature), share, corner.temperature)
+    flicker = 2 * flicker_noise(branch, corner.coefficients, corner.geometry, load_gm, SPOT_HZ) / share ** 2
+    core_gain = transconductance * resistance / math.hypot(1, THD_HZ / pole)
+    amplitude = OUTPUT_PPD / 2 / core_gain
+    return {
+        "code": code,
+        "vc_minus_vs_mv": 1e3 * branch.control,
+        "gds1_us": 1e6 * branch.gds1,
+        "af": follower_gain(branch.gm2, branch.gds1),
+        "gm_us": 1e6 * transconductance,
+        "rout_kohm": resistance / 1e3,
+        "gain_db": 20 * math.log10(gain),
+        "f3db_mhz": pole / 1e6,
+        "noise_nv": 1e9 * math.sqrt(thermal + flicker),
+        "thermal_nv": 1e9 * math.sqrt(thermal),
+        "flicker_nv": 1e9 * math.sqrt(flicker),
+        "hd3_dbc": third_harmonic(corner.triode, corner.follower, branch, amplitude, corner.vdd / 2),
+    }
+
+
+def density_rows(corner, code=CODES - 1):
+    branch = branch_point(corner.triode, corner.follower, corner.control[code], corner.common, corner.vdd / 2)
+    _, load_gm, _ = load_point(corner, branch.current)
+    share = input_share(corner.sense_resistance)
+    thermal = input_noise(thermal_noise(branch, corner.coefficients, corner.load_resistance, load_gm,
+                                        corner.temperature), share, corner.temperature)
+    rows = []
+    for frequency in np.logspace(3, 8, 51):
+        flicker = 2 * flicker_noise(branch, corner.coefficients, corner.geometry, load_gm, frequency) / share ** 2
+        rows.append({"freq_hz": frequency, "total_nv": 1e9 * math.sqrt(thermal + flicker),
+                     "thermal_nv": 1e9 * math.sqrt(thermal), "flicker_nv": 1e9 * math.sqrt(flicker)})
+    return rows
+
+
+def write_csv(path, columns, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({name: (f"{value:.6g}" if isinstance(value, float) else value)
+                             for name, value in row.items()})
+
+
+def read_codes(path):
+    """Rows of a codes.csv, every column a number, codes 0 to 31 in order"""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != CODE_COLUMNS:
+            raise ModelError(f"{path}: header is not {','.join(CODE_COLUMNS)}")
+        rows = []
+        for number, row in enumerate(reader, start=2):
+            try:
+                rows.append({name: float(value) for name, value in row.items()})
+            except (TypeError, ValueError):
+                raise ModelError(f"{path}:{number}: not a number") from None
+    if [int(row["code"]) for row in rows] != list(range(CODES)):
+        raise ModelError(f"{path}: codes are not 0 to {CODES - 1} in order")
+    return rows
+
+
+def print_table(rows, stream=sys.stdout):
+    print(" ".join(f"{name:>14}" for name in CODE_COLUMNS), file=stream)
+    for row in rows:
+        print(" ".join(f"{row[name]:>14.4g}" if name != "code" else f"{int(row[name]):>14d}"
+                       for name in CODE_COLUMNS), file=stream)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command")
+    commands.add_parser("bench", help="simulate the blocks at the corner in SIGNOFF_*, fit, print figures")
+    show = commands.add_parser("show", help="print the 32-code table of a corner")
+    show.add_argument("folder", help="build/model/CORNER")
+    arguments = parser.parse_args(argv)
+
+    if arguments.command == "show":
+        rows = read_codes(Path(arguments.folder) / "codes.csv")
+        print(f"model of {arguments.folder}")
+        print_table(rows)
+        return 0
+
+    from freqgain import blocks
+    environment = blocks.Environment.from_signoff(os.environ)
+    return blocks.run_bench(environment)
+
+
+def command_line():
+    try:
+        return main()
+    except (ModelError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    # Take the package's own module, so that its ModelError is the one that blocks raises
+    from freqgain.model import command_line as package_command_line
+    sys.exit(package_command_line())
