@@ -150,18 +150,25 @@ def read_points(text, source):
     return [points[code] for code in range(model.CODES)]
 
 
-def fit_devices(environment, cards, common, control):
+def fit_devices(environment, cards, common, control, sources):
     """Fit the triode, follower and load laws from the device sweeps"""
     text = simulate(environment, "devices", cards)
     folder = environment.folder
     kelvin = environment.temperature + model.KELVIN
 
-    # Fit M1 over the gate and source voltages that the codes reach
+    # Fit M1 over the gate and source voltages that the codes reach, currents and conductances
     triode = read_columns(folder / "triode.txt", ["v(g1)", "v(d1)", "i(vd1)"])
-    vgs, vds, current = triode["v(g1)"], triode["v(d1)"], -triode["i(vd1)"]
+    gates, drains = np.unique(triode["v(g1)"].round(6)), np.unique(triode["v(d1)"].round(6))
+    if len(gates) * len(drains) != len(triode["scale"]):
+        raise ModelError("triode.txt is not a whole grid of gate and drain voltages")
+    current = -triode["i(vd1)"].reshape(len(drains), len(gates)).T
+    conductance = np.gradient(current, drains, axis=1)
+    vgs, vds = np.meshgrid(gates, drains, indexing="ij")
+    # Keep the band of drain voltages that the codes' own VSN passes through
+    path = np.interp(vgs, common + np.asarray(control), sources)
     low, high = common + min(control) - 0.05, common + max(control) + 0.1
-    keep = (vgs >= low) & (vgs <= high) & (vds <= 0.2)
-    m1 = model.fit_channel(vgs[keep], vds[keep], current[keep], kelvin)
+    keep = (vgs >= low) & (vgs <= high) & (np.abs(vds - path) <= 0.05)
+    m1 = model.fit_channel(vgs[keep], vds[keep], current[keep], kelvin, conductance=conductance[keep])
 
     # Fit M2 across the branch currents, with channel-length modulation from two drain voltages
     follower = read_columns(folder / "follower.txt", ["v(g2)", "i(vd2)", "i(vd2b)"])
@@ -223,8 +230,9 @@ def run_bench(environment):
     measured_pole = printed(text, "output_pole", "control")
 
     # Fit the devices and the output node
+    sources = [(point[2] + point[3]) / 2 for point in points]
     m1, m2, load_current, load_conductance, (load_resistance, sense_resistance) = fit_devices(
-        environment, cards, common, control)
+        environment, cards, common, control, sources)
     corner = model.Corner(
         name=environment.corner, vdd=environment.vdd, temperature=environment.temperature + model.KELVIN,
         control=control, common=common, triode=m1, follower=m2, load_current=load_current,

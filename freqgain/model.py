@@ -37,11 +37,12 @@ class ModelError(Exception):
 class Channel:
     """EKV law of a long channel, source at 0 and body on source
 
-    I = Is (F(VP / Ut) - F((VP - n VDS) / Ut)) / (1 + theta q), with F(x) = ln^2(1 + e^(x / 2)),
-    VP = (VGS - VT) / n, Is = 2 n beta Ut^2 and q the smoothed overdrive. In strong inversion and
-    triode it is beta ((VGS - VT) VDS - n VDS^2 / 2), so beta is K1 of "A 0.35um-CMOS low noise VGA",
-    Section II, and the conductance is beta (VGS - VT - n VDS). In saturation the output conductance
-    is lambda I.
+    I = Is (F(VP / Ut) - F((VP - n VDS) / Ut)) (1 + lambda VDS) / (1 + theta q), with
+    F(x) = ln^2(1 + e^(x / 2)), VP = (VGS - VT + sigma VDS) / n, Is = 2 n beta Ut^2 and q the smoothed
+    overdrive. In strong inversion and triode it is beta ((VGS - VT) VDS - n VDS^2 / 2), so beta is K1
+    of "A 0.35um-CMOS low noise VGA", Section II, and the conductance is beta (VGS - VT - n VDS).
+    sigma (drain-induced barrier lowering) keeps the conductance near the edge of saturation, where
+    M1 sits at the lowest codes.
     """
     beta: float
     vt: float
@@ -49,6 +50,7 @@ class Channel:
     theta: float
     thermal_voltage: float
     lambda_: float = 0.0
+    dibl: float = 0.0
 
 
 def half_charge(x):
@@ -57,8 +59,9 @@ def half_charge(x):
 
 def channel_current(device, vgs, vds):
     ut, n = device.thermal_voltage, device.slope
-    pinch = (vgs - device.vt) / n
-    overdrive = 2 * n * ut * np.logaddexp(0, (vgs - device.vt) / (2 * n * ut))
+    threshold = device.vt - device.dibl * vds
+    pinch = (vgs - threshold) / n
+    overdrive = 2 * n * ut * np.logaddexp(0, (vgs - threshold) / (2 * n * ut))
     current = 2 * n * device.beta * ut ** 2 * (half_charge(pinch / ut) - half_charge((pinch - vds) / ut))
     return current * (1 + device.lambda_ * vds) / (1 + device.theta * overdrive)
 
@@ -226,20 +229,33 @@ def third_harmonic(triode, follower, branch, amplitude, vout):
 
 # Fits
 
-def fit_channel(vgs, vds, current, temperature, lambda_=0.0):
-    """beta, VT, n and theta of the channel law, by relative least squares"""
+def fit_channel(vgs, vds, current, temperature, lambda_=0.0, conductance=None):
+    """beta, VT, n and theta of the channel law, by relative least squares on the currents
+
+    Given the conductance dI/dVDS at the same points, the fit also takes sigma and holds both.
+    """
     vgs, vds, current = (np.asarray(values, dtype=float) for values in (vgs, vds, current))
     if len(current) < 5 or np.any(current <= 0):
         raise ModelError("channel fit needs at least five positive currents")
+    if conductance is not None:
+        conductance = np.asarray(conductance, dtype=float)
+        if conductance.shape != current.shape or np.any(conductance <= 0):
+            raise ModelError("channel fit needs a positive conductance at every current")
     thermal_voltage = BOLTZMANN * temperature / CHARGE
 
     def law(parameters):
-        return Channel(*parameters, thermal_voltage, lambda_)
+        beta, vt, slope, theta, dibl = parameters
+        return Channel(beta, vt, slope, theta, thermal_voltage, lambda_, dibl)
 
     def residual(parameters):
-        return channel_current(law(parameters), vgs, vds) / current - 1
-    result = least_squares(residual, [5e-3, 0.4, 1.3, 0.1], x_scale=[5e-3, 0.1, 0.1, 0.1],
-                           bounds=([1e-6, -0.5, 1.0, 0.0], [10, 1.5, 3.0, 5.0]))
+        device = law(parameters)
+        errors = [channel_current(device, vgs, vds) / current - 1]
+        if conductance is not None:
+            errors.append(triode_conductance(device, vgs, vds) / conductance - 1)
+        return np.concatenate(errors)
+    highest_dibl = 1.0 if conductance is not None else 0.0
+    result = least_squares(residual, [5e-3, 0.4, 1.3, 0.1, 0.0], x_scale=[5e-3, 0.1, 0.1, 0.1, 0.01],
+                           bounds=([1e-6, -0.5, 1.0, 0.0, 0.0], [10, 1.5, 3.0, 5.0, max(highest_dibl, 1e-12)]))
     if not result.success:
         raise ModelError(f"channel fit failed: {result.message}")
     return law(result.x)

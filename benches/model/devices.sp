@@ -38,7 +38,7 @@ echo "load_resistance = $&load_resistance"
 echo "sense_resistance = $&sense_resistance"
 
 * sweep the triode device over the codes' gate and source voltages
-dc vg1 0.40 1.70 0.01 vd1 0.04 0.22 0.02
+dc vg1 0.40 1.70 0.01 vd1 0.02 0.32 0.01
 wrdata triode.txt v(g1) v(d1) i(vd1)
 
 * sweep the follower
