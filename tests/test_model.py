@@ -11,8 +11,8 @@ TEMPERATURE = 300.0
 UT = model.BOLTZMANN * TEMPERATURE / model.CHARGE
 
 
-def device(beta=5e-3, vt=0.45, slope=1.3, theta=0.1, lambda_=0.0):
-    return model.Channel(beta, vt, slope, theta, UT, lambda_)
+def device(beta=5e-3, vt=0.45, slope=1.3, theta=0.1, lambda_=0.0, dibl=0.0):
+    return model.Channel(beta, vt, slope, theta, UT, lambda_, dibl)
 
 
 def test_strong_inversion_triode_follows_the_square_law():
@@ -179,3 +179,14 @@ def test_device_cards_follow_the_schematic():
     assert blocks.size(cards["M1"], "w") == pytest.approx(9.6)
     assert blocks.size(cards["M2"], "l") == pytest.approx(0.5)
     assert cards["RL"].startswith("sky130_fd_pr__res_high_po")
+
+
+def test_channel_fit_with_conductance_recovers_barrier_lowering():
+    law = device(dibl=0.03)
+    gates, drains = np.meshgrid(np.linspace(0.6, 1.3, 15), np.linspace(0.05, 0.25, 9))
+    gates, drains = gates.ravel(), drains.ravel()
+    current = model.channel_current(law, gates, drains)
+    conductance = model.triode_conductance(law, gates, drains)
+    fitted = model.fit_channel(gates, drains, current, TEMPERATURE, conductance=conductance)
+    assert fitted.dibl == pytest.approx(0.03, abs=0.002)
+    assert fitted.beta == pytest.approx(law.beta, rel=0.01)
