@@ -10,12 +10,16 @@ AT := $(if $(TEMP),--at temp=$(TEMP))
 
 all: rtl gds
 
-# Sequencer for d_cosim
-rtl: build/fg_sequencer.vvp
+# Sequencer for d_cosim and the transistor benches
+rtl: build/fg_sequencer.vvp build/fg_sequencer_hd.spice
 
 build/fg_sequencer.vvp: rtl/fg_sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# Sequencer on sky130_fd_sc_hd for transistor-level benches
+build/fg_sequencer_hd.spice: rtl/fg_sequencer.sv scripts/sequencer_netlist.py
+	$(PYTHON) scripts/sequencer_netlist.py --spice $@
 
 # Self-checking bench of the sequencer, with its reset test
 logic: build/tb_fg_sequencer.vvp
@@ -24,6 +28,22 @@ logic: build/tb_fg_sequencer.vvp
 build/tb_fg_sequencer.vvp: benches/logic/tb_fg_sequencer.sv rtl/fg_sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# Same bench on the synthesised gates
+.PHONY: gates
+HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+gates: build/tb_fg_sequencer_gates.vvp
+	vvp -n $< > build/gates.log; status=$$?; cat build/gates.log; test $$status -eq 0
+	@grep -qx "failures = 0" build/gates.log && grep -qx "reset_unknowns = 0" build/gates.log \
+	  || { echo "make gates: the gate-level sequencer failed its bench" >&2; exit 1; }
+
+build/fg_sequencer_hd.v: rtl/fg_sequencer.sv scripts/sequencer_netlist.py
+	$(PYTHON) scripts/sequencer_netlist.py --verilog $@
+
+build/tb_fg_sequencer_gates.vvp: benches/logic/tb_fg_sequencer.sv build/fg_sequencer_hd.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o $@ $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v \
+	  build/fg_sequencer_hd.v benches/logic/tb_fg_sequencer.sv
 
 # gm/ID tables
 gmid:
@@ -59,10 +79,14 @@ build/gds/fg_core.gds: layout/fg_core.py
 layout: gds
 	signoff run signoff/fg_core.toml
 
-model flow:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@grep -n "^freqgain:" signoff/pending | grep -i "$@" >&2 || true
-	@exit 1
+# Model fitted from block simulations at one corner, with its 32-code tables
+model: gds
+	signoff sim $(CONFIG) model --corner $(CORNER) $(AT) --out build/signoff/model.$(CORNER)
+	$(PYTHON) -m freqgain.model show build/model/$(CORNER)
+
+# Sequencer through the stock OpenROAD flow, slow and fast corners
+flow:
+	scripts/flow.sh
 
 datasheet: rtl
 	PYTHONPATH=. $(PYTHON) scripts/datasheet.py
