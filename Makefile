@@ -63,6 +63,7 @@ signoff: rtl gds
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
+	  git describe --always --dirty > build/signoff/$$(basename $$config .toml)/commit.txt; \
 	done
 
 pending:
@@ -88,7 +89,8 @@ model: gds
 flow:
 	scripts/flow.sh
 
-datasheet: rtl
+# Datasheet and README results from the last make signoff and the model's tables
+datasheet: gds
 	PYTHONPATH=. $(PYTHON) scripts/datasheet.py
 
 # Shortest bench of each block at the crossed cases, outside CI

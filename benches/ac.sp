@@ -19,6 +19,8 @@ let gains = vector(32)
 let common = vector(32)
 let bw_mhz = 0
 let code = 0
+set wr_singlescale
+set wr_vecnames
 
 * start every code from a fresh operating point, so that no earlier solution leads Newton astray
 while code lt 32
@@ -33,6 +35,9 @@ while code lt 32
   meas ac gain find response at=1e6
   let const.gains[const.code] = gain
   echo "code $&code gain $&gain dB"
+  if code eq 0 | code eq 16 | code eq 31
+    wrdata response_code{$&code}.txt response
+  end
   if code eq 31
     let corner_db = gain - 3
     meas ac bw when response=corner_db fall=1

@@ -24,4 +24,13 @@ setplot noise1
 let density = onoise_spectrum[1] / $gain_value
 let vn_nv = density * 1e9
 echo "vn_nv = $&vn_nv"
+
+* input-referred density over the band, for the datasheet
+* Vin drives half of the differential input, so the density is twice inoise.
+noise v(outp, outn) vin dec 10 1e3 1e9
+setplot noise3
+let vn_density = 2 * inoise_spectrum
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt vn_density
 .endc

@@ -25,14 +25,16 @@ hand, which gave C1 and C2. The first cut was then run at more cases than its ow
      - Pseudo-differential pair of follower-over-triode branches. The followers are nfet_01v8_lvt in
        isolated p-wells with the body on the source, W/L 15 times that of M1. Every equation carries
        the follower gain Af (0.67 at code 31, tt).
-     - ``ac`` (gain_max) at every corner
+     - ``ac`` (gain_max) at every corner; ``model`` fits Af per code and holds model_agreement at
+       every corner
    * - R2
      - Standard-threshold followers and a noise budget without 1/f noise give 14 to 16 nV/rtHz
        against 12.
      - fatal
      - nfet_01v8_lvt for M1 and M2, PMOS loads at L = 2 um, every term referred through the real
        transconductance.
-     - ``noise`` at every corner (8.0 to 9.5 nV/rtHz, extracted core)
+     - ``noise`` at every corner (8.0 to 9.5 nV/rtHz, extracted core); the ``model`` noise table,
+       fitted per device with its own 1/f exponent, beside it in doc/datasheet.md
    * - R3
      - Follower drains add 0.42 pF to each output, so the output pole is 12.7 MHz at ss with high
        resistors.
@@ -86,7 +88,8 @@ hand, which gave C1 and C2. The first cut was then run at more cases than its ow
        ratio.
      - minor
      - Four group sinks, only the one below the selected group on, each with VDSAT under 0.1 V at ff.
-     - ``ac`` over all 32 codes at every corner (gain_monotonic)
+     - ``ac`` over all 32 codes at every corner (gain_monotonic); ``model`` over all 32 codes
+       (model_gain_monotonic, planted fault ``dac_taps_swapped``)
    * - R0
      - A string that only rises from VS leaves M1 above the edge of triode at code 0, so code 0 can
        sit above 0 dB.
@@ -187,5 +190,28 @@ hand, which gave C1 and C2. The first cut was then run at more cases than its ow
        plant.
      - minor
      - The table names only faults that signoff/freqgain.toml and signoff/fg_core.toml plant:
-       ``cmfb_trim_swapped``, ``sequencer_short_wait`` and ``core_follower_wells``.
+       ``cmfb_trim_swapped``, ``dac_taps_swapped``, ``sequencer_short_wait`` and
+       ``core_follower_wells``.
      - ``faults`` check of ``signoff run``
+
+The review also checked these cases and found no fault in them. Each is now run as named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Run that covers it
+   * - THD from the square law, about -78 dBc
+     - ``thd`` at every corner (transistors) and the model's HD3 table
+   * - Sequencer leakage in power-down under 1 uA
+     - ``pd`` at 85 C at every corner, with the sequencer synthesised onto sky130_fd_sc_hd and
+       simulated on transistors (its share is printed as ``i_logic_ua``); ``pd_flops_cleared``
+   * - The 64-cycle wait against the 2 us wake
+     - ``logic`` and ``gates`` (wait count), ``testmode`` at tt, ``wake`` at every corner
+   * - VC settling between a code step and its strobe
+     - ``testmode`` at tt (steps whose output does not rise)
+   * - The string's pole inside the fg_vcbuf loop
+     - ``vcbuf_stb`` at every corner, on the slowest tree path
+   * - CI time
+     - the time that ``.ci/run`` prints at each step

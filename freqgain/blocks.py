@@ -267,7 +267,8 @@ def run_bench(environment):
         "source_error_mv": 1e3 * source_error,
         "output_capacitance_pf": 1e12 * corner.output_capacitance,
     }
-    (target / "figures.txt").write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
+    origin = f"# model bench at {environment.corner}, run folder {environment.folder}\n"
+    (target / "figures.txt").write_text(origin + "".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
     print(f"model: wrote {target}", flush=True)
     model.print_table(rows)
     for name, value in figures.items():

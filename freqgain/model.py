@@ -12,19 +12,17 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq, least_squares
 
+from freqgain.tables import CODE_COLUMNS, CODES, DENSITY_COLUMNS, TableError, read_codes
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
-CODES = 32
 SPOT_HZ = 1e6
 THD_HZ = 2e6
 OUTPUT_PPD = 0.5
 SOURCE_OHM = 50.0
 STEP_V = 0.05
 
-CODE_COLUMNS = ["code", "vc_minus_vs_mv", "gds1_us", "af", "gm_us", "rout_kohm", "gain_db",
-                "f3db_mhz", "noise_nv", "thermal_nv", "flicker_nv", "hd3_dbc"]
-DENSITY_COLUMNS = ["freq_hz", "total_nv", "thermal_nv", "flicker_nv"]
 
 
 class ModelError(Exception):
@@ -364,26 +362,6 @@ def write_csv(path, columns, rows):
                              for name, value in row.items()})
 
 
-def read_codes(path):
-    """Rows of a codes.csv, every column a number, codes 0 to 31 in order"""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such file")
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames != CODE_COLUMNS:
-            raise ModelError(f"{path}: header is not {','.join(CODE_COLUMNS)}")
-        rows = []
-        for number, row in enumerate(reader, start=2):
-            try:
-                rows.append({name: float(value) for name, value in row.items()})
-            except (TypeError, ValueError):
-                raise ModelError(f"{path}:{number}: not a number") from None
-    if [int(row["code"]) for row in rows] != list(range(CODES)):
-        raise ModelError(f"{path}: codes are not 0 to {CODES - 1} in order")
-    return rows
-
-
 def print_table(rows, stream=sys.stdout):
     print(" ".join(f"{name:>14}" for name in CODE_COLUMNS), file=stream)
     for row in rows:
@@ -413,7 +391,7 @@ def main(argv=None):
 def command_line():
     try:
         return main()
-    except (ModelError, OSError) as error:
+    except (ModelError, TableError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

@@ -1,92 +1,652 @@
 #!/usr/bin/env python3
-"""Datasheet plots and results table from the last sign-off run"""
+"""freqgain datasheet"""
 
 import argparse
+import hashlib
+import json
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import numpy as np
 
-from freqgain import measure
+from freqgain import measure, tables
 
 START = "<!-- results start -->"
 END = "<!-- results end -->"
+CONFIG = Path("signoff/freqgain.toml")
+CORNERS = ("tt", "ss", "ff")
+RESPONSE_CODES = (0, 16, 31)
+WAKE_CODES = (31, 16, 0)
+THD_TONE_HZ = 2e6
+WAKE_RELEASE_S = 14e-6
+SIZE = (6, 3.6)
+DPI = 100
+LAYOUT_PIXELS = (600, 735)
+
+# Sources of the command benches
+COMMAND_SOURCES = {"model": "model", "logic": "RTL in Icarus", "gates": "gates in Icarus", "flow": "OpenROAD flow"}
 
 
-def read_gains(log):
-    gains = {}
-    for line in log.read_text().splitlines():
-        match = re.match(r"code (\d+) gain (\S+) dB", line)
-        if match:
-            gains[int(match[1])] = float(match[2])
-    if len(gains) != 32:
-        sys.exit(f"datasheet: {log} holds {len(gains)} of 32 codes")
-    return [gains[code] for code in range(32)]
+class DataError(Exception):
+    pass
 
 
-def plot_gain(spec, target):
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for corner in ("tt", "ss", "ff"):
-        log = spec / "ac" / corner / "run.log"
-        if not log.exists():
-            sys.exit(f"datasheet: no AC run at {corner} in {spec}")
-        axes.plot(range(32), read_gains(log), marker=".", label=corner)
+def fail(problems):
+    for problem in problems:
+        print(f"datasheet: {problem}", file=sys.stderr)
+    sys.exit(1)
+
+
+class Run:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.spec = self.folder / "spec"
+        if not self.spec.is_dir():
+            raise DataError(f"{self.folder}: no sign-off run here (no spec folder); run make signoff first")
+        self.commit = None
+        self.inputs = {}
+        report = self.folder / "report.json"
+        if report.is_file():
+            try:
+                data = json.loads(report.read_text())
+            except json.JSONDecodeError as error:
+                raise DataError(f"{report}: not JSON ({error})") from None
+            self.commit = data.get("commit")
+            self.inputs = data.get("inputs", {})
+        stamp = self.folder / "commit.txt"
+        if self.commit is None and stamp.is_file():
+            self.commit = stamp.read_text().strip() or None
+
+    @property
+    def label(self):
+        return f"run {self.folder}" + (f", commit {self.commit}" if self.commit else "")
+
+    def benches(self):
+        return sorted(path.name for path in self.spec.iterdir() if path.is_dir())
+
+    def file(self, bench, corner, name):
+        path = self.spec / bench / corner / name
+        if not path.is_file():
+            raise DataError(f"{path}: no such file; the {bench} bench at {corner} must be rerun with the present deck")
+        return path
+
+    def changed_inputs(self):
+        """Return the recorded inputs whose present content differs from the run's."""
+        changed = []
+        for name, digest in self.inputs.items():
+            path = Path(name)
+            if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+                changed.append(name)
+        return changed
+
+    def source(self, bench, netlist="schematic"):
+        """Return whether a bench simulated the extracted core, schematics only, or no cell."""
+        decks = sorted((self.spec / bench).glob("*/cells.spice"))
+        if not decks:
+            raise DataError(f"{self.spec / bench}: no run with a cells.spice")
+        kinds = set()
+        for deck in decks:
+            text = deck.read_text()
+            extracted = tuple(sorted(set(re.findall(r"^\* (\w+), extracted", text, re.MULTILINE))))
+            kinds.add((extracted, bool(re.search(r"^\.subckt ", text, re.MULTILINE | re.IGNORECASE))))
+        if len(kinds) != 1:
+            raise DataError(f"{self.spec / bench}: its runs simulated different netlists")
+        extracted, cells = kinds.pop()
+        if bench in COMMAND_SOURCES:
+            return COMMAND_SOURCES[bench]
+        if netlist == "layout" and extracted:
+            return "extracted layout"
+        if extracted == ("fg_core",):
+            return "extracted core"
+        if extracted:
+            return "extracted " + ", ".join(extracted)
+        if cells:
+            return "schematic"
+        raise DataError(f"{self.spec / bench}: simulates no cell, and its source is not known")
+
+
+# Run data
+
+
+def load_config(path):
+    if not path.is_file():
+        raise DataError(f"{path}: no such file")
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    included = config.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        inner = load_config(Path(name))
+        config["spec"] = config.get("spec", []) + inner.get("spec", [])
+    return config
+
+
+def read_table(path):
+    """Return the rows of signoff's table.md as dicts keyed by its header."""
+    if not path.is_file():
+        raise DataError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 2:
+        raise DataError(f"{path}: no table")
+
+    def cells(line):
+        return [cell.strip().replace(r"\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
+
+    header = cells(lines[0])
+    for name in ("Row", "Limit", "Status"):
+        if name not in header:
+            raise DataError(f"{path}:1: no {name} column")
+    rows = []
+    for number, line in enumerate(lines[2:], start=3):
+        fields = cells(line)
+        if len(fields) != len(header):
+            raise DataError(f"{path}:{number}: {len(fields)} cells, expected {len(header)}")
+        rows.append(dict(zip(header, fields)))
+    return rows
+
+
+def where_parts(where):
+    corner, _, extra = where.partition(" ")
+    return corner.rstrip(","), extra.strip()
+
+
+def conditions(wheres):
+    corners = list(dict.fromkeys(where_parts(where)[0] for where in wheres))
+    extras = [extra for extra in dict.fromkeys(where_parts(where)[1] for where in wheres) if extra]
+    text = ", ".join(corners)
+    if extras and all(re.fullmatch(r"sample \d+", extra) for extra in extras):
+        return f"{text} ({len(extras)} mismatch samples)"
+    if len(extras) == 1:
+        return f"{text} ({extras[0].replace('=', ' ')})"
+    if extras:
+        settings = {}
+        for extra in extras:
+            for pair in extra.split():
+                name, _, value = pair.partition("=")
+                settings.setdefault(name, []).append(value)
+        words = [f"{name} {' and '.join(dict.fromkeys(values))}" for name, values in settings.items()]
+        return f"{text} ({', '.join(words)})"
+    return text
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def results(run, config):
+    """Return the rows of the results table, from the run's table.md and values.csv."""
+    table = read_table(run.spec / "table.md")
+    values = tables.read_values(run.spec / "values.csv")
+    specs = {(spec.get("about") or spec["name"]): spec for spec in config.get("spec", [])}
+    rows = []
+    for line in table:
+        spec = specs.get(line["Row"])
+        if spec is None:
+            raise DataError(f"{run.spec / 'table.md'}: row {line['Row']!r} is in no [[spec]] of {CONFIG}")
+        measured = [value for value in values if value["row"] == spec["name"]]
+        row = {"about": line["Row"], "limit": line["Limit"], "unit": spec.get("unit", ""),
+               "status": line["Status"], "least": "", "typical": "", "greatest": "", "over": "", "source": ""}
+        if measured:
+            numbers = [value["value"] for value in measured]
+            typical = [value["value"] for value in measured if where_parts(value["where"])[0] == "tt"]
+            row["least"], row["greatest"] = number(min(numbers)), number(max(numbers))
+            if len(typical) == 1:
+                row["typical"] = number(typical[0])
+            elif typical:
+                row["typical"] = f"{number(min(typical))} to {number(max(typical))}"
+            row["over"] = conditions([value["where"] for value in measured])
+            netlists = {value["netlist"] for value in measured}
+            if len(netlists) != 1:
+                raise DataError(f"{run.spec / 'values.csv'}: {spec['name']} has values on {', '.join(sorted(netlists))} netlists")
+            row["source"] = run.source(spec["figure"].split(".")[0], netlists.pop())
+        rows.append(row)
+    return rows, values
+
+
+def figure_value(values, name, corner="tt"):
+    found = [value["value"] for value in values if value["row"] == name and value["where"] == corner]
+    if len(found) != 1:
+        raise DataError(f"values.csv holds {len(found)} values of {name} at {corner}, expected one")
+    return found[0]
+
+
+def printed_figure(path, name):
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", path.read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise DataError(f"{path}: {len(found)} lines '{name} = ...', expected one")
+    return float(found[0])
+
+
+def bench_data(run):
+    """Read every bench output that the plots need, and check it against the printed figures."""
+    data = {"gains": {}, "responses": {}}
+    for corner in CORNERS:
+        data["gains"][corner] = tables.read_code_gains(run.file("ac", corner, "run.log"))
+    for code in RESPONSE_CODES:
+        data["responses"][code] = tables.read_sweep(run.file("ac", "tt", f"response_code{code}.txt"))
+
+    # Check the noise density against the printed figure
+    density = tables.read_sweep(run.file("noise", "tt", "noise_density.txt"))
+    if "vn_density" not in density:
+        raise DataError(f"{run.file('noise', 'tt', 'noise_density.txt')}: no vn_density column")
+    vn_nv = printed_figure(run.file("noise", "tt", "run.log"), "vn_nv")
+    at_1mhz = 1e9 * np.interp(6.0, np.log10(density["frequency"]), density["vn_density"])
+    if abs(at_1mhz / vn_nv - 1) > 1e-3:
+        raise DataError(f"noise density at 1 MHz is {at_1mhz:.4g} nV/rtHz, but the bench printed vn_nv = {vn_nv}")
+    data["density"], data["vn_nv"] = density, vn_nv
+
+    # Check the spectrum against the printed THD
+    thd = measure.read_wrdata(run.file("thd", "tt", "thd.txt"))
+    if "vout" not in thd:
+        raise DataError(f"{run.file('thd', 'tt', 'thd.txt')}: no vout column")
+    settle = (thd["time"][0] + thd["time"][-1]) / 2
+    thd_dbc, _ = measure.thd(thd["time"], thd["vout"], THD_TONE_HZ, settle)
+    printed = printed_figure(run.file("thd", "tt", "post.log"), "thd_dbc")
+    if abs(thd_dbc - printed) > 0.01:
+        raise DataError(f"THD from thd.txt is {thd_dbc:.3f} dBc, but the bench printed thd_dbc = {printed}")
+    data["thd"], data["thd_settle"], data["thd_dbc"] = thd, settle, thd_dbc
+    data["thd_cycles"] = measure.whole_cycles(thd["time"], THD_TONE_HZ, settle)[1]
+
+    data["wake"] = measure.read_wrdata(run.file("wake", "tt", "wake.txt"))
+    for code in WAKE_CODES:
+        if f"vout{code}" not in data["wake"]:
+            raise DataError(f"{run.file('wake', 'tt', 'wake.txt')}: no vout{code} column")
+    data["sources"] = {bench: run.source(bench) for bench in ("ac", "noise", "thd", "wake")}
+    return data
+
+
+def read_models(folder):
+    models, problems = {}, []
+    for corner in CORNERS:
+        try:
+            models[corner] = tables.read_model(folder, corner)
+        except tables.TableError as error:
+            problems.append(f"{error}; run make model")
+    return models, problems
+
+
+# Plots
+
+
+def start_plot():
+    return plt.subplots(figsize=SIZE, dpi=DPI)
+
+
+def finish_plot(figure, axes, title, run, target):
+    axes.set_title(f"{title}\n{run.label}", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+    print(f"datasheet: wrote {target}")
+
+
+def plot_gain(data, run, target):
+    figure, axes = start_plot()
+    for corner in CORNERS:
+        axes.plot(range(32), data["gains"][corner], marker=".", label=corner)
     axes.axhline(18, color="grey", linestyle=":")
     axes.axhline(0, color="grey", linestyle=":")
     axes.set_xlabel("gain code")
     axes.set_ylabel("gain at 1 MHz (dB)")
-    axes.set_title("Gain against code, extracted core")
-    axes.grid(True, alpha=0.3)
     axes.legend()
-    figure.tight_layout()
-    figure.savefig(target)
-    print(f"datasheet: wrote {target}")
+    finish_plot(figure, axes, f"Gain against code, {data['sources']['ac']}", run, target)
 
 
-def plot_wake(spec, target):
-    data = measure.read_wrdata(spec / "wake" / "tt" / "wake.txt")
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for name in ("vout31", "vout16", "vout0"):
-        axes.plot(data["time"] * 1e6, data[name] * 1e3, linewidth=0.6, label=name.replace("vout", "code "))
-    axes.axvline(14, color="grey", linestyle=":")
+def plot_response(data, run, target):
+    figure, axes = start_plot()
+    for code in reversed(RESPONSE_CODES):
+        response = data["responses"][code]
+        axes.semilogx(response["frequency"], response["response"], label=f"code {code}")
+    axes.set_xlim(1e5, 1e9)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("differential gain (dB)")
+    axes.legend(loc="lower left")
+    finish_plot(figure, axes, f"Frequency response at tt, {data['sources']['ac']}", run, target)
+
+
+def plot_noise(data, run, model, model_folder, target):
+    figure, axes = start_plot()
+    density = data["density"]
+    axes.loglog(density["frequency"], 1e9 * np.array(density["vn_density"]), label=f"{data['sources']['noise']}, .noise")
+    axes.plot([1e6], [data["vn_nv"]], "o", color="C0", label=f"{data['vn_nv']:.2f} nV/rtHz at 1 MHz")
+    if model is not None:
+        axes.loglog(model["freq_hz"], model["total_nv"], "--", color="C1", label=f"model ({model_folder}/tt)")
+        axes.loglog(model["freq_hz"], model["thermal_nv"], ":", color="C1", linewidth=0.8, label="model thermal")
+        axes.loglog(model["freq_hz"], model["flicker_nv"], "-.", color="C1", linewidth=0.8, label="model 1/f")
+    axes.set_ylim(bottom=0.5e9 * min(density["vn_density"]))
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input-referred noise (nV/rtHz)")
+    axes.legend(fontsize=8)
+    finish_plot(figure, axes, "Input-referred noise at tt, code 31", run, target)
+
+
+def plot_thd(data, run, target, points_per_cycle=64):
+    thd = data["thd"]
+
+    # Resample whole cycles as the THD measurement does
+    start, cycles = measure.whole_cycles(thd["time"], THD_TONE_HZ, data["thd_settle"])
+    points = cycles * points_per_cycle
+    samples = measure.resample(thd["time"], thd["vout"], start, start + cycles / THD_TONE_HZ, points)
+    spectrum = np.abs(np.fft.rfft(samples)) / points
+    frequency = np.arange(len(spectrum)) * THD_TONE_HZ / cycles
+    level = 20 * np.log10(np.maximum(spectrum, 1e-30) / spectrum[cycles])
+
+    figure, axes = start_plot()
+    inside = frequency <= 10.5 * THD_TONE_HZ
+    axes.vlines(frequency[inside] / 1e6, -200, level[inside], linewidth=1.5)
+    axes.set_ylim(max(-160, level[inside][1:].min() - 10), 5)
+    axes.set_xlim(-0.5, 10.5 * THD_TONE_HZ / 1e6)
+    axes.set_xlabel(f"frequency (MHz), {cycles} whole cycles of the 2 MHz tone, rectangular window")
+    axes.set_ylabel("level (dBc)")
+    axes.text(0.98, 0.92, f"THD {data['thd_dbc']:.1f} dBc at 0.5 Vppd", transform=axes.transAxes, ha="right")
+    finish_plot(figure, axes, f"Output spectrum at tt, code 31, {data['sources']['thd']}", run, target)
+
+
+def plot_wake(data, run, target):
+    wake = data["wake"]
+    figure, axes = start_plot()
+    for code in WAKE_CODES:
+        axes.plot(wake["time"] * 1e6, wake[f"vout{code}"] * 1e3, linewidth=0.6, label=f"code {code}")
+    axes.axvline(WAKE_RELEASE_S * 1e6, color="grey", linestyle=":")
     axes.set_xlim(12, 18)
     axes.set_xlabel("time (us), power-down released at 14 us")
     axes.set_ylabel("differential output (mV)")
-    axes.set_title("Wake-up at tt, extracted core")
     axes.legend(loc="lower left")
-    figure.tight_layout()
-    figure.savefig(target)
+    finish_plot(figure, axes, f"Wake-up at tt, {data['sources']['wake']}", run, target)
+
+
+def plot_layout(gds, target):
+    try:
+        from klayout import lay
+    except ImportError:
+        raise DataError("the klayout Python module is needed to draw the layout") from None
+    view = lay.LayoutView()
+    view.load_layout(str(gds), 0)
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.zoom_fit()
+    view.save_image(str(target), *LAYOUT_PIXELS)
     print(f"datasheet: wrote {target}")
 
 
-def results_table(spec):
-    table = spec / "table.md"
-    if not table.exists():
-        sys.exit(f"datasheet: {table} is missing")
-    return "\n".join([START, "", table.read_text().strip(), "", END])
+# Datasheet text
+
+
+def markdown_table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def block_diagram(readme):
+    match = re.search(r"^```\n(.*?)^```$", readme, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise DataError("README.md has no block diagram")
+    return f"```\n{match[1]}```"
+
+
+def run_rows(result_run, bench_run, model_folder):
+    used = "results table"
+    if bench_run.folder == result_run.folder:
+        used += ", plots and transistor gain per code"
+    rows = [[f"`{result_run.folder}`", result_run.commit or "not recorded", used]]
+    if bench_run.folder != result_run.folder:
+        rows.append([f"`{bench_run.folder}`", bench_run.commit or "not recorded",
+                     f"plots of the {', '.join(bench_run.benches())} benches and transistor gain per code"])
+    origin = tables.read_origin(Path(model_folder) / "tt" / "figures.txt")
+    rows.append([f"`{model_folder}`", origin or "not recorded", "model tables and the model's noise curve"])
+    return rows
+
+
+def code_tables(models, gains):
+    gain_rows, noise_rows = [], []
+    for code in range(32):
+        typical = models["tt"]["codes"][code]
+        gain_rows.append([
+            code, f"{typical['vc_minus_vs_mv']:.1f}", f"{typical['gain_db']:.2f}", f"{gains[code]:.2f}",
+            f"{typical['gain_db'] - gains[code]:+.2f}",
+            f"{models['ss']['codes'][code]['gain_db']:.2f}", f"{models['ff']['codes'][code]['gain_db']:.2f}",
+        ])
+        noise_rows.append([
+            code, f"{typical['noise_nv']:.2f}", f"{typical['thermal_nv']:.2f}", f"{typical['flicker_nv']:.2f}",
+            f"{models['ss']['codes'][code]['noise_nv']:.2f}", f"{models['ff']['codes'][code]['noise_nv']:.2f}",
+            f"{typical['f3db_mhz']:.1f}", f"{typical['hd3_dbc']:.1f}",
+        ])
+    return gain_rows, noise_rows
+
+
+def agreement_rows(models, values):
+    rows = []
+    for corner in CORNERS:
+        figures = models[corner]["figures"]
+        rows.append([
+            corner, f"{figures['gain_max_db']:.2f}", f"{figures['transistor_gain_max_db']:.2f}",
+            f"{figures['gain_error_db']:.3f}", f"{figure_value(values, 'gain_max', corner):.2f}",
+        ])
+    return rows
+
+
+PINS = [
+    ["VDD, VSS", "supply", "one supply for the analog blocks and the logic", "1.71 to 1.89 V"],
+    ["INP, INN", "analog in", "differential input", "50 ohm source each, common mode within 25 mV of VCMI, following it with a lag of at most 20 ns"],
+    ["OUTP, OUTN", "analog out", "differential output, common mode VDD/2", "1 pF load each"],
+    ["VCMI", "analog out", "input common-mode reference for the driving stage, valid while PD is low", "at most 2 pF"],
+    ["GAIN[4:0]", "digital in", "gain code, 0 lowest, used while TEST_EN is low", ""],
+    ["PD", "digital in", "power-down, active high, used while TEST_EN is low", ""],
+    ["TEST_EN", "digital in", "test mode, active high", ""],
+    ["TCLK", "digital in", "test clock, needed only in test mode", "20 MHz"],
+    ["RST_N", "digital in", "sequencer reset, active low", ""],
+    ["TSEL[1:0]", "digital in", "test-bus select, latched when test mode starts", ""],
+    ["STROBE", "digital out", "one pulse a test step", ""],
+    ["ATB", "analog inout", "analog test bus", "up to 50 pF"],
+]
+
+SEQUENCE = [
+    ["TEST_EN rises", "2 to 3", "GAIN pins", "PD pin", "low", "A two-flop synchroniser on TCLK delays entry. TSEL is latched at entry."],
+    ["Wake wait", "64", "0", "low", "low", "The amplifier powers up at code 0, whatever PD is."],
+    ["Step n, for n from 0 to 31", "16 each", "n", "low", "high in the last 4 cycles", "Sample the output while STROBE is high."],
+    ["Hold", "until TEST_EN falls", "31", "low", "low", ""],
+    ["TEST_EN falls", "none", "GAIN pins", "PD pin", "low", "Every flop clears at once, with no TCLK, and the test bus is released."],
+]
+
+MONITORS = [
+    ["0", "VC, the control voltage on the gates of M1"],
+    ["1", "VS, the sensed input common mode"],
+    ["2", "VMID, the midpoint of the output loads"],
+    ["3", "a copy of the bias current, from a mirrored diode"],
+]
+
+
+def datasheet(result_run, bench_run, rows, values, data, models, model_folder, diagram):
+    gain_min = figure_value(values, "gain_min")
+    gain_max = figure_value(values, "gain_max")
+    step = (gain_max - gain_min) / 31
+    wake = max(value["value"] for value in values if value["row"] == "wake")
+    bench_name = bench_run.label
+    noise_typical = figure_value(values, "noise")
+    gain_rows, noise_rows = code_tables(models, data["gains"]["tt"])
+    model_top = models["tt"]["codes"][31]
+    result_table = markdown_table(
+        ["Parameter", "Min", "Typ (tt)", "Max", "Limit", "Unit", "Over", "Netlist", "Status"],
+        [[row["about"], row["least"], row["typical"], row["greatest"], row["limit"], row["unit"], row["over"],
+          row["source"], row["status"]] for row in rows],
+    )
+    plots = [
+        ("gain_vs_code.png", "Gain against code", f"Gain at 1 MHz against code at tt, ss and ff, from the ac bench ({data['sources']['ac']}, {bench_name})."),
+        ("response_tt.png", "Frequency response", f"Differential gain from 100 kHz to 1 GHz at codes 0, 16 and 31, tt ({data['sources']['ac']}, {bench_name})."),
+        ("noise_tt.png", "Input-referred noise", f"Input-referred noise density at code 31, tt, from .noise ({data['sources']['noise']}, {bench_name}), with the model's curve ({model_folder}/tt)."),
+        ("thd_spectrum_tt.png", "Output spectrum", f"Output spectrum of the THD transient at code 31 and 0.5 Vppd, tt ({data['sources']['thd']}, {bench_name})."),
+        ("wake_tt.png", "Wake-up", f"Differential output around the power-down release at codes 0, 16 and 31, tt ({data['sources']['wake']}, {bench_name})."),
+        ("fg_core_layout.png", "Layout of fg_core", "The core as drawn by layout/fg_core.py (build/gds/fg_core.gds), the layout whose extracted netlist every whole-circuit bench simulates."),
+    ]
+    figures = "\n\n".join(f"![{title}](plots/{name})\n\n{caption}" for name, title, caption in plots)
+
+    return f"""# freqgain datasheet
+
+freqgain is a fully differential low-noise variable-gain amplifier for one receive channel of a battery-powered handheld ultrasound chip, on SKY130 at 1.8 V. A 5-bit code sets its gain at 1 MHz from {gain_min:.1f} dB to {gain_max:.1f} dB in steps of about {step:.2f} dB, and its input-referred noise at 1 MHz and maximum gain is {noise_typical:.2f} nV/rtHz (tt). The amplifier powers down between transmit bursts and is back within 0.1 dB of its gain at most {wake:.2g} us after release. A production tester can step it through every code in a test mode.
+
+## How it works
+
+The amplifier is built on the triode transconductor of "A 0.35um-CMOS low noise VGA" (Chung and Han, translated title), Section II. Each half of the core (fg_core) is one branch of that circuit. A triode NMOS M1 has the control voltage VC on its gate and its source at VSS. Above it, a source follower M2 takes the input on its gate, drives the drain of M1 from its source and delivers the signal current at its drain, which is the output. M2 sits in its own isolated p-well with its body tied to its source, so it has no body effect.
+
+The follower sets the drain voltage of M1, so the branch transconductance is the channel conductance of M1 (gds1, proportional to VC - VS) times the follower gain Af = gm2 / (gm2 + gds1). The gain is therefore close to K1 (VC - VS) RL times Af, the gain law of the reference with the follower gain added. The two halves are independent, and each output has a res_high_po load RL to the midpoint VMID, in parallel with a PMOS current source that carries the branch current. A replica of one branch sets that current at every code, and fg_cmfb trims the output common mode to VDD/2.
+
+VC comes from a 5-bit resistor-string DAC (fg_dac). The string carries a current from the constant-gm bias (fg_bias), and a two-stage Miller amplifier (fg_vcbuf) drives its top so that the tap selected by the code sits at the input common mode VS. VC is a string node above every tap, so VC - VS is the string current times the resistance between VC and the selected tap, and no switch carries DC current. The string current follows the bias, so the gain is a ratio of like devices and like resistors and holds over process and temperature.
+
+The driving stage must set its output common mode to VCMI, which a replica of the follower provides, so the follower sources sit about 0.1 V above VSS at every corner. The gain depends on this common mode, most at the low codes, which is why the driver must stay within 25 mV of VCMI.
+
+PD high switches off the bias, the common-mode loop, the VC buffer and the string. VC is disconnected from the string and held on a capacitor, and it is reconnected shortly after release, once the string carries its current again, so the gain returns without a slow ramp of VC.
+
+{diagram}
+
+## Pins
+
+{markdown_table(["Pin", "Direction", "Function", "Limits"], PINS)}
+
+The driving stage must hold its output common mode within 25 mV of VCMI and follow it with a time constant of at most 20 ns. Every whole-circuit testbench models the driver that way, with 2 pF on VCMI, 50 ohm in each input, 1 pF on each output and 50 pF on ATB.
+
+## Operating conditions
+
+{markdown_table(["Parameter", "Min", "Typ", "Max", "Unit"], [["Supply VDD", "1.71", "1.8", "1.89", "V"], ["Temperature", "0", "27", "85", "C"], ["TCLK, test mode only", "", "20", "", "MHz"]])}
+
+The results are given at three corners: tt (1.8 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and ff (1.89 V, 85 C, resistors and capacitors low).
+
+## Results
+
+The figures below come from the sign-off {result_run.label}. The Netlist column says what each bench simulated. "extracted core" means that fg_core was simulated from its extracted layout and every other block from its schematic with estimated wire loads, a mix that signoff's Status column calls "on the schematic". "model" marks a figure of the Python model, and "RTL in Icarus", "gates in Icarus" and "OpenROAD flow" mark the sequencer's own benches. Min and Max are taken over every corner and condition in the Over column, and Typ over those at tt.
+
+{result_table}
+
+The transistor benches are short. THD is measured at code 31 on a {1e6 * data['thd']['time'][-1]:.0f} us transient, of which {data['thd_cycles']} cycles of the 2 MHz tone are analysed, and the gain of every code only at 1 MHz. Full linearity against code and level and long spectra therefore come from the model.
+
+## Gain and noise against code
+
+The model (`make model`, tables in `{model_folder}`) computes gain, output pole, thermal and 1/f noise and HD3 for each code from parameters that block simulations fit at each corner. Its maximum gain is compared with the transistor gain at code 31 from its own AC run at the same corner, and the last column gives the ac bench's figure for reference.
+
+{markdown_table(["Corner", "Model max gain (dB)", "Transistor max gain, model's AC run (dB)", "Difference (dB)", "Max gain, ac bench (dB)"], agreement_rows(models, values))}
+
+The gain of each code at 1 MHz, from the model and from the transistors at tt ({data['sources']['ac']}, {bench_name}):
+
+{markdown_table(["Code", "VC - VS (mV)", "Model tt (dB)", "Transistors tt (dB)", "Model - transistors (dB)", "Model ss (dB)", "Model ff (dB)"], gain_rows)}
+
+The input-referred noise at 1 MHz, the output pole and HD3 at 0.5 Vppd output and 2 MHz of each code, from the model:
+
+{markdown_table(["Code", "Noise tt (nV/rtHz)", "Thermal tt (nV/rtHz)", "1/f tt (nV/rtHz)", "Noise ss (nV/rtHz)", "Noise ff (nV/rtHz)", "f-3dB tt (MHz)", "HD3 tt (dBc)"], noise_rows)}
+
+At code 31 and tt the model gives {model_top['noise_nv']:.2f} nV/rtHz against {data['vn_nv']:.2f} nV/rtHz from .noise on the whole circuit, because it covers the branch, its loads and the 50 ohm sources but not the smaller sources in fg_cmfb, the bias and the string. Its HD3 comes from the static transfer of the branch pair and leaves out the output conductance of the loads and followers under the output swing. At code 31 and tt it gives {model_top['hd3_dbc']:.1f} dBc, while the thd bench gives a THD of {data['thd_dbc']:.1f} dBc on the transistors, so take the model's HD3 as an estimate of the branch alone.
+
+## Test mode
+
+While TEST_EN is low, GAIN and PD pass straight to the amplifier, with no clock. While TEST_EN is high, the sequencer (fg_sequencer) takes over the code and the power-down and runs the sequence below on TCLK.
+
+{markdown_table(["Phase", "TCLK cycles", "CODE", "PD_INT", "STROBE", "Notes"], SEQUENCE)}
+
+At 20 MHz the wake wait lasts 3.2 us and each step 0.8 us. RST_N low clears the sequencer as TEST_EN low does. TSEL, latched at entry, selects which node a buffer copies onto ATB through an isolation resistor. The monitor is enabled one TCLK cycle after the latch and only in test mode.
+
+{markdown_table(["TSEL", "Copied onto ATB"], MONITORS)}
+
+## Plots
+
+{figures}
+
+## Runs
+
+{markdown_table(["Folder", "Commit", "Used for"], run_rows(result_run, bench_run, model_folder))}
+
+This datasheet is written by `make datasheet`.
+"""
+
+
+def update_readme(readme, run):
+    text = readme.read_text()
+    if START not in text or END not in text:
+        raise DataError(f"{readme} has no results markers")
+    table = run.spec / "table.md"
+    if not table.is_file():
+        raise DataError(f"{table}: no such file")
+    before, rest = text.split(START, 1)
+    after = rest.split(END, 1)[1]
+    readme.write_text(before + "\n".join([START, "", table.read_text().strip(), "", END]) + after)
+    print(f"datasheet: updated the results table in {readme}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", default="build/signoff/freqgain", help="folder of a signoff run")
+    parser.add_argument("--run", default="build/signoff/freqgain", help="folder of a whole signoff run, for the results")
+    parser.add_argument("--bench-run", help="folder of a signoff run of ac, noise, thd and wake, for the plots (default: --run)")
+    parser.add_argument("--model", default="build/model", help="folder of the model's tables")
+    parser.add_argument("--gds", default="build/gds/fg_core.gds", help="layout of fg_core")
+    parser.add_argument("--doc", default="doc", help="folder for datasheet.md and plots/")
+    parser.add_argument("--readme", default="README.md", help="page whose results table is updated")
     args = parser.parse_args()
-    spec = Path(args.run) / "spec"
-    if not spec.is_dir():
-        sys.exit(f"datasheet: no sign-off run in {args.run}; run make signoff first")
-    plot_gain(spec, Path("doc/plots/gain_vs_code.png"))
-    plot_wake(spec, Path("doc/plots/wake_tt.png"))
-    readme = Path("README.md")
-    text = readme.read_text()
-    if START not in text or END not in text:
-        sys.exit("datasheet: README.md has no results markers")
-    before, rest = text.split(START, 1)
-    after = rest.split(END, 1)[1]
-    readme.write_text(before + results_table(spec) + after)
-    print("datasheet: updated the results table in README.md")
+    doc, readme, model_folder = Path(args.doc), Path(args.readme), Path(args.model)
+
+    # Read the runs
+    try:
+        result_run = Run(args.run)
+        bench_run = Run(args.bench_run) if args.bench_run else result_run
+    except DataError as error:
+        fail([str(error)])
+    for run in dict.fromkeys([result_run, bench_run]):
+        print(f"datasheet: reading {run.label}")
+        if changed := run.changed_inputs():
+            print(f"datasheet: note, inputs changed since {run.folder}: {', '.join(changed)}")
+    problems = []
+    rows = values = data = diagram = None
+    try:
+        rows, values = results(result_run, load_config(CONFIG))
+    except (DataError, tables.TableError) as error:
+        problems.append(str(error))
+    try:
+        data = bench_data(bench_run)
+    except (DataError, tables.TableError, measure.MeasurementError) as error:
+        problems.append(str(error))
+    try:
+        diagram = block_diagram(readme.read_text())
+    except (DataError, OSError) as error:
+        problems.append(str(error))
+    if not Path(args.gds).is_file():
+        problems.append(f"{args.gds}: no such file; run make gds")
+    noise_model = None
+    if (model_folder / "tt" / "noise_density.csv").is_file():
+        try:
+            noise_model = tables.read_density(model_folder / "tt" / "noise_density.csv")
+        except tables.TableError as error:
+            problems.append(str(error))
+    if problems:
+        fail(problems)
+
+    # Draw the plots
+    plots = doc / "plots"
+    plots.mkdir(parents=True, exist_ok=True)
+    plot_gain(data, bench_run, plots / "gain_vs_code.png")
+    plot_response(data, bench_run, plots / "response_tt.png")
+    plot_noise(data, bench_run, noise_model, model_folder, plots / "noise_tt.png")
+    plot_thd(data, bench_run, plots / "thd_spectrum_tt.png")
+    plot_wake(data, bench_run, plots / "wake_tt.png")
+    try:
+        plot_layout(Path(args.gds), plots / "fg_core_layout.png")
+    except DataError as error:
+        fail([str(error)])
+
+    # Write the datasheet, which needs the model's tables
+    models, problems = read_models(model_folder)
+    if problems:
+        fail(problems)
+    try:
+        text = datasheet(result_run, bench_run, rows, values, data, models, model_folder, diagram)
+        (doc / "datasheet.md").write_text(text)
+        print(f"datasheet: wrote {doc / 'datasheet.md'}")
+        update_readme(readme, result_run)
+    except DataError as error:
+        fail([str(error)])
 
 
 if __name__ == "__main__":

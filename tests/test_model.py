@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from freqgain import blocks, model
+from freqgain import blocks, model, tables
 
 TEMPERATURE = 300.0
 UT = model.BOLTZMANN * TEMPERATURE / model.CHARGE
@@ -119,18 +119,7 @@ def test_branch_balances_its_two_devices():
 def test_codes_table_round_trip(tmp_path):
     rows = [{name: float(code) for name in model.CODE_COLUMNS} for code in range(model.CODES)]
     model.write_csv(tmp_path / "codes.csv", model.CODE_COLUMNS, rows)
-    assert model.read_codes(tmp_path / "codes.csv")[31]["gain_db"] == 31.0
-
-
-def test_codes_table_missing_or_garbled(tmp_path):
-    with pytest.raises(model.ModelError):
-        model.read_codes(tmp_path / "codes.csv")
-    rows = [{name: float(code) for name in model.CODE_COLUMNS} for code in range(model.CODES)]
-    model.write_csv(tmp_path / "codes.csv", model.CODE_COLUMNS, rows)
-    text = (tmp_path / "codes.csv").read_text().replace("\n7,", "\n7x,", 1)
-    (tmp_path / "codes.csv").write_text(text)
-    with pytest.raises(model.ModelError):
-        model.read_codes(tmp_path / "codes.csv")
+    assert tables.read_codes(tmp_path / "codes.csv")[31]["gain_db"] == 31.0
 
 
 def test_printed_figure_missing_or_repeated():

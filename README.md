@@ -55,7 +55,12 @@ The drawn core alone passes DRC and LVS and gives 20.1 dB at tt, 20.0 dB at ss a
 
 <!-- results end -->
 
+The [datasheet](doc/datasheet.md) gives these results with their minimum, typical and maximum values, the pins and their limits, the model's gain and noise for every code and the test-mode sequence. `make datasheet` writes it with the plots below.
+
 ![Gain against code](doc/plots/gain_vs_code.png)
+![Frequency response at tt](doc/plots/response_tt.png)
+![Input-referred noise at tt](doc/plots/noise_tt.png)
+![Output spectrum at tt](doc/plots/thd_spectrum_tt.png)
 ![Wake-up at tt](doc/plots/wake_tt.png)
 ![Layout of fg_core](doc/plots/fg_core_layout.png)
 

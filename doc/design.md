@@ -44,6 +44,22 @@ fg_sequencer passes GAIN and PD through combinationally while TEST_EN is low. Wh
 
 fg_testmux puts a buffered copy of VC, VMID (NMOS-input buffer), VS or the bias monitor (PMOS-input buffer) onto ATB through a 35 kOhm resistor, with 10 pF on the buffer output. Connecting 50 pF at either rail moves the selected node by less than 0.6 mV. The buffers draw current only while an enable is high. Each buffer is a unity-gain follower in a subcircuit of its own (fg_testmux_nbuf, fg_testmux_pbuf), so that the `tmux_stb` bench can open its loop. The 35 kOhm resistor and the 50 pF bus form a lead at the buffer output, which gives at least 104 degrees of margin at every corner.
 
+## Model
+
+freqgain/model.py holds the equations of one branch, after "A 0.35um-CMOS low noise VGA", Section II, with the follower gain added. M1 and M2 follow one long-channel law (EKV), which reduces to the paper's K1((VC - VT - VSN/2) VSN) for M1 in strong inversion and also holds in moderate inversion, where the followers and the low codes sit. For each code the model solves the source voltage VSN at which M1's current equals the follower's, then takes gds1 = dI1/dVSN, Af = gm2/(gm2 + gds1) and Gm = gds1 Af. The output resistance is RL in parallel with the load's output resistance and the follower's, raised by M1's degeneration, and the output pole is that resistance against the output capacitance. Gain is the product of the 50 ohm source's share of the input, Gm and that resistance, at 1 MHz.
+
+Noise is referred to the differential input branch by branch. M1's channel noise is divided by gds1 squared, the follower's by gm2 squared, and the load's (RL and the PMOS) by Gm squared. The 1/f terms scale with 1/(W1 L1), 1/(W2 L2) and 1/(WL LL) through each device's gate-referred constant, with M1's reaching the drain through gm1 = dI1/dVC. The two 50 ohm sources are added. HD3 comes from the static transfer of the branch pair, solved point by point over one period of a sine that gives 0.5 Vppd at the output.
+
+The `model` bench fits every parameter at the corner being judged, from three runs through signoff's own header and netlists:
+
+| Run | Blocks | What it gives |
+|---|---|---|
+| control | fg_bias, fg_dac, fg_vcbuf, extracted fg_core, fg_cmfb | VC - VS and VSN at all 32 codes, the output resistance and pole at code 31, and the transistor gain at code 31 |
+| devices | M1, M2, the load and the resistors of fg_core, sizes read from its schematic | the channel laws of M1 (triode sweep) and M2, the load's current and conductance, RL and the sense resistor |
+| noise | the same devices at their code-31 working points | thermal factors, 1/f constants and 1/f exponents (1.2 for the lvt NMOS, 0.88 for the lvt PMOS) |
+
+The figure that the specification holds is the difference between the model's gain at code 31 and the transistor gain of the control run at the same corner. In `signoff sim signoff/freqgain.toml model --corner tt,ss,ff` at commit 855ebf7 it is 0.010 dB at tt, 0.041 dB at ss and 0.025 dB at ff, and the model's VSN lies within 2.6 mV of the extracted core's at every code. The model's noise at code 31 is 8.19, 7.97 and 9.26 nV/rtHz at tt, ss and ff, against 8.36, 8.09 and 9.55 nV/rtHz from `.noise` on the whole circuit, so it misses only the smaller sources outside the branch (fg_cmfb, the bias and the string). Its HD3 at code 31 is -79 dBc at tt, while the `thd` bench gives -68 dBc on the transistors, because the model leaves out the output conductance of the loads and followers under the output swing. Its THD figures are therefore an estimate of the branch alone. `make model` prints the 32-code table of one corner, and `make datasheet` puts the tables beside the transistor figures.
+
 ## Departures from the plan
 
 | Plan | Built | Reason |

@@ -79,3 +79,13 @@ Each entry is a failure met while the circuit was built, with its cause and the 
 **Shared stability deck lost its operating point.** The two stability benches were merged into one include with both loop breaks as 0 V sources. At ss one code then had no operating point, although the circuit was unchanged, because the extra sources change Newton's path through a fragile DC solution. Not fixed: the two decks stay separate, each with only its own break, as they were when they passed at every corner.
 
 **ngspice control-language traps.** `shift` is a command name, so `let shift = ...` silently did nothing. Vectors made with `let` belong to the plot of the last analysis, so loop results are kept in the `const` plot. A `>` in a `let` line is an output redirect (use `gt`), and `v(a, b)` with a space breaks a `meas` line.
+
+**Low-power cells in the synthesised sequencer.** abc mapped part of the sequencer onto lpflow isolation cells, which have a second supply pin. Fix: scripts/sequencer_netlist.py keeps lpflow and probe cells out of the mapping.
+
+## Model
+
+**Square-law triode fit.** The first fit of M1 to K1((VGS - VT) VDS - VDS^2/2) missed the swept currents by up to 31 %, because the low codes hold M1 in moderate inversion. At code 0 the branch then had no solution at all, since the parabola turns down above VDS = VGS - VT and VSN sits at 0.186 V there (tt). Fix: one EKV law for M1 and M2, which reduces to the square law in strong inversion.
+
+**Code 0 four decibels low.** With the EKV law fitted to currents only, the model's gain at code 0 was -10.9 dB against -6.9 dB from `ac` at tt, while code 31 agreed within 0.01 dB. M1 sits at the edge of saturation at code 0, and the law went into saturation too sharply, so gds1 was 42 uS against 63 uS in the kit's model. Fix: drain-induced barrier lowering in the law, fitted to currents and conductances in a band of 50 mV around the VSN that the codes reach. Every code now lies within 0.75 dB of `ac` at every corner (run of commit 9e9513d).
+
+**1/f noise taken as exactly 1/f.** Fitting each device's drain noise to A + B/f missed the density at 1 MHz by 31 % for M1, and the model read 8.83 nV/rtHz against 8.36 from `.noise` at tt. The kit's lvt NMOS follow 1/f^1.2 and the lvt PMOS 1/f^0.88. Fix: the exponent is fitted with the rest, in logarithms, which matches each density within 0.1 % from 1 kHz to 100 MHz.
