@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass
 import math
+import os
 from pathlib import Path
 import re
 import subprocess
@@ -267,7 +268,8 @@ def run_bench(environment):
         "source_error_mv": 1e3 * source_error,
         "output_capacitance_pf": 1e12 * corner.output_capacitance,
     }
-    origin = f"# model bench at {environment.corner}, run folder {environment.folder}\n"
+    folder = os.path.relpath(environment.folder, ROOT)
+    origin = f"# model bench at {environment.corner}, run folder {folder}\n"
     (target / "figures.txt").write_text(origin + "".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
     print(f"model: wrote {target}", flush=True)
     model.print_table(rows)

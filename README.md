@@ -35,23 +35,27 @@ The drawn core alone passes DRC and LVS and gives 20.1 dB at tt, 20.0 dB at ss a
 | Untrimmed differential output offset at maximum gain, standard deviation over mismatch (reported) | no limit | 19.353 | mV | tt, sigma of 10 samples | 19.353 | 19.353 | measured on the schematic (stretch) |
 | From power-down release to within 0.1 dB of final gain, at codes 0, 16 and 31 | at most 2 | 0.6 | us | ss | 0.4 | 0.6 | met on the schematic |
 | Supply power at maximum gain, from a transient | at most 1.6 | 1.4343 | mW | tt | 1.4343 | 1.4343 | met on the schematic |
-| Supply current in power-down at 85 C | at most 5 | 0.14216 | uA | ff temp=85 | 0.0037696 | 0.14216 | met on the schematic |
+| Supply current in power-down at 85 C | at most 5 | 0.15301 | uA | ff temp=85 | 0.0049566 | 0.15301 | met on the schematic |
 | Whole circuit wakes from power-down with code 31 on the pins and amplifies a 1 MHz tone, from a transient | at least 18 | 19.901 | dB | ff | 19.901 | 20.052 | met on the schematic |
 | Test sequence on the whole circuit: missing strobes, wrong wake wait and steps whose output does not rise | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Output common-mode loop phase margin | at least 45 | 73.769 | deg | ff | 73.769 | 100.83 | met on the schematic |
 | Vc buffer loop phase margin, with its string and gate load | at least 45 | 58.765 | deg | ff | 58.765 | 76.708 | met on the schematic |
 | Test-bus buffer loop phase margin, worst of its buffers, with 50 pF on ATB | at least 45 | 104.75 | deg | tt | 104.75 | 105.44 | met on the schematic |
 | Bias current within 1% of final after a supply ramp and after power-down release | at most 1 | 0.35304 | us | ss | 0 | 0.35304 | met on the schematic |
-| Model maximum gain against the transistors, magnitude of the difference | at most 0.5 |  | dB |  |  |  | not measured |
+| Model maximum gain against the transistors, magnitude of the difference | at most 0.5 | 0.11728 | dB | ff | 0.0050363 | 0.11728 | met on the schematic |
 | Self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Routing violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| Setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Setup slack at slow and fast corners, 5% derate | at least 0 | 7.947 | ns | tt | 7.947 | 7.947 | met |
+| Hold slack at slow and fast corners, 5% derate | at least 0 | 0.09 | ns | tt | 0.09 | 0.09 | met |
 | Largest distance of the output common mode from VDD/2 over the 32 codes | at most 100 | 36.541 | mV | ff | 20.919 | 36.541 | met on the schematic |
 | Maximum gain at both supply edges, with the driver's common mode 25 mV either side of VCMI | at least 18 | 19.462 | dB | ff cm_offset=-0.025 vdd=1.71 | 19.462 | 20.53 | met on the schematic |
 | Minimum gain at both supply edges, with the driver's common mode 25 mV either side of VCMI | at most 0 | -1.3497 | dB | ff cm_offset=0.025 vdd=1.89 | -13.629 | -1.3497 | met on the schematic |
+| Sequencer flops left set at the end of the power-down run, gates on transistors with TCLK stopped | at most 0 | 0 |  | tt temp=85 | 0 | 0 | met on the schematic |
 | Gain at code 31 after a 10 us supply ramp with PD low and no node hints, against the ac bench | at most 0.1 | 0.00069807 | dB | ff | 0.00027509 | 0.00069807 | met on the schematic |
+| Self-checking bench failures on the synthesised sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset on the synthesised sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Smallest rise in gain from one code to the next in the model's 32-code table | at least 0.01 | 0.6006 | dB | ff | 0.6006 | 0.75428 | met on the schematic |
 
 <!-- results end -->
 
@@ -66,7 +70,7 @@ The [datasheet](doc/datasheet.md) gives these results with their minimum, typica
 
 ## Setting up and running
 
-The project needs the SKY130 PDK under `PDK_ROOT`, ngspice with XSPICE and its Icarus co-simulation library, Icarus Verilog, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on this machine (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
+The project needs the SKY130 PDK under `PDK_ROOT`, ngspice with XSPICE and its Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (its stage scripts need Python's yaml module), Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on this machine (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
 
 On a fresh machine, this runs the AC, noise, THD and wake-up benches on the whole circuit at one corner:
 
@@ -76,22 +80,24 @@ This passes the tests:
 
     make test
 
-CI runs `.ci/run`, which installs what it uses, builds the sequencer and draws the core, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+CI runs `.ci/run`, which installs what it uses, builds the sequencer (for co-simulation, and synthesised onto sky130_fd_sc_hd for the transistor benches) and draws the core, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The sign-off run includes the model at every corner and the sequencer's OpenROAD flow.
 
 ## Make targets
 
 | Target | What it does |
 |---|---|
 | `make sim CORNER=ss TEMP=0` | AC over 32 codes, .noise, THD and wake-up on the whole circuit, through `signoff sim` (tt and the corner's temperature by default) |
-| `make test` | pytest tests of the measurement code |
+| `make test` | pytest tests of the measurement code, the model and the datasheet's readers |
 | `make logic` | Icarus self-checking bench and reset test of the sequencer |
+| `make gates` | the same bench on the sequencer synthesised onto sky130_fd_sc_hd, with the kit's cell models |
 | `make gmid` | gm/ID tables for the devices used, at tt, ss and ff, in build/gmid |
-| `make signoff` | `signoff run` on every configuration, as CI runs it |
-| `make datasheet` | plots into doc/plots and the results table of this page, from the last `make signoff` run |
-| `make testmode` | the Icarus bench of the sequencer, then the OpenROAD flow, which is not built yet, so it stops with an error |
+| `make signoff` | `signoff run` on every configuration, as CI runs it, noting the commit in each run folder |
+| `make datasheet` | doc/datasheet.md, its plots in doc/plots and the results table of this page, from the last `make signoff` run and the model's tables in build/model |
+| `make testmode` | the Icarus bench of the sequencer, then `make flow` |
+| `make flow` | the stock OpenROAD flow on the sequencer for sky130hd, with slow and fast corners and a 5 % derate, in build/flow (about a minute on two cores); prints route_violations, setup_slack_ns and hold_slack_ns |
 | `make layout` | draws fg_core into build/gds with layout/fg_core.py, then runs `signoff run signoff/fg_core.toml` (DRC, LVS, extraction and the core row) |
 | `make crossings` | the shortest bench of each block at the five crossed cases, outside CI, into doc/crossings.md (about 15 minutes on 8 cores) |
-| `make model` | not built yet; it stops with an error that names the entry in `signoff/pending` |
+| `make model CORNER=ss` | fits the model from block simulations at one corner through `signoff sim`, writes its 32-code gain and noise tables into build/model/CORNER and prints them |
 
 ## Interface
 
@@ -110,7 +116,8 @@ The driving stage must hold its output common mode within 25 mV of VCMI and foll
 
 ## Documents
 
-- doc/design.md: how the circuit works and why it is sized as it is
+- doc/datasheet.md: the datasheet, written by `make datasheet`
+- doc/design.md: how the circuit works and why it is sized as it is, and the model's equations
 - doc/design_review.rst: the review of the plan and the bench that covers each finding
 - doc/failures.md: design failures met while building, with cause and fix
 - doc/crossings.md: the crossed cases, written by `make crossings`

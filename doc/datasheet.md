@@ -56,7 +56,7 @@ The results are given at three corners: tt (1.8 V, 27 C), ss (1.71 V, 0 C, resis
 
 ## Results
 
-The figures below come from the sign-off run build/signoff/me.run. The Netlist column says what each bench simulated. "extracted core" means that fg_core was simulated from its extracted layout and every other block from its schematic with estimated wire loads, a mix that signoff's Status column calls "on the schematic". "model" marks a figure of the Python model, and "RTL in Icarus", "gates in Icarus" and "OpenROAD flow" mark the sequencer's own benches. Min and Max are taken over every corner and condition in the Over column, and Typ over those at tt.
+The figures below come from the sign-off run build/signoff/freqgain, commit 33b9c54-dirty. The Netlist column says what each bench simulated. "extracted core" means that fg_core was simulated from its extracted layout and every other block from its schematic with estimated wire loads, a mix that signoff's Status column calls "on the schematic". "model" marks a figure of the Python model, and "RTL in Icarus", "gates in Icarus" and "OpenROAD flow" mark the sequencer's own benches. Min and Max are taken over every corner and condition in the Over column, and Typ over those at tt.
 
 | Parameter | Min | Typ (tt) | Max | Limit | Unit | Over | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -72,23 +72,27 @@ The figures below come from the sign-off run build/signoff/me.run. The Netlist c
 | Untrimmed differential output offset at maximum gain, standard deviation over mismatch (reported) | 19.35 | 19.35 | 19.35 | no limit | mV | tt (sigma of 10 samples) | extracted core | measured on the schematic (stretch) |
 | From power-down release to within 0.1 dB of final gain, at codes 0, 16 and 31 | 0.4 | 0.4 | 0.6 | at most 2 | us | tt, ss, ff | extracted core | met on the schematic |
 | Supply power at maximum gain, from a transient | 1.434 | 1.434 | 1.434 | at most 1.6 | mW | tt | extracted core | met on the schematic |
-| Supply current in power-down at 85 C | 0.00377 | 0.02182 to 0.02183 | 0.1422 | at most 5 | uA | tt, ss, ff (temp 85) | extracted core | met on the schematic |
+| Supply current in power-down at 85 C | 0.004957 | 0.0237 to 0.02371 | 0.153 | at most 5 | uA | tt, ss, ff (temp 85) | extracted core | met on the schematic |
 | Whole circuit wakes from power-down with code 31 on the pins and amplifies a 1 MHz tone, from a transient | 19.9 | 20.05 | 20.05 | at least 18 | dB | tt, ss, ff | extracted core | met on the schematic |
 | Test sequence on the whole circuit: missing strobes, wrong wake wait and steps whose output does not rise | 0 | 0 | 0 | at most 0 |  | tt | extracted core | met on the schematic |
 | Output common-mode loop phase margin | 73.77 | 74.66 to 99.22 | 100.8 | at least 45 | deg | tt, ss, ff | extracted core | met on the schematic |
 | Vc buffer loop phase margin, with its string and gate load | 58.76 | 61.68 to 75.67 | 76.71 | at least 45 | deg | tt, ss, ff | extracted core | met on the schematic |
 | Test-bus buffer loop phase margin, worst of its buffers, with 50 pF on ATB | 104.8 | 104.8 | 105.4 | at least 45 | deg | tt, ss, ff | schematic | met on the schematic |
 | Bias current within 1% of final after a supply ramp and after power-down release | 0 | 0 to 0.3152 | 0.353 | at most 1 | us | tt, ss, ff | schematic | met on the schematic |
-| Model maximum gain against the transistors, magnitude of the difference |  |  |  | at most 0.5 | dB |  |  | not measured |
+| Model maximum gain against the transistors, magnitude of the difference | 0.005036 | 0.06638 | 0.1173 | at most 0.5 | dB | tt, ss, ff | model | met on the schematic |
 | Self-checking bench failures | 0 | 0 | 0 | at most 0 |  | tt | RTL in Icarus | met |
 | Outputs unknown after reset | 0 | 0 | 0 | at most 0 |  | tt | RTL in Icarus | met |
-| Routing violations after the stock flow |  |  |  | at most 0 |  |  |  | not measured |
-| Setup slack at slow and fast corners, 5% derate |  |  |  | at least 0 | ns |  |  | not measured |
-| Hold slack at slow and fast corners, 5% derate |  |  |  | at least 0 | ns |  |  | not measured |
+| Routing violations after the stock flow | 0 | 0 | 0 | at most 0 |  | tt | OpenROAD flow | met |
+| Setup slack at slow and fast corners, 5% derate | 7.947 | 7.947 | 7.947 | at least 0 | ns | tt | OpenROAD flow | met |
+| Hold slack at slow and fast corners, 5% derate | 0.09 | 0.09 | 0.09 | at least 0 | ns | tt | OpenROAD flow | met |
 | Largest distance of the output common mode from VDD/2 over the 32 codes | 20.92 | 20.92 | 36.54 | at most 100 | mV | tt, ss, ff | extracted core | met on the schematic |
 | Maximum gain at both supply edges, with the driver's common mode 25 mV either side of VCMI | 19.46 | 19.6 to 20.41 | 20.53 | at least 18 | dB | tt, ss, ff (cm_offset -0.025 and 0.025, vdd 1.71 and 1.89) | extracted core | met on the schematic |
 | Minimum gain at both supply edges, with the driver's common mode 25 mV either side of VCMI | -13.63 | -9.806 to -4.583 | -1.35 | at most 0 | dB | tt, ss, ff (cm_offset -0.025 and 0.025, vdd 1.71 and 1.89) | extracted core | met on the schematic |
+| Sequencer flops left set at the end of the power-down run, gates on transistors with TCLK stopped | 0 | 0 | 0 | at most 0 |  | tt, ss, ff (temp 85) | extracted core | met on the schematic |
 | Gain at code 31 after a 10 us supply ramp with PD low and no node hints, against the ac bench | 0.0002751 | 0.000331 | 0.0006981 | at most 0.1 | dB | tt, ss, ff | extracted core | met on the schematic |
+| Self-checking bench failures on the synthesised sequencer | 0 | 0 | 0 | at most 0 |  | tt | gates in Icarus | met |
+| Outputs unknown after reset on the synthesised sequencer | 0 | 0 | 0 | at most 0 |  | tt | gates in Icarus | met |
+| Smallest rise in gain from one code to the next in the model's 32-code table | 0.6006 | 0.6983 | 0.7543 | at least 0.01 | dB | tt, ss, ff | model | met on the schematic |
 
 The transistor benches are short. THD is measured at code 31 on a 6 us transient, of which 6 cycles of the 2 MHz tone are analysed, and the gain of every code only at 1 MHz. Full linearity against code and level and long spectra therefore come from the model.
 
@@ -102,7 +106,7 @@ The model (`make model`, tables in `build/model`) computes gain, output pole, th
 | ss | 19.93 | 19.93 | 0.005 | 19.93 |
 | ff | 19.79 | 19.91 | 0.117 | 19.91 |
 
-The gain of each code at 1 MHz, from the model and from the transistors at tt (extracted core, run build/signoff/ds.run):
+The gain of each code at 1 MHz, from the model and from the transistors at tt (extracted core, run build/signoff/freqgain, commit 33b9c54-dirty):
 
 | Code | VC - VS (mV) | Model tt (dB) | Transistors tt (dB) | Model - transistors (dB) | Model ss (dB) | Model ff (dB) |
 |---|---|---|---|---|---|---|
@@ -203,23 +207,23 @@ At 20 MHz the wake wait lasts 3.2 us and each step 0.8 us. RST_N low clears the 
 
 ![Gain against code](plots/gain_vs_code.png)
 
-Gain at 1 MHz against code at tt, ss and ff, from the ac bench (extracted core, run build/signoff/ds.run).
+Gain at 1 MHz against code at tt, ss and ff, from the ac bench (extracted core, run build/signoff/freqgain, commit 33b9c54-dirty).
 
 ![Frequency response](plots/response_tt.png)
 
-Differential gain from 100 kHz to 1 GHz at codes 0, 16 and 31, tt (extracted core, run build/signoff/ds.run).
+Differential gain from 100 kHz to 1 GHz at codes 0, 16 and 31, tt (extracted core, run build/signoff/freqgain, commit 33b9c54-dirty).
 
 ![Input-referred noise](plots/noise_tt.png)
 
-Input-referred noise density at code 31, tt, from .noise (extracted core, run build/signoff/ds.run), with the model's curve (build/model/tt).
+Input-referred noise density at code 31, tt, from .noise (extracted core, run build/signoff/freqgain, commit 33b9c54-dirty), with the model's curve (build/model/tt).
 
 ![Output spectrum](plots/thd_spectrum_tt.png)
 
-Output spectrum of the THD transient at code 31 and 0.5 Vppd, tt (extracted core, run build/signoff/ds.run).
+Output spectrum of the THD transient at code 31 and 0.5 Vppd, tt (extracted core, run build/signoff/freqgain, commit 33b9c54-dirty).
 
 ![Wake-up](plots/wake_tt.png)
 
-Differential output around the power-down release at codes 0, 16 and 31, tt (extracted core, run build/signoff/ds.run).
+Differential output around the power-down release at codes 0, 16 and 31, tt (extracted core, run build/signoff/freqgain, commit 33b9c54-dirty).
 
 ![Layout of fg_core](plots/fg_core_layout.png)
 
@@ -229,8 +233,7 @@ The core as drawn by layout/fg_core.py (build/gds/fg_core.gds), the layout whose
 
 | Folder | Commit | Used for |
 |---|---|---|
-| `build/signoff/me.run` | not recorded | results table |
-| `build/signoff/ds.run` | not recorded | plots of the ac, noise, thd, wake benches and transistor gain per code |
-| `build/model` | not recorded | model tables and the model's noise curve |
+| `build/signoff/freqgain` | 33b9c54-dirty | results table, plots and transistor gain per code |
+| `build/model` | model bench at tt, run folder /work/main/build/signoff/freqgain/spec/model/tt | model tables and the model's noise curve |
 
 This datasheet is written by `make datasheet`.

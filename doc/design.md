@@ -58,7 +58,7 @@ The `model` bench fits every parameter at the corner being judged, from three ru
 | devices | M1, M2, the load and the resistors of fg_core, sizes read from its schematic | the channel laws of M1 (triode sweep) and M2, the load's current and conductance, RL and the sense resistor |
 | noise | the same devices at their code-31 working points | thermal factors, 1/f constants and 1/f exponents (1.2 for the lvt NMOS, 0.88 for the lvt PMOS) |
 
-The figure that the specification holds is the difference between the model's gain at code 31 and the transistor gain of the control run at the same corner. In `signoff sim signoff/freqgain.toml model --corner tt,ss,ff` at commit 855ebf7 it is 0.010 dB at tt, 0.041 dB at ss and 0.025 dB at ff, and the model's VSN lies within 2.6 mV of the extracted core's at every code. The model's noise at code 31 is 8.19, 7.97 and 9.26 nV/rtHz at tt, ss and ff, against 8.36, 8.09 and 9.55 nV/rtHz from `.noise` on the whole circuit, so it misses only the smaller sources outside the branch (fg_cmfb, the bias and the string). Its HD3 at code 31 is -79 dBc at tt, while the `thd` bench gives -68 dBc on the transistors, because the model leaves out the output conductance of the loads and followers under the output swing. Its THD figures are therefore an estimate of the branch alone. `make model` prints the 32-code table of one corner, and `make datasheet` puts the tables beside the transistor figures.
+The figure that the specification holds is the difference between the model's gain at code 31 and the transistor gain of the control run at the same corner. In the `make signoff` run named in doc/datasheet.md it is 0.066 dB at tt, 0.005 dB at ss and 0.117 dB at ff, and the model's VSN lies within 1 mV of the extracted core's at every code. Every code's gain lies within 0.4 dB of the `ac` bench at tt and within 0.75 dB at ff, where the model reads low at the lowest codes. The model's noise at code 31 is 8.26, 8.02 and 9.40 nV/rtHz at tt, ss and ff, against 8.36, 8.09 and 9.55 nV/rtHz from `.noise` on the whole circuit, so it misses only the smaller sources outside the branch (fg_cmfb, the bias and the string). Its HD3 at code 31 is -79 dBc at tt, while the `thd` bench gives -66 dBc on the transistors, because the model leaves out the output conductance of the loads and followers under the output swing. Its HD3 figures are therefore an estimate of the branch alone. `make model` prints the 32-code table of one corner, and `make datasheet` puts the tables beside the transistor figures.
 
 ## Departures from the plan
 
