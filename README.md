@@ -15,7 +15,7 @@ freqgain is a fully differential low-noise variable-gain amplifier for one recei
 
 ## Results
 
-Figures from the whole circuit by `signoff run` at the three corners of the specification: tt (1.8 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and ff (1.89 V, 85 C, low). The core (fg_core) is simulated from its extracted layout, and every other block from its schematic with estimated wire loads. signoff calls such a mixed run "on the schematic", as the Status column shows. Each row gives the worst corner. The table below was written by `make datasheet` from the `signoff run` of commit 83b8d7c, whose circuit this release carries unchanged. Rows that are missed or not built are listed in `signoff/pending`.
+Figures from the whole circuit by `signoff run` at the three corners of the specification: tt (1.8 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and ff (1.89 V, 85 C, low). The core (fg_core) is simulated from its extracted layout, and every other block from its schematic with estimated wire loads. signoff calls such a mixed run "on the schematic", as the Status column shows. Each row gives the worst corner. The table below was written by `make datasheet` from the `make signoff` run of commit 60121f3, which ended SIGNOFF PASS for both configurations. Every row is met at every corner, and only the two stretch rows (bandwidth and noise at tt) are missed, which gate nothing. Anything missed or not built would be listed in `signoff/pending`.
 
 The drawn core alone passes DRC and LVS and gives 20.1 dB at tt, 20.0 dB at ss and 20.0 dB at ff, extracted, with VC set by the gain-control path at code 31 (`signoff run signoff/fg_core.toml`, which ends SIGNOFF PASS). The crossed cases of the specification are in doc/crossings.md.
 

@@ -56,7 +56,7 @@ The results are given at three corners: tt (1.8 V, 27 C), ss (1.71 V, 0 C, resis
 
 ## Results
 
-The figures below come from the sign-off run build/signoff/freqgain, commit 33b9c54-dirty. The Netlist column says what each bench simulated. "extracted core" means that fg_core was simulated from its extracted layout and every other block from its schematic with estimated wire loads, a mix that signoff's Status column calls "on the schematic". "model" marks a figure of the Python model, and "RTL in Icarus", "gates in Icarus" and "OpenROAD flow" mark the sequencer's own benches. Min and Max are taken over every corner and condition in the Over column, and Typ over those at tt.
+The figures below come from the sign-off run build/signoff/freqgain, commit 60121f3. The Netlist column says what each bench simulated. "extracted core" means that fg_core was simulated from its extracted layout and every other block from its schematic with estimated wire loads, a mix that signoff's Status column calls "on the schematic". "model" marks a figure of the Python model, and "RTL in Icarus", "gates in Icarus" and "OpenROAD flow" mark the sequencer's own benches. Min and Max are taken over every corner and condition in the Over column, and Typ over those at tt.
 
 | Parameter | Min | Typ (tt) | Max | Limit | Unit | Over | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -106,7 +106,7 @@ The model (`make model`, tables in `build/model`) computes gain, output pole, th
 | ss | 19.93 | 19.93 | 0.005 | 19.93 |
 | ff | 19.79 | 19.91 | 0.117 | 19.91 |
 
-The gain of each code at 1 MHz, from the model and from the transistors at tt (extracted core, run build/signoff/freqgain, commit 33b9c54-dirty):
+The gain of each code at 1 MHz, from the model and from the transistors at tt (extracted core, run build/signoff/freqgain, commit 60121f3):
 
 | Code | VC - VS (mV) | Model tt (dB) | Transistors tt (dB) | Model - transistors (dB) | Model ss (dB) | Model ff (dB) |
 |---|---|---|---|---|---|---|
@@ -207,23 +207,23 @@ At 20 MHz the wake wait lasts 3.2 us and each step 0.8 us. RST_N low clears the 
 
 ![Gain against code](plots/gain_vs_code.png)
 
-Gain at 1 MHz against code at tt, ss and ff, from the ac bench (extracted core, run build/signoff/freqgain, commit 33b9c54-dirty).
+Gain at 1 MHz against code at tt, ss and ff, from the ac bench (extracted core, run build/signoff/freqgain, commit 60121f3).
 
 ![Frequency response](plots/response_tt.png)
 
-Differential gain from 100 kHz to 1 GHz at codes 0, 16 and 31, tt (extracted core, run build/signoff/freqgain, commit 33b9c54-dirty).
+Differential gain from 100 kHz to 1 GHz at codes 0, 16 and 31, tt (extracted core, run build/signoff/freqgain, commit 60121f3).
 
 ![Input-referred noise](plots/noise_tt.png)
 
-Input-referred noise density at code 31, tt, from .noise (extracted core, run build/signoff/freqgain, commit 33b9c54-dirty), with the model's curve (build/model/tt).
+Input-referred noise density at code 31, tt, from .noise (extracted core, run build/signoff/freqgain, commit 60121f3), with the model's curve (build/model/tt).
 
 ![Output spectrum](plots/thd_spectrum_tt.png)
 
-Output spectrum of the THD transient at code 31 and 0.5 Vppd, tt (extracted core, run build/signoff/freqgain, commit 33b9c54-dirty).
+Output spectrum of the THD transient at code 31 and 0.5 Vppd, tt (extracted core, run build/signoff/freqgain, commit 60121f3).
 
 ![Wake-up](plots/wake_tt.png)
 
-Differential output around the power-down release at codes 0, 16 and 31, tt (extracted core, run build/signoff/freqgain, commit 33b9c54-dirty).
+Differential output around the power-down release at codes 0, 16 and 31, tt (extracted core, run build/signoff/freqgain, commit 60121f3).
 
 ![Layout of fg_core](plots/fg_core_layout.png)
 
@@ -233,7 +233,7 @@ The core as drawn by layout/fg_core.py (build/gds/fg_core.gds), the layout whose
 
 | Folder | Commit | Used for |
 |---|---|---|
-| `build/signoff/freqgain` | 33b9c54-dirty | results table, plots and transistor gain per code |
-| `build/model` | model bench at tt, run folder /work/main/build/signoff/freqgain/spec/model/tt | model tables and the model's noise curve |
+| `build/signoff/freqgain` | 60121f3 | results table, plots and transistor gain per code |
+| `build/model` | model bench at tt, run folder build/signoff/freqgain/spec/model/tt | model tables and the model's noise curve |
 
 This datasheet is written by `make datasheet`.
