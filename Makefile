@@ -6,7 +6,7 @@ CORNER ?= tt
 TEMP ?=
 AT := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all rtl gds gmid sim test logic signoff layout model testmode flow datasheet crossings pending clean
+.PHONY: all rtl gds gmid sim test logic gates signoff layout model testmode flow datasheet crossings pending clean
 
 all: rtl gds
 
@@ -30,7 +30,6 @@ build/tb_fg_sequencer.vvp: benches/logic/tb_fg_sequencer.sv rtl/fg_sequencer.sv
 	iverilog -g2012 -o $@ $^
 
 # Same bench on the synthesised gates
-.PHONY: gates
 HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 gates: build/tb_fg_sequencer_gates.vvp

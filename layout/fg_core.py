@@ -372,6 +372,27 @@ def resistor_row(y):
     return tracks["SNR"] + 1.5
 
 
+def mos_row(row, y0, parts, pmos, lvt):
+    """Place a row of devices side by side in one guard ring, tied to its supply"""
+    total = sum(width(name, cols) for name, cols, _, _ in parts) + 1.5 * (len(parts) - 1)
+    x = snap(CORE_XC - total / 2)
+    devices = []
+    for name, cols, dummies, gate in parts:
+        w, l = finger(name)
+        devices.append(row.add(Mos(x, y0, w, l, cols, gate, pmos, name in lvt, dummies=dummies)))
+        x = snap(devices[-1].x1 + 1.5)
+    top = max(d.y1 for d in devices)
+    ring = (devices[0].x0 - 0.6 - RING, y0 - 1.1 - RING, devices[-1].x1 + 0.6 + RING, top + 0.6 + RING)
+    tap_ring(*ring, not pmos)
+    if pmos:
+        box(NWELL, ring[0] - 0.18, ring[1] - 0.18, ring[2] + 0.18, ring[3] + 0.18)
+    supply = "VDD" if pmos else "VSS"
+    ring_y = ring[3] - RING / 2
+    crossings(row, supply, ring_y)
+    ring_contacts(ring[0], ring[2], ring_y, supply, [ring[0] + RING / 2, ring[2] - RING / 2])
+    return ring, (supply, ring_y)
+
+
 def nmos_row(y):
     row = Row()
     y0 = snap(y + 3 * TRACK_PITCH + 1.5 + RING)
@@ -379,22 +400,9 @@ def nmos_row(y):
              ("XM1R", columns("VSS", "SNL", DEVICES["XM1R"]["nf"]), (), "VC"),
              ("XSWL", columns("DRL", "VCP", DEVICES["XSWL"]["nf"]), (), "PDB"),
              ("XMIN", columns("VSS", "PDB", DEVICES["XMIN"]["nf"]), (), "PD")]
-    total = sum(width(name, cols) for name, cols, _, _ in parts) + 1.5 * (len(parts) - 1)
-    x = snap(CORE_XC - total / 2)
-    devices = []
-    for name, cols, dummies, gate in parts:
-        w, l = finger(name)
-        lvt = name in ("XM1P", "XM1R")
-        devices.append(row.add(Mos(x, y0, w, l, cols, gate, False, lvt, dummies=dummies)))
-        x = snap(devices[-1].x1 + 1.5)
-    top = max(d.y1 for d in devices)
-    ring = (devices[0].x0 - 0.6 - RING, y0 - 1.1 - RING, devices[-1].x1 + 0.6 + RING, top + 0.6 + RING)
-    tap_ring(*ring, True)
-    ring_y = ring[3] - RING / 2
-    crossings(row, "VSS", ring_y)
-    ring_contacts(ring[0], ring[2], ring_y, "VSS", [ring[0] + RING / 2, ring[2] - RING / 2])
+    ring, supply = mos_row(row, y0, parts, False, ("XM1P", "XM1R"))
     top_nets = ["SNP", "SNN", "SNL", "DRL", "VCP", "PDB"]
-    tracks, _ = row.wire(ring[3] + 0.6, ring[1] - 0.6, top_nets, ["VC", "PDB", "PD"], ring=("VSS", ring_y))
+    tracks, _ = row.wire(ring[3] + 0.6, ring[1] - 0.6, top_nets, ["VC", "PDB", "PD"], ring=supply)
     return max(tracks.values()) + 1.0
 
 
@@ -462,22 +470,8 @@ def pmos_row(y):
     parts = [("XMLP",) + interdigitate("VDD", "OUTP", "OUTN", DEVICES["XMLP"]["nf"]) + ("VCP",),
              ("XMLR", columns("VDD", "VCP", DEVICES["XMLR"]["nf"]), (), "VCP"),
              ("XMIP", columns("VDD", "PDB", DEVICES["XMIP"]["nf"]), (), "PD")]
-    total = sum(width(name, cols) for name, cols, _, _ in parts) + 1.5 * (len(parts) - 1)
-    x = snap(CORE_XC - total / 2)
-    devices = []
-    for name, cols, dummies, gate in parts:
-        w, l = finger(name)
-        lvt = name != "XMIP"
-        devices.append(row.add(Mos(x, y0, w, l, cols, gate, True, lvt, dummies=dummies)))
-        x = snap(devices[-1].x1 + 1.5)
-    top = max(d.y1 for d in devices)
-    ring = (devices[0].x0 - 0.6 - RING, y0 - 1.1 - RING, devices[-1].x1 + 0.6 + RING, top + 0.6 + RING)
-    tap_ring(*ring, False)
-    box(NWELL, ring[0] - 0.18, ring[1] - 0.18, ring[2] + 0.18, ring[3] + 0.18)
-    ring_y = ring[3] - RING / 2
-    crossings(row, "VDD", ring_y)
-    ring_contacts(ring[0], ring[2], ring_y, "VDD", [ring[0] + RING / 2, ring[2] - RING / 2])
-    tracks, _ = row.wire(ring[3] + 0.6, ring[1] - 0.6, ["OUTP", "OUTN", "VCP", "PDB"], ["VCP", "PD"], ring=("VDD", ring_y))
+    ring, supply = mos_row(row, y0, parts, True, ("XMLP", "XMLR"))
+    tracks, _ = row.wire(ring[3] + 0.6, ring[1] - 0.6, ["OUTP", "OUTN", "VCP", "PDB"], ["VCP", "PD"], ring=supply)
     return max(tracks.values()) + 1.0
 
 
