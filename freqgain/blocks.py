@@ -6,6 +6,7 @@ import os
 from pathlib import Path
 import re
 import subprocess
+import sys
 
 import numpy as np
 from scipy.interpolate import CubicSpline
@@ -276,3 +277,18 @@ def run_bench(environment):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main():
+    if sys.argv[1:] != ["bench"]:
+        print("usage: python3 -m freqgain.blocks bench (run by signoff at one corner)", file=sys.stderr)
+        return 2
+    try:
+        return run_bench(Environment.from_signoff(os.environ))
+    except (ModelError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

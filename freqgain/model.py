@@ -4,7 +4,6 @@ import argparse
 import csv
 from dataclasses import dataclass
 import math
-import os
 from pathlib import Path
 import sys
 
@@ -371,21 +370,15 @@ def print_table(rows, stream=sys.stdout):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    commands = parser.add_subparsers(dest="command")
-    commands.add_parser("bench", help="simulate the blocks at the corner in SIGNOFF_*, fit, print figures")
+    commands = parser.add_subparsers(dest="command", required=True)
     show = commands.add_parser("show", help="print the 32-code table of a corner")
     show.add_argument("folder", help="build/model/CORNER")
     arguments = parser.parse_args(argv)
 
-    if arguments.command == "show":
-        rows = read_codes(Path(arguments.folder) / "codes.csv")
-        print(f"model of {arguments.folder}")
-        print_table(rows)
-        return 0
-
-    from freqgain import blocks
-    environment = blocks.Environment.from_signoff(os.environ)
-    return blocks.run_bench(environment)
+    rows = read_codes(Path(arguments.folder) / "codes.csv")
+    print(f"model of {arguments.folder}")
+    print_table(rows)
+    return 0
 
 
 def command_line():
@@ -397,6 +390,4 @@ def command_line():
 
 
 if __name__ == "__main__":
-    # Take the package's own module, so that its ModelError is the one that blocks raises
-    from freqgain.model import command_line as package_command_line
-    sys.exit(package_command_line())
+    sys.exit(command_line())

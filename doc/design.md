@@ -50,7 +50,7 @@ freqgain/model.py holds the equations of one branch, after "A 0.35um-CMOS low no
 
 Noise is referred to the differential input branch by branch. M1's channel noise is divided by gds1 squared, the follower's by gm2 squared, and the load's (RL and the PMOS) by Gm squared. The 1/f terms scale with 1/(W1 L1), 1/(W2 L2) and 1/(WL LL) through each device's gate-referred constant, with M1's reaching the drain through gm1 = dI1/dVC. The two 50 ohm sources are added. HD3 comes from the static transfer of the branch pair, solved point by point over one period of a sine that gives 0.5 Vppd at the output.
 
-The `model` bench fits every parameter at the corner being judged, from three runs through signoff's own header and netlists:
+The `model` bench (`python3 -m freqgain.blocks bench`) fits every parameter at the corner being judged, from three runs through signoff's own header and netlists. freqgain/blocks.py runs the decks and the fits and imports the model, while freqgain/model.py holds only the equations and the tables and never calls the simulator.
 
 | Run | Blocks | What it gives |
 |---|---|---|
