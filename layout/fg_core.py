@@ -16,7 +16,7 @@ SEGMENTS = {"XRLP": 2, "XRLN": 2, "XRSP": 5, "XRSN": 5, "XRR": 2}
 DEVICES, RESISTORS = read_sizes(SCHEMATIC, SEGMENTS)
 
 # trunks in a left and a right channel
-LEFT_NETS = ["VDD", "VCP", "PD", "PDB", "VC", "SNL", "DRL", "SNP", "INP", "OUTN"]
+LEFT_NETS = ["VDD", "VCP", "PD", "PDB", "VC", "RMID", "SNL", "DRL", "SNP", "INP", "OUTN"]
 RIGHT_NETS = ["OUTP", "INN", "SNN", "VS", "VCMI", "SNR", "VMID", "VSS"]
 PORTS = "VDD VSS INP INN OUTP OUTN VC VS VMID VCP VCMI PD".split()
 TRUNK_PITCH = 1.2
@@ -105,11 +105,12 @@ def nmos_row(y):
     row = Row()
     y0 = snap(y + 3 * TRACK_PITCH + 1.5 + RING)
     parts = [("XM1P",) + interdigitate("VSS", "SNP", "SNN", DEVICES["XM1P"]["nf"]) + ("VC",),
-             ("XM1R", columns("VSS", "SNL", DEVICES["XM1R"]["nf"]), (), "VC"),
+             # replica stack, XM1RB in the outer fingers and XM1RT in the inner two
+             ("XM1RT", ["VSS", "RMID", "SNL", "RMID", "VSS"], (), "VC"),
              ("XSWL", columns("DRL", "VCP", DEVICES["XSWL"]["nf"]), (), "PDB"),
              ("XMIN", columns("VSS", "PDB", DEVICES["XMIN"]["nf"]), (), "PD")]
-    ring, supply = mos_row(row, y0, CORE_XC, parts, DEVICES, False, ("XM1P", "XM1R"))
-    top_nets = ["SNP", "SNN", "SNL", "DRL", "VCP", "PDB"]
+    ring, supply = mos_row(row, y0, CORE_XC, parts, DEVICES, False, ("XM1P", "XM1RT"))
+    top_nets = ["SNP", "SNN", "SNL", "RMID", "DRL", "VCP", "PDB"]
     tracks, _ = row.wire(ring[3] + 0.6, ring[1] - 0.6, top_nets, ["VC", "PDB", "PD"], ring=supply)
     return max(tracks.values()) + 1.0
 

@@ -12,22 +12,22 @@ XSWR RBOT PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd
 * bias input and tails
 XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA diode
 XSWB IBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds mirrors off in power-down
-XMTA SA IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=2 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ 3 uA tail
-XMTB SB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=2 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ 3 uA tail
+XMTA SA IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=2 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ 6 uA tail
+XMTB SB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=2 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ 6 uA tail
 
 * degenerated input pair
-* The 72 kohm between the sources cuts gm to about 20 uS, which keeps the loop crossover near 3 MHz.
-XMA DA VMID SA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 25, weak inversion
-XMB2 DB VOCM SB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 25, weak inversion
-XRD SA SB VSS sky130_fd_pr__res_high_po w=0.35 l=70 $ 72 kohm degeneration
+* The 36 kohm between the sources sets gm near 20 uS, which keeps the loop crossover near 3 MHz.
+XMA DA VMID SA VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ gm/ID 25, weak inversion, 16 um2 for offset
+XMB2 DB VOCM SB VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ matches XMA
+XRD SA SB VSS sky130_fd_pr__res_high_po w=0.35 l=35 $ 36 kohm degeneration
 
 * PMOS diodes and mirrors
-XMPA DA DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3 uA diode
-XMPB DB DB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3 uA diode
-XMPO VCP DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pushes into VCP as VMID rises
-XMPM DN DB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the other side
-XMND DN DN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS diode
-XMNO VCP DN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls from VCP
+XMPA DA DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ 6 uA diode
+XMPB DB DB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ 6 uA diode
+XMPO VCP DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ pushes into VCP as VMID rises
+XMPM DN DB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ copy of the other side
+XMND DN DN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS diode
+XMNO VCP DN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls from VCP
 
 * common-mode start-up
 * With VMID far below its range the tails starve and the loop cannot pull VCP down, which leaves a

@@ -22,7 +22,10 @@ XMLN OUTN VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.
 * load replica, a sixth of one branch
 * The replica sets the load current at every code, so fg_cmfb only trims the mismatch. XSWL opens
 * it in power-down, because VC stays held and the input common mode may stay up.
-XM1R SNL VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.5 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ one finger of M1, so narrow-width shifts cancel
+* Two pairs of M1 fingers in series give one finger's current from four times its gate area, which
+* halves the replica's threshold mismatch against M1 at the low codes.
+XM1RT SNL VC RMID VSS sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.5 nf=2 ad=0.46 as=0.93 pd=3.78 ps=7.56 $ M1 fingers, so narrow-width shifts cancel
+XM1RB RMID VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.5 nf=2 ad=0.46 as=0.93 pd=3.78 ps=7.56 $ lower half of the stack
 XSWL VCP PDB DRL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ opens the replica in power-down, 14 mV at code 31
 XM2R DRL VS SNL SNL sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ M2 over 6
 XMLR VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ load over 6, same 10 um fingers
