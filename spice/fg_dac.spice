@@ -6,7 +6,6 @@ XNA A SN Y VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.
 XPA A S Y VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x n width for mobility
 XNB B S Y VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt min L, on near 0.8 V at ss
 XPB B SN Y VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x n width for mobility
-Cw_y Y VSS 3f
 .ends fg_dac_mux
 
 .subckt fg_dac VDD VSS TOP VC TAP CODE0 CODE1 CODE2 CODE3 CODE4 IBIAS PD
@@ -31,39 +30,39 @@ Xinv_pd PD VSS VSS VDD VDD pd_n sky130_fd_sc_hd__inv_1
 * corner stays below 0 dB with the driver's common mode 25 mV high. Lengths follow R = 72.8 ohm +
 * 56.64 ohm/um * l, the res_high_po fit at w=5.73 and tt.
 *        from     to     body  device                   width  length       $ R (ohm)  VC - VS (V)
-Xseg_top TOP      vcnode VSS   sky130_fd_pr__res_high_po w=5.73 l= 11.96   $   750.0
-Xseg0    vcnode   tap0   VSS   sky130_fd_pr__res_high_po w=5.73 l=  2.07   $   190.0  0.0038
-Xseg1    tap0     tap1   VSS   sky130_fd_pr__res_high_po w=5.73 l=  2.07   $   190.0  0.0076
-Xseg2    tap1     tap2   VSS   sky130_fd_pr__res_high_po w=5.73 l=  2.07   $   190.0  0.0114
-Xseg3    tap2     tap3   VSS   sky130_fd_pr__res_high_po w=5.73 l=  2.16   $   195.0  0.0153
-Xseg4    tap3     tap4   VSS   sky130_fd_pr__res_high_po w=5.73 l=  2.25   $   200.0  0.0193
-Xseg5    tap4     tap5   VSS   sky130_fd_pr__res_high_po w=5.73 l=  2.51   $   215.0  0.0236
-Xseg6    tap5     tap6   VSS   sky130_fd_pr__res_high_po w=5.73 l=  2.51   $   215.0  0.0279
-Xseg7    tap6     tap7   VSS   sky130_fd_pr__res_high_po w=5.73 l=  2.69   $   225.0  0.0324
-Xseg8    tap7     tap8   VSS   sky130_fd_pr__res_high_po w=5.73 l=  2.95   $   240.0  0.0372
-Xseg9    tap8     tap9   VSS   sky130_fd_pr__res_high_po w=5.73 l=  3.13   $   250.0  0.0422
-Xseg10   tap9     tap10  VSS   sky130_fd_pr__res_high_po w=5.73 l=  3.48   $   270.0  0.0476
-Xseg11   tap10    tap11  VSS   sky130_fd_pr__res_high_po w=5.73 l=  3.83   $   290.0  0.0534
-Xseg12   tap11    tap12  VSS   sky130_fd_pr__res_high_po w=5.73 l=  4.01   $   300.0  0.0594
-Xseg13   tap12    tap13  VSS   sky130_fd_pr__res_high_po w=5.73 l=  4.72   $   340.0  0.0662
-Xseg14   tap13    tap14  VSS   sky130_fd_pr__res_high_po w=5.73 l=  5.07   $   360.0  0.0734
-Xseg15   tap14    tap15  VSS   sky130_fd_pr__res_high_po w=5.73 l=  5.69   $   395.0  0.0813
-Xseg16   tap15    tap16  VSS   sky130_fd_pr__res_high_po w=5.73 l=  6.31   $   430.0  0.0899
-Xseg17   tap16    tap17  VSS   sky130_fd_pr__res_high_po w=5.73 l=  7.19   $   480.0  0.0995
-Xseg18   tap17    tap18  VSS   sky130_fd_pr__res_high_po w=5.73 l=  8.16   $   535.0  0.1102
-Xseg19   tap18    tap19  VSS   sky130_fd_pr__res_high_po w=5.73 l=  9.40   $   605.0  0.1223
-Xseg20   tap19    tap20  VSS   sky130_fd_pr__res_high_po w=5.73 l= 10.54   $   670.0  0.1357
-Xseg21   tap20    tap21  VSS   sky130_fd_pr__res_high_po w=5.73 l= 11.96   $   750.0  0.1507
-Xseg22   tap21    tap22  VSS   sky130_fd_pr__res_high_po w=5.73 l= 13.90   $   860.0  0.1679
-Xseg23   tap22    tap23  VSS   sky130_fd_pr__res_high_po w=5.73 l= 15.93   $   975.0  0.1874
-Xseg24   tap23    tap24  VSS   sky130_fd_pr__res_high_po w=5.73 l= 18.40   $   1115.0  0.2097
-Xseg25   tap24    tap25  VSS   sky130_fd_pr__res_high_po w=5.73 l= 21.40   $   1285.0  0.2354
-Xseg26   tap25    tap26  VSS   sky130_fd_pr__res_high_po w=5.73 l= 25.02   $   1490.0  0.2652
-Xseg27   tap26    tap27  VSS   sky130_fd_pr__res_high_po w=5.73 l= 29.26   $   1730.0  0.2998
-Xseg28   tap27    tap28  VSS   sky130_fd_pr__res_high_po w=5.73 l= 34.82   $   2045.0  0.3407
-Xseg29   tap28    tap29  VSS   sky130_fd_pr__res_high_po w=5.73 l= 41.62   $   2430.0  0.3893
-Xseg30   tap29    tap30  VSS   sky130_fd_pr__res_high_po w=5.73 l= 50.44   $   2930.0  0.4479
-Xseg31   tap30    tap31  VSS   sky130_fd_pr__res_high_po w=5.73 l= 62.19   $   3595.0  0.5198
+Xseg_top TOP      vcnode VSS   sky130_fd_pr__res_high_po w=5.73 l=11.96    $   750.0
+Xseg0    vcnode   tap0   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.07     $   190.0  0.0038
+Xseg1    tap0     tap1   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.07     $   190.0  0.0076
+Xseg2    tap1     tap2   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.07     $   190.0  0.0114
+Xseg3    tap2     tap3   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.16     $   195.0  0.0153
+Xseg4    tap3     tap4   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.25     $   200.0  0.0193
+Xseg5    tap4     tap5   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.51     $   215.0  0.0236
+Xseg6    tap5     tap6   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.51     $   215.0  0.0279
+Xseg7    tap6     tap7   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.69     $   225.0  0.0324
+Xseg8    tap7     tap8   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.95     $   240.0  0.0372
+Xseg9    tap8     tap9   VSS   sky130_fd_pr__res_high_po w=5.73 l=3.13     $   250.0  0.0422
+Xseg10   tap9     tap10  VSS   sky130_fd_pr__res_high_po w=5.73 l=3.48     $   270.0  0.0476
+Xseg11   tap10    tap11  VSS   sky130_fd_pr__res_high_po w=5.73 l=3.83     $   290.0  0.0534
+Xseg12   tap11    tap12  VSS   sky130_fd_pr__res_high_po w=5.73 l=4.01     $   300.0  0.0594
+Xseg13   tap12    tap13  VSS   sky130_fd_pr__res_high_po w=5.73 l=4.72     $   340.0  0.0662
+Xseg14   tap13    tap14  VSS   sky130_fd_pr__res_high_po w=5.73 l=5.07     $   360.0  0.0734
+Xseg15   tap14    tap15  VSS   sky130_fd_pr__res_high_po w=5.73 l=5.69     $   395.0  0.0813
+Xseg16   tap15    tap16  VSS   sky130_fd_pr__res_high_po w=5.73 l=6.31     $   430.0  0.0899
+Xseg17   tap16    tap17  VSS   sky130_fd_pr__res_high_po w=5.73 l=7.19     $   480.0  0.0995
+Xseg18   tap17    tap18  VSS   sky130_fd_pr__res_high_po w=5.73 l=8.16     $   535.0  0.1102
+Xseg19   tap18    tap19  VSS   sky130_fd_pr__res_high_po w=5.73 l=9.40     $   605.0  0.1223
+Xseg20   tap19    tap20  VSS   sky130_fd_pr__res_high_po w=5.73 l=10.54    $   670.0  0.1357
+Xseg21   tap20    tap21  VSS   sky130_fd_pr__res_high_po w=5.73 l=11.96    $   750.0  0.1507
+Xseg22   tap21    tap22  VSS   sky130_fd_pr__res_high_po w=5.73 l=13.90    $   860.0  0.1679
+Xseg23   tap22    tap23  VSS   sky130_fd_pr__res_high_po w=5.73 l=15.93    $   975.0  0.1874
+Xseg24   tap23    tap24  VSS   sky130_fd_pr__res_high_po w=5.73 l=18.40    $   1115.0  0.2097
+Xseg25   tap24    tap25  VSS   sky130_fd_pr__res_high_po w=5.73 l=21.40    $   1285.0  0.2354
+Xseg26   tap25    tap26  VSS   sky130_fd_pr__res_high_po w=5.73 l=25.02    $   1490.0  0.2652
+Xseg27   tap26    tap27  VSS   sky130_fd_pr__res_high_po w=5.73 l=29.26    $   1730.0  0.2998
+Xseg28   tap27    tap28  VSS   sky130_fd_pr__res_high_po w=5.73 l=34.82    $   2045.0  0.3407
+Xseg29   tap28    tap29  VSS   sky130_fd_pr__res_high_po w=5.73 l=41.62    $   2430.0  0.3893
+Xseg30   tap29    tap30  VSS   sky130_fd_pr__res_high_po w=5.73 l=50.44    $   2930.0  0.4479
+Xseg31   tap30    tap31  VSS   sky130_fd_pr__res_high_po w=5.73 l=62.19    $   3595.0  0.5198
 
 * select the tap, CODE0 level first
 Xmux1_0  tap0 tap1 branch1_0 bit0 bit0_n VDD VSS fg_dac_mux
@@ -149,66 +148,7 @@ Xphold hold_link ready_n VC VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 a
 Xhold1 VC VSS sky130_fd_pr__cap_mim_m3_1 w=23 l=23  $ half of 2.2 pF, 20x the M1 gates
 Xhold2 VC VSS sky130_fd_pr__cap_mim_m3_1 w=23 l=23  $ other half, 30 um side limit
 
-* add wire estimates
-Cw_vcnode vcnode VSS 2f
-Cw_tap0 tap0 VSS 2f
-Cw_tap1 tap1 VSS 2f
-Cw_tap2 tap2 VSS 2f
-Cw_tap3 tap3 VSS 2f
-Cw_tap4 tap4 VSS 2f
-Cw_tap5 tap5 VSS 2f
-Cw_tap6 tap6 VSS 2f
-Cw_tap7 tap7 VSS 2f
-Cw_tap8 tap8 VSS 2f
-Cw_tap9 tap9 VSS 2f
-Cw_tap10 tap10 VSS 2f
-Cw_tap11 tap11 VSS 2f
-Cw_tap12 tap12 VSS 2f
-Cw_tap13 tap13 VSS 2f
-Cw_tap14 tap14 VSS 2f
-Cw_tap15 tap15 VSS 2f
-Cw_tap16 tap16 VSS 2f
-Cw_tap17 tap17 VSS 2f
-Cw_tap18 tap18 VSS 2f
-Cw_tap19 tap19 VSS 2f
-Cw_tap20 tap20 VSS 2f
-Cw_tap21 tap21 VSS 2f
-Cw_tap22 tap22 VSS 2f
-Cw_tap23 tap23 VSS 2f
-Cw_tap24 tap24 VSS 2f
-Cw_tap25 tap25 VSS 2f
-Cw_tap26 tap26 VSS 2f
-Cw_tap27 tap27 VSS 2f
-Cw_tap28 tap28 VSS 2f
-Cw_tap29 tap29 VSS 2f
-Cw_tap30 tap30 VSS 2f
-Cw_tap31 tap31 VSS 2f
-Cw_bit0 bit0 VSS 12f
-Cw_bit0_n bit0_n VSS 12f
-Cw_bit1 bit1 VSS 8f
-Cw_bit1_n bit1_n VSS 8f
-Cw_bit2 bit2 VSS 6f
-Cw_bit2_n bit2_n VSS 6f
-Cw_bit3 bit3 VSS 5f
-Cw_bit3_n bit3_n VSS 5f
-Cw_bit4 bit4 VSS 5f
-Cw_bit4_n bit4_n VSS 5f
-Cw_pd_n pd_n VSS 2f
-Cw_timer timer VSS 2f
-Cw_ready ready VSS 2f
-Cw_ready_n ready_n VSS 2f
-Cw_hold_link hold_link VSS 1f
-Cw_select0 select0 VSS 2f
-Cw_select0_n select0_n VSS 2f
-Cw_sink_gate0 sink_gate0 VSS 4f
-Cw_select1 select1 VSS 2f
-Cw_select1_n select1_n VSS 2f
-Cw_sink_gate1 sink_gate1 VSS 4f
-Cw_select2 select2 VSS 2f
-Cw_select2_n select2_n VSS 2f
-Cw_sink_gate2 sink_gate2 VSS 4f
-Cw_select3 select3 VSS 2f
-Cw_select3_n select3_n VSS 2f
-Cw_sink_gate3 sink_gate3 VSS 4f
+* The layout (layout/fg_dac.py) is simulated extracted, with its own wiring, so the schematic carries no
+* wire estimates.
 
 .ends fg_dac
