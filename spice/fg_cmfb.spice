@@ -54,12 +54,4 @@ XCM6 VSS VMID VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=10 nf=1 ad=8.7 as=8.7 pd=60
 XCM7 VSS VMID VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=10 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6 $ 2.5 pF
 XCM8 VSS VMID VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=10 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6 $ 2.5 pF
 
-* wire estimates
-Cw_sa SA VSS 2f
-Cw_sb SB VSS 2f
-Cw_da DA VSS 2f
-Cw_db DB VSS 2f
-Cw_dn DN VSS 2f
-Cw_vocm VOCM VSS 2f
-Cw_sx SX VSS 2f
 .ends

@@ -29,12 +29,4 @@ Xbias_off IBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 Xpbias_off pbias pd_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, min size
 Xstage1_off stage1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, min size
 
-* add wire estimates
-Cw_pd_n pd_n VSS 2f
-Cw_pbias pbias VSS 5f
-Cw_tail tail VSS 3f
-Cw_stage1 stage1 VSS 3f
-Cw_stage1_mirror stage1_mirror VSS 2f
-Cw_zero zero VSS 2f
-
 .ends fg_vcbuf
