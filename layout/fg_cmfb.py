@@ -4,9 +4,9 @@
 from pathlib import Path
 import sys
 
-from primitives import (LI, LICON, MCON, MET1, MET2, PSDM, RING, TAP, RPM, TRACK_PITCH, Row, box, columns, cuts, interdigitate,
-                        mcon, mos_row, read_sizes, resistor, ring_contacts, snap, standard_cell, start, tap_ring,
-                        track, trunks_and_labels, via1, write)
+from primitives import (LI, LICON, MCON, MET1, MET2, PSDM, RING, RPM, TAP, TRACK_PITCH, Row, box, columns, cuts,
+                        interdigitate, mcon, mos_row, read_sizes, resistor, ring_contacts, snap, standard_cell,
+                        start, tap_ring, track, trunks_and_labels, via1, write)
 
 # sizes from the schematic, which LVS holds the layout to
 SCHEMATIC = Path(__file__).resolve().parent.parent / "spice" / "fg_cmfb.spice"
