@@ -70,14 +70,19 @@ pending:
 
 testmode: logic flow
 
-# Drawn core, signed off drawn and extracted
-gds: build/gds/fg_core.gds
+# Drawn blocks, each signed off drawn and extracted in its own configuration
+BLOCKS := fg_core fg_dac fg_vcbuf fg_cmfb
 
-build/gds/fg_core.gds: layout/fg_core.py
-	$(PYTHON) layout/fg_core.py $@
+gds: $(BLOCKS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/primitives.py spice/%.spice
+	$(PYTHON) layout/$*.py $@
 
 layout: gds
-	signoff run signoff/fg_core.toml
+	@for block in $(BLOCKS); do \
+	  echo "signoff run signoff/$$block.toml"; \
+	  signoff run signoff/$$block.toml || exit 1; \
+	done
 
 # Model fitted from block simulations at one corner, with its 32-code tables
 model: gds

@@ -9,10 +9,23 @@ from primitives import (DIFF, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC
                         mim, mos_row, read_sizes, resistor, ring_contacts, snap, standard_cell, start, tap_ring,
                         track, trunks_and_labels, via1, via2, via3, write)
 
+def read_capacitors(path):
+    # MIM sizes of the schematic's Miller capacitors, in their order
+    sizes = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0].startswith("Xcomp"):
+            values = dict(field.split("=") for field in fields if "=" in field)
+            sizes[fields[0]] = (float(values["w"]), float(values["l"]))
+    if not sizes:
+        sys.exit(f"{path} lacks a Miller capacitor")
+    return sizes
+
+
 # sizes from the schematic, which LVS holds the layout to
 SCHEMATIC = Path(__file__).resolve().parent.parent / "spice" / "fg_vcbuf.spice"
 DEVICES, RESISTORS = read_sizes(SCHEMATIC, {"Xzero": 1})
-CAPACITORS = ("Xcomp1", "Xcomp2")
+CAPACITORS = read_capacitors(SCHEMATIC)
 
 # trunks in a left and a right channel
 LEFT_NETS = ["VSS", "IBIAS", "PD", "pd_n", "VS", "TAP", "stage1_mirror"]
@@ -20,25 +33,13 @@ RIGHT_NETS = ["TOP", "stage1", "tail", "pbias", "VDD"]
 PORTS = "VDD VSS VS TAP TOP IBIAS PD".split()
 TRUNK_PITCH = 1.2
 CORE_X0 = len(LEFT_NETS) * TRUNK_PITCH + 2.0
-CORE_WIDTH = 54.0
+# leave the Miller capacitors 2 um clear of the right channel
+CORE_WIDTH = max(54.0, 12.0 + sum(cw + 1.1 for cw, _ in CAPACITORS.values()))
 CORE_XC = CORE_X0 + CORE_WIDTH / 2
 TRUNK_X = {net: snap(0.6 + i * TRUNK_PITCH) for i, net in enumerate(LEFT_NETS)}
 TRUNK_X.update({net: snap(CORE_X0 + CORE_WIDTH + 2.0 + i * TRUNK_PITCH) for i, net in enumerate(RIGHT_NETS)})
 INVERTER = "sky130_fd_sc_hd__inv_1"
 WELL_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
-
-
-def read_capacitors(path):
-    # MIM sizes of the schematic's X lines
-    sizes = {}
-    for line in Path(path).read_text().splitlines():
-        fields = line.split("$")[0].split()
-        if fields and fields[0] in CAPACITORS:
-            values = dict(field.split("=") for field in fields if "=" in field)
-            sizes[fields[0]] = (float(values["w"]), float(values["l"]))
-    if set(sizes) != set(CAPACITORS):
-        sys.exit(f"{path} lacks a Miller capacitor")
-    return sizes
 
 
 def centroid(source, drain_a, drain_b, nf):
@@ -212,7 +213,7 @@ def pmos_row(y):
 
 
 def compensation(y):
-    # zero resistor in a VSS ring, then the two Miller capacitors side by side
+    # zero resistor in a VSS ring, then the Miller capacitors side by side
     size = RESISTORS["Xzero"]
     rx = snap(CORE_X0 + 2.0)
     stage1_y = y + 0.5
@@ -238,12 +239,10 @@ def compensation(y):
     via3(xc, zero_y)
 
     # capacitors, bottom plates merged in met3 and taken to the TOP trunk
-    sizes = read_capacitors(SCHEMATIC)
     cx = snap(ring[2] + 2.5)
     cy = snap(ring_y0 + 0.5)
     plates = []
-    for name in CAPACITORS:
-        cw, cl = sizes[name]
+    for cw, cl in CAPACITORS.values():
         plates.append(mim(cx, cy, cw, cl))
         cx = snap(cx + cw + 1.1)
     box(MET4, xc - 0.3, zero_y - 0.3, plates[-1][2], zero_y + 0.3)

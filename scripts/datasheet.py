@@ -4,6 +4,7 @@
 import argparse
 import hashlib
 import json
+import os
 import re
 import sys
 import tomllib
@@ -19,6 +20,9 @@ from freqgain import measure, tables
 
 START = "<!-- results start -->"
 END = "<!-- results end -->"
+BLOCKS_START = "<!-- blocks start -->"
+BLOCKS_END = "<!-- blocks end -->"
+BLOCKS = ("fg_core", "fg_dac", "fg_vcbuf", "fg_cmfb", "fg_bias", "fg_testmux")
 CONFIG = Path("signoff/freqgain.toml")
 CORNERS = ("tt", "ss", "ff")
 RESPONSE_CODES = (0, 16, 31)
@@ -27,7 +31,9 @@ THD_TONE_HZ = 2e6
 WAKE_RELEASE_S = 14e-6
 SIZE = (6, 3.6)
 DPI = 100
-LAYOUT_PIXELS = (600, 735)
+LAYOUT_PIXELS = (1200, 420)
+BLOCK_SPACING_UM = 20.0
+LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 # Sources of the command benches
 COMMAND_SOURCES = {"model": "model", "logic": "RTL in Icarus", "gates": "gates in Icarus", "flow": "OpenROAD flow"}
@@ -102,6 +108,8 @@ class Run:
             return COMMAND_SOURCES[bench]
         if netlist == "layout" and extracted:
             return "extracted layout"
+        if extracted == tuple(sorted(BLOCKS)):
+            return "extracted blocks"
         if extracted == ("fg_core",):
             return "extracted core"
         if extracted:
@@ -361,19 +369,74 @@ def plot_wake(data, run, target):
     finish_plot(figure, axes, f"Wake-up at tt, {data['sources']['wake']}", run, target)
 
 
-def plot_layout(gds, target):
+def plot_blocks(folder, target):
+    """Draw every block side by side at one scale, in the order of BLOCKS"""
     try:
-        from klayout import lay
+        from klayout import db, lay
     except ImportError:
-        raise DataError("the klayout Python module is needed to draw the layout") from None
+        raise DataError("the klayout Python module is needed to draw the layouts") from None
+    layout = db.Layout()
+    top = layout.create_cell("blocks")
+    x = 0.0
+    for name in BLOCKS:
+        gds = Path(folder) / f"{name}.gds"
+        if not gds.is_file():
+            raise DataError(f"{gds}: no such file; run make gds")
+        part = db.Layout()
+        part.read(str(gds))
+        cell = part.cell(name)
+        if cell is None:
+            raise DataError(f"{gds}: no cell {name}")
+        box = cell.dbbox()
+        target_cell = layout.create_cell(name)
+        target_cell.copy_tree(cell)
+        shift = db.DCplxTrans(1.0, 0, False, x - box.left, -box.bottom)
+        top.insert(db.DCellInstArray(target_cell.cell_index(), shift))
+        x += box.width() + BLOCK_SPACING_UM
+    merged = Path(target).with_suffix(".gds")
+    layout.write(str(merged))
     view = lay.LayoutView()
-    view.load_layout(str(gds), 0)
+    view.load_layout(str(merged), 0)
+    if LAYER_PROPERTIES.is_file():
+        view.load_layer_props(str(LAYER_PROPERTIES))
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()
     view.save_image(str(target), *LAYOUT_PIXELS)
+    merged.unlink()
     print(f"datasheet: wrote {target}")
+
+
+def block_status(folder):
+    """Rows of the README's block table, from each block's own sign-off run"""
+    rows = []
+    for name in BLOCKS:
+        report = Path(folder) / name / "report.json"
+        if not report.is_file():
+            raise DataError(f"{report}: no such file; run make layout or make signoff")
+        try:
+            data = json.loads(report.read_text())
+        except json.JSONDecodeError as error:
+            raise DataError(f"{report}: not JSON ({error})") from None
+        checks = data.get("checks", {})
+        figures = data.get("figures", {})
+        row = [name]
+        for check in ("drc", "lvs", "pex"):
+            items = [item for item in checks.get(check, {}).get("items", []) if item.get("name") == name]
+            if len(items) != 1:
+                raise DataError(f"{report}: no {check} item for {name}")
+            row.append(items[0]["status"])
+        for figure in (f"{name}.area_um2", f"{name}.wiring_fF"):
+            if figure not in figures:
+                raise DataError(f"{report}: no figure {figure}")
+            row.append(f"{figures[figure]:.0f}")
+        verdict = data.get("verdict")
+        if verdict is None:
+            raise DataError(f"{report}: no verdict")
+        row.append(f"SIGNOFF {verdict}")
+        rows.append(row)
+    return rows
 
 
 # Datasheet text
@@ -484,7 +547,7 @@ def datasheet(result_run, bench_run, rows, values, data, models, model_folder, d
         ("noise_tt.png", "Input-referred noise", f"Input-referred noise density at code 31, tt, from .noise ({data['sources']['noise']}, {bench_name}), with the model's curve ({model_folder}/tt)."),
         ("thd_spectrum_tt.png", "Output spectrum", f"Output spectrum of the THD transient at code 31 and 0.5 Vppd, tt ({data['sources']['thd']}, {bench_name})."),
         ("wake_tt.png", "Wake-up", f"Differential output around the power-down release at codes 0, 16 and 31, tt ({data['sources']['wake']}, {bench_name})."),
-        ("fg_core_layout.png", "Layout of fg_core", "The core as drawn by layout/fg_core.py (build/gds/fg_core.gds), the layout whose extracted netlist every whole-circuit bench simulates."),
+        ("blocks_layout.png", "Layout of the six blocks", "The six analog blocks at one scale, from the left fg_core, fg_dac, fg_vcbuf, fg_cmfb, fg_bias and fg_testmux, as drawn by their scripts in layout/ (build/gds). Every whole-circuit bench simulates their extracted netlists."),
     ]
     figures = "\n\n".join(f"![{title}](plots/{name})\n\n{caption}" for name, title, caption in plots)
 
@@ -520,7 +583,7 @@ The results are given at three corners: tt (1.8 V, 27 C), ss (1.71 V, 0 C, resis
 
 ## Results
 
-The figures below come from the sign-off {result_run.label}. The Netlist column says what each bench simulated. "extracted core" means that fg_core was simulated from its extracted layout and every other block from its schematic with estimated wire loads, a mix that signoff's Status column calls "on the schematic". "model" marks a figure of the Python model, and "RTL in Icarus", "gates in Icarus" and "OpenROAD flow" mark the sequencer's own benches. Min and Max are taken over every corner and condition in the Over column, and Typ over those at tt.
+The figures below come from the sign-off {result_run.label}. The Netlist column says what each bench simulated. "extracted blocks" means that all six analog blocks were simulated from their extracted layouts, with only the sky130_fd_sc_hd input buffers of the level above and the bench's own elements as schematics. "model" marks a figure of the Python model, and "RTL in Icarus", "gates in Icarus" and "OpenROAD flow" mark the sequencer's own benches. Min and Max are taken over every corner and condition in the Over column, and Typ over those at tt.
 
 {result_table}
 
@@ -564,17 +627,24 @@ This datasheet is written by `make datasheet`.
 """
 
 
-def update_readme(readme, run):
+def replace_between(text, start, end, body, name):
+    if start not in text or end not in text:
+        raise DataError(f"{name} has no {start} and {end} markers")
+    before, rest = text.split(start, 1)
+    after = rest.split(end, 1)[1]
+    return before + "\n".join([start, "", body.strip(), "", end]) + after
+
+
+def update_readme(readme, run, blocks):
     text = readme.read_text()
-    if START not in text or END not in text:
-        raise DataError(f"{readme} has no results markers")
     table = run.spec / "table.md"
     if not table.is_file():
         raise DataError(f"{table}: no such file")
-    before, rest = text.split(START, 1)
-    after = rest.split(END, 1)[1]
-    readme.write_text(before + "\n".join([START, "", table.read_text().strip(), "", END]) + after)
-    print(f"datasheet: updated the results table in {readme}")
+    text = replace_between(text, START, END, table.read_text(), readme)
+    status = markdown_table(["Block", "DRC", "LVS", "Extraction", "Area (um2)", "Wiring (fF)", "Own configuration"], blocks)
+    text = replace_between(text, BLOCKS_START, BLOCKS_END, status, readme)
+    readme.write_text(text)
+    print(f"datasheet: updated the results and block tables in {readme}")
 
 
 def main():
@@ -582,7 +652,8 @@ def main():
     parser.add_argument("--run", default="build/signoff/freqgain", help="folder of a whole signoff run, for the results")
     parser.add_argument("--bench-run", help="folder of a signoff run of ac, noise, thd and wake, for the plots (default: --run)")
     parser.add_argument("--model", default="build/model", help="folder of the model's tables")
-    parser.add_argument("--gds", default="build/gds/fg_core.gds", help="layout of fg_core")
+    parser.add_argument("--gds", default="build/gds", help="folder of the blocks' layouts")
+    parser.add_argument("--blocks", default="build/signoff", help="folder of the blocks' own sign-off runs")
     parser.add_argument("--doc", default="doc", help="folder for datasheet.md and plots/")
     parser.add_argument("--readme", default="README.md", help="page whose results table is updated")
     args = parser.parse_args()
@@ -612,8 +683,11 @@ def main():
         diagram = block_diagram(readme.read_text())
     except (DataError, OSError) as error:
         problems.append(str(error))
-    if not Path(args.gds).is_file():
-        problems.append(f"{args.gds}: no such file; run make gds")
+    blocks = None
+    try:
+        blocks = block_status(args.blocks)
+    except DataError as error:
+        problems.append(str(error))
     noise_model = None
     if (model_folder / "tt" / "noise_density.csv").is_file():
         try:
@@ -632,7 +706,7 @@ def main():
     plot_thd(data, bench_run, plots / "thd_spectrum_tt.png")
     plot_wake(data, bench_run, plots / "wake_tt.png")
     try:
-        plot_layout(Path(args.gds), plots / "fg_core_layout.png")
+        plot_blocks(Path(args.gds), plots / "blocks_layout.png")
     except DataError as error:
         fail([str(error)])
 
@@ -644,7 +718,7 @@ def main():
         text = datasheet(result_run, bench_run, rows, values, data, models, model_folder, diagram)
         (doc / "datasheet.md").write_text(text)
         print(f"datasheet: wrote {doc / 'datasheet.md'}")
-        update_readme(readme, result_run)
+        update_readme(readme, result_run, blocks)
     except DataError as error:
         fail([str(error)])
 
