@@ -23,7 +23,7 @@ xlcmfb lcmfb lcmfb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 
 xlvcbuf lvcbuf lvcbuf 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlvcmi lvcmi lvcmi sn 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrvcmi sn 0 0 sky130_fd_pr__res_high_po w=1.41 l=42
-xmux vdd 0 atb vnode vnode vnode lmon 0 0 0 en3 fg_testmux
+xmux vdd 0 atb vnode vnode vnode lmon 0 0 0 en3 tbuf tbuf fg_testmux
 rnode vnode 0 1meg
 cbus atb 0 50p
 .ends

@@ -29,7 +29,7 @@ Xcore vdd 0 inp inn outp outn vc vs vmid vcp vcmi pd fg_core
 Xcmfb vdd 0 vmid vcp icmfb pd fg_cmfb
 Xdac vdd 0 top vc tap codein0 codein1 codein2 codein3 codein4 idac pd fg_dac
 Xvcbuf vdd 0 vs tap_input top ivcbuf pd fg_vcbuf
-Xtmux vdd 0 atb vc vs vmid imon enin0 enin1 enin2 enin3 fg_testmux
+Xtmux vdd 0 atb vc vs vmid imon enin0 enin1 enin2 enin3 tbuf tbuf fg_testmux
 
 .control
 save tap

@@ -19,7 +19,7 @@ XCORE VDD VSS INP INN OUTP OUTN VC VS VMID VCP VCMI PD fg_core
 XCMFB VDD VSS VMID VCP ICMFB PD fg_cmfb
 XDAC VDD VSS TOP VC TAP CODE0 CODE1 CODE2 CODE3 CODE4 IDAC PD fg_dac
 XVCBUF VDD VSS VS TAP TOP IVCBUF PD fg_vcbuf
-XTMUX VDD VSS ATB VC VS VMID IMON EN0 EN1 EN2 EN3 fg_testmux
+XTMUX VDD VSS ATB VC VS VMID IMON EN0 EN1 EN2 EN3 TBUF TBUF fg_testmux
 
 * wire estimates between blocks
 Cw_vc VC VSS 20f

@@ -45,7 +45,7 @@ Cw_PTG PTG VSS 2f
 Cw_PBD PBD VSS 1f
 .ends fg_testmux_pbuf
 
-.subckt fg_testmux VDD VSS ATB VC VS VMID IMON EN0 EN1 EN2 EN3
+.subckt fg_testmux VDD VSS ATB VC VS VMID IMON EN0 EN1 EN2 EN3 BUFO FB
 
 * load the bias monitor
 XMD IMON IMON VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.65 V at 10 uA, inside the pmos buffer range
@@ -75,10 +75,10 @@ XTN3 IMON EN3 INP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.2
 XTP3 IMON EN3B INP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XTP0
 
 * buffer VC and VMID as a follower
-XNBUF VDD VSS INN BUFO BUFO IMON ENN ENNB fg_testmux_nbuf
+XNBUF VDD VSS INN FB BUFO IMON ENN ENNB fg_testmux_nbuf
 
 * buffer VS and the monitor as a follower
-XPBUF VDD VSS INP BUFO BUFO IMON ENP ENPB fg_testmux_pbuf
+XPBUF VDD VSS INP FB BUFO IMON ENP ENPB fg_testmux_pbuf
 
 * isolate the bus
 XCB1 BUFO VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 10 pF in six units slows BUFO when a charged bus lands, so input-pair kickback stays under 1 mV

@@ -20,7 +20,7 @@ rvs vss_src vs 10k
 rvm vms vmid 3k
 vsup vdd vmux 0
 imon vdd mon 10u
-x1 vmux 0 atb vc vs vmid mon en0 en1 en2 en3 fg_testmux
+x1 vmux 0 atb vc vs vmid mon en0 en1 en2 en3 bufo bufo fg_testmux
 cbus tester 0 50p
 spre pre tester conpre 0 sbus
 sbus tester atb con 0 sbus
