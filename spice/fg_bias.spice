@@ -7,7 +7,7 @@ Xinv PD VSS VSS VDD VDD PDB sky130_fd_sc_hd__inv_1
 * set the core current
 XMN1 NG NG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ gm/ID 8, lvt to track the core K
 XMN2 PG NG NS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=4 ad=2.9 as=2.9 pd=12.3 ps=12.3 $ four unit fingers, K = 4
-XRB NS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=48.5 $ about 11.4 kohm, trimmed for 10 uA at tt
+XRB NS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=47.4 $ about 11.4 kohm, trimmed for 10 uA at tt drawn as two segments
 
 * mirror the core
 XMP1 NG PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=3 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2 $ gm/ID 8, L 3 for ro
@@ -34,12 +34,4 @@ XMPW2 WEAK VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 
 XMNX X NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears X once the core conducts
 XMS1 PG X KICK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L limits the kick current
 XMSS KICK PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ blocks the kick in power-down
-
-* estimate wire loads
-Cw_PG PG VSS 10f
-Cw_NG NG VSS 3f
-Cw_NS NS VSS 3f
-Cw_X X VSS 2f
-Cw_KICK KICK VSS 1f
-Cw_PDB PDB VSS 2f
 .ends

@@ -14,11 +14,6 @@ XN2 OUT FB TN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.
 XN3 DN DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2 $ large area for offset, lvt keeps DN high enough for VC near 1.3 V
 XN4 OUT DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2 $ matches XN3
 XNU DN EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the mirror off
-
-* estimate wire loads
-Cw_TN TN VSS 2f
-Cw_DN DN VSS 2f
-Cw_NTG NTG VSS 2f
 .ends fg_testmux_nbuf
 
 * PMOS-input buffer, FB is the inverting input
@@ -37,12 +32,6 @@ XP2 OUT FB TP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.
 XP3 DP DP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ large area for offset, weak inversion for a low diode voltage
 XP4 OUT DP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XP3
 XPL DP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the mirror off
-
-* estimate wire loads
-Cw_TP TP VSS 2f
-Cw_DP DP VSS 2f
-Cw_PTG PTG VSS 2f
-Cw_PBD PBD VSS 1f
 .ends fg_testmux_pbuf
 
 .subckt fg_testmux VDD VSS ATB VC VS VMID IMON EN0 EN1 EN2 EN3 BUFO FB
@@ -88,17 +77,4 @@ XCB4 BUFO VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 30 um side limit
 XCB5 BUFO VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 30 um side limit
 XCB6 BUFO VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 30 um side limit
 XRI BUFO ATB VSS sky130_fd_pr__res_high_po w=0.69 l=74 $ about 35 kohm, isolates the tester load
-
-* estimate wire loads
-Cw_INN INN VSS 3f
-Cw_INP INP VSS 3f
-Cw_BUFO BUFO VSS 5f
-Cw_EN0B EN0B VSS 2f
-Cw_EN1B EN1B VSS 2f
-Cw_EN2B EN2B VSS 2f
-Cw_EN3B EN3B VSS 2f
-Cw_ENN ENN VSS 2f
-Cw_ENNB ENNB VSS 2f
-Cw_ENP ENP VSS 2f
-Cw_ENPB ENPB VSS 2f
 .ends
