@@ -187,7 +187,7 @@ def nmos_row(y):
     # XN1 and XN2 side by side on one diffusion, split gates, dummies at both ends;
     # XP3 and XP4 side by side on a shared source with dummies
     row = Row()
-    gates = ["EN0", "EN2", "EN1", "EN3", "ENN", "ENNB", "IMON", "NTG", "INN", "FB", "DP", "ENP", "ENPB"]
+    gates = ["FB", "DP", "NTG", "IMON", "ENN", "ENNB", "ENP", "ENPB", "EN0", "EN2", "EN1", "EN3", "INN"]
     y0 = snap(y + len(gates) * TRACK_PITCH + 1.5 + RING)
     parts = [("XTN0", columns("VC", "INN", 1), (), "EN0"),
              ("XTN2", columns("VMID", "INN", 1), (), "EN2"),
@@ -214,7 +214,7 @@ def pmos_row(y):
     # XN3 and XN4 common-centroid A B B A with dummies; XP1 and XP2 side by side on one diffusion,
     # split gates, dummies at both ends; XPD beside the four fingers of XPT on one diffusion
     row = Row()
-    gates = ["EN0B", "EN2B", "EN1B", "EN3B", "ENN", "DN", "INP", "FB", "PTG", "ENP"]
+    gates = ["FB", "DN", "PTG", "ENN", "ENP", "EN0B", "EN2B", "EN1B", "EN3B", "INP"]
     y0 = snap(y + len(gates) * TRACK_PITCH + 1.5 + RING + 0.5)
     parts = [("XTP0", columns("VC", "INN", 1), (), "EN0B"),
              ("XTP2", columns("VMID", "INN", 1), (), "EN2B"),

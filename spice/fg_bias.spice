@@ -7,7 +7,7 @@ Xinv PD VSS VSS VDD VDD PDB sky130_fd_sc_hd__inv_1
 * set the core current
 XMN1 NG NG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ gm/ID 8, lvt to track the core K
 XMN2 PG NG NS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=4 ad=2.9 as=2.9 pd=12.3 ps=12.3 $ four unit fingers, K = 4
-XRB NS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=47.4 $ about 11.4 kohm, trimmed for 10 uA at tt drawn as two segments
+XRB NS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=47.4 $ about 11.4 kohm with the heads of its two drawn segments, trimmed for 10 uA at tt
 
 * mirror the core
 XMP1 NG PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=3 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2 $ gm/ID 8, L 3 for ro

@@ -63,10 +63,11 @@ XTP1 VS EN1B INP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58
 XTN3 IMON EN3 INP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XTN0
 XTP3 IMON EN3B INP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XTP0
 
-* buffer VC and VMID as a follower
+* buffer VC and VMID
+* Each buffer follows only once the level above joins FB to BUFO, so that a bench can open the loop at the ports.
 XNBUF VDD VSS INN FB BUFO IMON ENN ENNB fg_testmux_nbuf
 
-* buffer VS and the monitor as a follower
+* buffer VS and the monitor
 XPBUF VDD VSS INP FB BUFO IMON ENP ENPB fg_testmux_pbuf
 
 * isolate the bus
