@@ -71,7 +71,7 @@ pending:
 testmode: logic flow
 
 # Drawn blocks, each signed off drawn and extracted in its own configuration
-BLOCKS := fg_core fg_dac fg_vcbuf fg_cmfb
+BLOCKS := fg_core fg_dac fg_vcbuf fg_cmfb fg_bias fg_testmux
 
 gds: $(BLOCKS:%=build/gds/%.gds)
 

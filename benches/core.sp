@@ -1,16 +1,11 @@
 * fg_core alone at code 31, output common mode closed by fg_cmfb
-.include ../spice/fg_core.spice
-.include ../spice/fg_cmfb.spice
-.include ../spice/fg_bias.spice
-.include ../spice/fg_dac.spice
-.include ../spice/fg_vcbuf.spice
 
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 
 * hold VC at its code-31 value
-* The gain-control path stays as schematics around the core, so VC - VS follows the string
-* current and resistance of the corner as it does in the product.
+* The gain-control path sits around the core, so VC - VS follows the string current and
+* resistance of the corner as it does in the product.
 Vcode vdd_code 0 {vdd}
 Xbias vdd 0 pd idac icmfb ivcbuf vcmi imon fg_bias
 Xdac vdd 0 top vc tap vdd_code vdd_code vdd_code vdd_code vdd_code idac pd fg_dac
