@@ -4,8 +4,8 @@
 from pathlib import Path
 import sys
 
-from primitives import (MCON, MET1, MET4, PSDM, RING, RPM, TRACK_PITCH, Row, box, columns, cuts, mcon, mim, mos_row,
-                        read_sizes, resistor, ring_contacts, snap, standard_cell, start, tap_ring, track, trunk_x,
+from primitives import (MET1, MET4, PSDM, RING, RPM, TRACK_PITCH, Row, box, columns, mcon, mim, mos_row, read_sizes,
+                        resistor, ring_contacts, ring_stub, snap, standard_cell, start, tap_ring, track, trunk_x,
                         trunks_and_labels, via1, via2, via3, write)
 
 # sizes from the schematic, which LVS holds the layout to
@@ -97,17 +97,6 @@ def resistor_row(x0, y):
 
     ring_contacts(ring[0], ring[2], top_y, "VSS", [ring[0] + RING / 2, ring[2] - RING / 2])
     return ring, ns_y
-
-
-def ring_stub(xc, head, ring, side):
-    # tie a stripe head to the ring side nearest to it
-    ha, hb = head
-    end = ring[3] - RING / 2 if side else ring[1] + RING / 2
-    if side:
-        box(MET1, xc - 0.3, hb - 0.2, xc + 0.3, end + 0.2)
-    else:
-        box(MET1, xc - 0.3, end - 0.2, xc + 0.3, ha + 0.2)
-    cuts(MCON, xc - 0.3, end - 0.17, xc + 0.3, end + 0.17, 0.17, 0.19)
 
 
 def nmos_row(y):

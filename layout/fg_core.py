@@ -4,9 +4,9 @@
 from pathlib import Path
 import sys
 
-from primitives import (DNWELL, MET1, MCON, LI, LICON, NSDM, NWELL, PSDM, RING, RPM, TAP, TRACK_PITCH, Mos, Row,
+from primitives import (DNWELL, MET1, LI, LICON, NSDM, NWELL, PSDM, RING, RPM, TAP, TRACK_PITCH, Mos, Row,
                         box, columns, crossings, cuts, finger, interdigitate, mos_row, read_sizes, resistor,
-                        ring_contacts, snap, start, tap_ring, track, trunks_and_labels, via1, width, write)
+                        ring_contacts, ring_stub, snap, start, tap_ring, track, trunks_and_labels, via1, width, write)
 
 # sizes from the schematic, which LVS holds the layout to
 SCHEMATIC = Path(__file__).resolve().parent.parent / "spice" / "fg_core.spice"
@@ -55,12 +55,7 @@ def resistor_row(y):
         x, ((ba, bb), (ta, tb)) = heads[index]
         xc = snap(x + RES_WIDTH / 2)
         if net == "VSS":
-            end = ring_y1 - RING / 2 if side else ring_y0 + RING / 2
-            if side:
-                box(MET1, xc - 0.3, tb - 0.2, xc + 0.3, end + 0.2)
-            else:
-                box(MET1, xc - 0.3, end - 0.2, xc + 0.3, ba + 0.2)
-            cuts(MCON, xc - 0.3, end - 0.17, xc + 0.3, end + 0.17, 0.17, 0.19)
+            ring_stub(xc, ((ba, bb), (ta, tb))[side], (None, ring_y0, None, ring_y1), side)
             return
         y = tracks[net]
         if side:

@@ -6,10 +6,10 @@ import sys
 
 import gdstk
 
-from primitives import (DIFF, LABELS, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY, PSDM,
-                        RING, RPM, TAP, TRACK_HEIGHT, TRACK_PITCH, VIA1, VIA3, Row, box, cuts, label, mim, mos_row,
-                        read_sizes, resistor, snap, standard_cell, start, track, trunk_x, trunks, trunks_and_labels, via1,
-                        via2, width, write)
+from primitives import (LABELS, LI, LICON, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, RING, RPM, TAP,
+                        TRACK_HEIGHT, TRACK_PITCH, VIA1, VIA3, Mos, Row, box, cuts, label, mim, mos_row, read_sizes,
+                        resistor, snap, standard_cell, start, track, trunk_x, trunks, trunks_and_labels, via1, via2,
+                        width, write)
 import primitives
 
 # sizes from the schematic, which LVS holds the layout to
@@ -95,56 +95,6 @@ def wire2(y, xa, xb):
 def inner_label(net, layer, x, y):
     cell = primitives.cell
     cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=LABELS[layer][0], texttype=LABELS[layer][1]))
-
-
-class Fet:
-    """One device as primitives.Mos draws it; flip puts the gate bar above the diffusion."""
-
-    def __init__(self, x0, y0, w, l, columns, gate, ptype, lvt, flip=False):
-        self.columns, self.gate = columns, gate
-        fingers = len(columns) - 1
-        pitch = l + 0.29
-        self.x0, self.y0, self.y1 = x0, y0, y0 + w
-        self.x1 = x0 + 0.29 + fingers * pitch
-        self.column_x = [snap(x0 + 0.145 + i * pitch) for i in range(fingers + 1)]
-        mirror = 2 * y0 + w
-
-        def Y(y):
-            return mirror - y if flip else y
-
-        def b(layer, xa, ya, xb, yb):
-            box(layer, xa, Y(ya), xb, Y(yb))
-
-        def c(layer, xa, ya, xb, yb, size, space):
-            cuts(layer, xa, min(Y(ya), Y(yb)), xb, max(Y(ya), Y(yb)), size, space)
-
-        y1 = self.y1
-        b(DIFF, x0, y0, self.x1, y1)
-        b(PSDM if ptype else NSDM, x0 - 0.125, y0 - 0.125, self.x1 + 0.125, y1 + 0.125)
-        if lvt:
-            b(LVTN, x0 - 0.18, y0 - 0.18, self.x1 + 0.18, y1 + 0.18)
-        for x in self.column_x:
-            b(LI, x - 0.085, y0, x + 0.085, y1)
-            c(LICON, x - 0.085, y0 + 0.1, x + 0.085, y1 - 0.1, 0.17, 0.17)
-            c(MCON, x - 0.085, y0 + 0.1, x + 0.085, y1 - 0.1, 0.17, 0.19)
-            b(MET1, x - 0.115, y0 + 0.04, x + 0.115, y1 - 0.04)
-        bar0, bar1 = y0 - 0.75, y0 - 0.3
-        for i in range(fingers):
-            gx = x0 + 0.29 + i * pitch
-            b(POLY, gx, bar1, gx + l, y1 + 0.13)
-        gx0, gx1 = x0 + 0.29, x0 + 0.29 + (fingers - 1) * pitch + l
-        if gx1 - gx0 < 0.45:
-            middle = (gx0 + gx1) / 2
-            gx0, gx1 = middle - 0.225, middle + 0.225
-        b(POLY, gx0, bar0, gx1, bar1)
-        b(NPC, min(gx0, x0) - 0.1, bar0 - 0.05, max(gx1, self.x1) + 0.1, bar1 + 0.05)
-        c(LICON, gx0 + 0.05, bar0 + 0.05, gx1 - 0.05, bar1 - 0.05, 0.17, 0.17)
-        b(LI, gx0, bar0 + 0.05, gx1, bar1 - 0.05)
-        c(MCON, gx0 + 0.03, bar0 + 0.05, gx1 - 0.03, bar1 - 0.05, 0.17, 0.19)
-        b(MET1, gx0, bar0 + 0.02, gx1, bar1 - 0.02)
-        self.gate_x = snap((gx0 + gx1) / 2)
-        self.gate_y = Y(bar0 + 0.02)  # outer end of the bar's metal
-
 
 
 def tap_strip(x0, x1, y0, ptype):
@@ -279,10 +229,10 @@ def tap_tree(y_base, heads):
             s, sn = f"bit{level - 1}", f"bit{level - 1}_n"
             xa = snap(c - 0.75 - width(na, [0, 0]))
             xb = snap(c + 0.75)
-            NA = Fet(xa, y0n, na["w"], na["l"], ["A", "Y"], sn, False, True)
-            NB = Fet(xb, y0n, nb_["w"], nb_["l"], ["Y", "B"], s, False, True)
-            PA = Fet(xa, y0p, pa["w"], pa["l"], ["A", "Y"], s, True, True, flip=True)
-            PB = Fet(xb, y0p, pb["w"], pb["l"], ["Y", "B"], sn, True, True, flip=True)
+            NA = Mos(xa, y0n, na["w"], na["l"], ["A", "Y"], sn, False, True)
+            NB = Mos(xb, y0n, nb_["w"], nb_["l"], ["Y", "B"], s, False, True)
+            PA = Mos(xa, y0p, pa["w"], pa["l"], ["A", "Y"], s, True, True, flip=True)
+            PB = Mos(xb, y0p, pb["w"], pb["l"], ["Y", "B"], sn, True, True, flip=True)
             # join the NMOS columns to the PMOS columns
             for x in NA.column_x + NB.column_x:
                 box(MET1, x - 0.115, NA.y1 - 0.3, x + 0.115, PA.y0 + 0.3)

@@ -4,10 +4,9 @@
 from pathlib import Path
 import sys
 
-from primitives import (MCON, MET1, MET2, MET3, MET4, NWELL, PSDM, RING, RPM, TRACK_PITCH, Mos, Row, box, columns,
-                        crossings, cuts, finger, label, mcon, mim, read_sizes, resistor, ring_contacts, snap,
-                        standard_cell, start, tap_ring, track, trunk_x, trunks_and_labels, via1, via2, via3, width,
-                        write)
+from primitives import (MET1, MET2, MET3, MET4, PSDM, RING, RPM, TRACK_PITCH, Row, box, columns, label, mcon, mim,
+                        mos_row, read_sizes, resistor, ring_stub, snap, standard_cell, start, tap_ring, track, trunk_x,
+                        trunks_and_labels, via1, via2, via3, width, write)
 
 # sizes from the schematic, which LVS holds the layout to
 SCHEMATIC = Path(__file__).resolve().parent.parent / "spice" / "fg_testmux.spice"
@@ -116,17 +115,6 @@ def isolation_resistor(x0, y0, plate, bottom_plate):
     return ring
 
 
-def ring_stub(xc, head, ring, side):
-    # tie a dummy head to the ring side nearest to it
-    ha, hb = head
-    end = ring[3] - RING / 2 if side else ring[1] + RING / 2
-    if side:
-        box(MET1, xc - 0.3, hb - 0.2, xc + 0.3, end + 0.2)
-    else:
-        box(MET1, xc - 0.3, end - 0.2, xc + 0.3, ha + 0.2)
-    cuts(MCON, xc - 0.3, end - 0.17, xc + 0.3, end + 0.17, 0.17, 0.19)
-
-
 def logic(y):
     # one cell a row, every other row flipped to share rails, a tap cell at the left of each
     x = CORE_X0 + 1.0
@@ -154,35 +142,6 @@ def logic(y):
     return y + len(LOGIC) * CELL_HEIGHT
 
 
-def device_row(row, y0, parts, pmos, lvt):
-    """A row of devices in one guard ring, as mos_row, where a part marked abut shares its first column
-    with the last column of the part before it"""
-    total = 0.0
-    for index, part in enumerate(parts):
-        total += width(DEVICES[part[0]], part[1])
-        if index:
-            total += -0.29 if len(part) > 4 else 1.5
-    x = snap(CORE_XC - total / 2)
-    devices = []
-    for part in parts:
-        name, cols, dummies, gate = part[:4]
-        if len(part) > 4:
-            x = devices[-1].x1 - 0.29
-        w, l = finger(DEVICES[name])
-        devices.append(row.add(Mos(snap(x), y0, w, l, cols, gate, pmos, name in lvt, dummies=dummies)))
-        x = devices[-1].x1 + 1.5
-    top = max(d.y1 for d in devices)
-    ring = (devices[0].x0 - 0.6 - RING, y0 - 1.1 - RING, devices[-1].x1 + 0.6 + RING, top + 0.6 + RING)
-    tap_ring(*ring, not pmos)
-    if pmos:
-        box(NWELL, ring[0] - 0.18, ring[1] - 0.18, ring[2] + 0.18, ring[3] + 0.18)
-    supply = "VDD" if pmos else "VSS"
-    ring_y = ring[3] - RING / 2
-    crossings(row, supply, ring_y)
-    ring_contacts(ring[0], ring[2], ring_y, supply, [ring[0] + RING / 2, ring[2] - RING / 2])
-    return ring, (supply, ring_y)
-
-
 def nmos_row(y):
     # XN1 and XN2 side by side on one diffusion, split gates, dummies at both ends;
     # XP3 and XP4 side by side on a shared source with dummies
@@ -204,7 +163,7 @@ def nmos_row(y):
              ("XSPB", columns("PTG", "PBD", 1), (), "ENP"),
              ("XPL", columns("DP", "VSS", 1), (), "ENPB")]
     lvt = ("XTN0", "XTN1", "XTN2", "XTN3", "XMD", "XNT", "XN1", "XN2", "XP3", "XPB")
-    ring, supply = device_row(row, y0, parts, False, lvt)
+    ring, supply = mos_row(row, y0, CORE_XC, parts, DEVICES, False, lvt)
     top_nets = ["VC", "VMID", "VS", "IMON", "INN", "INP", "NTG", "TN", "DN", "BUFO", "DP", "PBD", "PTG"]
     tracks, _ = row.wire(ring[3] + 0.6, ring[1] - 0.6, top_nets, gates, ring=supply)
     return max(tracks.values()) + 1.0
@@ -227,7 +186,7 @@ def pmos_row(y):
              ("XPD", ["PTG", "PTG", "VDD", "TP", "VDD", "TP", "VDD", "VDD"], (0, 6), "PTG"),
              ("XPU", columns("PTG", "VDD", 1), (), "ENP")]
     lvt = ("XTP0", "XTP1", "XTP2", "XTP3", "XN3", "XP1", "XP2")
-    ring, supply = device_row(row, y0, parts, True, lvt)
+    ring, supply = mos_row(row, y0, CORE_XC, parts, DEVICES, True, lvt)
     top_nets = ["VC", "VMID", "VS", "IMON", "INN", "INP", "DN", "BUFO", "DP", "TP", "PTG"]
     tracks, _ = row.wire(ring[3] + 0.6, ring[1] - 0.6, top_nets, gates, ring=supply)
     return max(tracks.values()) + 1.0

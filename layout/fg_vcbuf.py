@@ -4,10 +4,10 @@
 from pathlib import Path
 import sys
 
-from primitives import (DIFF, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY, PSDM, RING,
-                        RPM, TRACK_PITCH, Row, box, columns, crossings, cuts, finger, interdigitate, mcon,
-                        mim, mos_row, read_sizes, resistor, ring_contacts, snap, standard_cell, start, tap_ring,
-                        track, trunks_and_labels, via1, via2, via3, write)
+from primitives import (LI, LICON, MCON, MET1, MET2, MET3, MET4, NPC, NWELL, POLY, PSDM, RING, RPM, TRACK_PITCH, Row,
+                        box, channel, columns, crossings, cuts, finger, interdigitate, mcon, mim, mos_row, read_sizes,
+                        resistor, ring_contacts, snap, standard_cell, start, tap_ring, track, trunks_and_labels, via1,
+                        via2, via3, write)
 
 def read_capacitors(path):
     # MIM sizes of the schematic's Miller capacitors, in their order
@@ -77,19 +77,7 @@ class SplitGatePair:
         pitch = l + 0.29
         fingers = len(cols) - 1
         self.x0, self.y0, self.y1 = x0, y0, y0 + w
-        self.x1 = x0 + 0.29 + fingers * pitch
-        self.column_x = [x0 + 0.145 + i * pitch for i in range(fingers + 1)]
-        box(DIFF, x0, y0, self.x1, self.y1)
-        box(PSDM if ptype else NSDM, x0 - 0.125, y0 - 0.125, self.x1 + 0.125, self.y1 + 0.125)
-        if lvt:
-            box(LVTN, x0 - 0.18, y0 - 0.18, self.x1 + 0.18, self.y1 + 0.18)
-
-        # source and drain columns
-        for x in self.column_x:
-            box(LI, x - 0.085, y0, x + 0.085, self.y1)
-            cuts(LICON, x - 0.085, y0 + 0.1, x + 0.085, self.y1 - 0.1, 0.17, 0.17)
-            cuts(MCON, x - 0.085, y0 + 0.1, x + 0.085, self.y1 - 0.1, 0.17, 0.19)
-            box(MET1, x - 0.115, y0 + 0.04, x + 0.115, self.y1 - 0.04)
+        self.x1, self.column_x = channel(x0, y0, w, l, fingers, ptype, lvt)
 
         # gate fingers, A down to the low bar, B up to the high bar
         low0, low1 = y0 - 0.85, y0 - 0.4

@@ -127,27 +127,52 @@ def tap_ring(x0, y0, x1, y1, ptype):
     box(implant, x1 - RING - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
 
 
-class Mos:
-    """Row of fingers with vertical gates; columns alternate with gates."""
+def channel(x0, y0, w, l, fingers, ptype, lvt):
+    """Diffusion, implants and contacted source and drain columns of a row of fingers.
 
-    def __init__(self, x0, y0, w, l, columns, gate, ptype, lvt, dummies=()):
+    Returns the right edge and the x of each column. The drawing is symmetric about the
+    diffusion's middle, so it serves devices with their gates above or below.
+    """
+    pitch = l + 0.29
+    x1 = x0 + 0.29 + fingers * pitch
+    y1 = y0 + w
+    column_x = [x0 + 0.145 + i * pitch for i in range(fingers + 1)]
+    box(DIFF, x0, y0, x1, y1)
+    box(PSDM if ptype else NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if lvt:
+        box(LVTN, x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+
+    # source and drain columns
+    for x in column_x:
+        box(LI, x - 0.085, y0, x + 0.085, y1)
+        cuts(LICON, x - 0.085, y0 + 0.1, x + 0.085, y1 - 0.1, 0.17, 0.17)
+        cuts(MCON, x - 0.085, y0 + 0.1, x + 0.085, y1 - 0.1, 0.17, 0.19)
+        box(MET1, x - 0.115, y0 + 0.04, x + 0.115, y1 - 0.04)
+    return x1, column_x
+
+
+class Mos:
+    """Row of fingers with vertical gates; columns alternate with gates.
+
+    The gates join in a bar below the diffusion, or above it when flip is set.
+    """
+
+    def __init__(self, x0, y0, w, l, columns, gate, ptype, lvt, dummies=(), flip=False):
         self.columns, self.gate = columns, gate
         fingers = len(columns) - 1
         self.pitch = l + 0.29
         self.x0, self.y0, self.y1 = x0, y0, y0 + w
-        self.x1 = x0 + 0.29 + fingers * self.pitch
-        self.column_x = [x0 + 0.145 + i * self.pitch for i in range(fingers + 1)]
-        box(DIFF, x0, y0, self.x1, self.y1)
-        box(PSDM if ptype else NSDM, x0 - 0.125, y0 - 0.125, self.x1 + 0.125, self.y1 + 0.125)
-        if lvt:
-            box(LVTN, x0 - 0.18, y0 - 0.18, self.x1 + 0.18, self.y1 + 0.18)
+        self.x1, self.column_x = channel(x0, y0, w, l, fingers, ptype, lvt)
+        mirror = 2 * y0 + w
 
-        # source and drain columns
-        for x in self.column_x:
-            box(LI, x - 0.085, y0, x + 0.085, self.y1)
-            cuts(LICON, x - 0.085, y0 + 0.1, x + 0.085, self.y1 - 0.1, 0.17, 0.17)
-            cuts(MCON, x - 0.085, y0 + 0.1, x + 0.085, self.y1 - 0.1, 0.17, 0.19)
-            box(MET1, x - 0.115, y0 + 0.04, x + 0.115, self.y1 - 0.04)
+        def level(y):
+            return mirror - y if flip else y
+
+        def draw(layer, xa, ya, xb, yb):
+            box(layer, xa, level(ya), xb, level(yb))
+
+        def cut(layer, xa, ya, xb, yb, size, space):
+            cuts(layer, xa, min(level(ya), level(yb)), xb, max(level(ya), level(yb)), size, space)
 
         # gates, joined by a poly bar below the diffusion
         bar0, bar1 = y0 - 0.75, y0 - 0.3
@@ -155,31 +180,32 @@ class Mos:
         for i in range(fingers):
             gx = x0 + 0.29 + i * self.pitch
             if i in dummies:
-                box(POLY, gx, bar0, gx + l, self.y1 + 0.13)
+                draw(POLY, gx, bar0, gx + l, self.y1 + 0.13)
                 continue
-            box(POLY, gx, bar1, gx + l, self.y1 + 0.13)
+            draw(POLY, gx, bar1, gx + l, self.y1 + 0.13)
         gx0 = x0 + 0.29 + active[0] * self.pitch
         gx1 = x0 + 0.29 + active[-1] * self.pitch + l
         if gx1 - gx0 < 0.45:
             middle = (gx0 + gx1) / 2
             gx0, gx1 = middle - 0.225, middle + 0.225
         self.bar = (gx0, gx1)
-        box(POLY, gx0, bar0, gx1, bar1)
-        box(NPC, min(gx0, x0) - 0.1, bar0 - 0.05, max(gx1, self.x1) + 0.1, bar1 + 0.05)
-        cuts(LICON, gx0 + 0.05, bar0 + 0.05, gx1 - 0.05, bar1 - 0.05, 0.17, 0.17)
-        box(LI, gx0, bar0 + 0.05, gx1, bar1 - 0.05)
-        cuts(MCON, gx0 + 0.03, bar0 + 0.05, gx1 - 0.03, bar1 - 0.05, 0.17, 0.19)
-        box(MET1, gx0, bar0 + 0.02, gx1, bar1 - 0.02)
-        self.gate_y = bar0 + 0.02
+        draw(POLY, gx0, bar0, gx1, bar1)
+        draw(NPC, min(gx0, x0) - 0.1, bar0 - 0.05, max(gx1, self.x1) + 0.1, bar1 + 0.05)
+        cut(LICON, gx0 + 0.05, bar0 + 0.05, gx1 - 0.05, bar1 - 0.05, 0.17, 0.17)
+        draw(LI, gx0, bar0 + 0.05, gx1, bar1 - 0.05)
+        cut(MCON, gx0 + 0.03, bar0 + 0.05, gx1 - 0.03, bar1 - 0.05, 0.17, 0.19)
+        draw(MET1, gx0, bar0 + 0.02, gx1, bar1 - 0.02)
+        self.gate_x = snap((gx0 + gx1) / 2)
+        self.gate_y = level(bar0 + 0.02)
 
         # tie each dummy gate to its outer column
         for i in dummies:
             gx = x0 + 0.29 + i * self.pitch
             outer = self.column_x[0] if i == 0 else self.column_x[-1]
             cy = (bar0 + bar1) / 2
-            box(LICON, gx + l / 2 - 0.085, cy - 0.085, gx + l / 2 + 0.085, cy + 0.085)
-            box(LI, min(outer - 0.085, gx), cy - 0.165, max(outer + 0.085, gx + l), cy + 0.165)
-            box(LI, outer - 0.085, cy, outer + 0.085, y0 + 0.1)
+            draw(LICON, gx + l / 2 - 0.085, cy - 0.085, gx + l / 2 + 0.085, cy + 0.085)
+            draw(LI, min(outer - 0.085, gx), cy - 0.165, max(outer + 0.085, gx + l), cy + 0.165)
+            draw(LI, outer - 0.085, cy, outer + 0.085, y0 + 0.1)
 
     def stripes(self):
         return list(zip(self.columns, self.column_x))
@@ -338,11 +364,19 @@ def interdigitate(source, drain_a, drain_b, nf):
 
 
 def mos_row(row, y0, centre, parts, sizes, pmos, lvt):
-    """Place a row of devices side by side in one guard ring, tied to its supply"""
-    total = sum(width(sizes[name], cols) for name, cols, _, _ in parts) + 1.5 * (len(parts) - 1)
+    """Place a row of devices side by side in one guard ring, tied to its supply.
+
+    A part with a fifth element (for instance "abut") shares its first column with the
+    last column of the part before it, so that two devices sit on one diffusion.
+    """
+    gaps = [-0.29 if len(part) > 4 else 1.5 for part in parts[1:]]
+    total = sum(width(sizes[part[0]], part[1]) for part in parts) + sum(gaps)
     x = snap(centre - total / 2)
     devices = []
-    for name, cols, dummies, gate in parts:
+    for part in parts:
+        name, cols, dummies, gate = part[:4]
+        if len(part) > 4:
+            x = snap(devices[-1].x1 - 0.29)
         w, l = finger(sizes[name])
         devices.append(row.add(Mos(x, y0, w, l, cols, gate, pmos, name in lvt, dummies=dummies)))
         x = snap(devices[-1].x1 + 1.5)
@@ -356,6 +390,17 @@ def mos_row(row, y0, centre, parts, sizes, pmos, lvt):
     crossings(row, supply, ring_y)
     ring_contacts(ring[0], ring[2], ring_y, supply, [ring[0] + RING / 2, ring[2] - RING / 2])
     return ring, (supply, ring_y)
+
+
+def ring_stub(xc, head, ring, side):
+    # tie a resistor head to the side of its guard ring nearest to it
+    ha, hb = head
+    end = ring[3] - RING / 2 if side else ring[1] + RING / 2
+    if side:
+        box(MET1, xc - 0.3, hb - 0.2, xc + 0.3, end + 0.2)
+    else:
+        box(MET1, xc - 0.3, end - 0.2, xc + 0.3, ha + 0.2)
+    cuts(MCON, xc - 0.3, end - 0.17, xc + 0.3, end + 0.17, 0.17, 0.19)
 
 
 def label(net, layer, x0, y0, x1, y1):
