@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work started, by reading and hand calculation. The plan that
 was built is the one fixed after that review. Each finding below names the bench or test that now
 covers it. Figures are from simulations of the whole circuit with ``signoff sim`` or ``signoff run``
-and name their corner. Since fg_core is drawn, they simulate its extracted netlist with the other
-blocks as schematics. A second set of cases (S1 to S4) came from a later reading of the plan. The
+and name their corner. Since every block is drawn, they simulate the six extracted netlists; the
+rows up to F6 were first closed with only fg_core drawn. A second set of cases (S1 to S4) came from a later reading of the plan. The
 departures of the first cut from the plan (doc/design.md) were reviewed again in the same way, by
 hand, which gave C1 and C2. The first cut was then run at more cases than its own benches (F1 to F6).
 
@@ -193,6 +193,86 @@ hand, which gave C1 and C2. The first cut was then run at more cases than its ow
        ``cmfb_trim_swapped``, ``dac_taps_swapped``, ``sequencer_short_wait`` and
        ``core_follower_wells``.
      - ``faults`` check of ``signoff run``
+
+The signed-off channel was then run at more cases (W1 to W4), and the plan to draw the other five
+blocks was read by one fresh reviewer, from the specification, the plan and the built project, by
+reading and hand arithmetic only (D1 to D4). Figures are from the sign-off run of every
+configuration with all six blocks drawn and extracted, at the commit named in doc/datasheet.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - With the code changed from 31 to 0 in power-down, the channel needed 1.2 us at ss to come
+       within 0.1 dB of its gain, against 0.6 us with the code held, and no row held that case.
+     - serious
+     - A row at every corner, held to the specification's 2 us. VC keeps the old code until the
+       release timer closes the hold switch, then moves through fg_vcbuf (doc/design.md). It takes
+       1.4 us at ss and 0.6 us at ff with every block extracted.
+     - project row ``wake_code_change`` (``wake_change`` bench, 31 to 0 and 0 to 31), every corner
+   * - W2
+     - Over 10 mismatch samples at tt the output common mode reached 125 mV from VDD/2 in one sample,
+       against the 100 mV of ``output_common_mode``.
+     - serious
+     - Found: the single-finger replica M1R has a threshold offset against M1 that is a large share
+       of M1's overdrive at the low codes, and the 3 uA trim of fg_cmfb ran close to its end. The
+       replica is a stack of four M1 fingers, and the trim has 6 uA tails, 36 kOhm and larger
+       devices. The worst sample is 43.8 mV, and the corners 22.5 mV.
+     - project row ``output_common_mode_mismatch`` (``offset`` bench, 32 codes, 10 samples at tt)
+   * - W3
+     - Over the same samples the gain at code 0 ran from -9.2 to -3.6 dB, because code 0 sits only
+       3.8 mV above VS.
+     - serious
+     - Found: the offset of fg_vcbuf, 7.8 mV standard deviation with its lvt 10/0.5 pair. The pair
+       is now 40/1 in eight fingers (3.2 mV) with 3.3 pF of Miller capacitance. The rest comes from
+       the threshold mismatch of M1 against M2 in the core. The spread is 1.0, 0.59 and 0.28 dB
+       (standard deviation) at codes 0, 16 and 31, stated in the README's table.
+     - reported rows ``gain_spread_code0``, ``gain_spread_code16``, ``gain_spread_code31``
+       (``offset`` bench, 10 samples at tt); ``vcbuf_stb`` at every corner
+   * - W4
+     - freqgain/model.py and freqgain/blocks.py imported each other, so the equations could not be
+       used without the simulator runner.
+     - minor
+     - The command bench is ``python3 -m freqgain.blocks bench``, which imports the model; the
+       model imports nothing that runs the simulator.
+     - ``model`` bench at every corner (``model_agreement``); ``make test``
+   * - D1
+     - Once fg_testmux is drawn, ``tmux_stb`` reaches into its buffer subcircuits, which one flat
+       extracted block no longer has, so the deck stops at every corner.
+     - fatal
+     - BUFO and FB are ports of fg_testmux, joined in fg_analog, and the Tian probe sits between
+       them on the extracted block, with its own capacitor and resistor and 50 pF on ATB. The worst
+       margin is 104.2 degrees (tt).
+     - locked row ``test_buffer_phase_margin`` in signoff/fg_testmux.toml and signoff/freqgain.toml,
+       every corner
+   * - D2
+     - Once fg_dac and fg_cmfb are drawn, the two planted circuit faults patch schematics that no
+       simulation reads, so neither is caught.
+     - serious
+     - Both faults patch the drawing scripts, with build steps: ``dac_taps_swapped`` swaps the tap
+       wires of one first-level selector, ``cmfb_trim_swapped`` the gate wires of the trim pair.
+       They fail ``model_gain_monotonic`` and ``output_common_mode``.
+     - ``faults`` check of signoff/freqgain.toml (3 of 3 caught); ``dac_taps_swapped`` also fails
+       LVS in signoff/fg_dac.toml
+   * - D3
+     - A block's own row ran its loop through neighbours simulated as schematics without their wire
+       estimates, which reads slightly optimistic.
+     - minor
+     - Every block's configuration lists each neighbour that its bench instantiates, drawn, with its
+       layout, fg_core's too.
+     - the six block configurations in signoff/
+   * - D4
+     - The plan stated 1.46 dB of gain margin, the corner figure, where the crossed cases gave less.
+     - minor
+     - The margin is stated from the runs that gave it: 1.36 dB at ss, 1.71 V, driver 25 mV low
+       (``gain_max_edges``), and the crossed cases in doc/crossings.md.
+     - ``gain_max_edges`` at every corner; ``make crossings``
 
 The review also checked these cases and found no fault in them. Each is now run as named.
 

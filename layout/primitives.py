@@ -279,6 +279,8 @@ def mim(x, y, w, l):
     """cap_mim_m3_1 of w by l: met3 bottom plate, capm top plate reached through via3 on met4.
 
     Returns the met4 box of the top plate; the bottom plate's met3 extends 1 um to the left.
+    Keep other met3 1.34 um from the capacitor (Magic capm.11) and capacitors 1.2 um apart
+    unless their bottom plates are meant to join.
     """
     box(CAPM, x, y, x + w, y + l)
     box(MET3, x - 1.0, y - 0.14, x + w + 0.14, y + l + 0.14)

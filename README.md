@@ -15,9 +15,14 @@ freqgain is a fully differential low-noise variable-gain amplifier for one recei
 
 ## Results
 
-Figures from the whole circuit by `signoff run` at the three corners of the specification: tt (1.8 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and ff (1.89 V, 85 C, low). The core (fg_core) is simulated from its extracted layout, and every other block from its schematic with estimated wire loads. signoff calls such a mixed run "on the schematic", as the Status column shows. Each row gives the worst corner. The table below was written by `make datasheet` from the `make signoff` run of commit 60121f3, which ended SIGNOFF PASS for both configurations. Every row is met at every corner, and only the two stretch rows (bandwidth and noise at tt) are missed, which gate nothing. Anything missed or not built would be listed in `signoff/pending`.
+Figures from the whole circuit by `signoff run` at the three corners of the specification: tt (1.8 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and ff (1.89 V, 85 C, low). All six analog blocks are simulated from their extracted layouts. The level above them (fg_analog) stays a schematic, with the sky130_fd_sc_hd input buffers and estimates of the wires between blocks, so signoff calls the whole-circuit rows "on the schematic", as the Status column shows. Each row gives the worst corner. The table below was written by `make datasheet` from the `make signoff` run named in doc/datasheet.md, which ended SIGNOFF PASS for every configuration. Every row is met at every corner, and only the two stretch rows (bandwidth and noise at tt) are missed, which gate nothing. Anything missed or not built would be listed in `signoff/pending`.
 
-The drawn core alone passes DRC and LVS and gives 20.1 dB at tt, 20.0 dB at ss and 20.0 dB at ff, extracted, with VC set by the gain-control path at code 31 (`signoff run signoff/fg_core.toml`, which ends SIGNOFF PASS). The crossed cases of the specification are in doc/crossings.md.
+Each block is drawn by its own gdstk script and signed off in its own configuration (`make layout`): DRC, LVS, extraction, and its locked row with the block and its drawn neighbours extracted, at tt, ss and ff. The table below is written by `make datasheet` from those runs, with each block's area and wiring capacitance.
+
+<!-- blocks start -->
+<!-- blocks end -->
+
+The crossed cases of the specification are in doc/crossings.md.
 
 <!-- results start -->
 
@@ -66,7 +71,7 @@ The [datasheet](doc/datasheet.md) gives these results with their minimum, typica
 ![Input-referred noise at tt](doc/plots/noise_tt.png)
 ![Output spectrum at tt](doc/plots/thd_spectrum_tt.png)
 ![Wake-up at tt](doc/plots/wake_tt.png)
-![Layout of fg_core](doc/plots/fg_core_layout.png)
+![Layout of the six blocks, from the left fg_core, fg_dac, fg_vcbuf, fg_cmfb, fg_bias and fg_testmux](doc/plots/blocks_layout.png)
 
 ## Setting up and running
 
@@ -80,7 +85,7 @@ This passes the tests:
 
     make test
 
-CI runs `.ci/run`, which installs what it uses, builds the sequencer (for co-simulation, and synthesised onto sky130_fd_sc_hd for the transistor benches) and draws the core, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The sign-off run includes the model at every corner and the sequencer's OpenROAD flow.
+CI runs `.ci/run`, which installs what it uses, builds the sequencer (for co-simulation, and synthesised onto sky130_fd_sc_hd for the transistor benches) and draws the six blocks, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The sign-off run includes the model at every corner and the sequencer's OpenROAD flow.
 
 ## Make targets
 
@@ -92,10 +97,11 @@ CI runs `.ci/run`, which installs what it uses, builds the sequencer (for co-sim
 | `make gates` | the same bench on the sequencer synthesised onto sky130_fd_sc_hd, with the kit's cell models |
 | `make gmid` | gm/ID tables for the devices used, at tt, ss and ff, in build/gmid |
 | `make signoff` | `signoff run` on every configuration, as CI runs it, noting the commit in each run folder |
-| `make datasheet` | doc/datasheet.md, its plots in doc/plots and the results table of this page, from the last `make signoff` run and the model's tables in build/model |
+| `make datasheet` | doc/datasheet.md, its plots in doc/plots and the results and block tables of this page, from the last `make signoff` run and the model's tables in build/model |
 | `make testmode` | the Icarus bench of the sequencer, then `make flow` |
 | `make flow` | the stock OpenROAD flow on the sequencer for sky130hd, with slow and fast corners and a 5 % derate, in build/flow (about a minute on two cores); prints route_violations, setup_slack_ns and hold_slack_ns |
-| `make layout` | draws fg_core into build/gds with layout/fg_core.py, then runs `signoff run signoff/fg_core.toml` (DRC, LVS, extraction and the core row) |
+| `make gds` | draws every block into build/gds with its script in layout/ |
+| `make layout` | `make gds`, then `signoff run` on each block's own configuration (DRC, LVS, extraction and the block's row) |
 | `make crossings` | the shortest bench of each block at the five crossed cases, outside CI, into doc/crossings.md (about 15 minutes on 8 cores) |
 | `make model CORNER=ss` | fits the model from block simulations at one corner through `signoff sim`, writes its 32-code gain and noise tables into build/model/CORNER and prints them |
 

@@ -1,6 +1,6 @@
 # freqgain design
 
-This guide explains how the circuit works and why its devices have the sizes they have. Figures come from `signoff sim` runs at tt (1.8 V, 27 C) unless a corner is named. fg_core is drawn (layout/fg_core.py) and every whole-circuit figure below simulates its extracted netlist, with the other blocks as schematics with wire estimates. The gm/ID tables that the sizes come from are made by `make gmid`.
+This guide explains how the circuit works and why its devices have the sizes they have. Figures come from `signoff sim` runs at tt (1.8 V, 27 C) unless a corner is named. Every analog block is drawn by its own script in layout/, and every whole-circuit figure below simulates the six extracted netlists. Only the sky130_fd_sc_hd input buffers of the level above (fg_analog) and its estimates of the wires between blocks remain schematic. The gm/ID tables that the sizes come from are made by `make gmid`.
 
 ## Transconductor
 
@@ -16,13 +16,17 @@ The follower source sits only 0.1 to 0.14 V above VSS, so a common-mode error of
 
 ## Load current and output common mode
 
-The branch current runs from 65 uA at code 0 to 300 uA at code 31. A sixth-scale replica of one branch (M1R, one 1.6 um finger of M1, with VC on its gate, and M2R 24/0.5 with VS on its gate) feeds the PMOS diode that sets VCP (20/2, in the 10 um fingers of the loads), and the loads mirror it six times. The loads therefore carry the branch current at every code without a control loop. Because M1R is exactly one finger of M1, its narrow-width threshold shift is that of M1, and the replica tracks the branch within 2.5 % from code 0 to 31 at tt, ss and ff.
+The branch current runs from 65 uA at code 0 to 300 uA at code 31. A sixth-scale replica of one branch (M1R with VC on its gate, and M2R 24/0.5 with VS on its gate) feeds the PMOS diode that sets VCP (20/2, in the 10 um fingers of the loads), and the loads mirror it six times. The loads therefore carry the branch current at every code without a control loop. M1R is a stack of two pairs of 1.6/0.5 fingers, the fingers of M1, so its narrow-width threshold shift is that of M1 and it carries one finger's current from four fingers' area. The replica tracks the branch within 2.5 % from code 0 to 31 at tt, ss and ff.
 
-fg_cmfb trims what the replica misses. A degenerated lvt NMOS pair compares VMID with VDD/2 from a res_high_po divider, and a symmetrical mirror output pushes or pulls up to 3 uA at VCP, centred at zero. The mirror diodes are pfet_01v8_lvt 4/1, so they need only about 0.5 V and leave the pair's drains above its sources at 1.71 V. Eight gate capacitors (20 pF) sit on VMID, which carries no differential signal, so the output common mode is the dominant pole of the loop and the replica diode is the second. The loop has at least 74 degrees of margin over codes 0, 16 and 31 at every corner (the `cmfb_stb` bench). The output common mode sits within 21 mV of VDD/2 at tt and 41 mV over every corner, supply edge and common-mode edge (worst code, the `ac` bench). A detector on VMID pulls VCP down while VMID is under about 0.45 V, so the outputs cannot rest near VSS with the trim starved.
+fg_cmfb trims what the replica misses. A degenerated lvt NMOS pair (8/2, 36 kOhm between the sources) compares VMID with VDD/2 from a res_high_po divider, and a symmetrical mirror output pushes or pulls up to 6 uA at VCP, centred at zero. The mirror diodes are pfet_01v8_lvt 8/2, so they need only about 0.5 V and leave the pair's drains above its sources at 1.71 V. Eight gate capacitors (20 pF) sit on VMID, which carries no differential signal, so the output common mode is the dominant pole of the loop and the replica diode is the second. The loop has at least 55 degrees of margin over codes 0, 16 and 31 at every corner (the `cmfb_stb` bench, 55.2 degrees at ff, code 0).
+
+The replica's error is largest at the low codes, where M1 sits near the edge of triode and a threshold offset between M1R and M1 is a large share of its overdrive. The four-finger replica halves that offset against a single finger, and the trim's doubled range and transconductance halve what is left at VMID. The output common mode sits within 23 mV of VDD/2 over every corner, supply edge and common-mode edge, and within 44 mV over 10 mismatch samples at tt (worst code, the `ac` and `offset` benches). A detector on VMID pulls VCP down while VMID is under about 0.45 V, so the outputs cannot rest near VSS with the trim starved.
 
 ## Gain control
 
 fg_dac holds a string of res_high_po segments (5.73 um wide) that carries 20 uA from TOP to one of four group sinks. fg_vcbuf, a two-stage Miller amplifier with an lvt PMOS input pair, drives TOP so that the tap selected by the code sits at VS. VC is a string node 750 ohm below TOP and above every tap, so VC - VS is 20 uA times the resistance from VC to the selected tap. No switch carries DC current, and an offset of fg_vcbuf moves every code alike.
+
+That offset matters most at code 0, which sits only 3.8 mV above VS, where the gain moves by about 0.3 dB a millivolt. The input pair is 40/1 in eight fingers, which brings the offset from 7.8 mV to 3.2 mV (standard deviation over 10 mismatch samples at tt, schematic). A standard-threshold pair would halve it again for the same area, but at ss and 1.71 V its tail source ran out of headroom (doc/failures.md). The wider pair loads the tap tree, so the Miller capacitor is 3.3 pF, which keeps 56.6 degrees of margin at ff on the extracted blocks. What remains of the gain spread at code 0 (1.0 dB standard deviation at tt) comes as much from the threshold mismatch of M1 against M2 in the core, which adds to VC - VS in the same way.
 
 The tap resistances follow the gain the core measured against VC at tt, spaced for about 0.8 dB a code from -7 dB at code 0 (VC - VS = 3.8 mV) to 20.1 dB at code 31 (520 mV). The tap tree is a binary tree of lvt transmission gates, one 2:1 selector a node. The string current comes from the constant-gm bias, I = 1/(K R^2), so K1 I R RL is a ratio of like devices and the gain law holds over process.
 
@@ -32,7 +36,9 @@ With one sink at the end of the string, the bottom node would fall below what th
 
 PD high switches off fg_bias, fg_cmfb, fg_vcbuf and the string, drives VCP to VDD and opens the load replica, which would otherwise conduct whenever the input common mode stays up. VC is isolated from the string first, by a switch driven directly from PD, and keeps its value on 2.2 pF of MIM. At release, a timer made from a 1 uA copy of the bias and a 0.39 pF capacitor closes the hold switch about 0.75 us later, when the string already carries its current, so VC does not follow the bias ramp. The bias reaches 1 % of its final current in 0.3 us.
 
-The whole circuit is back within 0.1 dB of its gain 0.4 to 0.8 us after release at codes 0, 16 and 31 over the three corners (the `wake` bench, slowest at ss).
+The whole circuit is back within 0.1 dB of its gain 0.6 to 0.8 us after release at codes 0, 16 and 31 over the three corners (the `wake` bench, slowest at ss).
+
+Between two transmit bursts the time-gain code usually returns from 31 to 0 while PD is high. VC then keeps the old code's value on the hold capacitor, while the string, once its current is back, already sits at the new code. The gain therefore stays at the old code until the timer closes the hold switch (about 0.7 us after release at ss). VC then moves to its new value, slewed by fg_vcbuf through the string, and the output common mode settles behind the change of branch current. This takes 0.6 us at ff and 1.4 us at ss in the `wake_change` bench (codes 31 to 0 and 0 to 31, the slower one counted), against 2 us. The timer sets most of it, and it cannot close earlier, because the string must carry its current before VC is reconnected.
 
 ## Bias
 
@@ -42,7 +48,7 @@ fg_bias is a constant-gm reference with an lvt NMOS core (K = 4) and a res_high_
 
 fg_sequencer passes GAIN and PD through combinationally while TEST_EN is low. When the synchronised TEST_EN rises, it latches TSEL, holds PD_INT low and CODE at 0 for 64 TCLK cycles, then steps CODE from 0 to 31 with 16 cycles a step and STROBE high in the last 4 cycles of each. Raw TEST_EN low clears it asynchronously, so a tester may stop TCLK before it leaves test mode.
 
-fg_testmux puts a buffered copy of VC, VMID (NMOS-input buffer), VS or the bias monitor (PMOS-input buffer) onto ATB through a 35 kOhm resistor, with 10 pF on the buffer output. Connecting 50 pF at either rail moves the selected node by less than 0.6 mV. The buffers draw current only while an enable is high. Each buffer is a unity-gain follower in a subcircuit of its own (fg_testmux_nbuf, fg_testmux_pbuf), so that the `tmux_stb` bench can open its loop. The 35 kOhm resistor and the 50 pF bus form a lead at the buffer output, which gives at least 104 degrees of margin at every corner.
+fg_testmux puts a buffered copy of VC, VMID (NMOS-input buffer), VS or the bias monitor (PMOS-input buffer) onto ATB through a 35 kOhm resistor, with 10 pF on the buffer output. Connecting 50 pF at either rail moves the selected node by less than 0.6 mV. The buffers draw current only while an enable is high. Each buffer is a unity-gain follower whose output BUFO and inverting input FB are ports of fg_testmux, joined in fg_analog, so that the `tmux_stb` bench can open the loop on the extracted block. The 35 kOhm resistor and the 50 pF bus form a lead at the buffer output, which gives at least 104 degrees of margin at every corner.
 
 ## Model
 
@@ -71,13 +77,35 @@ The figure that the specification holds is the difference between the model's ga
 | One string sink | Four group sinks | The string bottom left no headroom at low codes |
 | fg_cmfb budget 0.10 mA | 0.02 mA | The trim needs only a few microamps |
 
-## Layout of the core
+## Layout
 
-layout/fg_core.py draws fg_core with gdstk (96 by 107 um). The resistors form one matched bank of res_high_po segments with dummy ends (sense resistors, loads and the VCMI resistor). The two M1 devices are interdigitated on one diffusion with dummies. Each follower and each replica sits in its own p-well pocket of one deep n-well, because every body is tied to its own source. Walls of n-well split the pockets, and the two replica pockets are of equal size, so the row is symmetrical. The PMOS loads are interdigitated with dummies, with the replica diode beside them. Every port is labelled on metal 3.
+Each block is drawn by a short gdstk script of its own in layout/, which reads the sizes from the block's schematic, so a resize needs only a new run of `make gds`. The scripts share one module of drawing primitives (layout/primitives.py: kit layers, rectangles, cut arrays, vias, a MOS row with dummies, a tap ring, a res_high_po stripe, a MIM capacitor and the placement of a kit cell), and place and wire their own devices by hand. Devices sit in rows inside guard rings, and their columns reach horizontal metal 2 tracks that end on vertical metal 3 trunks, one a net, in a channel at each side. Every port is labelled on metal in the block's top cell. The kit's standard cells are placed as instances of the kit's own GDS, each row with a tap cell.
+
+| Block | What is matched, and how |
+|---|---|
+| fg_core | The resistors form one bank of res_high_po segments with dummy ends. The two M1 devices are interdigitated on one diffusion with dummies, and the replica stack sits beside them in M1's fingers. Each follower and each replica sits in its own p-well pocket of one deep n-well, split by n-well walls, because every body is tied to its own source. The PMOS loads are interdigitated with dummies. |
+| fg_dac | The 33 string segments lie in one row in tap order, all 5.73 um wide, with a dummy at each end. The 31 selectors of the tap tree sit in one row above the string, each first-level selector between its own two taps. The four group sinks and their diode are cut into two-finger units in common centroid about the diode, with dummy units at the ends. The hold and timer capacitors sit under the short segments, and grounded tracks separate VC and the timer from the logic lines. |
+| fg_vcbuf | The input pair is one diffusion in the order A BB AA .. BB A with dummies, in an n-well of its own tied to its tail. The NMOS mirror is interdigitated between dummies. The Miller capacitors share one bottom plate. |
+| fg_cmfb | The degenerated pair is mirrored about its centre with dummies, with its PMOS diodes and mirrors placed symmetrically. The two divider halves are equal segments in one row joined at VOCM in the middle, with dummy stripes at both ends. The eight gate capacitors on VMID sit in two rows with substrate taps between them. |
+| fg_bias | The 1 : 4 pair is drawn as B B A B B between dummies. The two mirror devices and the five outputs share one diffusion with dummies at both ends. The bias resistor is two equal segments between dummy stripes. |
+| fg_testmux | Each buffer's input pair sits on one diffusion between dummies, and its mirror pair likewise. The six MIM units on BUFO form one bank, and the isolation resistor is one stripe between dummy stripes. |
+
+| Block | Area (um2) | Wiring (fF) |
+|---|---|---|
+| fg_core | 10,528 | 727 |
+| fg_dac | 39,189 | 2,234 |
+| fg_vcbuf | 7,810 | 431 |
+| fg_cmfb | 10,860 | 437 |
+| fg_bias | 5,549 | 300 |
+| fg_testmux | 17,257 | 1,076 |
+
+The areas and wiring capacitances are those of each block's own sign-off run (`make layout`), and the README keeps the table that `make datasheet` writes from them.
 
 Magic extracts each p-well pocket's junction to the deep n-well as an area capacitance only (0.12 fF/um2 on the grown p-well), with no diode. The schematic therefore carries no p-well diode either, and the extracted netlist carries 11 to 28 fF from each follower source to VDD.
 
-![Layout of fg_core](plots/fg_core_layout.png)
+An extracted block is one flat subcircuit, so a testbench reaches inside it only through its ports and the nets that the layout labels. The two planted circuit faults are therefore patches to the drawing scripts (`dac_taps_swapped` swaps the tap wires of one first-level selector in layout/fg_dac.py, `cmfb_trim_swapped` the gate wires of the trim pair in layout/fg_cmfb.py). LVS refuses the drawing, signoff still extracts it, and the `model` and `ac` benches fail on the extracted netlist.
+
+![Layout of the six blocks](plots/blocks_layout.png)
 
 ## Known limits
 

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the circuit was built, with its cause and the fix that was taken. Figures are from `signoff sim` runs at the corner named, on schematics until the core was drawn and on the extracted core after that.
+Each entry is a failure met while the circuit was built, with its cause and the fix that was taken. Figures are from `signoff sim` runs at the corner named, on schematics until the core was drawn, on the extracted core after that, and on all six extracted blocks once they were drawn, where the entry says so.
 
 ## Core and common-mode loop
 
@@ -34,11 +34,15 @@ Each entry is a failure met while the circuit was built, with its cause and the 
 
 **Planted circuit fault no longer reached the simulation.** The fault `core_load_length` shortened RL in spice/fg_core.spice. Once the whole circuit simulates the extracted core, that patch changes only the schematic that LVS compares, not what is simulated. Fix: the planted circuit fault is now a swapped input pair in fg_cmfb (`cmfb_trim_swapped`), which moves the output common mode by 760 to 870 mV at every corner.
 
+**Output common mode 125 mV from VDD/2 under mismatch.** Over 10 mismatch samples at tt the worst code was 125 mV from VDD/2 in one sample, always at the low codes. M1R, a single 1.6/0.5 finger, has a threshold spread of several millivolts against M1, which is a large share of M1's overdrive near the edge of triode, and the 3 uA trim of fg_cmfb ran near its end. A trim with 36 kOhm alone brought the worst sample to 88 mV and 6 uA tails to 73 mV, which showed that the trim's own offset was left. Fix: M1R is a stack of two pairs of M1 fingers (one finger's current from four fingers' area), and the trim pair and its mirrors are 8/2 with 6 uA tails and 36 kOhm. The worst sample is now 43.8 mV, and the common-mode margin 55 degrees at ff (all blocks extracted).
+
 ## Bias
 
 **Zero-current state was a valid operating point.** The start-up of fg_bias only kicked the core through a capacitor during a supply ramp or at power-down release. In a DC operating point the kick node floated and the whole circuit failed to converge at code 0. Fix: a weak always-on pull-up (two pfet_01v8 of L = 20 µm in series, 0.2 µA) keeps the kick node high whenever the core is off.
 
 **False drift in the start-up bench.** Trapezoidal integration left a slow drift on the ammeter currents, so the start-up time read 6.6 µs while every node was flat. Fix: Gear integration with a 5 ns maximum step.
+
+**Bias current 4 % low once the resistor was drawn.** Drawn as two equal segments, the bias resistor gained the contact resistance of a second pair of heads (about 255 ohm a head), and the current at tt fell from 9.97 to 9.56 uA. Fix: XRB is 47.4 um long instead of 48.5 um, which gives 9.94, 7.36 and 15.42 uA at tt, ss and ff, extracted.
 
 ## Gain-control DAC and VC buffer
 
@@ -52,6 +56,14 @@ Each entry is a failure met while the circuit was built, with its cause and the 
 
 **Code-dependent offset of the VC buffer.** nfet_01v8 loads left the input pair with 0.12 V at ff and VS = 0.45 V, so the offset moved from +1.9 to -3.5 mV across codes. Fix: nfet_01v8_lvt loads and driver at L = 2 µm (±0.7 mV).
 
+**Gain at code 0 spread over 5 dB under mismatch.** Over 10 samples at tt the gain at code 0 ran from -9.2 to -3.6 dB, since code 0 sits only 3.8 mV above VS. The cause was the offset of fg_vcbuf, 7.8 mV standard deviation from its lvt 10/0.5 input pair. Fix: a 40/1 lvt pair in eight fingers (3.2 mV), with the Miller capacitor raised to 3.3 pF to keep the margin (below). The gain spread at code 0 is now 1.0 dB standard deviation, much of it from the core's own M1 and M2 mismatch.
+
+**Standard-threshold input pair out of headroom at ss.** pfet_01v8 has about half the threshold mismatch of pfet_01v8_lvt for the same area, so it was tried first. At ss, 1.71 V and 0 C its tail node sat at 1.69 V, the tail source was in triode, and the starved pair slewed TOP so slowly after release that the wake with a code change took 1.8 us. Fix: the lvt pair, as the first cut had it, made larger instead.
+
+**Wider input pair cost phase margin.** The 40/1 pair loads the tap tree, and with 2.2 pF of Miller capacitance the margin at ff fell from 58.8 to 49.4 degrees (schematics). Fix: 3.3 pF in three MIM units, which gives 59.7 degrees on schematics and 56.6 degrees with every block extracted.
+
+**VC droop and slow recovery after drawing the DAC.** The first drawing of fg_dac moved VC by 3.8 mV across power-down (0.2 mV on the schematic) and took 1.4 us after release to return within 1 mV. The hold and timer nets ran beside PD, pd_n, ready and ready_n, and the switching edges coupled onto the held node. Fix: VC and the hold link are wired locally, the string's VC node runs beside VSS, VSS lines separate the held nets from the logic, and the power-down and hold gate lines are kept apart. Droop is now 1.1 mV at worst, and VC is back within 1 mV 0.13 us after release (extracted).
+
 ## Test multiplexer
 
 **Copy error with the input pair at L = 0.5 µm.** The error grew 45 mV per volt of input because the two halves sat at different drain voltages. Fix: L = 2 µm for the NMOS pair.
@@ -59,6 +71,8 @@ Each entry is a failure met while the circuit was built, with its cause and the 
 **Kickback from the 50 pF bus.** Connecting the bus at VDD moved the selected node by 1.1 mV. Fix: a 10 pF capacitor on the buffer output ahead of the isolation resistor and a small PMOS input pair.
 
 **Slow bus settling.** A 50 kΩ isolation resistor took 19.1 µs to settle at ss. Fix: 35 kΩ and 20 µA tails.
+
+**Feedback line coupled into the buffer inputs.** In the first drawing of fg_testmux, the FB gate tracks ran next to those of INN and INP (3.9 and 3.2 fF), and connecting the bus moved VC by 0.61 mV. Fix: FB on the track nearest the ring and the inputs on the farthest, 0.33 fF and 0.50 mV.
 
 ## Sequencer and benches
 
@@ -74,7 +88,7 @@ Each entry is a failure met while the circuit was built, with its cause and the 
 
 **Load replica conducting in power-down.** With VC held and the input common mode still up, the replica branch drew about 25 uA in power-down (review case C2). Fix: fg_core takes PD and opens the replica with a series switch. The `pd` bench holds the input common mode of a second circuit at 0.6 V to show it (0.04 uA at ff, 85 C).
 
-**Test-bus buffers out of reach of a probe.** The buffers of fg_testmux were flat in the block, so a loop break needed a source inside the product netlist. Fix: each buffer is a subcircuit of its own in the same file (fg_testmux_nbuf and fg_testmux_pbuf). A deck that instantiates only those subcircuits failed with 'unknown subckt', because signoff copies a cell's netlist only into decks that instantiate the cell itself. The `tmux_stb` bench therefore also runs fg_testmux as a closed follower in four cases and reports their peaking.
+**Test-bus buffers out of reach of a probe.** The buffers of fg_testmux were flat in the block, so a loop break needed a source inside the product netlist. Fix: each buffer is a subcircuit of its own in the same file (fg_testmux_nbuf and fg_testmux_pbuf). A deck that instantiates only those subcircuits failed with 'unknown subckt', because signoff copies a cell's netlist only into decks that instantiate the cell itself. The `tmux_stb` bench therefore also ran fg_testmux as a closed follower in four cases and reported their peaking. Once fg_testmux was drawn, its extracted netlist is one flat subcircuit with no buffer inside to reach, so BUFO and FB became ports of the block, joined in fg_analog, and `tmux_stb` opens the loop between them on the block itself.
 
 **Shared stability deck lost its operating point.** The two stability benches were merged into one include with both loop breaks as 0 V sources. At ss one code then had no operating point, although the circuit was unchanged, because the extra sources change Newton's path through a fragile DC solution. Not fixed: the two decks stay separate, each with only its own break, as they were when they passed at every corner.
 
@@ -89,3 +103,13 @@ Each entry is a failure met while the circuit was built, with its cause and the 
 **Code 0 four decibels low.** With the EKV law fitted to currents only, the model's gain at code 0 was -10.9 dB against -6.9 dB from `ac` at tt, while code 31 agreed within 0.01 dB. M1 sits at the edge of saturation at code 0, and the law went into saturation too sharply, so gds1 was 42 uS against 63 uS in the kit's model. Fix: drain-induced barrier lowering in the law, fitted to currents and conductances in a band of 50 mV around the VSN that the codes reach. Every code now lies within 0.75 dB of `ac` at every corner (run of commit 9e9513d).
 
 **1/f noise taken as exactly 1/f.** Fitting each device's drain noise to A + B/f missed the density at 1 MHz by 31 % for M1, and the model read 8.83 nV/rtHz against 8.36 from `.noise` at tt. The kit's lvt NMOS follow 1/f^1.2 and the lvt PMOS 1/f^0.88. Fix: the exponent is fitted with the rest, in logarithms, which matches each density within 0.1 % from 1 kHz to 100 MHz.
+
+## Layout of the other blocks
+
+**Gate capacitors too far from a tap.** Magic's LU.2 flagged the middle of the 30 um gate-capacitor fingers of fg_cmfb. Fix: substrate tap stripes between neighbouring capacitors.
+
+**MIM bottom plate floating.** Two MIM units of fg_cmfb 1.5 um apart left one bottom plate unconnected, because the plate reaches only 1 um out. Fix: a 1.1 um gap, so the plates join. The third Miller unit of fg_vcbuf later sat within 1.34 um of the right channel's metal 3 (capm.11). Fix: the block's width follows the capacitors read from the schematic.
+
+**Divider halves merged by LVS.** The VOCM riser of fg_cmfb started above the met1 that joins the two halves, so LVS saw one resistor. Fix: the riser starts 0.5 um into the head.
+
+**Merged via2.** Two tracks of one net a few nanometres apart (a ring's VSS track and a logic rail in fg_testmux, two VSS tracks in fg_dac) gave overlapping via2 cuts (via2.1a). Fix: such rings join their net in metal 3, and coordinates are snapped before a track is placed. A via2 under a capacitor of fg_testmux (capm.8) moved to a metal 3 tab beside the bank.
