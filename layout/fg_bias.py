@@ -10,9 +10,11 @@ from primitives import (MET1, MET4, PSDM, RING, RPM, TRACK_PITCH, Row, box, colu
 
 # sizes from the schematic, which LVS holds the layout to
 SCHEMATIC = Path(__file__).resolve().parent.parent / "spice" / "fg_bias.spice"
-SEGMENTS = {"XRB": 2}
+SEGMENTS = {"XRB": 2, "XCS": 1}
 DEVICES, RESISTORS = read_sizes(SCHEMATIC, SEGMENTS)
-MIM_SIDE = 8.0
+if RESISTORS["XCS"]["w"] != RESISTORS["XCS"]["l"]:
+    sys.exit(f"{SCHEMATIC}: the start-up capacitor must be square")
+MIM_SIDE = RESISTORS["XCS"]["w"]
 
 # trunks: supplies and inner nets on the left, mirror outputs on the right
 LEFT_NETS = ["VDD", "VSS", "PD", "PDB", "NG", "PG", "NS", "X", "KICK"]

@@ -10,9 +10,12 @@ from primitives import (MET1, MET2, MET3, MET4, PSDM, RING, RPM, TRACK_PITCH, Ro
 
 # sizes from the schematic, which LVS holds the layout to
 SCHEMATIC = Path(__file__).resolve().parent.parent / "spice" / "fg_testmux.spice"
-DEVICES, RESISTORS = read_sizes(SCHEMATIC, {"XRI": 1})
-MIM_SIDE = 29.0
-MIM_PITCH = 31.0
+BANK = [f"XCB{i}" for i in range(1, 7)]
+DEVICES, RESISTORS = read_sizes(SCHEMATIC, {"XRI": 1, **{name: 1 for name in BANK}})
+if {(RESISTORS[name]["w"], RESISTORS[name]["l"]) for name in BANK} != {(RESISTORS["XCB1"]["w"],) * 2}:
+    sys.exit(f"{SCHEMATIC}: the BUFO capacitor bank must be equal squares")
+MIM_SIDE = RESISTORS["XCB1"]["w"]
+MIM_PITCH = MIM_SIDE + 2.0
 
 # trunks: supplies and selects on the left, buffer nets on the right
 LEFT_NETS = ["VDD", "VSS", "EN0", "EN1", "EN2", "EN3", "EN0B", "EN1B", "EN2B", "EN3B", "ENN", "ENNB", "ENP", "ENPB"]
