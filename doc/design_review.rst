@@ -270,8 +270,9 @@ configuration with all six blocks drawn and extracted, at the commit named in do
    * - D4
      - The plan stated 1.46 dB of gain margin, the corner figure, where the crossed cases gave less.
      - minor
-     - The margin is stated from the runs that gave it: 1.36 dB at ss, 1.71 V, driver 25 mV low
-       (``gain_max_edges``), and the crossed cases in doc/crossings.md.
+     - The margin is stated from the runs that gave it: 1.36 dB over the corners (ss, 1.71 V,
+       driver 25 mV low, ``gain_max_edges``) and 1.30 dB over the crossed cases (ss at 85 C,
+       1.71 V, driver 25 mV low), doc/crossings.md.
      - ``gain_max_edges`` at every corner; ``make crossings``
 
 The review also checked these cases and found no fault in them. Each is now run as named.
