@@ -583,7 +583,7 @@ The results are given at three corners: tt (1.8 V, 27 C), ss (1.71 V, 0 C, resis
 
 ## Results
 
-The figures below come from the sign-off {result_run.label}. The Netlist column says what each bench simulated. "extracted blocks" means that all six analog blocks were simulated from their extracted layouts, with only the sky130_fd_sc_hd input buffers of the level above and the bench's own elements as schematics. "model" marks a figure of the Python model, and "RTL in Icarus", "gates in Icarus" and "OpenROAD flow" mark the sequencer's own benches. Min and Max are taken over every corner and condition in the Over column, and Typ over those at tt.
+The figures below come from the sign-off {result_run.label}. The Netlist column says what each bench simulated. "extracted blocks" means that all six analog blocks were simulated from their extracted layouts, with only the level above them (its sky130_fd_sc_hd input buffers and its estimates of the wires between blocks) and the bench's own elements as schematics. "model" marks a figure of the Python model, and "RTL in Icarus", "gates in Icarus" and "OpenROAD flow" mark the sequencer's own benches. Min and Max are taken over every corner and condition in the Over column, and Typ over those at tt.
 
 {result_table}
 

@@ -1,6 +1,6 @@
 # freqgain
 
-freqgain is a fully differential low-noise variable-gain amplifier for one receive channel of a battery-powered handheld ultrasound chip, on SKY130 at 1.8 V. Its gain is set by NMOS devices in the triode region, each under a source follower, as in "A 0.35um-CMOS low noise VGA" (Chung and Han, translated title), Section II. A 5-bit code sets the gain from about -7 dB to about 20 dB in steps of about 0.8 dB (tt). The amplifier powers down between transmit bursts and is back at its gain within a microsecond of release, and a production tester can step it through every code in a test mode.
+freqgain is a fully differential low-noise variable-gain amplifier for one receive channel of a battery-powered handheld ultrasound chip, on SKY130 at 1.8 V. Its gain is set by NMOS devices in the triode region, each under a source follower, as in "A 0.35um-CMOS low noise VGA" (Chung and Han, translated title), Section II. A 5-bit code sets the gain from about -7 dB to about 20 dB in steps of about 0.8 dB (tt). The amplifier powers down between transmit bursts and is back within 0.1 dB of its gain at most 0.8 us after release, or 1.4 us when the code changes during power-down (ss), and a production tester can step it through every code in a test mode.
 
 ```
  INP,INN ──50 Ω── fg_core: follower M2 over triode M1, a branch a side ── OUTP,OUTN (1 pF each)
@@ -20,6 +20,16 @@ Figures from the whole circuit by `signoff run` at the three corners of the spec
 Each block is drawn by its own gdstk script and signed off in its own configuration (`make layout`): DRC, LVS, extraction, and its locked row with the block and its drawn neighbours extracted, at tt, ss and ff. The table below is written by `make datasheet` from those runs, with each block's area and wiring capacitance.
 
 <!-- blocks start -->
+
+| Block | DRC | LVS | Extraction | Area (um2) | Wiring (fF) | Own configuration |
+|---|---|---|---|---|---|---|
+| fg_core | pass | pass | pass | 10528 | 727 | SIGNOFF PASS |
+| fg_dac | pass | pass | pass | 39189 | 2234 | SIGNOFF PASS |
+| fg_vcbuf | pass | pass | pass | 7810 | 431 | SIGNOFF PASS |
+| fg_cmfb | pass | pass | pass | 10860 | 437 | SIGNOFF PASS |
+| fg_bias | pass | pass | pass | 5549 | 300 | SIGNOFF PASS |
+| fg_testmux | pass | pass | pass | 17257 | 1076 | SIGNOFF PASS |
+
 <!-- blocks end -->
 
 The crossed cases of the specification are in doc/crossings.md.
@@ -28,39 +38,44 @@ The crossed cases of the specification are in doc/crossings.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Maximum gain at 1 MHz (code 31) | at least 18 | 19.906 | dB | ff | 19.906 | 20.055 | met on the schematic |
-| Minimum gain at 1 MHz (code 0) | at most 0 | -2.7267 | dB | ff | -10.251 | -2.7267 | met on the schematic |
-| Smallest rise in gain from one code to the next, over all 32 codes (two codes on one tap fail) | at least 0.01 | 0.6089 | dB | ff | 0.6089 | 0.78799 | met on the schematic |
-| -3 dB bandwidth at maximum gain | at least 15 | 20.361 | MHz | ss | 20.361 | 26.372 | met on the schematic |
-| -3 dB bandwidth at maximum gain, stretch target at typical | at least 25 | 22.811 | MHz | tt | 22.811 | 22.811 | missed on the schematic (stretch) |
-| Input-referred noise at 1 MHz and maximum gain, from .noise | at most 12 | 9.5469 | nV/rtHz | ff | 8.0892 | 9.5469 | met on the schematic |
-| Input-referred noise at 1 MHz and maximum gain, stretch target at typical | at most 8 | 8.3596 | nV/rtHz | tt | 8.3596 | 8.3596 | missed on the schematic (stretch) |
-| THD at 0.5 Vppd output, 2 MHz, maximum gain | at most -40 | -59.274 | dBc | ff | -67.995 | -59.274 | met on the schematic |
-| THD at 0.5 Vppd output, 2 MHz, maximum gain, every mismatch sample at typical | at most -40 | -62.971 | dBc | tt sample 9 | -67.228 | -62.971 | met on the schematic |
-| Untrimmed differential output offset at maximum gain, standard deviation over mismatch (reported) | no limit | 19.353 | mV | tt, sigma of 10 samples | 19.353 | 19.353 | measured on the schematic (stretch) |
-| From power-down release to within 0.1 dB of final gain, at codes 0, 16 and 31 | at most 2 | 0.6 | us | ss | 0.4 | 0.6 | met on the schematic |
-| Supply power at maximum gain, from a transient | at most 1.6 | 1.4343 | mW | tt | 1.4343 | 1.4343 | met on the schematic |
-| Supply current in power-down at 85 C | at most 5 | 0.15301 | uA | ff temp=85 | 0.0049566 | 0.15301 | met on the schematic |
-| Whole circuit wakes from power-down with code 31 on the pins and amplifies a 1 MHz tone, from a transient | at least 18 | 19.901 | dB | ff | 19.901 | 20.052 | met on the schematic |
+| Maximum gain at 1 MHz (code 31) | at least 18 | 19.806 | dB | ss | 19.806 | 20.032 | met on the schematic |
+| Minimum gain at 1 MHz (code 0) | at most 0 | -2.5783 | dB | ff | -10.493 | -2.5783 | met on the schematic |
+| Smallest rise in gain from one code to the next, over all 32 codes (two codes on one tap fail) | at least 0.01 | 0.60421 | dB | ff | 0.60421 | 0.79604 | met on the schematic |
+| -3 dB bandwidth at maximum gain | at least 15 | 20.286 | MHz | ss | 20.286 | 26.43 | met on the schematic |
+| -3 dB bandwidth at maximum gain, stretch target at typical | at least 25 | 22.794 | MHz | tt | 22.794 | 22.794 | missed on the schematic (stretch) |
+| Input-referred noise at 1 MHz and maximum gain, from .noise | at most 12 | 9.5402 | nV/rtHz | ff | 8.1379 | 9.5402 | met on the schematic |
+| Input-referred noise at 1 MHz and maximum gain, stretch target at typical | at most 8 | 8.3634 | nV/rtHz | tt | 8.3634 | 8.3634 | missed on the schematic (stretch) |
+| THD at 0.5 Vppd output, 2 MHz, maximum gain | at most -40 | -58.88 | dBc | ff | -67.838 | -58.88 | met on the schematic |
+| THD at 0.5 Vppd output, 2 MHz, maximum gain, every mismatch sample at typical | at most -40 | -64.611 | dBc | tt sample 2 | -66.761 | -64.611 | met on the schematic |
+| Untrimmed differential output offset at maximum gain, standard deviation over mismatch (reported) | no limit | 14.587 | mV | tt, sigma of 10 samples | 14.587 | 14.587 | measured on the schematic (stretch) |
+| From power-down release to within 0.1 dB of final gain, at codes 0, 16 and 31 | at most 2 | 0.8 | us | ss | 0.6 | 0.8 | met on the schematic |
+| Supply power at maximum gain, from a transient | at most 1.6 | 1.4458 | mW | tt | 1.4458 | 1.4458 | met on the schematic |
+| Supply current in power-down at 85 C | at most 5 | 0.14684 | uA | ff temp=85 | 0.0053703 | 0.14684 | met on the schematic |
+| Whole circuit wakes from power-down with code 31 on the pins and amplifies a 1 MHz tone, from a transient | at least 18 | 19.804 | dB | ss | 19.804 | 20.028 | met on the schematic |
 | Test sequence on the whole circuit: missing strobes, wrong wake wait and steps whose output does not rise | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Output common-mode loop phase margin | at least 45 | 73.769 | deg | ff | 73.769 | 100.83 | met on the schematic |
-| Vc buffer loop phase margin, with its string and gate load | at least 45 | 58.765 | deg | ff | 58.765 | 76.708 | met on the schematic |
-| Test-bus buffer loop phase margin, worst of its buffers, with 50 pF on ATB | at least 45 | 104.75 | deg | tt | 104.75 | 105.44 | met on the schematic |
-| Bias current within 1% of final after a supply ramp and after power-down release | at most 1 | 0.35304 | us | ss | 0 | 0.35304 | met on the schematic |
-| Model maximum gain against the transistors, magnitude of the difference | at most 0.5 | 0.11728 | dB | ff | 0.0050363 | 0.11728 | met on the schematic |
+| Output common-mode loop phase margin | at least 45 | 55.243 | deg | ff | 55.243 | 79.527 | met |
+| Vc buffer loop phase margin, with its string and gate load | at least 45 | 56.551 | deg | ff | 56.551 | 75.653 | met |
+| Test-bus buffer loop phase margin, worst of its buffers, with 50 pF on ATB | at least 45 | 104.22 | deg | tt | 104.22 | 105.1 | met |
+| Bias current within 1% of final after a supply ramp and after power-down release | at most 1 | 0.38072 | us | ss | 0 | 0.38072 | met |
+| Model maximum gain against the transistors, magnitude of the difference | at most 0.5 | 0.10886 | dB | ff | 0.0084708 | 0.10886 | met |
 | Self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Setup slack at slow and fast corners, 5% derate | at least 0 | 7.947 | ns | tt | 7.947 | 7.947 | met |
 | Hold slack at slow and fast corners, 5% derate | at least 0 | 0.09 | ns | tt | 0.09 | 0.09 | met |
-| Largest distance of the output common mode from VDD/2 over the 32 codes | at most 100 | 36.541 | mV | ff | 20.919 | 36.541 | met on the schematic |
-| Maximum gain at both supply edges, with the driver's common mode 25 mV either side of VCMI | at least 18 | 19.462 | dB | ff cm_offset=-0.025 vdd=1.71 | 19.462 | 20.53 | met on the schematic |
-| Minimum gain at both supply edges, with the driver's common mode 25 mV either side of VCMI | at most 0 | -1.3497 | dB | ff cm_offset=0.025 vdd=1.89 | -13.629 | -1.3497 | met on the schematic |
+| Largest distance of the output common mode from VDD/2 over the 32 codes | at most 100 | 22.513 | mV | ff | 10.254 | 22.513 | met on the schematic |
+| Largest distance of the output common mode from VDD/2 over the 32 codes, every mismatch sample at typical | at most 100 | 43.818 | mV | tt sample 2 | 9.145 | 43.818 | met on the schematic |
+| Gain at code 0 and 1 MHz, standard deviation over mismatch (reported) | no limit | 1.0083 | dB | tt, sigma of 10 samples | 1.0083 | 1.0083 | measured on the schematic (stretch) |
+| Gain at code 16 and 1 MHz, standard deviation over mismatch (reported) | no limit | 0.59412 | dB | tt, sigma of 10 samples | 0.59412 | 0.59412 | measured on the schematic (stretch) |
+| Gain at code 31 and 1 MHz, standard deviation over mismatch (reported) | no limit | 0.28227 | dB | tt, sigma of 10 samples | 0.28227 | 0.28227 | measured on the schematic (stretch) |
+| Maximum gain at both supply edges, with the driver's common mode 25 mV either side of VCMI | at least 18 | 19.36 | dB | ss cm_offset=-0.025 vdd=1.71 | 19.36 | 20.413 | met on the schematic |
+| Minimum gain at both supply edges, with the driver's common mode 25 mV either side of VCMI | at most 0 | -1.2105 | dB | ff cm_offset=0.025 vdd=1.89 | -13.927 | -1.2105 | met on the schematic |
+| From power-down release to within 0.1 dB of final gain, with the code changed from 31 to 0 or 0 to 31 in power-down | at most 2 | 1.4 | us | ss | 0.6 | 1.4 | met on the schematic |
 | Sequencer flops left set at the end of the power-down run, gates on transistors with TCLK stopped | at most 0 | 0 |  | tt temp=85 | 0 | 0 | met on the schematic |
-| Gain at code 31 after a 10 us supply ramp with PD low and no node hints, against the ac bench | at most 0.1 | 0.00069807 | dB | ff | 0.00027509 | 0.00069807 | met on the schematic |
+| Gain at code 31 after a 10 us supply ramp with PD low and no node hints, against the ac bench | at most 0.1 | 0.00074468 | dB | ff | 0.00027325 | 0.00074468 | met on the schematic |
 | Self-checking bench failures on the synthesised sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset on the synthesised sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Smallest rise in gain from one code to the next in the model's 32-code table | at least 0.01 | 0.6006 | dB | ff | 0.6006 | 0.75428 | met on the schematic |
+| Smallest rise in gain from one code to the next in the model's 32-code table | at least 0.01 | 0.5976 | dB | ff | 0.5976 | 0.7611 | met |
 
 <!-- results end -->
 
