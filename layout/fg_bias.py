@@ -4,9 +4,9 @@
 from pathlib import Path
 import sys
 
-from primitives import (MET1, MET4, PSDM, RING, RPM, TRACK_PITCH, Row, box, columns, mcon, mim, mos_row, read_sizes,
-                        resistor, ring_contacts, ring_stub, snap, standard_cell, start, tap_ring, track, trunk_x,
-                        trunks_and_labels, via1, via2, via3, write)
+from primitives import (MET1, MET4, PSDM, RING, RPM, TRACK_PITCH, Row, box, channels, columns, mcon, mim, mos_row,
+                        read_sizes, resistor, ring_contacts, ring_stub, snap, standard_cell, start, tap_ring, track,
+                        trunk_x, trunks_and_labels, via1, via2, via3, write)
 
 # sizes from the schematic, which LVS holds the layout to
 SCHEMATIC = Path(__file__).resolve().parent.parent / "spice" / "fg_bias.spice"
@@ -20,12 +20,8 @@ MIM_SIDE = RESISTORS["XCS"]["w"]
 LEFT_NETS = ["VDD", "VSS", "PD", "PDB", "NG", "PG", "NS", "X", "KICK"]
 RIGHT_NETS = ["IDAC", "ICMFB", "IVCBUF", "IVCMI", "IMON"]
 PORTS = "VDD VSS PD IDAC ICMFB IVCBUF IVCMI IMON".split()
-TRUNK_PITCH = 1.2
-CORE_X0 = len(LEFT_NETS) * TRUNK_PITCH + 2.0
 CORE_WIDTH = 56.0
-CORE_XC = CORE_X0 + CORE_WIDTH / 2
-TRUNK_X = {net: snap(0.6 + i * TRUNK_PITCH) for i, net in enumerate(LEFT_NETS)}
-TRUNK_X.update({net: snap(CORE_X0 + CORE_WIDTH + 2.0 + i * TRUNK_PITCH) for i, net in enumerate(RIGHT_NETS)})
+CORE_X0, CORE_XC, TRUNK_X = channels(LEFT_NETS, RIGHT_NETS, CORE_WIDTH)
 RES_WIDTH = 1.41
 RES_SPACE = 1.2
 

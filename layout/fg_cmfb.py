@@ -4,8 +4,8 @@
 from pathlib import Path
 import sys
 
-from primitives import (LI, LICON, MCON, MET1, MET2, PSDM, RING, RPM, TAP, TRACK_PITCH, Row, box, columns, cuts,
-                        interdigitate, mcon, mos_row, read_sizes, resistor, ring_contacts, snap, standard_cell,
+from primitives import (LI, LICON, MCON, MET1, MET2, PSDM, RING, RPM, TAP, TRACK_PITCH, Row, box, channels, columns,
+                        cuts, interdigitate, mcon, mos_row, read_sizes, resistor, ring_contacts, snap, standard_cell,
                         start, tap_ring, track, trunks_and_labels, via1, write)
 
 # sizes from the schematic, which LVS holds the layout to
@@ -20,12 +20,8 @@ GATE_CAPACITORS = sorted((name for name in DEVICES if name.startswith("XCM")), k
 LEFT_NETS = ["VSS", "IBIAS", "PD", "PDB", "VMID", "VOCM", "SA", "SB", "RBOT"]
 RIGHT_NETS = ["VCP", "DA", "DB", "DN", "SX", "VDD"]
 PORTS = "VDD VSS VMID VCP IBIAS PD".split()
-TRUNK_PITCH = 1.2
-CORE_X0 = len(LEFT_NETS) * TRUNK_PITCH + 2.0
 CORE_WIDTH = 56.0
-CORE_XC = CORE_X0 + CORE_WIDTH / 2
-TRUNK_X = {net: snap(0.6 + i * TRUNK_PITCH) for i, net in enumerate(LEFT_NETS)}
-TRUNK_X.update({net: snap(CORE_X0 + CORE_WIDTH + 2.0 + i * TRUNK_PITCH) for i, net in enumerate(RIGHT_NETS)})
+CORE_X0, CORE_XC, TRUNK_X = channels(LEFT_NETS, RIGHT_NETS, CORE_WIDTH)
 INVERTER = "sky130_fd_sc_hd__inv_1"
 WELL_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 RES_SPACE = 1.2

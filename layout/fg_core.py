@@ -4,8 +4,8 @@
 from pathlib import Path
 import sys
 
-from primitives import (DNWELL, MET1, LI, LICON, NSDM, NWELL, PSDM, RING, RPM, TAP, TRACK_PITCH, Mos, Row,
-                        box, columns, crossings, cuts, finger, interdigitate, mos_row, read_sizes, resistor,
+from primitives import (DNWELL, LI, LICON, MET1, NSDM, NWELL, PSDM, RING, RPM, TAP, TRACK_PITCH, Mos, Row, box,
+                        channels, columns, crossings, cuts, finger, interdigitate, mos_row, read_sizes, resistor,
                         ring_contacts, ring_stub, snap, start, tap_ring, track, trunks_and_labels, via1, width, write)
 
 # sizes from the schematic, which LVS holds the layout to
@@ -19,12 +19,8 @@ DEVICES, RESISTORS = read_sizes(SCHEMATIC, SEGMENTS)
 LEFT_NETS = ["VDD", "VCP", "PD", "PDB", "VC", "RMID", "SNL", "DRL", "SNP", "INP", "OUTN"]
 RIGHT_NETS = ["OUTP", "INN", "SNN", "VS", "VCMI", "SNR", "VMID", "VSS"]
 PORTS = "VDD VSS INP INN OUTP OUTN VC VS VMID VCP VCMI PD".split()
-TRUNK_PITCH = 1.2
-CORE_X0 = len(LEFT_NETS) * TRUNK_PITCH + 2.0
 CORE_WIDTH = 72.0
-CORE_XC = CORE_X0 + CORE_WIDTH / 2
-TRUNK_X = {net: snap(0.6 + i * TRUNK_PITCH) for i, net in enumerate(LEFT_NETS)}
-TRUNK_X.update({net: snap(CORE_X0 + CORE_WIDTH + 2.0 + i * TRUNK_PITCH) for i, net in enumerate(RIGHT_NETS)})
+CORE_X0, CORE_XC, TRUNK_X = channels(LEFT_NETS, RIGHT_NETS, CORE_WIDTH)
 RES_WIDTH = 1.41
 RES_SPACE = 1.2
 

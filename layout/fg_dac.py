@@ -7,9 +7,9 @@ import sys
 import gdstk
 
 from primitives import (LABELS, LI, LICON, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, RING, RPM, TAP,
-                        TRACK_HEIGHT, TRACK_PITCH, VIA1, VIA3, Mos, Row, box, cuts, label, mim, mos_row, read_sizes,
-                        resistor, snap, standard_cell, start, track, trunk_x, trunks, trunks_and_labels, via1, via2,
-                        width, write)
+                        TRACK_HEIGHT, TRACK_PITCH, TRUNK_PITCH, VIA1, VIA3, Mos, Row, box, cuts, label, mim, mos_row,
+                        read_sizes, resistor, snap, standard_cell, start, track, trunk_x, trunks, trunks_and_labels,
+                        via1, via2, width, write)
 import primitives
 
 # sizes from the schematic, which LVS holds the layout to
@@ -49,7 +49,6 @@ CHANNEL_NETS = ["vcnode", "VSS", "IBIAS", "sink_gate0", "sink_gate1", "sink_gate
                 "bit0", "bit0_n", "bit1", "bit1_n", "bit2", "bit2_n", "bit3", "bit3_n", "bit4", "bit4_n"]
 PORTS = "VDD VSS TOP VC TAP CODE0 CODE1 CODE2 CODE3 CODE4 IBIAS PD".split()
 PROBED = ["ready", "tap15", "tap23", "tap27", "tap31"]  # inner nets that the bench probes, labelled
-TRUNK_PITCH = 1.2
 TRUNK_X = {net: snap(0.6 + i * TRUNK_PITCH) for i, net in enumerate(CHANNEL_NETS)}
 XS = snap(len(CHANNEL_NETS) * TRUNK_PITCH + 3.0)  # left edge of the string
 

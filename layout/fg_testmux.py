@@ -4,9 +4,9 @@
 from pathlib import Path
 import sys
 
-from primitives import (MET1, MET2, MET3, MET4, PSDM, RING, RPM, TRACK_PITCH, Row, box, columns, label, mcon, mim,
-                        mos_row, read_sizes, resistor, ring_stub, snap, standard_cell, start, tap_ring, track, trunk_x,
-                        trunks_and_labels, via1, via2, via3, width, write)
+from primitives import (MET1, MET2, MET3, MET4, PSDM, RING, RPM, TRACK_PITCH, Row, box, channels, columns, label, mcon,
+                        mim, mos_row, read_sizes, resistor, ring_stub, snap, standard_cell, start, tap_ring, track,
+                        trunk_x, trunks_and_labels, via1, via2, via3, width, write)
 
 # sizes from the schematic, which LVS holds the layout to
 SCHEMATIC = Path(__file__).resolve().parent.parent / "spice" / "fg_testmux.spice"
@@ -21,13 +21,8 @@ MIM_PITCH = MIM_SIDE + 2.0
 LEFT_NETS = ["VDD", "VSS", "EN0", "EN1", "EN2", "EN3", "EN0B", "EN1B", "EN2B", "EN3B", "ENN", "ENNB", "ENP", "ENPB"]
 RIGHT_NETS = ["VC", "VS", "VMID", "IMON", "INN", "INP", "NTG", "TN", "DN", "PBD", "PTG", "TP", "DP", "FB", "BUFO"]
 PORTS = "VDD VSS VC VS VMID IMON EN0 EN1 EN2 EN3 BUFO FB".split()
-TRUNK_PITCH = 1.2
-CORE_X0 = len(LEFT_NETS) * TRUNK_PITCH + 2.0
 CORE_WIDTH = 68.0
-CORE_XC = CORE_X0 + CORE_WIDTH / 2
-RIGHT_X0 = CORE_X0 + CORE_WIDTH + 2.0
-TRUNK_X = {net: snap(0.6 + i * TRUNK_PITCH) for i, net in enumerate(LEFT_NETS)}
-TRUNK_X.update({net: snap(RIGHT_X0 + i * TRUNK_PITCH) for i, net in enumerate(RIGHT_NETS)})
+CORE_X0, CORE_XC, TRUNK_X = channels(LEFT_NETS, RIGHT_NETS, CORE_WIDTH)
 RES_WIDTH = 0.69
 RES_SPACE = 1.2
 

@@ -5,9 +5,9 @@ from pathlib import Path
 import sys
 
 from primitives import (LI, LICON, MCON, MET1, MET2, MET3, MET4, NPC, NWELL, POLY, PSDM, RING, RPM, TRACK_PITCH, Row,
-                        box, channel, columns, crossings, cuts, finger, interdigitate, mcon, mim, mos_row, read_sizes,
-                        resistor, ring_contacts, snap, standard_cell, start, tap_ring, track, trunks_and_labels, via1,
-                        via2, via3, write)
+                        box, channel, channels, columns, crossings, cuts, finger, interdigitate, mcon, mim, mos_row,
+                        read_sizes, resistor, ring_contacts, snap, standard_cell, start, tap_ring, track,
+                        trunks_and_labels, via1, via2, via3, write)
 
 def read_capacitors(path):
     # MIM sizes of the schematic's Miller capacitors, in their order
@@ -31,13 +31,9 @@ CAPACITORS = read_capacitors(SCHEMATIC)
 LEFT_NETS = ["VSS", "IBIAS", "PD", "pd_n", "VS", "TAP", "stage1_mirror"]
 RIGHT_NETS = ["TOP", "stage1", "tail", "pbias", "VDD"]
 PORTS = "VDD VSS VS TAP TOP IBIAS PD".split()
-TRUNK_PITCH = 1.2
-CORE_X0 = len(LEFT_NETS) * TRUNK_PITCH + 2.0
 # leave the Miller capacitors 2 um clear of the right channel
 CORE_WIDTH = max(54.0, 12.0 + sum(cw + 1.1 for cw, _ in CAPACITORS.values()))
-CORE_XC = CORE_X0 + CORE_WIDTH / 2
-TRUNK_X = {net: snap(0.6 + i * TRUNK_PITCH) for i, net in enumerate(LEFT_NETS)}
-TRUNK_X.update({net: snap(CORE_X0 + CORE_WIDTH + 2.0 + i * TRUNK_PITCH) for i, net in enumerate(RIGHT_NETS)})
+CORE_X0, CORE_XC, TRUNK_X = channels(LEFT_NETS, RIGHT_NETS, CORE_WIDTH)
 INVERTER = "sky130_fd_sc_hd__inv_1"
 WELL_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 

@@ -22,6 +22,7 @@ GRID = 0.005
 TRACK_PITCH = 0.8
 TRACK_HEIGHT = 0.5
 TRUNK_WIDTH = 0.6
+TRUNK_PITCH = 1.2
 RING = 0.34
 
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
@@ -209,6 +210,14 @@ class Mos:
 
     def stripes(self):
         return list(zip(self.columns, self.column_x))
+
+
+def channels(left_nets, right_nets, core_width):
+    """Left edge and centre of a core of the given width between two trunk channels, and each trunk's x"""
+    core_x0 = len(left_nets) * TRUNK_PITCH + 2.0
+    positions = {net: snap(0.6 + i * TRUNK_PITCH) for i, net in enumerate(left_nets)}
+    positions.update({net: snap(core_x0 + core_width + 2.0 + i * TRUNK_PITCH) for i, net in enumerate(right_nets)})
+    return core_x0, core_x0 + core_width / 2, positions
 
 
 def track(net, y, x):
