@@ -6,6 +6,12 @@ CORNER ?= tt
 TEMP ?=
 AT := $(if $(TEMP),--at temp=$(TEMP))
 
+# Keep these out of every recipe's environment and out of sub-makes, because
+# iverilog reads TEMP as its folder for temporary files and the flow's make
+# would take CORNER as its own.
+unexport PYTHON CONFIG CORNER TEMP AT
+MAKEOVERRIDES :=
+
 .PHONY: all rtl gds gmid sim test logic gates signoff layout model testmode flow datasheet crossings pending clean
 
 all: rtl gds

@@ -113,3 +113,7 @@ Each entry is a failure met while the circuit was built, with its cause and the 
 **Divider halves merged by LVS.** The VOCM riser of fg_cmfb started above the met1 that joins the two halves, so LVS saw one resistor. Fix: the riser starts 0.5 um into the head.
 
 **Merged via2.** Two tracks of one net a few nanometres apart (a ring's VSS track and a logic rail in fg_testmux, two VSS tracks in fg_dac) gave overlapping via2 cuts (via2.1a). Fix: such rings join their net in metal 3, and coordinates are snapped before a track is placed. A via2 under a capacitor of fg_testmux (capm.8) moved to a metal 3 tab beside the bank.
+
+## Make targets
+
+**`make sim CORNER=ss TEMP=0` stopped in iverilog on a fresh clone.** Make puts the variables given on its command line into every recipe's environment, and iverilog takes TEMP as its folder for temporary files, so the first build of the sequencer failed. CI never met it, because it built the sequencer with no TEMP given. Fix: the Makefile unexports its own variables (PYTHON, CONFIG, CORNER, TEMP, AT) and clears MAKEOVERRIDES, so they reach `signoff sim` as arguments and neither a tool's environment nor the flow's make. CI now runs the README's set-up commands exactly as printed, first, on the clean checkout.
