@@ -26,43 +26,43 @@ Xinv_pd PD VSS VSS VDD VDD pd_n sky130_fd_sc_hd__inv_1
 * divide the string
 * VC sits 750 ohm below TOP and every tap lies below VC. Tap k is held at VS, so VC - VS is
 * 20 uA times the resistance from the VC node to tap k. That law comes from the core's measured gain
-* against VC at tt, spaced for 0.8 dB a code. Code 0 sits only 3.8 mV above VS, so that the fast
-* corner stays below 0 dB with the driver's common mode 25 mV high. Lengths follow R = 72.8 ohm +
-* 56.64 ohm/um * l, the res_high_po fit at w=5.73 and tt.
+* against VC at tt, spaced for 0.8 dB a code. Code 0 sits only 2.4 mV above VS on a 0.8 um segment,
+* so that the fast corner stays 1 dB under 0 dB with the driver's common mode 25 mV high. Lengths
+* follow R = 72.8 ohm + 56.64 ohm/um * l, the res_high_po fit at w=5.73 and tt.
 *        from     to     body  device                   width  length       $ R (ohm)  VC - VS (V)
 Xseg_top TOP      vcnode VSS   sky130_fd_pr__res_high_po w=5.73 l=11.96    $   750.0
-Xseg0    vcnode   tap0   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.07     $   190.0  0.0038
-Xseg1    tap0     tap1   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.07     $   190.0  0.0076
-Xseg2    tap1     tap2   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.07     $   190.0  0.0114
-Xseg3    tap2     tap3   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.16     $   195.0  0.0153
-Xseg4    tap3     tap4   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.25     $   200.0  0.0193
-Xseg5    tap4     tap5   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.51     $   215.0  0.0236
-Xseg6    tap5     tap6   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.51     $   215.0  0.0279
-Xseg7    tap6     tap7   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.69     $   225.0  0.0324
-Xseg8    tap7     tap8   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.95     $   240.0  0.0372
-Xseg9    tap8     tap9   VSS   sky130_fd_pr__res_high_po w=5.73 l=3.13     $   250.0  0.0422
-Xseg10   tap9     tap10  VSS   sky130_fd_pr__res_high_po w=5.73 l=3.48     $   270.0  0.0476
-Xseg11   tap10    tap11  VSS   sky130_fd_pr__res_high_po w=5.73 l=3.83     $   290.0  0.0534
-Xseg12   tap11    tap12  VSS   sky130_fd_pr__res_high_po w=5.73 l=4.01     $   300.0  0.0594
-Xseg13   tap12    tap13  VSS   sky130_fd_pr__res_high_po w=5.73 l=4.72     $   340.0  0.0662
-Xseg14   tap13    tap14  VSS   sky130_fd_pr__res_high_po w=5.73 l=5.07     $   360.0  0.0734
-Xseg15   tap14    tap15  VSS   sky130_fd_pr__res_high_po w=5.73 l=5.69     $   395.0  0.0813
-Xseg16   tap15    tap16  VSS   sky130_fd_pr__res_high_po w=5.73 l=6.31     $   430.0  0.0899
-Xseg17   tap16    tap17  VSS   sky130_fd_pr__res_high_po w=5.73 l=7.19     $   480.0  0.0995
-Xseg18   tap17    tap18  VSS   sky130_fd_pr__res_high_po w=5.73 l=8.16     $   535.0  0.1102
-Xseg19   tap18    tap19  VSS   sky130_fd_pr__res_high_po w=5.73 l=9.40     $   605.0  0.1223
-Xseg20   tap19    tap20  VSS   sky130_fd_pr__res_high_po w=5.73 l=10.54    $   670.0  0.1357
-Xseg21   tap20    tap21  VSS   sky130_fd_pr__res_high_po w=5.73 l=11.96    $   750.0  0.1507
-Xseg22   tap21    tap22  VSS   sky130_fd_pr__res_high_po w=5.73 l=13.90    $   860.0  0.1679
-Xseg23   tap22    tap23  VSS   sky130_fd_pr__res_high_po w=5.73 l=15.93    $   975.0  0.1874
-Xseg24   tap23    tap24  VSS   sky130_fd_pr__res_high_po w=5.73 l=18.40    $   1115.0  0.2097
-Xseg25   tap24    tap25  VSS   sky130_fd_pr__res_high_po w=5.73 l=21.40    $   1285.0  0.2354
-Xseg26   tap25    tap26  VSS   sky130_fd_pr__res_high_po w=5.73 l=25.02    $   1490.0  0.2652
-Xseg27   tap26    tap27  VSS   sky130_fd_pr__res_high_po w=5.73 l=29.26    $   1730.0  0.2998
-Xseg28   tap27    tap28  VSS   sky130_fd_pr__res_high_po w=5.73 l=34.82    $   2045.0  0.3407
-Xseg29   tap28    tap29  VSS   sky130_fd_pr__res_high_po w=5.73 l=41.62    $   2430.0  0.3893
-Xseg30   tap29    tap30  VSS   sky130_fd_pr__res_high_po w=5.73 l=50.44    $   2930.0  0.4479
-Xseg31   tap30    tap31  VSS   sky130_fd_pr__res_high_po w=5.73 l=62.19    $   3595.0  0.5198
+Xseg0    vcnode   tap0   VSS   sky130_fd_pr__res_high_po w=5.73 l=0.8      $    118.1  0.0024
+Xseg1    tap0     tap1   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.07     $    190.0  0.0062
+Xseg2    tap1     tap2   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.07     $    190.0  0.0100
+Xseg3    tap2     tap3   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.16     $    195.0  0.0139
+Xseg4    tap3     tap4   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.25     $    200.0  0.0179
+Xseg5    tap4     tap5   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.51     $    215.0  0.0222
+Xseg6    tap5     tap6   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.51     $    215.0  0.0265
+Xseg7    tap6     tap7   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.69     $    225.0  0.0310
+Xseg8    tap7     tap8   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.95     $    240.0  0.0358
+Xseg9    tap8     tap9   VSS   sky130_fd_pr__res_high_po w=5.73 l=3.13     $    250.0  0.0408
+Xseg10   tap9     tap10  VSS   sky130_fd_pr__res_high_po w=5.73 l=3.48     $    270.0  0.0462
+Xseg11   tap10    tap11  VSS   sky130_fd_pr__res_high_po w=5.73 l=3.83     $    290.0  0.0520
+Xseg12   tap11    tap12  VSS   sky130_fd_pr__res_high_po w=5.73 l=4.01     $    300.0  0.0580
+Xseg13   tap12    tap13  VSS   sky130_fd_pr__res_high_po w=5.73 l=4.72     $    340.0  0.0648
+Xseg14   tap13    tap14  VSS   sky130_fd_pr__res_high_po w=5.73 l=5.07     $    360.0  0.0720
+Xseg15   tap14    tap15  VSS   sky130_fd_pr__res_high_po w=5.73 l=5.69     $    395.0  0.0799
+Xseg16   tap15    tap16  VSS   sky130_fd_pr__res_high_po w=5.73 l=6.31     $    430.0  0.0885
+Xseg17   tap16    tap17  VSS   sky130_fd_pr__res_high_po w=5.73 l=7.19     $    480.0  0.0981
+Xseg18   tap17    tap18  VSS   sky130_fd_pr__res_high_po w=5.73 l=8.16     $    535.0  0.1088
+Xseg19   tap18    tap19  VSS   sky130_fd_pr__res_high_po w=5.73 l=9.40     $    605.0  0.1209
+Xseg20   tap19    tap20  VSS   sky130_fd_pr__res_high_po w=5.73 l=10.54    $    670.0  0.1343
+Xseg21   tap20    tap21  VSS   sky130_fd_pr__res_high_po w=5.73 l=11.96    $    750.0  0.1493
+Xseg22   tap21    tap22  VSS   sky130_fd_pr__res_high_po w=5.73 l=13.90    $    860.0  0.1665
+Xseg23   tap22    tap23  VSS   sky130_fd_pr__res_high_po w=5.73 l=15.93    $    975.0  0.1860
+Xseg24   tap23    tap24  VSS   sky130_fd_pr__res_high_po w=5.73 l=18.40    $   1115.0  0.2083
+Xseg25   tap24    tap25  VSS   sky130_fd_pr__res_high_po w=5.73 l=21.40    $   1285.0  0.2340
+Xseg26   tap25    tap26  VSS   sky130_fd_pr__res_high_po w=5.73 l=25.02    $   1490.0  0.2638
+Xseg27   tap26    tap27  VSS   sky130_fd_pr__res_high_po w=5.73 l=29.26    $   1730.0  0.2984
+Xseg28   tap27    tap28  VSS   sky130_fd_pr__res_high_po w=5.73 l=34.82    $   2045.0  0.3393
+Xseg29   tap28    tap29  VSS   sky130_fd_pr__res_high_po w=5.73 l=41.62    $   2430.0  0.3879
+Xseg30   tap29    tap30  VSS   sky130_fd_pr__res_high_po w=5.73 l=50.44    $   2930.0  0.4465
+Xseg31   tap30    tap31  VSS   sky130_fd_pr__res_high_po w=5.73 l=62.19    $   3595.0  0.5184
 
 * select the tap, CODE0 level first
 Xmux1_0  tap0 tap1 branch1_0 bit0 bit0_n VDD VSS fg_dac_mux
