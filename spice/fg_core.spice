@@ -16,8 +16,8 @@ XM2N OUTP INN SNN SNN sky130_fd_pr__nfet_01v8_lvt w=144 l=0.5 nf=12 ad=20.88 as=
 * so the schematic carries no junction and the extracted netlist carries the capacitance.
 
 * PMOS current-source loads
-XMLP OUTP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=3 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ L of 3 cuts the load's gm and noise, saturated with 0.85 V across it at ff and 1.71 V
-XMLN OUTN VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=3 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ L of 3 cuts the load's gm and noise, saturated with 0.85 V across it at ff and 1.71 V
+XMLP OUTP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ VDSAT near 0.5 V at ff, 85 C, saturated with 0.85 V across it at 1.71 V
+XMLN OUTN VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ VDSAT near 0.5 V at ff, 85 C, saturated with 0.85 V across it at 1.71 V
 
 * load replica, a sixth of one branch
 * The replica sets the load current at every code, so fg_cmfb only trims the mismatch. XSWL opens
@@ -28,11 +28,11 @@ XM1RT SNL VC RMID VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16
 XM1RB RMID VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ lower half of the stack
 XSWL VCP PDB DRL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ opens the replica in power-down, 14 mV at code 31
 XM2R DRL VS SNL SNL sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ M2 over 6
-XMLR VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=3 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ load over 6, same 10 um fingers
+XMLR VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ load over 6, same 10 um fingers
 
 * load resistors, midpoint senses output common mode
-XRLP OUTP VMID VSS sky130_fd_pr__res_high_po w=1.41 l=23.7 $ 5.7 kohm sets gain and a 28 MHz pole
-XRLN OUTN VMID VSS sky130_fd_pr__res_high_po w=1.41 l=23.7 $ 5.7 kohm sets gain and a 28 MHz pole
+XRLP OUTP VMID VSS sky130_fd_pr__res_high_po w=1.41 l=24.2 $ 5.8 kohm sets gain and a 28 MHz pole
+XRLN OUTN VMID VSS sky130_fd_pr__res_high_po w=1.41 l=24.2 $ 5.8 kohm sets gain and a 28 MHz pole
 
 * input common-mode sense
 XRSP INP VS VSS sky130_fd_pr__res_high_po w=1.41 l=85 $ 20 kohm, negligible load on 50 ohm
