@@ -180,3 +180,14 @@ def read_code_gains(path):
     if sorted(gains) != list(range(CODES)):
         raise TableError(f"{path}: holds {len(gains)} of the {CODES} code gains")
     return [gains[code] for code in range(CODES)]
+
+
+def greatest(values, row, count):
+    """Return the greatest value of one row of a values.csv and where it was measured; the row must hold count values."""
+    found = [value for value in values if value["row"] == row]
+    if len(found) != count:
+        raise TableError(f"values.csv holds {len(found)} values of {row}, expected {count}")
+    if len({value["where"] for value in found}) != count:
+        raise TableError(f"values.csv gives {row} twice at one place")
+    top = max(found, key=lambda value: value["value"])
+    return top["value"], top["where"]

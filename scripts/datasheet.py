@@ -35,6 +35,14 @@ LAYOUT_PIXELS = (1200, 420)
 BLOCK_SPACING_UM = 20.0
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
+# Rejection rows by figure, one a code; the greatest transfer is the worst
+REJECTION = (
+    ("Input common mode to differential output", "cm_rejection_code"),
+    ("Supply to differential output", "supply_rejection_code"),
+    ("Supply to output common mode", "supply_to_common_mode_code"),
+)
+REJECTION_CODES = (0, 31)
+
 # Sources of the command benches
 COMMAND_SOURCES = {"model": "model", "logic": "RTL in Icarus", "gates": "gates in Icarus", "flow": "OpenROAD flow"}
 
@@ -214,6 +222,26 @@ def results(run, config):
             row["source"] = run.source(spec["figure"].split(".")[0], netlists.pop())
         rows.append(row)
     return rows, values
+
+
+def rejection(run, config, values):
+    """Return the rejection table's rows, with the worst of each row over its samples or corners, and its netlist."""
+    specs = {spec["name"]: spec for spec in config.get("spec", [])}
+    rows, netlists = [], set()
+    for figure, prefix in REJECTION:
+        for code in REJECTION_CODES:
+            name = f"{prefix}{code}"
+            spec = specs.get(name)
+            if spec is None:
+                raise DataError(f"{CONFIG}: no [[spec]] {name}")
+            samples = spec.get("samples")
+            worst, where = tables.greatest(values, name, samples or len(CORNERS))
+            over = f"tt, {samples} mismatch samples" if samples else ", ".join(CORNERS)
+            rows.append([figure, code, number(worst), where, over])
+            netlists |= {value["netlist"] for value in values if value["row"] == name}
+    if len(netlists) != 1:
+        raise DataError(f"values.csv: the rejection rows have values on {', '.join(sorted(netlists))} netlists")
+    return rows, run.source("rejection", netlists.pop())
 
 
 def figure_value(values, name, corner="tt"):
@@ -527,7 +555,18 @@ MONITORS = [
 ]
 
 
-def datasheet(result_run, bench_run, rows, values, data, models, model_folder, diagram):
+def rejection_section(run, rows, source):
+    table = markdown_table(["Figure", "Code", "Worst (dB)", "Where", "Over"], rows)
+    netlist = "with all six analog blocks extracted" if source == "extracted blocks" else f"({source})"
+    mismatch = ", ".join(dict.fromkeys(row[4] for row in rows if "mismatch" in row[4]))
+    return f"""### Rejection
+
+The rejection testbench drives an AC signal at 1 MHz onto both inputs at the driver's output, which moves the input common mode, or in series with VDD. The differential output and the output common mode are read at codes 0 and 31, each code from its own operating point. The table gives the worst of each figure, which is the greatest (least negative) transfer. The transfers to the differential output come from mismatch ({mismatch}), because without mismatch the two branches nearly cancel. The supply reaches the output common mode at every corner, because the output common mode is held at VDD/2. These figures come from the whole circuit {netlist}, in the sign-off {run.label}.
+
+{table}"""
+
+
+def datasheet(result_run, bench_run, rows, values, data, models, model_folder, diagram, rejection_rows, rejection_source):
     gain_min = figure_value(values, "gain_min")
     gain_max = figure_value(values, "gain_max")
     step = (gain_max - gain_min) / 31
@@ -588,6 +627,8 @@ The figures below come from the sign-off {result_run.label}. The Netlist column 
 {result_table}
 
 The transistor benches are short. THD is measured at code 31 on a {1e6 * data['thd']['time'][-1]:.0f} us transient, of which {data['thd_cycles']} cycles of the 2 MHz tone are analysed, and the gain of every code only at 1 MHz. Full linearity against code and level and long spectra therefore come from the model.
+
+{rejection_section(result_run, rejection_rows, rejection_source)}
 
 ## Gain and noise against code
 
@@ -671,8 +712,11 @@ def main():
             print(f"datasheet: note, inputs changed since {run.folder}: {', '.join(changed)}")
     problems = []
     rows = values = data = diagram = None
+    rejection_rows = rejection_source = None
     try:
-        rows, values = results(result_run, load_config(CONFIG))
+        config = load_config(CONFIG)
+        rows, values = results(result_run, config)
+        rejection_rows, rejection_source = rejection(result_run, config, values)
     except (DataError, tables.TableError) as error:
         problems.append(str(error))
     try:
@@ -715,7 +759,7 @@ def main():
     if problems:
         fail(problems)
     try:
-        text = datasheet(result_run, bench_run, rows, values, data, models, model_folder, diagram)
+        text = datasheet(result_run, bench_run, rows, values, data, models, model_folder, diagram, rejection_rows, rejection_source)
         (doc / "datasheet.md").write_text(text)
         print(f"datasheet: wrote {doc / 'datasheet.md'}")
         update_readme(readme, result_run, blocks)

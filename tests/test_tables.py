@@ -253,3 +253,63 @@ def test_origin_of_model_figures(tmp_path):
     path.write_text("gain_max_db = 20\n")
     assert tables.read_origin(path) is None
     assert tables.read_origin(tmp_path / "missing.txt") is None
+
+
+# Worst of a reported row
+
+
+SAMPLES = """row,where,value,unit,netlist
+cm_rejection_code31,tt sample 1,-24.9325,dB,schematic
+cm_rejection_code31,tt sample 2,-19.4861,dB,schematic
+cm_rejection_code31,tt sample 3,-45.2335,dB,schematic
+supply_to_common_mode_code31,tt,-4.12817,dB,schematic
+"""
+
+
+def test_greatest_known_answer(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(SAMPLES)
+    values = tables.read_values(path)
+    worst, where = tables.greatest(values, "cm_rejection_code31", 3)
+    print(f"worst {worst} at {where}")
+    assert worst == pytest.approx(-19.4861, abs=1e-4)
+    assert where == "tt sample 2"
+    assert tables.greatest(values, "supply_to_common_mode_code31", 1) == (pytest.approx(-4.12817), "tt")
+
+
+@pytest.mark.parametrize("order", [(-30.0, -12.5), (-12.5, -30.0)])
+def test_greatest_either_order(order):
+    values = [{"row": "supply_rejection_code0", "where": f"tt sample {index}", "value": value}
+              for index, value in enumerate(order, start=1)]
+    worst, where = tables.greatest(values, "supply_rejection_code0", 2)
+    assert worst == -12.5
+    assert where == f"tt sample {order.index(-12.5) + 1}"
+
+
+@pytest.mark.parametrize(
+    "row, count, message",
+    [
+        ("cm_rejection_code31", 10, "3 values of cm_rejection_code31, expected 10"),
+        ("cm_rejection_code0", 10, "0 values"),
+        ("supply_to_common_mode_code31", 3, "1 values"),
+    ],
+)
+def test_greatest_missing(tmp_path, row, count, message):
+    path = tmp_path / "values.csv"
+    path.write_text(SAMPLES)
+    with pytest.raises(TableError, match=message):
+        tables.greatest(tables.read_values(path), row, count)
+
+
+def test_greatest_twice_at_one_place(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(SAMPLES.replace("tt sample 3", "tt sample 1"))
+    with pytest.raises(TableError, match="twice"):
+        tables.greatest(tables.read_values(path), "cm_rejection_code31", 3)
+
+
+def test_greatest_garbled(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(SAMPLES.replace("-19.4861", "-19.4861 dB"))
+    with pytest.raises(TableError, match="not a number"):
+        tables.greatest(tables.read_values(path), "cm_rejection_code31", 3)
