@@ -22,6 +22,10 @@ fg_cmfb trims what the replica misses. A degenerated lvt NMOS pair (8/2, 36 kOhm
 
 The replica's error is largest at the low codes, where M1 sits near the edge of triode and a threshold offset between M1R and M1 is a large share of its overdrive. The four-finger replica halves that offset against a single finger, and the trim's doubled range and transconductance halve what is left at VMID. The output common mode sits within 23 mV of VDD/2 over every corner, supply edge and common-mode edge, and within 44 mV over 10 mismatch samples at tt (worst code, the `ac` and `offset` benches). A detector on VMID pulls VCP down while VMID is under about 0.45 V, so the outputs cannot rest near VSS with the trim starved.
 
+## Common-mode and supply rejection
+
+The output common mode is held at VDD/2 from a divider on VDD, so the supply reaches it by design, at -4.1 to -4.9 dB at 1 MHz over tt, ss and ff and codes 0 and 31. The two branches are independent, so an input common-mode signal or a supply ripple moves both outputs alike and reaches the differential output only through the mismatch between the branches. Without mismatch the input common mode reaches the differential output at about -70 dB, while over 10 mismatch samples at tt the worst sample reaches -15.6 dB at code 0 and -19.5 dB at code 31 (about 40 dB under the gain of code 31), and the supply reaches it at -45.3 dB and -46.0 dB. These figures come from `signoff sim` runs of the `rejection` bench at commit 41bebbd, at tt with 10 mismatch samples and at ss and ff, with every analog block extracted.
+
 ## Gain control
 
 fg_dac holds a string of res_high_po segments (5.73 um wide) that carries 20 uA from TOP to one of four group sinks. fg_vcbuf, a two-stage Miller amplifier with an lvt PMOS input pair, drives TOP so that the tap selected by the code sits at VS. VC is a string node 750 ohm below TOP and above every tap, so VC - VS is 20 uA times the resistance from VC to the selected tap. No switch carries DC current, and an offset of fg_vcbuf moves every code alike.
