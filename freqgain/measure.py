@@ -67,13 +67,14 @@ def signal_name(name):
     return name.split(".")[-1].lower()
 
 
-def whole_cycles(time, f0, start):
-    """Return the start and the count of whole cycles of f0 from start to the record end."""
+def whole_cycles(time, f0, start, stop=None):
+    """Return the start and the count of whole cycles of f0 from start to stop (default: the record end)."""
     start = max(start, time[0])
-    count = int(np.floor((time[-1] - start) * f0 * (1 + 1e-9)))
+    stop = time[-1] if stop is None else min(stop, time[-1])
+    count = int(np.floor((stop - start) * f0 * (1 + 1e-9)))
     if count < 1:
-        raise MeasurementError(f"less than one cycle of {f0:g} Hz after {start:g} s")
-    return time[-1] - count / f0, count
+        raise MeasurementError(f"less than one cycle of {f0:g} Hz from {start:g} to {stop:g} s")
+    return stop - count / f0, count
 
 
 def resample(time, values, start, stop, points):
@@ -107,15 +108,15 @@ def tone_fit(time, values, f0, start, stop):
     return float(np.hypot(coefficients[0], coefficients[1]))
 
 
-def thd(time, vout, f0, settle, harmonics=HARMONICS, points_per_cycle=64):
+def thd(time, vout, f0, settle, harmonics=HARMONICS, points_per_cycle=64, stop=None):
     """Return THD in dBc and the peak-to-peak amplitude of the fundamental.
 
-    Whole cycles of f0 from settle to the end of the record are resampled
-    uniformly, so every harmonic falls on its own FFT bin.
+    Whole cycles of f0 from settle to stop (default: the end of the record) are
+    resampled uniformly, so every harmonic falls on its own FFT bin.
     """
     if max(harmonics) >= points_per_cycle / 2:
         raise MeasurementError("too few points per cycle for the highest harmonic")
-    start, cycles = whole_cycles(time, f0, settle)
+    start, cycles = whole_cycles(time, f0, settle, stop)
     points = cycles * points_per_cycle
     samples = resample(time, vout, start, start + cycles / f0, points)
     spectrum = np.abs(np.fft.rfft(samples)) / points
@@ -126,6 +127,52 @@ def thd(time, vout, f0, settle, harmonics=HARMONICS, points_per_cycle=64):
     distortion = sum(spectrum[harmonic * cycles] ** 2 for harmonic in harmonics)
     thd_dbc = 10 * np.log10(max(distortion, 1e-30) / fundamental**2)
     return float(thd_dbc), float(4 * fundamental)
+
+
+def window_thd(time, vout, f0, start, stop):
+    """Return THD in dBc and the peak-to-peak fundamental of the whole cycles of f0 from start to stop."""
+    if not start < stop:
+        raise MeasurementError(f"window from {start:g} s to {stop:g} s is empty")
+    tolerance = 1e-6 / f0
+    if start < time[0] - tolerance or stop > time[-1] + tolerance:
+        raise MeasurementError(f"window from {start:g} s to {stop:g} s is outside the record")
+
+    # Keep one point either side, so that the spline sees no other level
+    first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+    last = int(np.searchsorted(time, stop, side="left")) + 1
+    return thd(time[first:last], vout[first:last], f0, start, stop=stop)
+
+
+def crossing(amplitudes, levels_db, limit_db):
+    """Return the smallest amplitude at which a level in dB reaches limit_db, interpolated in dB.
+
+    The amplitudes may come in any order. The level at the smallest amplitude must lie below
+    the limit, and a later level must reach it.
+    """
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    levels_db = np.asarray(levels_db, dtype=float)
+    if amplitudes.shape != levels_db.shape or len(amplitudes) < 2:
+        raise MeasurementError("a crossing needs at least two amplitudes, each with one level")
+    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(levels_db))) or np.any(amplitudes <= 0):
+        raise MeasurementError("amplitudes must be positive and levels finite")
+
+    # Sort by amplitude
+    order = np.argsort(amplitudes)
+    amplitudes, levels_db = amplitudes[order], levels_db[order]
+    if np.any(np.diff(amplitudes) == 0):
+        raise MeasurementError("an amplitude is given twice")
+    if levels_db[0] >= limit_db:
+        raise MeasurementError(f"{levels_db[0]:.2f} dB at the smallest amplitude {amplitudes[0]:g}, "
+                               f"already at or above {limit_db:g} dB")
+    above = np.flatnonzero(levels_db >= limit_db)
+    if len(above) == 0:
+        raise MeasurementError(f"below {limit_db:g} dB up to the largest amplitude {amplitudes[-1]:g}")
+
+    # Interpolate between the two levels either side of the limit
+    index = above[0]
+    low, high = 20 * np.log10(amplitudes[index - 1:index + 1])
+    fraction = (limit_db - levels_db[index - 1]) / (levels_db[index] - levels_db[index - 1])
+    return float(10 ** ((low + fraction * (high - low)) / 20))
 
 
 def cycle_amplitudes(time, vout, f0, start):

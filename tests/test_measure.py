@@ -115,6 +115,84 @@ def test_post_thd_reports_worst_output(monkeypatch, capsys, order):
     assert figures["vout_ppd"] == pytest.approx(0.2, rel=1e-3)
 
 
+# Level THD and crossing
+
+
+def stepped_tone(levels, duration, f0=2e6, third=None, step=2e-9):
+    """A tone whose peak-to-peak amplitude steps through levels, each held for duration"""
+    time = uneven_time(len(levels) * duration, step)
+    time = np.append(time[time < len(levels) * duration], len(levels) * duration)
+    index = np.minimum((time / duration).astype(int), len(levels) - 1)
+    amplitude = np.asarray(levels)[index] / 2
+    signal = amplitude * np.sin(2 * np.pi * f0 * time)
+    if third is not None:
+        signal += amplitude * np.asarray(third)[index] * np.sin(6 * np.pi * f0 * time + 0.4)
+    return time, signal
+
+
+def test_window_thd_of_each_level():
+    time, vout = stepped_tone([0.2, 0.4], 0.75e-6, third=[0.01, 0.03])
+    first = measure.window_thd(time, vout, 2e6, 0.25e-6, 0.75e-6)
+    second = measure.window_thd(time, vout, 2e6, 1.0e-6, 1.5e-6)
+    print(f"levels: {first[0]:.3f} dBc at {first[1]:.4f} Vppd, {second[0]:.3f} dBc at {second[1]:.4f} Vppd")
+    assert first[0] == pytest.approx(-40.0, abs=0.05)
+    assert first[1] == pytest.approx(0.2, rel=1e-3)
+    assert second[0] == pytest.approx(20 * math.log10(0.03), abs=0.05)
+    assert second[1] == pytest.approx(0.4, rel=1e-3)
+
+
+@pytest.mark.parametrize("start, stop", [(1.0e-6, 1.6e-6), (0.5e-6, 0.5e-6), (-0.5e-6, 0.5e-6)])
+def test_window_thd_outside_the_record_fails(start, stop):
+    time, vout = stepped_tone([0.2, 0.4], 0.75e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.window_thd(time, vout, 2e6, start, stop)
+
+
+def rising_thd(amplitudes, at_limit=0.123, slope=2.0):
+    """THD that rises slope dB a dB of amplitude and is -40 dBc at at_limit"""
+    return [-40 + 20 * slope * math.log10(amplitude / at_limit) for amplitude in amplitudes]
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_crossing_of_a_straight_line_in_db(order):
+    amplitudes = [0.025, 0.05, 0.1, 0.2, 0.4]
+    levels = rising_thd(amplitudes)
+    if order == "falling":
+        amplitudes, levels = amplitudes[::-1], levels[::-1]
+    found = measure.crossing(amplitudes, levels, -40)
+    print(f"{order}: {found:.6f}")
+    assert found == pytest.approx(0.123, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", ["rising", "shuffled"])
+def test_crossing_takes_the_smallest_amplitude(order):
+    amplitudes = [0.1, 0.2, 0.3, 0.4]
+    levels = [-50, -35, -45, -30]
+    if order == "shuffled":
+        amplitudes, levels = [0.3, 0.1, 0.4, 0.2], [-45, -50, -30, -35]
+    found = measure.crossing(amplitudes, levels, -40)
+    print(f"{order}: {found:.6f}")
+    assert found == pytest.approx(0.1 * 2 ** (2 / 3), rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "amplitudes, levels",
+    [
+        ([0.1, 0.2], [-30, -50]),
+        ([0.1, 0.2, 0.4], [-60, -50, -41]),
+        ([0.1, 0.2], [-50, float("nan")]),
+        ([0.1, 0.1], [-50, -30]),
+        ([0.0, 0.1], [-50, -30]),
+        ([0.1, 0.2], [-50]),
+        ([0.1], [-50]),
+    ],
+)
+def test_crossing_refuses(amplitudes, levels):
+    with pytest.raises(measure.MeasurementError) as error:
+        measure.crossing(amplitudes, levels, -40)
+    print(f"{amplitudes} {levels}: {error.value}")
+
+
 # Wake
 
 
