@@ -269,6 +269,10 @@ def run_bench(environment):
         "source_error_mv": 1e3 * source_error,
         "output_capacitance_pf": 1e12 * corner.output_capacitance,
     }
+
+    # Find the largest input for the HD3 limit at the codes of the range bench
+    for code in model.RANGE_CODES:
+        figures[f"vin_code{code}_vppd"] = model.input_range(corner, code)
     folder = os.path.relpath(environment.folder, ROOT)
     origin = f"# model bench at {environment.corner}, run folder {folder}\n"
     (target / "figures.txt").write_text(origin + "".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))

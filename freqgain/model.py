@@ -11,7 +11,8 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq, least_squares
 
-from freqgain.tables import CODE_COLUMNS, CODES, DENSITY_COLUMNS, TableError, read_codes
+from freqgain.tables import (CODE_COLUMNS, CODES, DENSITY_COLUMNS, RANGE_CODES, RANGE_FIGURES, TableError, read_codes,
+                             read_figures)
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -21,6 +22,7 @@ THD_HZ = 2e6
 OUTPUT_PPD = 0.5
 SOURCE_OHM = 50.0
 STEP_V = 0.05
+LIMIT_DBC = -40.0
 
 
 
@@ -224,6 +226,33 @@ def third_harmonic(triode, follower, branch, amplitude, vout):
     return harmonic_ratio(lambda swing: differential_current(triode, follower, branch, swing, vout), amplitude)
 
 
+def largest_input(triode, follower, branch, vout, limit_dbc=LIMIT_DBC, smallest=0.01, octaves=7):
+    """Largest differential input amplitude at the follower gates for which HD3 stays below limit_dbc
+
+    HD3 rises as the square of the amplitude while the pair is weakly nonlinear. The amplitude is
+    doubled from smallest until HD3 reaches the limit, and the crossing is solved inside that octave.
+    """
+    def excess(amplitude):
+        return third_harmonic(triode, follower, branch, amplitude, vout) - limit_dbc
+
+    low = smallest
+    if excess(low) >= 0:
+        raise ModelError(f"HD3 reaches {limit_dbc:g} dBc already at {low:g} V")
+    for _ in range(octaves):
+        high = 2 * low
+        if excess(high) >= 0:
+            return brentq(excess, low, high, xtol=1e-4 * low)
+        low = high
+    raise ModelError(f"HD3 stays below {limit_dbc:g} dBc up to {low:g} V")
+
+
+def input_range(corner, code, limit_dbc=LIMIT_DBC):
+    """Largest differential input at the pins, in Vppd, for HD3 at limit_dbc"""
+    branch = branch_point(corner.triode, corner.follower, corner.control[code], corner.common, corner.vdd / 2)
+    amplitude = largest_input(corner.triode, corner.follower, branch, corner.vdd / 2, limit_dbc)
+    return 2 * amplitude / input_share(corner.sense_resistance)
+
+
 # Fits
 
 def fit_channel(vgs, vds, current, temperature, lambda_=0.0, conductance=None):
@@ -378,6 +407,12 @@ def main(argv=None):
     rows = read_codes(Path(arguments.folder) / "codes.csv")
     print(f"model of {arguments.folder}")
     print_table(rows)
+
+    # Print the largest inputs for the HD3 limit
+    figures = read_figures(Path(arguments.folder) / "figures.txt", RANGE_FIGURES)
+    print(f"largest input for HD3 at {LIMIT_DBC:g} dBc, 2 MHz")
+    for code in RANGE_CODES:
+        print(f"code {code:>2}: {figures[f'vin_code{code}_vppd']:.4g} Vppd")
     return 0
 
 

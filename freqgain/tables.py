@@ -12,6 +12,8 @@ CODE_COLUMNS = [
 ]
 DENSITY_COLUMNS = ["freq_hz", "total_nv", "thermal_nv", "flicker_nv"]
 MODEL_FIGURES = ["gain_max_db", "gain_error_db", "transistor_gain_max_db"]
+RANGE_CODES = (0, 8, 16, 24, 31)
+RANGE_FIGURES = [f"vin_code{code}_vppd" for code in RANGE_CODES]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*")
 GAIN_LINE = re.compile(r"code (\d+) gain (\S+) dB")

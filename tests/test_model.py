@@ -179,3 +179,44 @@ def test_channel_fit_with_conductance_recovers_barrier_lowering():
     fitted = model.fit_channel(gates, drains, current, TEMPERATURE, conductance=conductance)
     assert fitted.dibl == pytest.approx(0.03, abs=0.002)
     assert fitted.beta == pytest.approx(law.beta, rel=0.01)
+
+
+def cubic_branch():
+    """A branch of the test devices near the lowest code, where the pair is most nonlinear"""
+    return device(), device(beta=60e-3, lambda_=0.05)
+
+
+def test_largest_input_meets_its_limit():
+    triode, follower = cubic_branch()
+    branch = model.branch_point(triode, follower, 0.05, 0.7, 0.9)
+    amplitude = model.largest_input(triode, follower, branch, 0.9)
+    print(f"largest input {amplitude * 1e3:.2f} mV peak")
+    assert model.third_harmonic(triode, follower, branch, amplitude, 0.9) == pytest.approx(-40.0, abs=0.01)
+    assert model.third_harmonic(triode, follower, branch, 0.9 * amplitude, 0.9) < -40.0
+
+    # Raise the limit by 12 dB where HD3 still rises as the square of the input
+    small = model.largest_input(triode, follower, branch, 0.9, limit_dbc=-70.0, smallest=0.001)
+    larger = model.largest_input(triode, follower, branch, 0.9, limit_dbc=-58.0, smallest=0.001)
+    print(f"-70 dBc at {small * 1e3:.2f} mV, -58 dBc at {larger * 1e3:.2f} mV")
+    assert larger / small == pytest.approx(2.0, rel=0.01)
+
+
+@pytest.mark.parametrize("control, expected", [(0.05, "lower"), (0.5, "higher")])
+def test_largest_input_grows_with_control(control, expected):
+    # M1 further from the edge of saturation takes a larger input.
+    triode, follower = cubic_branch()
+    middle = model.branch_point(triode, follower, 0.2, 0.7, 0.9)
+    other = model.branch_point(triode, follower, control, 0.7, 0.9)
+    reference = model.largest_input(triode, follower, middle, 0.9)
+    found = model.largest_input(triode, follower, other, 0.9)
+    print(f"VC - VS {control}: {found * 1e3:.2f} mV against {reference * 1e3:.2f} mV at 0.2 V")
+    assert (found < reference) if expected == "lower" else (found > reference)
+
+
+def test_largest_input_outside_the_search_fails():
+    triode, follower = cubic_branch()
+    branch = model.branch_point(triode, follower, 0.05, 0.7, 0.9)
+    with pytest.raises(model.ModelError):
+        model.largest_input(triode, follower, branch, 0.9, limit_dbc=-200.0)
+    with pytest.raises(model.ModelError):
+        model.largest_input(triode, follower, branch, 0.9, limit_dbc=-40.0, octaves=1)
