@@ -12,13 +12,13 @@ import numpy as np
 
 from freqgain import measure
 from freqgain.blocks import SPICEINIT, Environment
-from freqgain.model import LIMIT_DBC, RANGE_CODES, ModelError
+from freqgain.model import LIMIT_DBC, ModelError
+from freqgain.tables import RANGE_CODES, RANGE_COLUMNS
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "range" / "levels.sp"
 TONE_HZ = 2e6
 RESULTS = "range.csv"
-RESULT_COLUMNS = ["code", "vin_vppd", "vout_vppd", "thd_dbc"]
 
 # Every level lasts a half cycle of settling and one whole cycle that is measured.
 SETTLE_S = 0.25e-6
@@ -144,7 +144,7 @@ def simulate(environment, code, levels):
 def write_results(path, results):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(RESULT_COLUMNS)
+        writer.writerow(RANGE_COLUMNS)
         for result in results:
             for vin, vout, thd_dbc in result.points:
                 writer.writerow([result.code, f"{vin:.6g}", f"{vout:.6g}", f"{thd_dbc:.4f}"])

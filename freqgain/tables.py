@@ -14,6 +14,7 @@ DENSITY_COLUMNS = ["freq_hz", "total_nv", "thermal_nv", "flicker_nv"]
 MODEL_FIGURES = ["gain_max_db", "gain_error_db", "transistor_gain_max_db"]
 RANGE_CODES = (0, 8, 16, 24, 31)
 RANGE_FIGURES = [f"vin_code{code}_vppd" for code in RANGE_CODES]
+RANGE_COLUMNS = ["code", "vin_vppd", "vout_vppd", "thd_dbc"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*")
 GAIN_LINE = re.compile(r"code (\d+) gain (\S+) dB")
@@ -120,6 +121,25 @@ def read_model(folder, corner):
         "density": read_density(folder / "noise_density.csv"),
         "figures": read_figures(folder / "figures.txt"),
     }
+
+
+def read_range(path):
+    """Return the levels of a range bench's range.csv by code, each list by rising input."""
+    rows = read_csv(path, RANGE_COLUMNS)
+    levels = {}
+    for row in rows:
+        code = row["code"]
+        if code not in RANGE_CODES:
+            raise TableError(f"{path}: code {code:g} is not one of {', '.join(map(str, RANGE_CODES))}")
+        levels.setdefault(int(code), []).append(row)
+    if missing := [code for code in RANGE_CODES if code not in levels]:
+        raise TableError(f"{path}: no levels at code {', '.join(map(str, missing))}")
+    for code, rows in levels.items():
+        rows.sort(key=lambda row: row["vin_vppd"])
+        inputs = [row["vin_vppd"] for row in rows]
+        if len(rows) < 2 or inputs[0] <= 0 or any(after <= before for before, after in zip(inputs, inputs[1:])):
+            raise TableError(f"{path}: the inputs at code {code} are not two or more distinct positive levels")
+    return levels
 
 
 def read_values(path):

@@ -1,5 +1,7 @@
 """Table reader tests"""
 
+import math
+
 import pytest
 
 from freqgain import tables
@@ -253,3 +255,52 @@ def test_origin_of_model_figures(tmp_path):
     path.write_text("gain_max_db = 20\n")
     assert tables.read_origin(path) is None
     assert tables.read_origin(tmp_path / "missing.txt") is None
+
+
+# Range levels
+
+
+def write_range(path, codes=(0, 8, 16, 24, 31), reverse=False):
+    """Write a range.csv whose THD rises 2 dB a dB of input from -50 dBc at 0.1 Vppd"""
+    lines = [",".join(tables.RANGE_COLUMNS)]
+    inputs = [0.05, 0.1, 0.2, 0.4]
+    if reverse:
+        inputs = inputs[::-1]
+    for code in codes:
+        for vin in inputs:
+            lines.append(f"{code},{vin:g},{(code + 1) * vin:g},{-50 + 40 * math.log10(vin / 0.1):.4f}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_range_known_answer(tmp_path, reverse):
+    levels = tables.read_range(write_range(tmp_path / "range.csv", reverse=reverse))
+    print({code: [row["vin_vppd"] for row in rows] for code, rows in levels.items()})
+    assert sorted(levels) == [0, 8, 16, 24, 31]
+    assert [row["vin_vppd"] for row in levels[16]] == [0.05, 0.1, 0.2, 0.4]
+    assert levels[16][2]["vout_vppd"] == pytest.approx(3.4)
+    assert levels[31][3]["thd_dbc"] == pytest.approx(-50 + 40 * math.log10(4), abs=1e-4)
+
+
+@pytest.mark.parametrize(
+    "codes, extra, message",
+    [
+        ((0, 8, 16, 24), "", "no levels at code 31"),
+        ((0, 8, 16, 24, 31), "5,0.1,0.2,-50", "code 5"),
+        ((0, 8, 16, 24, 31), "16,0.1,0.2,-50", "distinct"),
+        ((0, 8, 16, 24, 31), "16,0.3,0.2,nan", "not finite"),
+        ((0, 8, 16, 24, 31), "16,0.3,-50", "fields"),
+    ],
+)
+def test_range_garbled(tmp_path, codes, extra, message):
+    path = write_range(tmp_path / "range.csv", codes)
+    if extra:
+        path.write_text(path.read_text() + extra + "\n")
+    with pytest.raises(TableError, match=message):
+        tables.read_range(path)
+
+
+def test_range_missing(tmp_path):
+    with pytest.raises(TableError):
+        tables.read_range(tmp_path / "range.csv")
