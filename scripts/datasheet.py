@@ -27,6 +27,8 @@ CONFIG = Path("signoff/freqgain.toml")
 CORNERS = ("tt", "ss", "ff")
 RESPONSE_CODES = (0, 16, 31)
 WAKE_CODES = (31, 16, 0)
+RANGE_PLOT_CODES = (0, 16, 31)
+RANGE_LIMIT_DBC = -40.0
 THD_TONE_HZ = 2e6
 WAKE_RELEASE_S = 14e-6
 SIZE = (6, 3.6)
@@ -268,6 +270,29 @@ def bench_data(run):
     return data
 
 
+def range_data(result_run, bench_run, values):
+    """Read the range bench's figures from the result run and its levels at tt from the bench run."""
+    data = {"inputs": {}, "outputs": {}}
+    for corner in CORNERS:
+        data["inputs"][corner] = {code: figure_value(values, f"input_range_code{code}", corner)
+                                  for code in tables.RANGE_CODES}
+    log = result_run.file("range", "tt", "command.log")
+    data["outputs"] = {code: printed_figure(log, f"vout_code{code}_vppd") for code in tables.RANGE_CODES}
+
+    # Check the levels against the printed figures
+    levels = tables.read_range(bench_run.file("range", "tt", "range.csv"))
+    printed = bench_run.file("range", "tt", "command.log")
+    for code, rows in levels.items():
+        found = measure.crossing([row["vin_vppd"] for row in rows], [row["thd_dbc"] for row in rows], RANGE_LIMIT_DBC)
+        figure = printed_figure(printed, f"vin_code{code}_vppd")
+        if abs(found / figure - 1) > 1e-3:
+            raise DataError(f"range.csv gives {found:.5g} Vppd at code {code}, but the bench printed vin_code{code}_vppd = {figure}")
+    data["levels"] = levels
+    data["source"] = result_run.source("range")
+    data["plot_source"] = bench_run.source("range")
+    return data
+
+
 def read_models(folder):
     models, problems = {}, []
     for corner in CORNERS:
@@ -275,6 +300,9 @@ def read_models(folder):
             models[corner] = tables.read_model(folder, corner)
         except tables.TableError as error:
             problems.append(f"{error}; run make model")
+            continue
+        if missing := [name for name in tables.RANGE_FIGURES if name not in models[corner]["figures"]]:
+            problems.append(f"{folder / corner / 'figures.txt'}: no {', '.join(missing)}; run make model")
     return models, problems
 
 
@@ -367,6 +395,20 @@ def plot_wake(data, run, target):
     axes.set_ylabel("differential output (mV)")
     axes.legend(loc="lower left")
     finish_plot(figure, axes, f"Wake-up at tt, {data['sources']['wake']}", run, target)
+
+
+def plot_range(input_range, run, target):
+    figure, axes = start_plot()
+    for code in RANGE_PLOT_CODES:
+        rows = input_range["levels"][code]
+        line, = axes.semilogx([row["vin_vppd"] for row in rows], [row["thd_dbc"] for row in rows], marker=".",
+                              label=f"code {code}")
+        axes.plot([input_range["inputs"]["tt"][code]], [RANGE_LIMIT_DBC], "o", color=line.get_color(), fillstyle="none")
+    axes.axhline(RANGE_LIMIT_DBC, color="grey", linestyle=":")
+    axes.set_xlabel("differential input at 2 MHz (Vppd)")
+    axes.set_ylabel("THD (dBc)")
+    axes.legend(loc="upper left")
+    finish_plot(figure, axes, f"THD against input at tt, {input_range['plot_source']}", run, target)
 
 
 def plot_blocks(folder, target):
@@ -496,6 +538,25 @@ def agreement_rows(models, values):
     return rows
 
 
+def range_rows(input_range, gains):
+    rows = []
+    for code in tables.RANGE_CODES:
+        inputs = input_range["inputs"]
+        rows.append([code, f"{gains[code]:.1f}", *(f"{inputs[corner][code]:.3g}" for corner in CORNERS),
+                     f"{input_range['outputs'][code]:.3g}"])
+    return rows
+
+
+def range_model_rows(input_range, models):
+    rows = []
+    for code in tables.RANGE_CODES:
+        row = [code]
+        for corner in CORNERS:
+            row += [f"{input_range['inputs'][corner][code]:.3g}", f"{models[corner]['figures'][f'vin_code{code}_vppd']:.3g}"]
+        rows.append(row)
+    return rows
+
+
 PINS = [
     ["VDD, VSS", "supply", "one supply for the analog blocks and the logic", "1.71 to 1.89 V"],
     ["INP, INN", "analog in", "differential input", "50 ohm source each, common mode within 25 mV of VCMI, following it with a lag of at most 20 ns"],
@@ -527,7 +588,7 @@ MONITORS = [
 ]
 
 
-def datasheet(result_run, bench_run, rows, values, data, models, model_folder, diagram):
+def datasheet(result_run, bench_run, rows, values, data, input_range, models, model_folder, diagram):
     gain_min = figure_value(values, "gain_min")
     gain_max = figure_value(values, "gain_max")
     step = (gain_max - gain_min) / 31
@@ -546,6 +607,7 @@ def datasheet(result_run, bench_run, rows, values, data, models, model_folder, d
         ("response_tt.png", "Frequency response", f"Differential gain from 100 kHz to 1 GHz at codes 0, 16 and 31, tt ({data['sources']['ac']}, {bench_name})."),
         ("noise_tt.png", "Input-referred noise", f"Input-referred noise density at code 31, tt, from .noise ({data['sources']['noise']}, {bench_name}), with the model's curve ({model_folder}/tt)."),
         ("thd_spectrum_tt.png", "Output spectrum", f"Output spectrum of the THD transient at code 31 and 0.5 Vppd, tt ({data['sources']['thd']}, {bench_name})."),
+        ("thd_vs_input_tt.png", "THD against input", f"THD at 2 MHz against the differential input at codes 0, 16 and 31, tt, from the levels that the range bench leaves in its run folder (range.csv, {input_range['plot_source']}, {bench_name}). Circles mark the largest input for -40 dBc."),
         ("wake_tt.png", "Wake-up", f"Differential output around the power-down release at codes 0, 16 and 31, tt ({data['sources']['wake']}, {bench_name})."),
         ("blocks_layout.png", "Layout of the six blocks", "The six analog blocks at one scale, from the left fg_core, fg_dac, fg_vcbuf, fg_cmfb, fg_bias and fg_testmux, as drawn by their scripts in layout/ (build/gds). Every whole-circuit bench simulates their extracted netlists."),
     ]
@@ -587,7 +649,7 @@ The figures below come from the sign-off {result_run.label}. The Netlist column 
 
 {result_table}
 
-The transistor benches are short. THD is measured at code 31 on a {1e6 * data['thd']['time'][-1]:.0f} us transient, of which {data['thd_cycles']} cycles of the 2 MHz tone are analysed, and the gain of every code only at 1 MHz. Full linearity against code and level and long spectra therefore come from the model.
+The transistor benches are short. THD is measured at code 31 on a {1e6 * data['thd']['time'][-1]:.0f} us transient, of which {data['thd_cycles']} cycles of the 2 MHz tone are analysed, and the gain of every code only at 1 MHz. THD against level is measured at five codes by the range bench (see Input range), and long spectra come from the model.
 
 ## Gain and noise against code
 
@@ -604,6 +666,18 @@ The input-referred noise at 1 MHz, the output pole and HD3 at 0.5 Vppd output an
 {markdown_table(["Code", "Noise tt (nV/rtHz)", "Thermal tt (nV/rtHz)", "1/f tt (nV/rtHz)", "Noise ss (nV/rtHz)", "Noise ff (nV/rtHz)", "f-3dB tt (MHz)", "HD3 tt (dBc)"], noise_rows)}
 
 At code 31 and tt the model gives {model_top['noise_nv']:.2f} nV/rtHz against {data['vn_nv']:.2f} nV/rtHz from .noise on the whole circuit, because it covers the branch, its loads and the 50 ohm sources but not the smaller sources in fg_cmfb, the bias and the string. Its HD3 comes from the static transfer of the branch pair and leaves out the output conductance of the loads and followers under the output swing. At code 31 and tt it gives {model_top['hd3_dbc']:.1f} dBc, while the thd bench gives a THD of {data['thd_dbc']:.1f} dBc on the transistors, so take the model's HD3 as an estimate of the branch alone.
+
+## Input range
+
+The range bench finds the largest differential input for which THD at 2 MHz stays below {RANGE_LIMIT_DBC:g} dBc, at five codes, on the whole circuit with every block extracted ({input_range['source']}, {result_run.label}). The input is the differential voltage of the driving stage ahead of its two 50 ohm resistors, as in the THD bench. The bench steps a 2 MHz tone through levels 3 dB apart from 0.05 to 1.6 Vppd, each held for half a cycle to settle and one cycle that is measured. It then runs three levels inside the first step that reaches the limit and interpolates THD in dB between the two levels either side, so the figures rest on levels 0.75 dB apart. The gain column is that of the ac bench.
+
+{markdown_table(["Code", "Gain tt (dB)", "Input tt (Vppd)", "Input ss (Vppd)", "Input ff (Vppd)", "Output at that input, tt (Vppd)"], range_rows(input_range, data["gains"]["tt"]))}
+
+At the low codes the limit is set at the input. M1 sits close to the edge of saturation there, and the follower moves its drain towards that edge with the input. At the high codes the output swing sets it instead, which is why the input range falls again above the middle codes.
+
+The model (`make model`, tables in `{model_folder}`) finds its own largest input from the HD3 of the branch pair alone. It leaves out the loads and the output conductance under swing, so it can agree with the transistors only where the limit is set at the input. The table gives the transistor figure and the model's at each corner.
+
+{markdown_table(["Code", "Transistors tt (Vppd)", "Model tt (Vppd)", "Transistors ss (Vppd)", "Model ss (Vppd)", "Transistors ff (Vppd)", "Model ff (Vppd)"], range_model_rows(input_range, models))}
 
 ## Test mode
 
@@ -679,6 +753,12 @@ def main():
         data = bench_data(bench_run)
     except (DataError, tables.TableError, measure.MeasurementError) as error:
         problems.append(str(error))
+    input_range = None
+    if values is not None:
+        try:
+            input_range = range_data(result_run, bench_run, values)
+        except (DataError, tables.TableError, measure.MeasurementError) as error:
+            problems.append(str(error))
     try:
         diagram = block_diagram(readme.read_text())
     except (DataError, OSError) as error:
@@ -705,6 +785,7 @@ def main():
     plot_noise(data, bench_run, noise_model, model_folder, plots / "noise_tt.png")
     plot_thd(data, bench_run, plots / "thd_spectrum_tt.png")
     plot_wake(data, bench_run, plots / "wake_tt.png")
+    plot_range(input_range, bench_run, plots / "thd_vs_input_tt.png")
     try:
         plot_blocks(Path(args.gds), plots / "blocks_layout.png")
     except DataError as error:
@@ -715,7 +796,7 @@ def main():
     if problems:
         fail(problems)
     try:
-        text = datasheet(result_run, bench_run, rows, values, data, models, model_folder, diagram)
+        text = datasheet(result_run, bench_run, rows, values, data, input_range, models, model_folder, diagram)
         (doc / "datasheet.md").write_text(text)
         print(f"datasheet: wrote {doc / 'datasheet.md'}")
         update_readme(readme, result_run, blocks)
