@@ -32,6 +32,28 @@ The tap resistances follow the gain the core measured against VC at tt, spaced f
 
 With one sink at the end of the string, the bottom node would fall below what the sink needs at low codes (finding R10). The four group sinks sit at taps 15, 23, 27 and 31, and only the one below the selected tap is on, so the bottom stays above 0.44 V.
 
+## Input range
+
+Each follower copies its half of the input onto the drain of M1 with the gain Af, so a differential input of u peak moves each drain by Af u/2. Two edges bound that movement. Upwards, M1 leaves the triode region. In the model's strong-inversion law its margin is gds1/K1 = VC - VT1 - n VSN, so the input per side can reach about that margin over Af. Downwards, the follower's source meets VSS, which happens at VSN/Af per side. At the low codes VC sits only millivolts above VS, and M1's margin is much the tighter of the two. From code 24 up the floor is the closer edge, but the output limits first.
+
+The `range` bench measures the largest differential input (Vppd of the driver ahead of its 50 ohm resistors, as the `thd` bench drives it) for -40 dBc THD at 2 MHz, on the whole circuit with every block extracted. It steps one tone through 11 levels 3 dB apart from 0.05 to 1.6 Vppd, then runs three levels inside the first 3 dB step that reaches -40 dBc and interpolates THD in dB. Each level is held for half a cycle to settle and one cycle that is measured, and the time step is capped at 8 ns. A 6 us tone at a fixed amplitude with a 2 ns step, at the inputs found at codes 0 and 31 (tt), gave -39.99 and -40.01 dBc. One corner takes about 2 minutes 45 seconds on one thread, so the bench runs in CI, at every corner, with one reported row a code.
+
+The margins below come from the model fitted by `make model` at tt and the inputs from `signoff sim signoff/freqgain.toml range --corner tt,ss,ff` at commit 64293a4 (every block extracted).
+
+| Code | VC - VS (mV) | gds1/K1 (mV) | Af | VSN/Af (mV) | Input tt (Vppd) | Input ss (Vppd) | Input ff (Vppd) | Output tt (Vppd) |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 3.8 | 14.7 | 0.96 | 194 | 0.121 | 0.105 | 0.187 | 0.056 |
+| 8 | 37 | 34 | 0.92 | 187 | 0.211 | 0.131 | 0.941 | 0.22 |
+| 16 | 89 | 87 | 0.86 | 182 | 0.455 | 0.625 | 0.437 | 1.00 |
+| 24 | 208 | 230 | 0.77 | 175 | 0.331 | 0.312 | 0.288 | 1.63 |
+| 31 | 520 | 568 | 0.67 | 161 | 0.173 | 0.193 | 0.132 | 1.69 |
+
+At code 0 the margin is 14.7 mV at tt, 8.5 mV at ss and 30.8 mV at ff, and -40 dBc is reached at 30, 26 and 47 mV peak per side, 1.4 to 3 times the margin over Af, because M1 sits in moderate inversion and leaves the triode region gradually. The floor is 7 to 19 times further away than that margin. The input range grows with the code up to code 16. From code 24 up, the output reaches -40 dBc first, at 1.3 to 1.8 Vppd over the three corners, so the input range falls again as the gain rises. Note that THD need not rise steadily with the level. At ff, code 8 stays between -43.5 and -43.2 dBc from 0.57 to 0.87 Vppd, so its figure of 0.94 Vppd would drop to about 0.5 Vppd if THD on that plateau rose by 4 dB.
+
+The model's own largest input (`make model`, from the HD3 of the branch pair) lies within 11 % of the transistors at codes 0, 8 and 16 at tt and ss, and at codes 0 and 16 at ff. It is 2 to 4.7 times too high at code 31, and at code 24 from 1.0 times at ss to 1.9 times at ff, because it leaves out the loads and the output swing. At ff, code 8, it reads half the transistor figure, where the transistors stay on the plateau described above.
+
+M1 could be split into three groups of gates, so that each of three ranges of codes drives VC onto its own share of M1's width while the gates of the rest sit at VSS. A low code would then get its gds1 from a narrower M1, with a margin gds1/K1 larger by the ratio of the widths, and the input range at code 0 could grow roughly with that ratio until VSN/Af or the output limits it. This needs a switch per group, a string retapped for each range and a gain law that stays monotonic across the range boundaries, and it is left for a later change.
+
 ## Power-down and wake-up
 
 PD high switches off fg_bias, fg_cmfb, fg_vcbuf and the string, drives VCP to VDD and opens the load replica, which would otherwise conduct whenever the input common mode stays up. VC is isolated from the string first, by a switch driven directly from PD, and keeps its value on 2.2 pF of MIM. At release, a timer made from a 1 uA copy of the bias and a 0.39 pF capacitor closes the hold switch about 0.75 us later, when the string already carries its current, so VC does not follow the bias ramp. The bias reaches 1 % of its final current in 0.3 us.
@@ -64,7 +86,7 @@ The `model` bench (`python3 -m freqgain.blocks bench`) fits every parameter at t
 | devices | M1, M2, the load and the resistors of fg_core, sizes read from its schematic | the channel laws of M1 (triode sweep) and M2, the load's current and conductance, RL and the sense resistor |
 | noise | the same devices at their code-31 working points | thermal factors, 1/f constants and 1/f exponents (1.2 for the lvt NMOS, 0.88 for the lvt PMOS) |
 
-The figure that the specification holds is the difference between the model's gain at code 31 and the transistor gain of the control run at the same corner. In the `make signoff` run named in doc/datasheet.md it is 0.066 dB at tt, 0.005 dB at ss and 0.117 dB at ff, and the model's VSN lies within 1 mV of the extracted core's at every code. Every code's gain lies within 0.4 dB of the `ac` bench at tt and within 0.75 dB at ff, where the model reads low at the lowest codes. The model's noise at code 31 is 8.26, 8.02 and 9.40 nV/rtHz at tt, ss and ff, against 8.36, 8.09 and 9.55 nV/rtHz from `.noise` on the whole circuit, so it misses only the smaller sources outside the branch (fg_cmfb, the bias and the string). Its HD3 at code 31 is -79 dBc at tt, while the `thd` bench gives -66 dBc on the transistors, because the model leaves out the output conductance of the loads and followers under the output swing. Its HD3 figures are therefore an estimate of the branch alone. `make model` prints the 32-code table of one corner, and `make datasheet` puts the tables beside the transistor figures.
+The figure that the specification holds is the difference between the model's gain at code 31 and the transistor gain of the control run at the same corner. In the `make signoff` run named in doc/datasheet.md it is 0.066 dB at tt, 0.005 dB at ss and 0.117 dB at ff, and the model's VSN lies within 1 mV of the extracted core's at every code. Every code's gain lies within 0.4 dB of the `ac` bench at tt and within 0.75 dB at ff, where the model reads low at the lowest codes. The model's noise at code 31 is 8.26, 8.02 and 9.40 nV/rtHz at tt, ss and ff, against 8.36, 8.09 and 9.55 nV/rtHz from `.noise` on the whole circuit, so it misses only the smaller sources outside the branch (fg_cmfb, the bias and the string). Its HD3 at code 31 is -79 dBc at tt, while the `thd` bench gives -66 dBc on the transistors, because the model leaves out the output conductance of the loads and followers under the output swing. Its HD3 figures are therefore an estimate of the branch alone, and its largest input for -40 dBc holds only at the low codes (see Input range). `make model` prints the 32-code table of one corner, and `make datasheet` puts the tables beside the transistor figures.
 
 ## Departures from the plan
 
