@@ -36,7 +36,7 @@ With one sink at the end of the string, the bottom node would fall below what th
 
 Each follower copies its half of the input onto the drain of M1 with the gain Af, so a differential input of u peak moves each drain by Af u/2. Two edges bound that movement. Upwards, M1 leaves the triode region. In the model's strong-inversion law its margin is gds1/K1 = VC - VT1 - n VSN, so the input per side can reach about that margin over Af. Downwards, the follower's source meets VSS, which happens at VSN/Af per side. At the low codes VC sits only millivolts above VS, and M1's margin is much the tighter of the two. From code 24 up the floor is the closer edge, but the output limits first.
 
-The `range` bench measures the largest differential input (Vppd of the driver ahead of its 50 ohm resistors, as the `thd` bench drives it) for -40 dBc THD at 2 MHz, on the whole circuit with every block extracted. It steps one tone through 11 levels 3 dB apart from 0.05 to 1.6 Vppd, then runs three levels inside the first 3 dB step that reaches -40 dBc and interpolates THD in dB. Each level is held for half a cycle to settle and one cycle that is measured, and the time step is capped at 8 ns. A 6 us tone at a fixed amplitude with a 2 ns step, at the inputs found at codes 0 and 31 (tt), gave -39.99 and -40.01 dBc. One corner takes about 2 minutes 45 seconds on one thread, so the bench runs in CI, at every corner, with one reported row a code.
+The `range` bench measures the largest differential input (Vppd of the driver ahead of its 50 ohm resistors, as the `thd` bench drives it) for -40 dBc THD at 2 MHz, on the whole circuit with every block extracted. It steps one tone through 11 levels 3 dB apart from 0.05 to 1.6 Vppd, then runs three levels inside the first 3 dB step that reaches -40 dBc and interpolates THD in dB. Each level is held for half a cycle to settle and one cycle that is measured, and the time step is capped at 8 ns. A 6 us tone at a fixed amplitude with a 2 ns step, at the inputs found at codes 0 and 31 (tt), gave -39.99 and -40.01 dBc. With the three corners side by side, one corner took 2 min 45 s on one thread, and up to 4 min on a machine busy with other runs. The bench therefore runs in CI, at every corner, with one reported row a code.
 
 The margins below come from the model fitted by `make model` at tt and the inputs from `signoff sim signoff/freqgain.toml range --corner tt,ss,ff` at commit 64293a4 (every block extracted).
 
