@@ -542,8 +542,8 @@ def range_rows(input_range, gains):
     rows = []
     for code in tables.RANGE_CODES:
         inputs = input_range["inputs"]
-        rows.append([code, f"{gains[code]:.1f}", *(f"{inputs[corner][code]:.3g}" for corner in CORNERS),
-                     f"{input_range['outputs'][code]:.3g}"])
+        rows.append([code, f"{gains[code]:.1f}", *(f"{inputs[corner][code]:#.3g}" for corner in CORNERS),
+                     f"{input_range['outputs'][code]:#.3g}"])
     return rows
 
 
@@ -552,7 +552,7 @@ def range_model_rows(input_range, models):
     for code in tables.RANGE_CODES:
         row = [code]
         for corner in CORNERS:
-            row += [f"{input_range['inputs'][corner][code]:.3g}", f"{models[corner]['figures'][f'vin_code{code}_vppd']:.3g}"]
+            row += [f"{input_range['inputs'][corner][code]:#.3g}", f"{models[corner]['figures'][f'vin_code{code}_vppd']:#.3g}"]
         rows.append(row)
     return rows
 
