@@ -102,10 +102,14 @@ def simulate(environment, name, cards, parameters=None):
     environment.folder.mkdir(parents=True, exist_ok=True)
     (environment.folder / ".spiceinit").write_text(SPICEINIT)
     deck = write_deck(environment, name, cards, parameters)
-    log = environment.folder / f"model_{name}.log"
     print(f"model: simulating {deck.name}", flush=True)
+    return run_deck(deck, environment.folder / f"model_{name}.log")
+
+
+def run_deck(deck, log):
+    """Run ngspice on a deck in its own folder and return its log; an exit or error line fails"""
     with open(log, "w") as output:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=environment.folder, stdout=output,
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
                                 stderr=subprocess.STDOUT).returncode
     text = log.read_text()
     errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
@@ -283,15 +287,20 @@ def run_bench(environment):
     return 0
 
 
-def main():
+def bench_main(name, module, run):
+    """Run one command bench at the corner that signoff sets"""
     if sys.argv[1:] != ["bench"]:
-        print("usage: python3 -m freqgain.blocks bench (run by signoff at one corner)", file=sys.stderr)
+        print(f"usage: python3 -m {module} bench (run by signoff at one corner)", file=sys.stderr)
         return 2
     try:
-        return run_bench(Environment.from_signoff(os.environ))
+        return run(Environment.from_signoff(os.environ))
     except (ModelError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
+
+
+def main():
+    return bench_main("model", "freqgain.blocks", run_bench)
 
 
 if __name__ == "__main__":

@@ -2,16 +2,14 @@
 
 import csv
 from dataclasses import dataclass
-import os
 from pathlib import Path
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 from freqgain import measure
-from freqgain.blocks import SPICEINIT, Environment
+from freqgain.blocks import SPICEINIT, bench_main, run_deck
 from freqgain.model import LIMIT_DBC, ModelError
 from freqgain.tables import RANGE_CODES, RANGE_COLUMNS
 
@@ -123,14 +121,8 @@ def simulate(environment, code, levels):
     """Run one stepped tone at one code and measure each level"""
     name = f"range_code{code}_{len(levels)}levels"
     deck = write_deck(environment, code, levels, name)
-    log = environment.folder / f"{name}.log"
     print(f"range: simulating {deck.name}, {', '.join(f'{level:.4g}' for level in levels)} Vppd", flush=True)
-    with open(log, "w") as output:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=environment.folder, stdout=output,
-                                stderr=subprocess.STDOUT).returncode
-    errors = [line for line in log.read_text().splitlines() if line.lstrip().lower().startswith("error")]
-    if status != 0 or errors:
-        raise ModelError(f"{deck.name} failed (exit {status}): {errors[0] if errors else 'see ' + log.name}")
+    run_deck(deck, environment.folder / f"{name}.log")
 
     columns = measure.read_wrdata(environment.folder / f"{name}.txt")
     if "vin" not in columns or "vout" not in columns:
@@ -178,14 +170,7 @@ def run_bench(environment):
 
 
 def main():
-    if sys.argv[1:] != ["bench"]:
-        print("usage: python3 -m freqgain.input_range bench (run by signoff at one corner)", file=sys.stderr)
-        return 2
-    try:
-        return run_bench(Environment.from_signoff(os.environ))
-    except (ModelError, OSError) as error:
-        print(f"range: {error}", file=sys.stderr)
-        return 1
+    return bench_main("range", "freqgain.input_range", run_bench)
 
 
 if __name__ == "__main__":

@@ -135,7 +135,7 @@ def test_garbled_record_fails(tmp_path, monkeypatch):
     def fake_run(command, cwd, stdout, stderr):
         (Path(cwd) / "range_code0_2levels.txt").write_bytes((CASES / "letter_in_number.txt").read_bytes())
         return subprocess.CompletedProcess(command, 0)
-    monkeypatch.setattr(input_range.subprocess, "run", fake_run)
+    monkeypatch.setattr(subprocess, "run", fake_run)
     with pytest.raises(measure.MeasurementError) as error:
         input_range.simulate(run, 0, [0.1, 0.2])
     print(error.value)
