@@ -2,7 +2,6 @@
 """Crossed cases of the specification"""
 
 import os
-import signal
 import subprocess
 import sys
 import time
@@ -13,7 +12,6 @@ from pathlib import Path
 OUT = Path("build/crossings")
 DOC = Path("doc/crossings.md")
 JOBS = max(1, (os.cpu_count() or 2) // 2)
-TIMEOUT_S = 600
 
 CASES = [
     {"name": "ss_hot", "process": "ss", "vdd": 1.71, "temp": 85, "res": "high", "cap": "high",
@@ -116,15 +114,9 @@ def run(job, configs):
     print(f"crossings: {case['name']} {bench}: {' '.join(command)}", flush=True)
     start = time.monotonic()
     process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, start_new_session=True)
-    try:
-        output, _ = process.communicate(timeout=TIMEOUT_S)
-        returncode = process.returncode
-    except subprocess.TimeoutExpired:
-        # Kill the whole group, so that ngspice goes with signoff
-        os.killpg(process.pid, signal.SIGKILL)
-        output, _ = process.communicate()
-        returncode = None
-        output += f"\ntimed out after {TIMEOUT_S} s"
+    # Leave the time limit to signoff, which ends a run that takes longer than its bench allows
+    output, _ = process.communicate()
+    returncode = process.returncode
     seconds = time.monotonic() - start
     (OUT / case["name"] / f"{bench}.log").write_text(output)
 
