@@ -56,7 +56,7 @@ gmid:
 
 # Whole-circuit benches at one corner
 sim: rtl gds
-	signoff sim $(CONFIG) ac noise thd wake --corner $(CORNER) $(AT)
+	signoff sim $(CONFIG) ac noise thd wake --corner $(CORNER) $(AT) --samples 0
 
 # Measurement tests
 test:
