@@ -15,7 +15,7 @@ freqgain is a fully differential low-noise variable-gain amplifier for one recei
 
 ## Results
 
-Figures from the whole circuit by `signoff run` at the three corners of the specification: tt (1.8 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and ff (1.89 V, 85 C, low). All six analog blocks are simulated from their extracted layouts. The level above them (fg_analog) stays a schematic, with the sky130_fd_sc_hd input buffers and estimates of the wires between blocks, so signoff calls the whole-circuit rows "on the schematic", as the Status column shows. Each row gives the worst corner. The table below was written by `make datasheet` from the `make signoff` run named in doc/datasheet.md, which ended SIGNOFF PASS for every configuration. Every row is met at every corner, and only the two stretch rows (bandwidth and noise at tt) are missed, which gate nothing. Anything missed or not built would be listed in `signoff/pending`.
+Figures from the whole circuit by `signoff run` at the three corners of the specification: tt (1.8 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and ff (1.89 V, 85 C, low). All six analog blocks are simulated from their extracted layouts. The level above them (fg_analog) stays a schematic, with the sky130_fd_sc_hd input buffers and estimates of the wires between blocks, so signoff calls the whole-circuit rows "on the schematic", as the Status column shows. Each row gives the worst corner. The table below was written by `make datasheet` from the `make signoff` run named in doc/datasheet.md, which ended SIGNOFF PASS for every configuration. Every row is met at every corner, the two stretch rows (27.4 MHz and 7.1 nV/rtHz at tt) included. Rows marked "no limit" are reported figures that gate nothing: the gain spread, the rejection and the largest input for -40 dBc THD. For a rejection row, which runs over mismatch samples, the Worst column shows the first sample and the Greatest column the worst one. Anything missed or not built would be listed in `signoff/pending`.
 
 Each block is drawn by its own gdstk script and signed off in its own configuration (`make layout`): DRC, LVS, extraction, and its locked row with the block and its drawn neighbours extracted, at tt, ss and ff. The table below is written by `make datasheet` from those runs, with each block's area and wiring capacitance.
 
@@ -23,7 +23,7 @@ Each block is drawn by its own gdstk script and signed off in its own configurat
 
 | Block | DRC | LVS | Extraction | Area (um2) | Wiring (fF) | Own configuration |
 |---|---|---|---|---|---|---|
-| fg_core | pass | pass | pass | 10528 | 727 | SIGNOFF PASS |
+| fg_core | pass | pass | pass | 10260 | 727 | SIGNOFF PASS |
 | fg_dac | pass | pass | pass | 39189 | 2234 | SIGNOFF PASS |
 | fg_vcbuf | pass | pass | pass | 7810 | 431 | SIGNOFF PASS |
 | fg_cmfb | pass | pass | pass | 10860 | 437 | SIGNOFF PASS |
@@ -38,44 +38,55 @@ The crossed cases of the specification are in doc/crossings.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Maximum gain at 1 MHz (code 31) | at least 18 | 19.806 | dB | ss | 19.806 | 20.032 | met on the schematic |
-| Minimum gain at 1 MHz (code 0) | at most 0 | -2.5783 | dB | ff | -10.493 | -2.5783 | met on the schematic |
-| Smallest rise in gain from one code to the next, over all 32 codes (two codes on one tap fail) | at least 0.01 | 0.60421 | dB | ff | 0.60421 | 0.79604 | met on the schematic |
-| -3 dB bandwidth at maximum gain | at least 15 | 20.286 | MHz | ss | 20.286 | 26.43 | met on the schematic |
-| -3 dB bandwidth at maximum gain, stretch target at typical | at least 25 | 22.794 | MHz | tt | 22.794 | 22.794 | missed on the schematic (stretch) |
-| Input-referred noise at 1 MHz and maximum gain, from .noise | at most 12 | 9.5402 | nV/rtHz | ff | 8.1379 | 9.5402 | met on the schematic |
-| Input-referred noise at 1 MHz and maximum gain, stretch target at typical | at most 8 | 8.3634 | nV/rtHz | tt | 8.3634 | 8.3634 | missed on the schematic (stretch) |
-| THD at 0.5 Vppd output, 2 MHz, maximum gain | at most -40 | -58.88 | dBc | ff | -67.838 | -58.88 | met on the schematic |
-| THD at 0.5 Vppd output, 2 MHz, maximum gain, every mismatch sample at typical | at most -40 | -64.611 | dBc | tt sample 2 | -66.761 | -64.611 | met on the schematic |
-| Untrimmed differential output offset at maximum gain, standard deviation over mismatch (reported) | no limit | 14.587 | mV | tt, sigma of 10 samples | 14.587 | 14.587 | measured on the schematic (stretch) |
-| From power-down release to within 0.1 dB of final gain, at codes 0, 16 and 31 | at most 2 | 0.8 | us | ss | 0.6 | 0.8 | met on the schematic |
-| Supply power at maximum gain, from a transient | at most 1.6 | 1.4458 | mW | tt | 1.4458 | 1.4458 | met on the schematic |
-| Supply current in power-down at 85 C | at most 5 | 0.14684 | uA | ff temp=85 | 0.0053703 | 0.14684 | met on the schematic |
-| Whole circuit wakes from power-down with code 31 on the pins and amplifies a 1 MHz tone, from a transient | at least 18 | 19.804 | dB | ss | 19.804 | 20.028 | met on the schematic |
+| Maximum gain at 1 MHz (code 31) | at least 18 | 19.797 | dB | ss | 19.797 | 19.978 | met on the schematic |
+| Minimum gain at 1 MHz (code 0) | at most 0 | -2.6876 | dB | ff | -9.9966 | -2.6876 | met on the schematic |
+| Smallest rise in gain from one code to the next, over all 32 codes (two codes on one tap fail) | at least 0.01 | 0.58135 | dB | ff | 0.58135 | 0.75152 | met on the schematic |
+| -3 dB bandwidth at maximum gain | at least 15 | 24.364 | MHz | ss | 24.364 | 31.682 | met on the schematic |
+| -3 dB bandwidth at maximum gain, stretch target at typical | at least 25 | 27.358 | MHz | tt | 27.358 | 27.358 | met on the schematic (stretch) |
+| Input-referred noise at 1 MHz and maximum gain, from .noise | at most 12 | 8.0116 | nV/rtHz | ff | 6.9796 | 8.0116 | met on the schematic |
+| Input-referred noise at 1 MHz and maximum gain, stretch target at typical | at most 8 | 7.1342 | nV/rtHz | tt | 7.1342 | 7.1342 | met on the schematic (stretch) |
+| THD at 0.5 Vppd output, 2 MHz, maximum gain | at most -40 | -59.093 | dBc | ff | -67.316 | -59.093 | met on the schematic |
+| THD at 0.5 Vppd output, 2 MHz, maximum gain, every mismatch sample at typical | at most -40 | -65.304 | dBc | tt sample 3 | -66.64 | -65.304 | met on the schematic |
+| Untrimmed differential output offset at maximum gain, standard deviation over mismatch (reported) | no limit | 8.9951 | mV | tt, sigma of 10 samples | 8.9951 | 8.9951 | measured on the schematic (stretch) |
+| From power-down release to within 0.1 dB of final gain, at codes 0, 16 and 31 | at most 2 | 0.8 | us | ss | 0.4 | 0.8 | met on the schematic |
+| Supply power at maximum gain, from a transient | at most 1.6 | 1.5259 | mW | tt | 1.5259 | 1.5259 | met on the schematic |
+| Supply current in power-down at 85 C | at most 5 | 0.14684 | uA | ff temp=85 | 0.0053696 | 0.14684 | met on the schematic |
+| Whole circuit wakes from power-down with code 31 on the pins and amplifies a 1 MHz tone, from a transient | at least 18 | 19.794 | dB | ss | 19.794 | 19.976 | met on the schematic |
 | Test sequence on the whole circuit: missing strobes, wrong wake wait and steps whose output does not rise | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Output common-mode loop phase margin | at least 45 | 55.243 | deg | ff | 55.243 | 79.527 | met |
-| Vc buffer loop phase margin, with its string and gate load | at least 45 | 56.551 | deg | ff | 56.551 | 75.653 | met |
+| Output common-mode loop phase margin | at least 45 | 56.818 | deg | ff | 56.818 | 82.159 | met |
+| Vc buffer loop phase margin, with its string and gate load | at least 45 | 56.809 | deg | ff | 56.809 | 75.709 | met |
 | Test-bus buffer loop phase margin, worst of its buffers, with 50 pF on ATB | at least 45 | 104.22 | deg | tt | 104.22 | 105.1 | met |
 | Bias current within 1% of final after a supply ramp and after power-down release | at most 1 | 0.38072 | us | ss | 0 | 0.38072 | met |
-| Model maximum gain against the transistors, magnitude of the difference | at most 0.5 | 0.10886 | dB | ff | 0.0084708 | 0.10886 | met |
+| Model maximum gain against the transistors, magnitude of the difference | at most 0.5 | 0.21182 | dB | ff | 0.091159 | 0.21182 | met |
 | Self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Setup slack at slow and fast corners, 5% derate | at least 0 | 7.947 | ns | tt | 7.947 | 7.947 | met |
 | Hold slack at slow and fast corners, 5% derate | at least 0 | 0.09 | ns | tt | 0.09 | 0.09 | met |
-| Largest distance of the output common mode from VDD/2 over the 32 codes | at most 100 | 22.513 | mV | ff | 10.254 | 22.513 | met on the schematic |
-| Largest distance of the output common mode from VDD/2 over the 32 codes, every mismatch sample at typical | at most 100 | 43.818 | mV | tt sample 2 | 9.145 | 43.818 | met on the schematic |
-| Gain at code 0 and 1 MHz, standard deviation over mismatch (reported) | no limit | 1.0083 | dB | tt, sigma of 10 samples | 1.0083 | 1.0083 | measured on the schematic (stretch) |
-| Gain at code 16 and 1 MHz, standard deviation over mismatch (reported) | no limit | 0.59412 | dB | tt, sigma of 10 samples | 0.59412 | 0.59412 | measured on the schematic (stretch) |
-| Gain at code 31 and 1 MHz, standard deviation over mismatch (reported) | no limit | 0.28227 | dB | tt, sigma of 10 samples | 0.28227 | 0.28227 | measured on the schematic (stretch) |
-| Maximum gain at both supply edges, with the driver's common mode 25 mV either side of VCMI | at least 18 | 19.36 | dB | ss cm_offset=-0.025 vdd=1.71 | 19.36 | 20.413 | met on the schematic |
-| Minimum gain at both supply edges, with the driver's common mode 25 mV either side of VCMI | at most 0 | -1.2105 | dB | ff cm_offset=0.025 vdd=1.89 | -13.927 | -1.2105 | met on the schematic |
+| Largest distance of the output common mode from VDD/2 over the 32 codes | at most 100 | 20.196 | mV | ff | 10.041 | 20.196 | met on the schematic |
+| Largest distance of the output common mode from VDD/2 over the 32 codes, every mismatch sample at typical | at most 100 | 53.889 | mV | tt sample 5 | 7.7085 | 53.889 | met on the schematic |
+| Gain at code 0 and 1 MHz, standard deviation over mismatch (reported) | no limit | 0.72781 | dB | tt, sigma of 10 samples | 0.72781 | 0.72781 | measured on the schematic (stretch) |
+| Gain at code 16 and 1 MHz, standard deviation over mismatch (reported) | no limit | 0.47526 | dB | tt, sigma of 10 samples | 0.47526 | 0.47526 | measured on the schematic (stretch) |
+| Gain at code 31 and 1 MHz, standard deviation over mismatch (reported) | no limit | 0.23449 | dB | tt, sigma of 10 samples | 0.23449 | 0.23449 | measured on the schematic (stretch) |
+| Input common mode to differential output at code 0 and 1 MHz, every mismatch sample at typical (reported, the greatest is the worst) | no limit | -23.562 | dB | tt sample 1 | -59.38 | -17.184 | measured on the schematic (stretch) |
+| Input common mode to differential output at code 31 and 1 MHz, every mismatch sample at typical (reported, the greatest is the worst) | no limit | -28.237 | dB | tt sample 1 | -47.885 | -24.484 | measured on the schematic (stretch) |
+| Supply to differential output at code 0 and 1 MHz, every mismatch sample at typical (reported, the greatest is the worst) | no limit | -53.489 | dB | tt sample 1 | -71.58 | -47.268 | measured on the schematic (stretch) |
+| Supply to differential output at code 31 and 1 MHz, every mismatch sample at typical (reported, the greatest is the worst) | no limit | -57.611 | dB | tt sample 1 | -79.227 | -50.327 | measured on the schematic (stretch) |
+| Supply to output common mode at code 0 and 1 MHz (reported, the greatest is the worst) | no limit | -5.0219 | dB | tt | -5.1291 | -4.959 | measured on the schematic (stretch) |
+| Supply to output common mode at code 31 and 1 MHz (reported, the greatest is the worst) | no limit | -4.2541 | dB | tt | -4.2541 | -4.1782 | measured on the schematic (stretch) |
+| Maximum gain at both supply edges, with the driver's common mode 25 mV either side of VCMI | at least 18 | 19.237 | dB | ss cm_offset=-0.025 vdd=1.71 | 19.237 | 20.49 | met on the schematic |
+| Minimum gain at both supply edges, with the driver's common mode 25 mV either side of VCMI | at most 0 | -1.1309 | dB | ff cm_offset=0.025 vdd=1.89 | -13.667 | -1.1309 | met on the schematic |
 | From power-down release to within 0.1 dB of final gain, with the code changed from 31 to 0 or 0 to 31 in power-down | at most 2 | 1.4 | us | ss | 0.6 | 1.4 | met on the schematic |
 | Sequencer flops left set at the end of the power-down run, gates on transistors with TCLK stopped | at most 0 | 0 |  | tt temp=85 | 0 | 0 | met on the schematic |
-| Gain at code 31 after a 10 us supply ramp with PD low and no node hints, against the ac bench | at most 0.1 | 0.00074468 | dB | ff | 0.00027325 | 0.00074468 | met on the schematic |
+| Gain at code 31 after a 10 us supply ramp with PD low and no node hints, against the ac bench | at most 0.1 | 0.00070903 | dB | ff | 0.00028413 | 0.00070903 | met on the schematic |
 | Self-checking bench failures on the synthesised sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset on the synthesised sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Smallest rise in gain from one code to the next in the model's 32-code table | at least 0.01 | 0.5976 | dB | ff | 0.5976 | 0.7611 | met |
+| Smallest rise in gain from one code to the next in the model's 32-code table | at least 0.01 | 0.57281 | dB | ff | 0.57281 | 0.72499 | met |
+| Largest differential input for -40 dBc THD at 2 MHz, code 0 (reported) | no limit | 0.11737 | Vppd | tt | 0.099683 | 0.18487 | measured on the schematic (stretch) |
+| Largest differential input for -40 dBc THD at 2 MHz, code 8 (reported) | no limit | 0.24702 | Vppd | tt | 0.14107 | 0.86576 | measured on the schematic (stretch) |
+| Largest differential input for -40 dBc THD at 2 MHz, code 16 (reported) | no limit | 0.35106 | Vppd | tt | 0.35106 | 0.40205 | measured on the schematic (stretch) |
+| Largest differential input for -40 dBc THD at 2 MHz, code 24 (reported) | no limit | 0.31644 | Vppd | tt | 0.28163 | 0.31644 | measured on the schematic (stretch) |
+| Largest differential input for -40 dBc THD at 2 MHz, code 31 (reported) | no limit | 0.17495 | Vppd | tt | 0.13501 | 0.19284 | measured on the schematic (stretch) |
 
 <!-- results end -->
 
@@ -86,6 +97,7 @@ The [datasheet](doc/datasheet.md) gives these results with their minimum, typica
 ![Input-referred noise at tt](doc/plots/noise_tt.png)
 ![Output spectrum at tt](doc/plots/thd_spectrum_tt.png)
 ![Wake-up at tt](doc/plots/wake_tt.png)
+![THD against input amplitude at tt](doc/plots/thd_vs_input_tt.png)
 ![Layout of the six blocks, from the left fg_core, fg_dac, fg_vcbuf, fg_cmfb, fg_bias and fg_testmux](doc/plots/blocks_layout.png)
 
 ## Setting up and running
@@ -106,7 +118,7 @@ CI runs `.ci/run`, which installs what it uses, builds the sequencer (for co-sim
 
 | Target | What it does |
 |---|---|
-| `make sim CORNER=ss TEMP=0` | AC over 32 codes, .noise, THD and wake-up on the whole circuit, through `signoff sim` (tt and the corner's temperature by default) |
+| `make sim CORNER=ss TEMP=0` | AC over 32 codes, .noise, THD and wake-up on the whole circuit, through `signoff sim` (tt and the corner's temperature by default), without the mismatch samples that `make signoff` runs |
 | `make test` | pytest tests of the measurement code, the model and the datasheet's readers |
 | `make logic` | Icarus self-checking bench and reset test of the sequencer |
 | `make gates` | the same bench on the sequencer synthesised onto sky130_fd_sc_hd, with the kit's cell models |

@@ -1,6 +1,6 @@
 # freqgain datasheet
 
-freqgain is a fully differential low-noise variable-gain amplifier for one receive channel of a battery-powered handheld ultrasound chip, on SKY130 at 1.8 V. A 5-bit code sets its gain at 1 MHz from -6.9 dB to 20.0 dB in steps of about 0.87 dB, and its input-referred noise at 1 MHz and maximum gain is 8.36 nV/rtHz (tt). The amplifier powers down between transmit bursts and is back within 0.1 dB of its gain at most 0.8 us after release. A production tester can step it through every code in a test mode.
+freqgain is a fully differential low-noise variable-gain amplifier for one receive channel of a battery-powered handheld ultrasound chip, on SKY130 at 1.8 V. A 5-bit code sets its gain at 1 MHz from -6.8 dB to 20.0 dB in steps of about 0.86 dB, and its input-referred noise at 1 MHz and maximum gain is 7.13 nV/rtHz (tt). The amplifier powers down between transmit bursts and is back within 0.1 dB of its gain at most 0.8 us after release. A production tester can step it through every code in a test mode.
 
 ## How it works
 
@@ -56,50 +56,74 @@ The results are given at three corners: tt (1.8 V, 27 C), ss (1.71 V, 0 C, resis
 
 ## Results
 
-The figures below come from the sign-off run build/signoff/freqgain, commit 8e0ca6e. The Netlist column says what each bench simulated. "extracted blocks" means that all six analog blocks were simulated from their extracted layouts, with only the level above them (its sky130_fd_sc_hd input buffers and its estimates of the wires between blocks) and the bench's own elements as schematics. "model" marks a figure of the Python model, and "RTL in Icarus", "gates in Icarus" and "OpenROAD flow" mark the sequencer's own benches. Min and Max are taken over every corner and condition in the Over column, and Typ over those at tt.
+The figures below come from the sign-off run build/signoff/freqgain, commit a96d223-dirty. The Netlist column says what each bench simulated. "extracted blocks" means that all six analog blocks were simulated from their extracted layouts, with only the level above them (its sky130_fd_sc_hd input buffers and its estimates of the wires between blocks) and the bench's own elements as schematics. "model" marks a figure of the Python model, and "RTL in Icarus", "gates in Icarus" and "OpenROAD flow" mark the sequencer's own benches. Min and Max are taken over every corner and condition in the Over column, and Typ over those at tt.
 
 | Parameter | Min | Typ (tt) | Max | Limit | Unit | Over | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Maximum gain at 1 MHz (code 31) | 19.81 | 20.03 | 20.03 | at least 18 | dB | tt, ss, ff | extracted blocks | met on the schematic |
-| Minimum gain at 1 MHz (code 0) | -10.49 | -6.922 | -2.578 | at most 0 | dB | tt, ss, ff | extracted blocks | met on the schematic |
-| Smallest rise in gain from one code to the next, over all 32 codes (two codes on one tap fail) | 0.6042 | 0.7149 | 0.796 | at least 0.01 | dB | tt, ss, ff | extracted blocks | met on the schematic |
-| -3 dB bandwidth at maximum gain | 20.29 | 22.79 | 26.43 | at least 15 | MHz | tt, ss, ff | extracted blocks | met on the schematic |
-| -3 dB bandwidth at maximum gain, stretch target at typical | 22.79 | 22.79 | 22.79 | at least 25 | MHz | tt | extracted blocks | missed on the schematic (stretch) |
-| Input-referred noise at 1 MHz and maximum gain, from .noise | 8.138 | 8.363 | 9.54 | at most 12 | nV/rtHz | tt, ss, ff | extracted blocks | met on the schematic |
-| Input-referred noise at 1 MHz and maximum gain, stretch target at typical | 8.363 | 8.363 | 8.363 | at most 8 | nV/rtHz | tt | extracted blocks | missed on the schematic (stretch) |
-| THD at 0.5 Vppd output, 2 MHz, maximum gain | -67.84 | -66.17 | -58.88 | at most -40 | dBc | tt, ss, ff | extracted blocks | met on the schematic |
-| THD at 0.5 Vppd output, 2 MHz, maximum gain, every mismatch sample at typical | -66.76 | -66.76 to -64.61 | -64.61 | at most -40 | dBc | tt (10 mismatch samples) | extracted blocks | met on the schematic |
-| Untrimmed differential output offset at maximum gain, standard deviation over mismatch (reported) | 14.59 | 14.59 | 14.59 | no limit | mV | tt (sigma of 10 samples) | extracted blocks | measured on the schematic (stretch) |
-| From power-down release to within 0.1 dB of final gain, at codes 0, 16 and 31 | 0.6 | 0.6 | 0.8 | at most 2 | us | tt, ss, ff | extracted blocks | met on the schematic |
-| Supply power at maximum gain, from a transient | 1.446 | 1.446 | 1.446 | at most 1.6 | mW | tt | extracted blocks | met on the schematic |
-| Supply current in power-down at 85 C | 0.00537 | 0.02296 to 0.023 | 0.1468 | at most 5 | uA | tt, ss, ff (temp 85) | extracted blocks | met on the schematic |
-| Whole circuit wakes from power-down with code 31 on the pins and amplifies a 1 MHz tone, from a transient | 19.8 | 20.03 | 20.03 | at least 18 | dB | tt, ss, ff | extracted blocks | met on the schematic |
+| Maximum gain at 1 MHz (code 31) | 19.8 | 19.98 | 19.98 | at least 18 | dB | tt, ss, ff | extracted blocks | met on the schematic |
+| Minimum gain at 1 MHz (code 0) | -9.997 | -6.751 | -2.688 | at most 0 | dB | tt, ss, ff | extracted blocks | met on the schematic |
+| Smallest rise in gain from one code to the next, over all 32 codes (two codes on one tap fail) | 0.5814 | 0.6819 | 0.7515 | at least 0.01 | dB | tt, ss, ff | extracted blocks | met on the schematic |
+| -3 dB bandwidth at maximum gain | 24.36 | 27.36 | 31.68 | at least 15 | MHz | tt, ss, ff | extracted blocks | met on the schematic |
+| -3 dB bandwidth at maximum gain, stretch target at typical | 27.36 | 27.36 | 27.36 | at least 25 | MHz | tt | extracted blocks | met on the schematic (stretch) |
+| Input-referred noise at 1 MHz and maximum gain, from .noise | 6.98 | 7.134 | 8.012 | at most 12 | nV/rtHz | tt, ss, ff | extracted blocks | met on the schematic |
+| Input-referred noise at 1 MHz and maximum gain, stretch target at typical | 7.134 | 7.134 | 7.134 | at most 8 | nV/rtHz | tt | extracted blocks | met on the schematic (stretch) |
+| THD at 0.5 Vppd output, 2 MHz, maximum gain | -67.32 | -66.02 | -59.09 | at most -40 | dBc | tt, ss, ff | extracted blocks | met on the schematic |
+| THD at 0.5 Vppd output, 2 MHz, maximum gain, every mismatch sample at typical | -66.64 | -66.64 to -65.3 | -65.3 | at most -40 | dBc | tt (10 mismatch samples) | extracted blocks | met on the schematic |
+| Untrimmed differential output offset at maximum gain, standard deviation over mismatch (reported) | 8.995 | 8.995 | 8.995 | no limit | mV | tt (sigma of 10 samples) | extracted blocks | measured on the schematic (stretch) |
+| From power-down release to within 0.1 dB of final gain, at codes 0, 16 and 31 | 0.4 | 0.6 | 0.8 | at most 2 | us | tt, ss, ff | extracted blocks | met on the schematic |
+| Supply power at maximum gain, from a transient | 1.526 | 1.526 | 1.526 | at most 1.6 | mW | tt | extracted blocks | met on the schematic |
+| Supply current in power-down at 85 C | 0.00537 | 0.02296 to 0.02301 | 0.1468 | at most 5 | uA | tt, ss, ff (temp 85) | extracted blocks | met on the schematic |
+| Whole circuit wakes from power-down with code 31 on the pins and amplifies a 1 MHz tone, from a transient | 19.79 | 19.98 | 19.98 | at least 18 | dB | tt, ss, ff | extracted blocks | met on the schematic |
 | Test sequence on the whole circuit: missing strobes, wrong wake wait and steps whose output does not rise | 0 | 0 | 0 | at most 0 |  | tt | extracted blocks | met on the schematic |
-| Output common-mode loop phase margin | 55.24 | 56.72 to 78.6 | 79.53 | at least 45 | deg | tt, ss, ff | extracted blocks | met |
-| Vc buffer loop phase margin, with its string and gate load | 56.55 | 61.12 to 75.15 | 75.65 | at least 45 | deg | tt, ss, ff | extracted blocks | met |
+| Output common-mode loop phase margin | 56.82 | 58.39 to 81.2 | 82.16 | at least 45 | deg | tt, ss, ff | extracted blocks | met |
+| Vc buffer loop phase margin, with its string and gate load | 56.81 | 61.37 to 75.27 | 75.71 | at least 45 | deg | tt, ss, ff | extracted blocks | met |
 | Test-bus buffer loop phase margin, worst of its buffers, with 50 pF on ATB | 104.2 | 104.2 | 105.1 | at least 45 | deg | tt, ss, ff | extracted fg_bias, fg_testmux | met |
 | Bias current within 1% of final after a supply ramp and after power-down release | 0 | 0.02988 to 0.3375 | 0.3807 | at most 1 | us | tt, ss, ff | extracted fg_bias, fg_testmux | met |
-| Model maximum gain against the transistors, magnitude of the difference | 0.008471 | 0.06206 | 0.1089 | at most 0.5 | dB | tt, ss, ff | model | met |
+| Model maximum gain against the transistors, magnitude of the difference | 0.09116 | 0.1706 | 0.2118 | at most 0.5 | dB | tt, ss, ff | model | met |
 | Self-checking bench failures | 0 | 0 | 0 | at most 0 |  | tt | RTL in Icarus | met |
 | Outputs unknown after reset | 0 | 0 | 0 | at most 0 |  | tt | RTL in Icarus | met |
 | Routing violations after the stock flow | 0 | 0 | 0 | at most 0 |  | tt | OpenROAD flow | met |
 | Setup slack at slow and fast corners, 5% derate | 7.947 | 7.947 | 7.947 | at least 0 | ns | tt | OpenROAD flow | met |
 | Hold slack at slow and fast corners, 5% derate | 0.09 | 0.09 | 0.09 | at least 0 | ns | tt | OpenROAD flow | met |
-| Largest distance of the output common mode from VDD/2 over the 32 codes | 10.25 | 10.25 | 22.51 | at most 100 | mV | tt, ss, ff | extracted blocks | met on the schematic |
-| Largest distance of the output common mode from VDD/2 over the 32 codes, every mismatch sample at typical | 9.145 | 9.145 to 43.82 | 43.82 | at most 100 | mV | tt (10 mismatch samples) | extracted blocks | met on the schematic |
-| Gain at code 0 and 1 MHz, standard deviation over mismatch (reported) | 1.008 | 1.008 | 1.008 | no limit | dB | tt (sigma of 10 samples) | extracted blocks | measured on the schematic (stretch) |
-| Gain at code 16 and 1 MHz, standard deviation over mismatch (reported) | 0.5941 | 0.5941 | 0.5941 | no limit | dB | tt (sigma of 10 samples) | extracted blocks | measured on the schematic (stretch) |
-| Gain at code 31 and 1 MHz, standard deviation over mismatch (reported) | 0.2823 | 0.2823 | 0.2823 | no limit | dB | tt (sigma of 10 samples) | extracted blocks | measured on the schematic (stretch) |
-| Maximum gain at both supply edges, with the driver's common mode 25 mV either side of VCMI | 19.36 | 19.58 to 20.39 | 20.41 | at least 18 | dB | tt, ss, ff (cm_offset -0.025 and 0.025, vdd 1.71 and 1.89) | extracted blocks | met on the schematic |
-| Minimum gain at both supply edges, with the driver's common mode 25 mV either side of VCMI | -13.93 | -9.825 to -4.571 | -1.211 | at most 0 | dB | tt, ss, ff (cm_offset -0.025 and 0.025, vdd 1.71 and 1.89) | extracted blocks | met on the schematic |
+| Largest distance of the output common mode from VDD/2 over the 32 codes | 10.04 | 10.04 | 20.2 | at most 100 | mV | tt, ss, ff | extracted blocks | met on the schematic |
+| Largest distance of the output common mode from VDD/2 over the 32 codes, every mismatch sample at typical | 7.708 | 7.708 to 53.89 | 53.89 | at most 100 | mV | tt (10 mismatch samples) | extracted blocks | met on the schematic |
+| Gain at code 0 and 1 MHz, standard deviation over mismatch (reported) | 0.7278 | 0.7278 | 0.7278 | no limit | dB | tt (sigma of 10 samples) | extracted blocks | measured on the schematic (stretch) |
+| Gain at code 16 and 1 MHz, standard deviation over mismatch (reported) | 0.4753 | 0.4753 | 0.4753 | no limit | dB | tt (sigma of 10 samples) | extracted blocks | measured on the schematic (stretch) |
+| Gain at code 31 and 1 MHz, standard deviation over mismatch (reported) | 0.2345 | 0.2345 | 0.2345 | no limit | dB | tt (sigma of 10 samples) | extracted blocks | measured on the schematic (stretch) |
+| Input common mode to differential output at code 0 and 1 MHz, every mismatch sample at typical (reported, the greatest is the worst) | -59.38 | -59.38 to -17.18 | -17.18 | no limit | dB | tt (10 mismatch samples) | extracted blocks | measured on the schematic (stretch) |
+| Input common mode to differential output at code 31 and 1 MHz, every mismatch sample at typical (reported, the greatest is the worst) | -47.88 | -47.88 to -24.48 | -24.48 | no limit | dB | tt (10 mismatch samples) | extracted blocks | measured on the schematic (stretch) |
+| Supply to differential output at code 0 and 1 MHz, every mismatch sample at typical (reported, the greatest is the worst) | -71.58 | -71.58 to -47.27 | -47.27 | no limit | dB | tt (10 mismatch samples) | extracted blocks | measured on the schematic (stretch) |
+| Supply to differential output at code 31 and 1 MHz, every mismatch sample at typical (reported, the greatest is the worst) | -79.23 | -79.23 to -50.33 | -50.33 | no limit | dB | tt (10 mismatch samples) | extracted blocks | measured on the schematic (stretch) |
+| Supply to output common mode at code 0 and 1 MHz (reported, the greatest is the worst) | -5.129 | -5.022 | -4.959 | no limit | dB | tt, ss, ff | extracted blocks | measured on the schematic (stretch) |
+| Supply to output common mode at code 31 and 1 MHz (reported, the greatest is the worst) | -4.254 | -4.254 | -4.178 | no limit | dB | tt, ss, ff | extracted blocks | measured on the schematic (stretch) |
+| Maximum gain at both supply edges, with the driver's common mode 25 mV either side of VCMI | 19.24 | 19.43 to 20.4 | 20.49 | at least 18 | dB | tt, ss, ff (cm_offset -0.025 and 0.025, vdd 1.71 and 1.89) | extracted blocks | met on the schematic |
+| Minimum gain at both supply edges, with the driver's common mode 25 mV either side of VCMI | -13.67 | -9.895 to -4.202 | -1.131 | at most 0 | dB | tt, ss, ff (cm_offset -0.025 and 0.025, vdd 1.71 and 1.89) | extracted blocks | met on the schematic |
 | From power-down release to within 0.1 dB of final gain, with the code changed from 31 to 0 or 0 to 31 in power-down | 0.6 | 0.8 | 1.4 | at most 2 | us | tt, ss, ff | extracted blocks | met on the schematic |
 | Sequencer flops left set at the end of the power-down run, gates on transistors with TCLK stopped | 0 | 0 | 0 | at most 0 |  | tt, ss, ff (temp 85) | extracted blocks | met on the schematic |
-| Gain at code 31 after a 10 us supply ramp with PD low and no node hints, against the ac bench | 0.0002733 | 0.0003364 | 0.0007447 | at most 0.1 | dB | tt, ss, ff | extracted blocks | met on the schematic |
+| Gain at code 31 after a 10 us supply ramp with PD low and no node hints, against the ac bench | 0.0002841 | 0.0003346 | 0.000709 | at most 0.1 | dB | tt, ss, ff | extracted blocks | met on the schematic |
 | Self-checking bench failures on the synthesised sequencer | 0 | 0 | 0 | at most 0 |  | tt | gates in Icarus | met |
 | Outputs unknown after reset on the synthesised sequencer | 0 | 0 | 0 | at most 0 |  | tt | gates in Icarus | met |
-| Smallest rise in gain from one code to the next in the model's 32-code table | 0.5976 | 0.6993 | 0.7611 | at least 0.01 | dB | tt, ss, ff | model | met |
+| Smallest rise in gain from one code to the next in the model's 32-code table | 0.5728 | 0.6643 | 0.725 | at least 0.01 | dB | tt, ss, ff | model | met |
+| Largest differential input for -40 dBc THD at 2 MHz, code 0 (reported) | 0.09968 | 0.1174 | 0.1849 | no limit | Vppd | tt, ss, ff | extracted blocks | measured on the schematic (stretch) |
+| Largest differential input for -40 dBc THD at 2 MHz, code 8 (reported) | 0.1411 | 0.247 | 0.8658 | no limit | Vppd | tt, ss, ff | extracted blocks | measured on the schematic (stretch) |
+| Largest differential input for -40 dBc THD at 2 MHz, code 16 (reported) | 0.3511 | 0.3511 | 0.4021 | no limit | Vppd | tt, ss, ff | extracted blocks | measured on the schematic (stretch) |
+| Largest differential input for -40 dBc THD at 2 MHz, code 24 (reported) | 0.2816 | 0.3164 | 0.3164 | no limit | Vppd | tt, ss, ff | extracted blocks | measured on the schematic (stretch) |
+| Largest differential input for -40 dBc THD at 2 MHz, code 31 (reported) | 0.135 | 0.1749 | 0.1928 | no limit | Vppd | tt, ss, ff | extracted blocks | measured on the schematic (stretch) |
 
-The transistor benches are short. THD is measured at code 31 on a 6 us transient, of which 6 cycles of the 2 MHz tone are analysed, and the gain of every code only at 1 MHz. Full linearity against code and level and long spectra therefore come from the model.
+The transistor benches are short. THD is measured at code 31 on a 6 us transient, of which 6 cycles of the 2 MHz tone are analysed, and the gain of every code only at 1 MHz. THD against level is measured at five codes by the range bench (see Input range), and long spectra come from the model.
+
+### Rejection
+
+The rejection testbench drives an AC signal at 1 MHz onto both inputs at the driver's output, which moves the input common mode, or in series with VDD. The differential output and the output common mode are read at codes 0 and 31, each code from its own operating point. The table gives the worst of each figure, which is the greatest (least negative) transfer. The transfers to the differential output come from mismatch (tt, 10 mismatch samples), because without mismatch the two branches nearly cancel. The supply reaches the output common mode at every corner, because the output common mode is held at VDD/2. These figures come from the whole circuit with all six analog blocks extracted, in the sign-off run build/signoff/freqgain, commit a96d223-dirty.
+
+| Figure | Code | Worst (dB) | Where | Over |
+|---|---|---|---|---|
+| Input common mode to differential output | 0 | -17.18 | tt sample 2 | tt, 10 mismatch samples |
+| Input common mode to differential output | 31 | -24.48 | tt sample 2 | tt, 10 mismatch samples |
+| Supply to differential output | 0 | -47.27 | tt sample 2 | tt, 10 mismatch samples |
+| Supply to differential output | 31 | -50.33 | tt sample 3 | tt, 10 mismatch samples |
+| Supply to output common mode | 0 | -4.959 | ss | tt, ss, ff |
+| Supply to output common mode | 31 | -4.178 | ff | tt, ss, ff |
 
 ## Gain and noise against code
 
@@ -107,85 +131,109 @@ The model (`make model`, tables in `build/model`) computes gain, output pole, th
 
 | Corner | Model max gain (dB) | Transistor max gain, model's AC run (dB) | Difference (dB) | Max gain, ac bench (dB) |
 |---|---|---|---|---|
-| tt | 19.97 | 20.03 | 0.062 | 20.03 |
-| ss | 19.80 | 19.81 | 0.008 | 19.81 |
-| ff | 19.83 | 19.94 | 0.109 | 19.94 |
+| tt | 19.81 | 19.98 | 0.171 | 19.98 |
+| ss | 19.71 | 19.80 | 0.091 | 19.80 |
+| ff | 19.66 | 19.87 | 0.212 | 19.87 |
 
-The gain of each code at 1 MHz, from the model and from the transistors at tt (extracted blocks, run build/signoff/freqgain, commit 8e0ca6e):
+The gain of each code at 1 MHz, from the model and from the transistors at tt (extracted blocks, run build/signoff/freqgain, commit a96d223-dirty):
 
 | Code | VC - VS (mV) | Model tt (dB) | Transistors tt (dB) | Model - transistors (dB) | Model ss (dB) | Model ff (dB) |
 |---|---|---|---|---|---|---|
-| 0 | 3.8 | -7.27 | -6.92 | -0.35 | -10.36 | -3.35 |
-| 1 | 7.5 | -6.43 | -6.06 | -0.37 | -9.52 | -2.53 |
-| 2 | 11.3 | -5.59 | -5.20 | -0.39 | -8.68 | -1.73 |
-| 3 | 15.2 | -4.74 | -4.34 | -0.40 | -7.82 | -0.94 |
-| 4 | 19.2 | -3.89 | -3.48 | -0.41 | -6.94 | -0.16 |
-| 5 | 23.5 | -2.99 | -2.57 | -0.42 | -6.01 | 0.65 |
-| 6 | 27.8 | -2.13 | -1.70 | -0.42 | -5.09 | 1.42 |
-| 7 | 32.3 | -1.25 | -0.82 | -0.43 | -4.15 | 2.19 |
-| 8 | 37.1 | -0.35 | 0.08 | -0.42 | -3.18 | 2.96 |
-| 9 | 42.1 | 0.55 | 0.98 | -0.43 | -2.19 | 3.72 |
-| 10 | 47.5 | 1.47 | 1.87 | -0.40 | -1.17 | 4.50 |
-| 11 | 53.3 | 2.41 | 2.78 | -0.37 | -0.12 | 5.27 |
-| 12 | 59.3 | 3.31 | 3.66 | -0.35 | 0.91 | 6.01 |
-| 13 | 66.1 | 4.27 | 4.58 | -0.31 | 2.00 | 6.78 |
-| 14 | 73.4 | 5.21 | 5.48 | -0.27 | 3.08 | 7.54 |
-| 15 | 81.4 | 6.15 | 6.37 | -0.22 | 4.18 | 8.29 |
-| 16 | 89.1 | 6.98 | 7.16 | -0.18 | 5.16 | 8.94 |
-| 17 | 98.7 | 7.92 | 8.05 | -0.13 | 6.27 | 9.69 |
-| 18 | 109.4 | 8.85 | 8.94 | -0.09 | 7.37 | 10.43 |
-| 19 | 121.6 | 9.79 | 9.84 | -0.05 | 8.47 | 11.18 |
-| 20 | 135.1 | 10.70 | 10.72 | -0.02 | 9.54 | 11.91 |
-| 21 | 150.3 | 11.59 | 11.59 | +0.00 | 10.57 | 12.64 |
-| 22 | 167.7 | 12.47 | 12.46 | +0.01 | 11.60 | 13.37 |
-| 23 | 187.6 | 13.34 | 13.33 | +0.01 | 12.59 | 14.09 |
-| 24 | 208.0 | 14.11 | 14.11 | -0.00 | 13.46 | 14.73 |
-| 25 | 234.1 | 14.95 | 14.97 | -0.02 | 14.41 | 15.45 |
-| 26 | 264.5 | 15.80 | 15.84 | -0.04 | 15.33 | 16.18 |
-| 27 | 300.1 | 16.63 | 16.70 | -0.06 | 16.24 | 16.91 |
-| 28 | 334.7 | 17.33 | 17.41 | -0.08 | 17.00 | 17.51 |
-| 29 | 384.4 | 18.19 | 18.28 | -0.09 | 17.92 | 18.27 |
-| 30 | 445.0 | 19.07 | 19.16 | -0.09 | 18.85 | 19.04 |
-| 31 | 520.4 | 19.97 | 20.03 | -0.06 | 19.80 | 19.83 |
+| 0 | 2.3 | -7.15 | -6.75 | -0.40 | -9.84 | -3.45 |
+| 1 | 6.1 | -6.24 | -5.82 | -0.42 | -8.95 | -2.57 |
+| 2 | 9.9 | -5.34 | -4.91 | -0.43 | -8.06 | -1.73 |
+| 3 | 13.8 | -4.45 | -4.00 | -0.45 | -7.16 | -0.89 |
+| 4 | 17.7 | -3.55 | -3.08 | -0.47 | -6.24 | -0.07 |
+| 5 | 22.0 | -2.61 | -2.13 | -0.48 | -5.28 | 0.77 |
+| 6 | 26.3 | -1.71 | -1.23 | -0.49 | -4.34 | 1.57 |
+| 7 | 30.8 | -0.81 | -0.31 | -0.49 | -3.38 | 2.37 |
+| 8 | 35.6 | 0.12 | 0.61 | -0.49 | -2.40 | 3.16 |
+| 9 | 40.6 | 1.03 | 1.51 | -0.48 | -1.41 | 3.94 |
+| 10 | 46.0 | 1.96 | 2.43 | -0.47 | -0.39 | 4.72 |
+| 11 | 51.8 | 2.90 | 3.34 | -0.45 | 0.65 | 5.50 |
+| 12 | 57.8 | 3.80 | 4.21 | -0.41 | 1.66 | 6.24 |
+| 13 | 64.6 | 4.75 | 5.12 | -0.37 | 2.73 | 7.01 |
+| 14 | 71.9 | 5.67 | 6.00 | -0.33 | 3.78 | 7.76 |
+| 15 | 79.8 | 6.59 | 6.87 | -0.28 | 4.84 | 8.50 |
+| 16 | 87.5 | 7.40 | 7.64 | -0.24 | 5.79 | 9.14 |
+| 17 | 97.1 | 8.31 | 8.51 | -0.19 | 6.84 | 9.87 |
+| 18 | 107.9 | 9.21 | 9.36 | -0.15 | 7.89 | 10.60 |
+| 19 | 120.0 | 10.11 | 10.23 | -0.11 | 8.94 | 11.33 |
+| 20 | 133.5 | 10.99 | 11.07 | -0.09 | 9.95 | 12.04 |
+| 21 | 148.7 | 11.84 | 11.91 | -0.07 | 10.94 | 12.74 |
+| 22 | 166.1 | 12.68 | 12.75 | -0.07 | 11.91 | 13.45 |
+| 23 | 185.9 | 13.51 | 13.58 | -0.07 | 12.85 | 14.15 |
+| 24 | 206.3 | 14.24 | 14.33 | -0.08 | 13.68 | 14.76 |
+| 25 | 232.3 | 15.05 | 15.15 | -0.10 | 14.58 | 15.46 |
+| 26 | 262.8 | 15.85 | 15.98 | -0.13 | 15.46 | 16.17 |
+| 27 | 298.3 | 16.65 | 16.80 | -0.15 | 16.32 | 16.87 |
+| 28 | 332.8 | 17.31 | 17.48 | -0.17 | 17.05 | 17.44 |
+| 29 | 382.5 | 18.13 | 18.32 | -0.19 | 17.92 | 18.17 |
+| 30 | 443.0 | 18.96 | 19.15 | -0.19 | 18.80 | 18.91 |
+| 31 | 518.2 | 19.81 | 19.98 | -0.17 | 19.71 | 19.66 |
 
 The input-referred noise at 1 MHz, the output pole and HD3 at 0.5 Vppd output and 2 MHz of each code, from the model:
 
 | Code | Noise tt (nV/rtHz) | Thermal tt (nV/rtHz) | 1/f tt (nV/rtHz) | Noise ss (nV/rtHz) | Noise ff (nV/rtHz) | f-3dB tt (MHz) | HD3 tt (dBc) |
 |---|---|---|---|---|---|---|---|
-| 0 | 261.79 | 107.69 | 238.61 | 303.75 | 248.12 | 19.7 | -29.5 |
-| 1 | 239.83 | 98.49 | 218.67 | 279.65 | 226.41 | 19.8 | -25.8 |
-| 2 | 219.67 | 90.13 | 200.33 | 257.14 | 206.88 | 19.8 | -24.1 |
-| 3 | 200.77 | 82.39 | 183.09 | 235.70 | 188.89 | 19.8 | -23.5 |
-| 4 | 183.18 | 75.24 | 167.02 | 215.44 | 172.41 | 19.8 | -23.5 |
-| 5 | 166.19 | 68.42 | 151.46 | 195.60 | 156.71 | 19.9 | -24.0 |
-| 6 | 151.00 | 62.37 | 137.52 | 177.64 | 142.83 | 19.9 | -25.0 |
-| 7 | 136.85 | 56.78 | 124.51 | 160.74 | 130.03 | 19.9 | -26.4 |
-| 8 | 123.54 | 51.57 | 112.26 | 144.69 | 118.08 | 19.9 | -28.4 |
-| 9 | 111.38 | 46.86 | 101.05 | 129.93 | 107.23 | 20.0 | -30.8 |
-| 10 | 99.98 | 42.47 | 90.51 | 116.00 | 97.09 | 20.0 | -34.0 |
-| 11 | 89.45 | 38.44 | 80.77 | 103.09 | 87.73 | 20.1 | -38.1 |
-| 12 | 80.13 | 34.90 | 72.12 | 91.63 | 79.43 | 20.1 | -43.5 |
-| 13 | 71.17 | 31.52 | 63.81 | 80.63 | 71.44 | 20.2 | -52.9 |
-| 14 | 63.25 | 28.55 | 56.44 | 70.91 | 64.33 | 20.2 | -65.9 |
-| 15 | 56.03 | 25.85 | 49.71 | 62.09 | 57.80 | 20.3 | -53.6 |
-| 16 | 50.23 | 23.69 | 44.30 | 55.00 | 52.56 | 20.3 | -51.3 |
-| 17 | 44.31 | 21.48 | 38.75 | 47.87 | 47.07 | 20.4 | -50.9 |
-| 18 | 39.00 | 19.50 | 33.78 | 41.55 | 42.08 | 20.5 | -51.6 |
-| 19 | 34.24 | 17.71 | 29.31 | 35.95 | 37.52 | 20.6 | -53.0 |
-| 20 | 30.11 | 16.15 | 25.41 | 31.17 | 33.47 | 20.7 | -54.8 |
-| 21 | 26.51 | 14.78 | 22.01 | 27.07 | 29.87 | 20.8 | -56.9 |
-| 22 | 23.33 | 13.54 | 19.00 | 23.52 | 26.60 | 21.0 | -59.3 |
-| 23 | 20.58 | 12.45 | 16.39 | 20.51 | 23.69 | 21.1 | -61.7 |
-| 24 | 18.42 | 11.57 | 14.33 | 18.19 | 21.36 | 21.3 | -63.9 |
-| 25 | 16.30 | 10.68 | 12.32 | 15.98 | 19.00 | 21.5 | -66.3 |
-| 26 | 14.46 | 9.88 | 10.57 | 14.10 | 16.88 | 21.7 | -68.7 |
-| 27 | 12.87 | 9.15 | 9.05 | 12.51 | 15.00 | 21.9 | -70.9 |
-| 28 | 11.69 | 8.59 | 7.92 | 11.34 | 13.62 | 22.1 | -72.7 |
-| 29 | 10.40 | 7.95 | 6.71 | 10.10 | 12.04 | 22.4 | -74.9 |
-| 30 | 9.27 | 7.36 | 5.63 | 9.02 | 10.64 | 22.8 | -76.9 |
-| 31 | 8.26 | 6.81 | 4.68 | 8.07 | 9.39 | 23.2 | -79.0 |
+| 0 | 218.55 | 91.25 | 198.59 | 237.89 | 210.92 | 24.1 | -39.1 |
+| 1 | 198.81 | 82.88 | 180.71 | 217.63 | 191.13 | 24.1 | -30.0 |
+| 2 | 180.91 | 75.39 | 164.46 | 198.98 | 173.53 | 24.2 | -26.9 |
+| 3 | 164.35 | 68.53 | 149.38 | 181.45 | 157.51 | 24.2 | -25.7 |
+| 4 | 149.12 | 62.29 | 135.49 | 165.10 | 142.97 | 24.2 | -25.5 |
+| 5 | 134.57 | 56.39 | 122.19 | 149.27 | 129.27 | 24.2 | -26.1 |
+| 6 | 121.70 | 51.23 | 110.40 | 135.11 | 117.27 | 24.3 | -27.2 |
+| 7 | 109.83 | 46.51 | 99.50 | 121.91 | 106.30 | 24.3 | -29.0 |
+| 8 | 98.78 | 42.15 | 89.33 | 109.50 | 96.15 | 24.4 | -31.3 |
+| 9 | 88.77 | 38.24 | 80.11 | 98.17 | 87.00 | 24.4 | -34.5 |
+| 10 | 79.46 | 34.63 | 71.51 | 87.57 | 78.50 | 24.4 | -38.7 |
+| 11 | 70.92 | 31.35 | 63.62 | 77.80 | 70.73 | 24.5 | -45.0 |
+| 12 | 63.42 | 28.49 | 56.66 | 69.18 | 63.88 | 24.6 | -57.3 |
+| 13 | 56.26 | 25.77 | 50.01 | 60.95 | 57.32 | 24.6 | -56.1 |
+| 14 | 49.95 | 23.39 | 44.14 | 53.70 | 51.52 | 24.7 | -50.0 |
+| 15 | 44.24 | 21.24 | 38.81 | 47.14 | 46.22 | 24.8 | -48.3 |
+| 16 | 39.66 | 19.52 | 34.53 | 41.88 | 41.98 | 24.9 | -48.2 |
+| 17 | 35.01 | 17.77 | 30.17 | 36.59 | 37.57 | 24.9 | -49.0 |
+| 18 | 30.86 | 16.21 | 26.26 | 31.91 | 33.57 | 25.1 | -50.3 |
+| 19 | 27.15 | 14.80 | 22.76 | 27.76 | 29.93 | 25.2 | -52.1 |
+| 20 | 23.93 | 13.57 | 19.71 | 24.21 | 26.71 | 25.3 | -54.1 |
+| 21 | 21.14 | 12.48 | 17.06 | 21.17 | 23.86 | 25.4 | -56.2 |
+| 22 | 18.67 | 11.51 | 14.70 | 18.52 | 21.27 | 25.6 | -58.6 |
+| 23 | 16.54 | 10.64 | 12.67 | 16.28 | 18.98 | 25.8 | -60.9 |
+| 24 | 14.87 | 9.94 | 11.06 | 14.54 | 17.16 | 25.9 | -63.0 |
+| 25 | 13.24 | 9.23 | 9.49 | 12.89 | 15.31 | 26.2 | -65.3 |
+| 26 | 11.82 | 8.58 | 8.13 | 11.48 | 13.66 | 26.4 | -67.5 |
+| 27 | 10.59 | 8.00 | 6.94 | 10.28 | 12.20 | 26.7 | -69.6 |
+| 28 | 9.69 | 7.55 | 6.07 | 9.40 | 11.14 | 26.9 | -71.3 |
+| 29 | 8.71 | 7.04 | 5.13 | 8.46 | 9.93 | 27.3 | -73.3 |
+| 30 | 7.84 | 6.56 | 4.30 | 7.65 | 8.86 | 27.7 | -75.3 |
+| 31 | 7.07 | 6.11 | 3.57 | 6.92 | 7.91 | 28.2 | -77.2 |
 
-At code 31 and tt the model gives 8.26 nV/rtHz against 8.36 nV/rtHz from .noise on the whole circuit, because it covers the branch, its loads and the 50 ohm sources but not the smaller sources in fg_cmfb, the bias and the string. Its HD3 comes from the static transfer of the branch pair and leaves out the output conductance of the loads and followers under the output swing. At code 31 and tt it gives -79.0 dBc, while the thd bench gives a THD of -66.2 dBc on the transistors, so take the model's HD3 as an estimate of the branch alone.
+At code 31 and tt the model gives 7.07 nV/rtHz against 7.13 nV/rtHz from .noise on the whole circuit, because it covers the branch, its loads and the 50 ohm sources but not the smaller sources in fg_cmfb, the bias and the string. Its HD3 comes from the static transfer of the branch pair and leaves out the output conductance of the loads and followers under the output swing. At code 31 and tt it gives -77.2 dBc, while the thd bench gives a THD of -66.0 dBc on the transistors, so take the model's HD3 as an estimate of the branch alone.
+
+## Input range
+
+The range bench finds the largest differential input for which THD at 2 MHz stays below -40 dBc, at five codes, on the whole circuit with every block extracted (extracted blocks, run build/signoff/freqgain, commit a96d223-dirty). The input is the differential voltage of the driving stage ahead of its two 50 ohm resistors, as in the THD bench. The bench steps a 2 MHz tone through levels 3 dB apart from 0.05 to 1.6 Vppd, each held for half a cycle to settle and one cycle that is measured. It then runs three levels inside the first step that reaches the limit and interpolates THD in dB between the two levels either side, so the figures rest on levels 0.75 dB apart. The gain column is that of the ac bench.
+
+| Code | Gain tt (dB) | Input tt (Vppd) | Input ss (Vppd) | Input ff (Vppd) | Output at that input, tt (Vppd) |
+|---|---|---|---|---|---|
+| 0 | -6.8 | 0.117 | 0.0997 | 0.185 | 0.0556 |
+| 8 | 0.6 | 0.247 | 0.141 | 0.866 | 0.274 |
+| 16 | 7.6 | 0.351 | 0.402 | 0.402 | 0.819 |
+| 24 | 14.3 | 0.316 | 0.294 | 0.282 | 1.60 |
+| 31 | 20.0 | 0.175 | 0.193 | 0.135 | 1.70 |
+
+At the low codes the limit is set at the input. M1 sits close to the edge of saturation there, and the follower moves its drain towards that edge with the input. At the high codes the output swing sets it instead, which is why the input range falls again above the middle codes.
+
+The model (`make model`, tables in `build/model`) finds its own largest input from the HD3 of the branch pair alone. It leaves out the loads and the output conductance under swing, so it can agree with the transistors only where the limit is set at the input. The table gives the transistor figure and the model's at each corner.
+
+| Code | Transistors tt (Vppd) | Model tt (Vppd) | Transistors ss (Vppd) | Model ss (Vppd) | Transistors ff (Vppd) | Model ff (Vppd) |
+|---|---|---|---|---|---|---|
+| 0 | 0.117 | 0.118 | 0.0997 | 0.0960 | 0.185 | 0.183 |
+| 8 | 0.247 | 0.228 | 0.141 | 0.147 | 0.866 | 1.06 |
+| 16 | 0.351 | 0.355 | 0.402 | 0.396 | 0.402 | 0.421 |
+| 24 | 0.316 | 0.357 | 0.294 | 0.290 | 0.282 | 0.500 |
+| 31 | 0.175 | 0.424 | 0.193 | 0.358 | 0.135 | 0.571 |
 
 ## Test mode
 
@@ -212,23 +260,27 @@ At 20 MHz the wake wait lasts 3.2 us and each step 0.8 us. RST_N low clears the 
 
 ![Gain against code](plots/gain_vs_code.png)
 
-Gain at 1 MHz against code at tt, ss and ff, from the ac bench (extracted blocks, run build/signoff/freqgain, commit 8e0ca6e).
+Gain at 1 MHz against code at tt, ss and ff, from the ac bench (extracted blocks, run build/signoff/freqgain, commit a96d223-dirty).
 
 ![Frequency response](plots/response_tt.png)
 
-Differential gain from 100 kHz to 1 GHz at codes 0, 16 and 31, tt (extracted blocks, run build/signoff/freqgain, commit 8e0ca6e).
+Differential gain from 100 kHz to 1 GHz at codes 0, 16 and 31, tt (extracted blocks, run build/signoff/freqgain, commit a96d223-dirty).
 
 ![Input-referred noise](plots/noise_tt.png)
 
-Input-referred noise density at code 31, tt, from .noise (extracted blocks, run build/signoff/freqgain, commit 8e0ca6e), with the model's curve (build/model/tt).
+Input-referred noise density at code 31, tt, from .noise (extracted blocks, run build/signoff/freqgain, commit a96d223-dirty), with the model's curve (build/model/tt).
 
 ![Output spectrum](plots/thd_spectrum_tt.png)
 
-Output spectrum of the THD transient at code 31 and 0.5 Vppd, tt (extracted blocks, run build/signoff/freqgain, commit 8e0ca6e).
+Output spectrum of the THD transient at code 31 and 0.5 Vppd, tt (extracted blocks, run build/signoff/freqgain, commit a96d223-dirty).
+
+![THD against input](plots/thd_vs_input_tt.png)
+
+THD at 2 MHz against the differential input at codes 0, 16 and 31, tt, from the levels that the range bench leaves in its run folder (range.csv, extracted blocks, run build/signoff/freqgain, commit a96d223-dirty). Circles mark the largest input for -40 dBc.
 
 ![Wake-up](plots/wake_tt.png)
 
-Differential output around the power-down release at codes 0, 16 and 31, tt (extracted blocks, run build/signoff/freqgain, commit 8e0ca6e).
+Differential output around the power-down release at codes 0, 16 and 31, tt (extracted blocks, run build/signoff/freqgain, commit a96d223-dirty).
 
 ![Layout of the six blocks](plots/blocks_layout.png)
 
@@ -238,7 +290,7 @@ The six analog blocks at one scale, from the left fg_core, fg_dac, fg_vcbuf, fg_
 
 | Folder | Commit | Used for |
 |---|---|---|
-| `build/signoff/freqgain` | 8e0ca6e | results table, plots and transistor gain per code |
+| `build/signoff/freqgain` | a96d223-dirty | results table, plots and transistor gain per code |
 | `build/model` | model bench at tt, run folder build/signoff/freqgain/spec/model/tt | model tables and the model's noise curve |
 
 This datasheet is written by `make datasheet`.

@@ -4,35 +4,37 @@ This guide explains how the circuit works and why its devices have the sizes the
 
 ## Transconductor
 
-Each half of fg_core is one branch of "A 0.35um-CMOS low noise VGA" (Chung and Han, translated title), Section II, Fig. 1. The triode device M1 (nfet_01v8_lvt, 9.6/0.5 in six fingers of 1.6 um) has VC on its gate and its source at VSS. The follower M2 (nfet_01v8_lvt, 144/0.5) takes the input on its gate, drives the drain of M1 from its source and delivers the signal current at its drain, which is the output. M2 sits in its own isolated p-well with the body tied to its source, so it has no body effect.
+Each half of fg_core is one branch of "A 0.35um-CMOS low noise VGA" (Chung and Han, translated title), Section II, Fig. 1. The triode device M1 (nfet_01v8_lvt, 12/0.5 in six fingers of 2 um) has VC on its gate and its source at VSS. The follower M2 (nfet_01v8_lvt, 144/0.5) takes the input on its gate, drives the drain of M1 from its source and delivers the signal current at its drain, which is the output. M2 sits in its own isolated p-well with the body tied to its source, so it has no body effect.
 
-The branch transconductance is gds1 times the follower gain Af = gm2 / (gm2 + gds1), where gds1 is set by VC. At code 31 a branch carries 0.30 mA, gds1 is 2.6 mS, gm2 is 5.2 mS and Af is 0.66, so the transconductance is 1.7 mS. The two branches are independent (a pseudo-differential pair), so nothing subtracts from that transconductance. Input-referred noise is 8.4 nV/rtHz at 1 MHz, mostly from M1 and the loads.
+The branch transconductance is gds1 times the follower gain Af = gm2 / (gm2 + gds1), where gds1 is set by VC. At code 31 a branch carries 0.34 mA, gds1 is 3.4 mS, gm2 is 5.7 mS and Af is 0.62, so the transconductance is 2.1 mS. The two branches are independent (a pseudo-differential pair), so nothing subtracts from that transconductance. Input-referred noise is 7.1 nV/rtHz at 1 MHz, mostly from M1 and the loads (schematic operating point, noise from `.noise` with every block extracted).
 
-Each output carries a res_high_po load RL of 7.2 kOhm to the midpoint VMID, which gives 20.1 dB at code 31 and a 23 MHz output pole with the 1 pF load. The loads are in parallel with PMOS current sources (pfet_01v8_lvt, 120/2) that carry the branch current, since RL carries no common-mode current. Their width keeps VDSAT near 0.5 V at ff, 85 C, so at 1.71 V they stay saturated with 0.85 V across them and shunt RL with only 18 uS.
+Each output carries a res_high_po load RL of 5.8 kOhm to the midpoint VMID, which gives 20.0 dB at code 31 and a 27.4 MHz bandwidth with the 1 pF load. The loads are in parallel with PMOS current sources (pfet_01v8_lvt, 120/2) that carry the branch current, since RL carries no common-mode current. Their width keeps VDSAT near 0.5 V at ff, 85 C, so at 1.71 V they stay saturated with 0.85 V across them and shunt RL with only 18 uS.
 
-The input common mode VS is taken between two 20 kOhm res_high_po sense resistors from INP to INN. A diode-connected replica of M2 (5/0.5, its own p-well) on a 10 kOhm resistor, fed 10 uA by fg_bias, sets VCMI = VGS(M2) + 0.1 V at the current density of code 31. The driving stage holds its output common mode at VCMI, so the source voltage of the followers stays near 0.1 V over process and temperature.
+The follower source voltage sets how much transconductance a branch gets for its current, because gds1 is close to the branch current over VSN. VSN sits near 90 mV at code 31, and M1 is wide enough (12/0.5) to carry 0.34 mA there, so the channel reaches 20 dB with a 5.8 kOhm load. That gives 7.1 nV/rtHz and 27.4 MHz at tt against the stretch targets of 8 nV/rtHz and 25 MHz, at 1.53 mW. The wider M1 also lifts the low codes more than code 31, which the shorter first string segment takes back (see Gain control).
 
-The follower source sits only 0.1 to 0.14 V above VSS, so a common-mode error of the driver is a large share of it, and the gain follows. With the driver 25 mV above VCMI, code 0 rises by about 2.2 dB and code 31 by 0.3 dB (tt). This is inherent in a follower over a triode device and was not reduced. Instead the string puts code 0 low enough that the window of plus or minus 25 mV, which the interface allows, holds both gain rows at both supply edges (the project rows `gain_max_edges` and `gain_min_edges`).
+The input common mode VS is taken between two 20 kOhm res_high_po sense resistors from INP to INN. A diode-connected replica of M2 (5/0.5, its own p-well) on an 8.7 kOhm resistor, fed 10 uA by fg_bias, sets VCMI = VGS(M2) + 87 mV at the current density of code 31. The driving stage holds its output common mode at VCMI, so the source voltage VSN of the followers stays near 90 mV at code 31 over process and temperature.
+
+The follower source sits only 0.09 to 0.17 V above VSS (code 31 to code 0), so a common-mode error of the driver is a large share of it, and the gain follows. With the driver 25 mV above VCMI, code 0 rises by about 2.4 dB and code 31 by about 0.3 dB (tt). This is inherent in a follower over a triode device and was not reduced. Instead the string puts code 0 low enough that the window of plus or minus 25 mV, which the interface allows, holds both gain rows at both supply edges (the project rows `gain_max_edges` and `gain_min_edges`).
 
 ## Load current and output common mode
 
-The branch current runs from 65 uA at code 0 to 300 uA at code 31. A sixth-scale replica of one branch (M1R with VC on its gate, and M2R 24/0.5 with VS on its gate) feeds the PMOS diode that sets VCP (20/2, in the 10 um fingers of the loads), and the loads mirror it six times. The loads therefore carry the branch current at every code without a control loop. M1R is a stack of two pairs of 1.6/0.5 fingers, the fingers of M1, so its narrow-width threshold shift is that of M1 and it carries one finger's current from four fingers' area. The replica tracks the branch within 2.5 % from code 0 to 31 at tt, ss and ff.
+The branch current runs from 71 uA at code 0 to 336 uA at code 31. A sixth-scale replica of one branch (M1R with VC on its gate, and M2R 24/0.5 with VS on its gate) feeds the PMOS diode that sets VCP (20/2, in the 10 um fingers of the loads), and the loads mirror it six times. The loads therefore carry the branch current at every code without a control loop. M1R is a stack of two pairs of 2/0.5 fingers, the fingers of M1, so its narrow-width threshold shift is that of M1 and it carries one finger's current from four fingers' area. The replica was shown to track the branch within 2.5 % from code 0 to 31 at tt, ss and ff with the earlier 1.6 um fingers, and was not measured again after M1 was widened.
 
-fg_cmfb trims what the replica misses. A degenerated lvt NMOS pair (8/2, 36 kOhm between the sources) compares VMID with VDD/2 from a res_high_po divider, and a symmetrical mirror output pushes or pulls up to 6 uA at VCP, centred at zero. The mirror diodes are pfet_01v8_lvt 8/2, so they need only about 0.5 V and leave the pair's drains above its sources at 1.71 V. Eight gate capacitors (20 pF) sit on VMID, which carries no differential signal, so the output common mode is the dominant pole of the loop and the replica diode is the second. The loop has at least 55 degrees of margin over codes 0, 16 and 31 at every corner (the `cmfb_stb` bench, 55.2 degrees at ff, code 0).
+fg_cmfb trims what the replica misses. A degenerated lvt NMOS pair (8/2, 36 kOhm between the sources) compares VMID with VDD/2 from a res_high_po divider, and a symmetrical mirror output pushes or pulls up to 6 uA at VCP, centred at zero. The mirror diodes are pfet_01v8_lvt 8/2, so they need only about 0.5 V and leave the pair's drains above its sources at 1.71 V. Eight gate capacitors (20 pF) sit on VMID, which carries no differential signal, so the output common mode is the dominant pole of the loop and the replica diode is the second. The loop has at least 56 degrees of margin over codes 0, 16 and 31 at every corner (the `cmfb_stb` bench, 56.8 degrees at ff, code 0). The replica diode is the second pole, so the loads keep L = 2 um: at 3 um their gate capacitance on VCP took the margin at ff, code 0, to 45 degrees (see Design failures, Stretch rows).
 
-The replica's error is largest at the low codes, where M1 sits near the edge of triode and a threshold offset between M1R and M1 is a large share of its overdrive. The four-finger replica halves that offset against a single finger, and the trim's doubled range and transconductance halve what is left at VMID. The output common mode sits within 23 mV of VDD/2 over every corner, supply edge and common-mode edge, and within 44 mV over 10 mismatch samples at tt (worst code, the `ac` and `offset` benches). A detector on VMID pulls VCP down while VMID is under about 0.45 V, so the outputs cannot rest near VSS with the trim starved.
+The replica's error is largest at the low codes, where M1 sits near the edge of triode and a threshold offset between M1R and M1 is a large share of its overdrive. The four-finger replica halves that offset against a single finger, and the trim's doubled range and transconductance halve what is left at VMID. The output common mode sits within 25 mV of VDD/2 over every corner, supply edge and common-mode edge, and within 54 mV over 10 mismatch samples at tt (worst code, the `ac` and `offset` benches). A detector on VMID pulls VCP down while VMID is under about 0.45 V, so the outputs cannot rest near VSS with the trim starved.
 
 ## Common-mode and supply rejection
 
-The output common mode is held at VDD/2 from a divider on VDD, so the supply reaches it by design, at -4.1 to -4.9 dB at 1 MHz over tt, ss and ff and codes 0 and 31. The two branches are independent, so an input common-mode signal or a supply ripple moves both outputs alike and reaches the differential output only through the mismatch between the branches. Without mismatch the input common mode reaches the differential output at about -70 dB, while over 10 mismatch samples at tt the worst sample reaches -15.6 dB at code 0 and -19.5 dB at code 31 (about 40 dB under the gain of code 31), and the supply reaches it at -45.3 dB and -46.0 dB. These figures come from `signoff sim` runs of the `rejection` bench at commit 41bebbd, at tt with 10 mismatch samples and at ss and ff, with every analog block extracted.
+The output common mode is held at VDD/2 from a divider on VDD, so the supply reaches it by design, at -4.2 to -5.1 dB at 1 MHz over tt, ss and ff and codes 0 and 31. The two branches are independent, so an input common-mode signal or a supply ripple moves both outputs alike and reaches the differential output only through the mismatch between the branches. Over 10 mismatch samples at tt the worst sample carries the input common mode to the differential output at -17.2 dB at code 0 and -24.5 dB at code 31 (44 dB under the gain of code 31), and the supply at -47.3 dB and -50.3 dB. These figures come from the `rejection` bench in the sign-off run that the datasheet names, with every analog block extracted. Without mismatch the input common mode reached the differential output at about -70 dB in an earlier `signoff sim` run (commit 41bebbd, before M1 was widened).
 
 ## Gain control
 
 fg_dac holds a string of res_high_po segments (5.73 um wide) that carries 20 uA from TOP to one of four group sinks. fg_vcbuf, a two-stage Miller amplifier with an lvt PMOS input pair, drives TOP so that the tap selected by the code sits at VS. VC is a string node 750 ohm below TOP and above every tap, so VC - VS is 20 uA times the resistance from VC to the selected tap. No switch carries DC current, and an offset of fg_vcbuf moves every code alike.
 
-That offset matters most at code 0, which sits only 3.8 mV above VS, where the gain moves by about 0.3 dB a millivolt. The input pair is 40/1 in eight fingers, which brings the offset from 7.8 mV to 3.2 mV (standard deviation over 10 mismatch samples at tt, schematic). A standard-threshold pair would halve it again for the same area, but at ss and 1.71 V its tail source ran out of headroom (doc/failures.md). The wider pair loads the tap tree, so the Miller capacitor is 3.3 pF, which keeps 56.6 degrees of margin at ff on the extracted blocks. What remains of the gain spread at code 0 (1.0 dB standard deviation at tt) comes as much from the threshold mismatch of M1 against M2 in the core, which adds to VC - VS in the same way.
+That offset matters most at code 0, which sits only 2.4 mV above VS, where the gain moves by about 0.3 dB a millivolt. The input pair is 40/1 in eight fingers, which brings the offset from 7.8 mV to 3.2 mV (standard deviation over 10 mismatch samples at tt, schematic). A standard-threshold pair would halve it again for the same area, but at ss and 1.71 V its tail source ran out of headroom (see Design failures). The wider pair loads the tap tree, so the Miller capacitor is 3.3 pF, which keeps 56.8 degrees of margin at ff on the extracted blocks. What remains of the gain spread at code 0 (0.73 dB standard deviation at tt, 10 samples) comes as much from the threshold mismatch of M1 against M2 in the core, which adds to VC - VS in the same way.
 
-The tap resistances follow the gain the core measured against VC at tt, spaced for about 0.8 dB a code from -7 dB at code 0 (VC - VS = 3.8 mV) to 20.1 dB at code 31 (520 mV). The tap tree is a binary tree of lvt transmission gates, one 2:1 selector a node. The string current comes from the constant-gm bias, I = 1/(K R^2), so K1 I R RL is a ratio of like devices and the gain law holds over process.
+The tap resistances follow the gain the core measured against VC at tt, spaced for about 0.8 dB a code, and now run from -6.8 dB at code 0 (VC - VS = 2.4 mV) to 20.0 dB at code 31 (518 mV). Code 0 sits on a first segment of 0.8 um, the shortest that passes Magic's check of the resistor's width, because the wider M1 raised code 0 more than code 31 and the fast corner needs code 0 at least 1 dB under 0 dB with the driver 25 mV high and 1.89 V (-1.13 dB). The tap tree is a binary tree of lvt transmission gates, one 2:1 selector a node. The string current comes from the constant-gm bias, I = 1/(K R^2), so K1 I R RL is a ratio of like devices and the gain law holds over process.
 
 With one sink at the end of the string, the bottom node would fall below what the sink needs at low codes (finding R10). The four group sinks sit at taps 15, 23, 27 and 31, and only the one below the selected tap is on, so the bottom stays above 0.44 V.
 
@@ -42,19 +44,19 @@ Each follower copies its half of the input onto the drain of M1 with the gain Af
 
 The `range` bench measures the largest differential input (Vppd of the driver ahead of its 50 ohm resistors, as the `thd` bench drives it) for -40 dBc THD at 2 MHz, on the whole circuit with every block extracted. It steps one tone through 11 levels 3 dB apart from 0.05 to 1.6 Vppd, then runs three levels inside the first 3 dB step that reaches -40 dBc and interpolates THD in dB. Each level is held for half a cycle to settle and one cycle that is measured, and the time step is capped at 8 ns. A 6 us tone at a fixed amplitude with a 2 ns step, at the inputs found at codes 0 and 31 (tt), gave -39.99 and -40.01 dBc. With the three corners side by side, one corner took 2 min 45 s on one thread, and up to 4 min on a machine busy with other runs. The bench therefore runs in CI, at every corner, with one reported row a code.
 
-The margins below come from the model fitted by `make model` at tt and the inputs from `signoff sim signoff/freqgain.toml range --corner tt,ss,ff` at commit 64293a4 (every block extracted).
+The margins below come from the model that the `model` bench fitted at tt, and the inputs from the `range` bench at tt, ss and ff, both in the sign-off run that the datasheet names (every block extracted).
 
 | Code | VC - VS (mV) | gds1/K1 (mV) | Af | VSN/Af (mV) | Input tt (Vppd) | Input ss (Vppd) | Input ff (Vppd) | Output tt (Vppd) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 3.8 | 14.7 | 0.96 | 194 | 0.121 | 0.105 | 0.187 | 0.056 |
-| 8 | 37 | 34 | 0.92 | 187 | 0.211 | 0.131 | 0.941 | 0.22 |
-| 16 | 89 | 87 | 0.86 | 182 | 0.455 | 0.625 | 0.437 | 1.00 |
-| 24 | 208 | 230 | 0.77 | 175 | 0.331 | 0.312 | 0.288 | 1.63 |
-| 31 | 520 | 568 | 0.67 | 161 | 0.173 | 0.193 | 0.132 | 1.69 |
+| 0 | 2.3 | 14.2 | 0.95 | 179 | 0.117 | 0.100 | 0.185 | 0.056 |
+| 8 | 36 | 35 | 0.91 | 172 | 0.247 | 0.141 | 0.866 | 0.27 |
+| 16 | 88 | 88 | 0.84 | 167 | 0.351 | 0.402 | 0.402 | 0.82 |
+| 24 | 206 | 230 | 0.74 | 160 | 0.316 | 0.294 | 0.282 | 1.60 |
+| 31 | 518 | 556 | 0.63 | 146 | 0.175 | 0.193 | 0.135 | 1.70 |
 
-At code 0 the margin is 14.7 mV at tt, 8.5 mV at ss and 30.8 mV at ff, and -40 dBc is reached at 30, 26 and 47 mV peak per side, 1.4 to 3 times the margin over Af, because M1 sits in moderate inversion and leaves the triode region gradually. The floor is 7 to 19 times further away than that margin. The input range grows with the code up to code 16. From code 24 up, the output reaches -40 dBc first, at 1.3 to 1.8 Vppd over the three corners, so the input range falls again as the gain rises. Note that THD need not rise steadily with the level. At ff, code 8 stays between -43.5 and -43.2 dBc from 0.57 to 0.87 Vppd, so its figure of 0.94 Vppd would drop to about 0.5 Vppd if THD on that plateau rose by 4 dB.
+At code 0 the margin is 14.2 mV at tt, 8.7 mV at ss and 29.2 mV at ff, and -40 dBc is reached at 29, 25 and 46 mV peak per side, 1.5 to 2.7 times the margin over Af, because M1 sits in moderate inversion and leaves the triode region gradually. The floor is about 12 times further away than that margin at tt. The input range grows with the code up to code 16. From code 24 up, the output reaches -40 dBc first, at 1.6 to 1.7 Vppd at tt, so the input range falls again as the gain rises. Note that THD need not rise steadily with the level. At ff, code 8 stays near -43 dBc over a wide span of levels, so its figure of 0.87 Vppd would drop to about half if THD on that plateau rose by a few decibels.
 
-The model's own largest input (`make model`, from the HD3 of the branch pair) lies within 11 % of the transistors at codes 0, 8 and 16 at tt and ss, and at codes 0 and 16 at ff. It is 2 to 4.7 times too high at code 31, and at code 24 from 1.0 times at ss to 1.9 times at ff, because it leaves out the loads and the output swing. At ff, code 8, it reads half the transistor figure, where the transistors stay on the plateau described above.
+The model's own largest input (`make model`, from the HD3 of the branch pair) lies within 8 % of the transistors at codes 0, 8 and 16 at tt and ss, and at codes 0 and 16 at ff. It is 1.9 to 4.2 times too high at code 31, and at code 24 from 1.0 times at ss to 1.8 times at ff, because it leaves out the loads and the output swing. At ff, code 8, it reads 1.2 times the transistor figure, where the transistors stay on the plateau described above.
 
 M1 could be split into three groups of gates, so that each of three ranges of codes drives VC onto its own share of M1's width while the gates of the rest sit at VSS. A low code would then get its gds1 from a narrower M1, with a margin gds1/K1 larger by the ratio of the widths, and the input range at code 0 could grow roughly with that ratio until VSN/Af or the output limits it. This needs a switch per group, a string retapped for each range and a gain law that stays monotonic across the range boundaries, and it is left for a later change.
 
@@ -62,7 +64,7 @@ M1 could be split into three groups of gates, so that each of three ranges of co
 
 PD high switches off fg_bias, fg_cmfb, fg_vcbuf and the string, drives VCP to VDD and opens the load replica, which would otherwise conduct whenever the input common mode stays up. VC is isolated from the string first, by a switch driven directly from PD, and keeps its value on 2.2 pF of MIM. At release, a timer made from a 1 uA copy of the bias and a 0.39 pF capacitor closes the hold switch about 0.75 us later, when the string already carries its current, so VC does not follow the bias ramp. The bias reaches 1 % of its final current in 0.3 us.
 
-The whole circuit is back within 0.1 dB of its gain 0.6 to 0.8 us after release at codes 0, 16 and 31 over the three corners (the `wake` bench, slowest at ss).
+The whole circuit is back within 0.1 dB of its gain 0.4 to 0.8 us after release at codes 0, 16 and 31 over the three corners (the `wake` bench, slowest at ss).
 
 Between two transmit bursts the time-gain code usually returns from 31 to 0 while PD is high. VC then keeps the old code's value on the hold capacitor, while the string, once its current is back, already sits at the new code. The gain therefore stays at the old code until the timer closes the hold switch (about 0.7 us after release at ss). VC then moves to its new value, slewed by fg_vcbuf through the string, and the output common mode settles behind the change of branch current. This takes 0.6 us at ff and 1.4 us at ss in the `wake_change` bench (codes 31 to 0 and 0 to 31, the slower one counted), against 2 us. The timer sets most of it, and it cannot close earlier, because the string must carry its current before VC is reconnected.
 
@@ -90,7 +92,7 @@ The `model` bench (`python3 -m freqgain.blocks bench`) fits every parameter at t
 | devices | M1, M2, the load and the resistors of fg_core, sizes read from its schematic | the channel laws of M1 (triode sweep) and M2, the load's current and conductance, RL and the sense resistor |
 | noise | the same devices at their code-31 working points | thermal factors, 1/f constants and 1/f exponents (1.2 for the lvt NMOS, 0.88 for the lvt PMOS) |
 
-The figure that the specification holds is the difference between the model's gain at code 31 and the transistor gain of the control run at the same corner. In the `make signoff` run named in doc/datasheet.md it is 0.066 dB at tt, 0.005 dB at ss and 0.117 dB at ff, and the model's VSN lies within 1 mV of the extracted core's at every code. Every code's gain lies within 0.4 dB of the `ac` bench at tt and within 0.75 dB at ff, where the model reads low at the lowest codes. The model's noise at code 31 is 8.26, 8.02 and 9.40 nV/rtHz at tt, ss and ff, against 8.36, 8.09 and 9.55 nV/rtHz from `.noise` on the whole circuit, so it misses only the smaller sources outside the branch (fg_cmfb, the bias and the string). Its HD3 at code 31 is -79 dBc at tt, while the `thd` bench gives -66 dBc on the transistors, because the model leaves out the output conductance of the loads and followers under the output swing. Its HD3 figures are therefore an estimate of the branch alone, and its largest input for -40 dBc holds only at the low codes (see Input range). `make model` prints the 32-code table of one corner, and `make datasheet` puts the tables beside the transistor figures.
+The figure that the specification holds is the difference between the model's gain at code 31 and the transistor gain of the control run at the same corner. In the sign-off run that the datasheet names it is 0.171 dB at tt, 0.091 dB at ss and 0.212 dB at ff. Every code's gain lies within 0.5 dB of the `ac` bench at tt. The model's noise at code 31 is 7.07, 6.92 and 7.91 nV/rtHz at tt, ss and ff, against 7.13, 6.98 and 8.01 nV/rtHz from `.noise` on the whole circuit, so it misses only the smaller sources outside the branch (fg_cmfb, the bias and the string). Its HD3 at code 31 is -77 dBc at tt, while the `thd` bench gives -66 dBc on the transistors, because the model leaves out the output conductance of the loads and followers under the output swing. Its HD3 figures are therefore an estimate of the branch alone, and its largest input for -40 dBc holds only at the low codes (see Input range). `make model` prints the 32-code table of one corner, and `make datasheet` puts the tables beside the transistor figures.
 
 ## Departures from the plan
 
@@ -98,7 +100,7 @@ The figure that the specification holds is the difference between the model's ga
 |---|---|---|
 | Error amplifier drives VCP over the whole branch-current range | Load replica sets VCP, fg_cmfb trims it | The range and the loop bandwidth cannot both be met by one linear loop into 1 pF outputs |
 | pfet_01v8 loads | pfet_01v8_lvt loads | The replica's follower needs VCP above about 0.5 V |
-| Follower W/L at least ten times M1 | fifteen times | Af of 0.66 at code 31 for 20 dB |
+| Follower W/L at least ten times M1 | twelve times | Af of 0.62 at code 31 with VSN near 90 mV, for 20 dB and the stretch bandwidth |
 | VC R0 below the top, code 0 at the edge of triode | VC above every tap, code 0 at 3.8 mV above VS | The measured gain law puts -7 dB there, which keeps code 0 under 0 dB at ff with the driver 25 mV high |
 | One string sink | Four group sinks | The string bottom left no headroom at low codes |
 | fg_cmfb budget 0.10 mA | 0.02 mA | The trim needs only a few microamps |
@@ -118,7 +120,7 @@ Each block is drawn by a short gdstk script of its own in layout/, which reads t
 
 | Block | Area (um2) | Wiring (fF) |
 |---|---|---|
-| fg_core | 10,528 | 727 |
+| fg_core | 10,260 | 727 |
 | fg_dac | 39,189 | 2,234 |
 | fg_vcbuf | 7,810 | 431 |
 | fg_cmfb | 10,860 | 437 |

@@ -36,6 +36,16 @@ Each entry is a failure met while the circuit was built, with its cause and the 
 
 **Output common mode 125 mV from VDD/2 under mismatch.** Over 10 mismatch samples at tt the worst code was 125 mV from VDD/2 in one sample, always at the low codes. M1R, a single 1.6/0.5 finger, has a threshold spread of several millivolts against M1, which is a large share of M1's overdrive near the edge of triode, and the 3 uA trim of fg_cmfb ran near its end. A trim with 36 kOhm alone brought the worst sample to 88 mV and 6 uA tails to 73 mV, which showed that the trim's own offset was left. Fix: M1R is a stack of two pairs of M1 fingers (one finger's current from four fingers' area), and the trim pair and its mirrors are 8/2 with 6 uA tails and 36 kOhm. The worst sample is now 43.8 mV, and the common-mode margin 55 degrees at ff (all blocks extracted).
 
+## Stretch rows
+
+The stretch rows ask for 8 nV/rtHz and 25 MHz at tt, where the channel gave 8.36 nV/rtHz and 22.8 MHz with every block extracted. Three attempts were made, each recorded below with the runs that judged it.
+
+**Attempt 1: M1 with twice the gate area.** M1 and M2 went to L = 0.7 um at the same W/L (M1 14.4/0.7, M2 201.6/0.7, the replicas alike) with RL 6.6 kOhm, which cut M1's 1/f noise by half. On schematics at tt (`signoff sim --schematic`) the noise fell to 7.33 nV/rtHz and the bandwidth was 26.3 MHz at 20.4 dB, with loads at L = 3 um 7.06 nV/rtHz and 25.7 MHz. Extraction had cost the old circuit 9 % of its bandwidth (25.2 MHz on schematics against 22.8 MHz extracted), mostly from about 80 fF of wiring on each output, so about 23.8 MHz was expected extracted. The longer follower adds drain capacitance at the output, and the branch current can rise only about 10 % within the 1.6 mW of the power row, so this route was left before drawing it.
+
+**Attempt 2: VSN lowered, loads at L = 3 um.** The branch transconductance is gds1 Af with gds1 near I/VSN, so for a given branch current a lower follower source voltage buys transconductance. XRR went from 10 to 8.7 kOhm (VSN from 108 to 91 mV at tt), M1 to 12/0.5 to keep the current, the loads to 120/3 for their noise, and RL to 5.7 kOhm. Extracted at tt this gave 20.0 dB, 27.2 MHz, 6.88 nV/rtHz and 1.525 mW. Two faults showed. The larger K1 raised code 0 by about 0.9 dB more than code 31, so with RL first at 5.9 kOhm the fast corner read -0.90 dB at code 0 with 1.89 V and the driver 25 mV high, less than 1 dB under the row's 0 dB. The first string segment was shortened from 2.07 to 0.8 um (code 0 from 3.8 to 2.4 mV above VS) and RL lowered, which gave -1.18 dB there. A 0.5 um segment had failed Magic's xhrpoly width check (P+ poly.1a). The sign-off run then failed `cmfb_phase_margin` with 44.98 degrees at ff, code 0 (55.2 degrees before). The longer loads put 50 % more gate capacitance on VCP and lowered the replica diode's gm, so the second pole of the common-mode loop came down.
+
+**Attempt 3: loads back at L = 2 um.** With the loads at 120/2 and RL 5.8 kOhm the common-mode loop keeps at least 56.8 degrees at ff, at the cost of about 0.25 nV/rtHz. In the sign-off run that the datasheet names, every row is met at every corner, and at tt the channel gives 19.98 dB, 27.4 MHz, 7.13 nV/rtHz and 1.53 mW, so both stretch rows are met. The gain rows keep 1.24 dB of margin at the top (19.24 dB at ss, 1.71 V, driver 25 mV low) and 1.13 dB at the bottom (-1.13 dB at ff, 1.89 V, driver 25 mV high).
+
 ## Bias
 
 **Zero-current state was a valid operating point.** The start-up of fg_bias only kicked the core through a capacitor during a supply ramp or at power-down release. In a DC operating point the kick node floated and the whole circuit failed to converge at code 0. Fix: a weak always-on pull-up (two pfet_01v8 of L = 20 µm in series, 0.2 µA) keeps the kick node high whenever the core is off.
