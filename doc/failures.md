@@ -44,7 +44,7 @@ The stretch rows ask for 8 nV/rtHz and 25 MHz at tt, where the channel gave 8.36
 
 **Attempt 2: VSN lowered, loads at L = 3 um.** The branch transconductance is gds1 Af with gds1 near I/VSN, so for a given branch current a lower follower source voltage buys transconductance. XRR went from 10 to 8.7 kOhm (VSN from 108 to 91 mV at tt), M1 to 12/0.5 to keep the current, the loads to 120/3 for their noise, and RL to 5.7 kOhm. Extracted at tt this gave 20.0 dB, 27.2 MHz, 6.88 nV/rtHz and 1.525 mW. Two faults showed. The larger K1 raised code 0 by about 0.9 dB more than code 31, so with RL first at 5.9 kOhm the fast corner read -0.90 dB at code 0 with 1.89 V and the driver 25 mV high, less than 1 dB under the row's 0 dB. The first string segment was shortened from 2.07 to 0.8 um (code 0 from 3.8 to 2.4 mV above VS) and RL lowered, which gave -1.18 dB there. A 0.5 um segment had failed Magic's xhrpoly width check (P+ poly.1a). The sign-off run then failed `cmfb_phase_margin` with 44.98 degrees at ff, code 0 (55.2 degrees before). The longer loads put 50 % more gate capacitance on VCP and lowered the replica diode's gm, so the second pole of the common-mode loop came down.
 
-**Attempt 3: loads back at L = 2 um.** With the loads at 120/2 and RL 5.8 kOhm the common-mode loop keeps at least 56.8 degrees at ff, at the cost of about 0.25 nV/rtHz. In the sign-off run that the datasheet names, every row is met at every corner, and at tt the channel gives 19.98 dB, 27.4 MHz, 7.13 nV/rtHz and 1.53 mW, so both stretch rows are met. The gain rows keep 1.24 dB of margin at the top (19.24 dB at ss, 1.71 V, driver 25 mV low) and 1.13 dB at the bottom (-1.13 dB at ff, 1.89 V, driver 25 mV high).
+**Attempt 3: loads back at L = 2 um.** With the loads at 120/2 and RL 5.8 kOhm the common-mode loop keeps at least 56.8 degrees at ff, at the cost of about 0.25 nV/rtHz. In the sign-off run that the datasheet names, every row is met at every corner, and at tt the channel gives 19.98 dB, 27.4 MHz, 7.13 nV/rtHz and 1.53 mW, so both stretch rows are met. The gain rows keep 1.24 dB of margin at the top (19.24 dB at ss, 1.71 V, driver 25 mV low) and 1.13 dB at the bottom (-1.13 dB at ff, 1.89 V, driver 25 mV high). Over the crossed cases (`make crossings`) the top margin is 1.21 dB, at ss with 85 C.
 
 ## Bias
 
