@@ -129,7 +129,7 @@ CI runs `.ci/run`, which installs what it uses, builds the sequencer (for co-sim
 | `make flow` | the stock OpenROAD flow on the sequencer for sky130hd, with slow and fast corners and a 5 % derate, in build/flow (about a minute on two cores); prints route_violations, setup_slack_ns and hold_slack_ns |
 | `make gds` | draws every block into build/gds with its script in layout/ |
 | `make layout` | `make gds`, then `signoff run` on each block's own configuration (DRC, LVS, extraction and the block's row) |
-| `make crossings` | the shortest bench of each block at the five crossed cases, outside CI, into doc/crossings.md (about 15 minutes on 8 cores) |
+| `make crossings` | the shortest bench of each block at the five crossed cases, outside CI, into doc/crossings.md (about 21 minutes on 8 cores) |
 | `make model CORNER=ss` | fits the model from block simulations at one corner through `signoff sim`, writes its 32-code gain and noise tables into build/model/CORNER and prints them, with its largest input for -40 dBc HD3 at codes 0, 8, 16, 24 and 31 |
 
 ## Interface
