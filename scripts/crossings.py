@@ -113,7 +113,7 @@ def run(job, configs):
         command.append("--schematic")
     print(f"crossings: {case['name']} {bench}: {' '.join(command)}", flush=True)
     start = time.monotonic()
-    process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, start_new_session=True)
+    process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     # Leave the time limit to signoff, which ends a run that takes longer than its bench allows
     output, _ = process.communicate()
     returncode = process.returncode

@@ -6,8 +6,8 @@ XMIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XMIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
 * triode devices
-XM1P SNP VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ gds1 2.7 mS at code 31 with VSN near 90 mV, L matches M2, 2 um fingers as M1R
-XM1N SNN VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ gds1 2.7 mS at code 31 with VSN near 90 mV, L matches M2, 2 um fingers as M1R
+XM1P SNP VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ gds1 3.4 mS at code 31 with VSN near 90 mV, L matches M2, 2 um fingers as M1R
+XM1N SNN VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ gds1 3.4 mS at code 31 with VSN near 90 mV, L matches M2, 2 um fingers as M1R
 
 * followers in isolated p-wells, body on source
 XM2P OUTN INP SNP SNP sky130_fd_pr__nfet_01v8_lvt w=144 l=0.5 nf=12 ad=20.88 as=24.36 pd=146.9 ps=171.4 $ gm/ID 19 at 0.3 mA for Af near 0.7
