@@ -10,7 +10,12 @@ Vinn inn_s 0 dc 0 ac -0.5
 Vpd pdin 0 0
 X1 vdd inp_s inn_s outp outn vcmi atb pdin codein0 codein1 codein2 codein3 codein4 enin0 enin1 enin2 enin3 fg_channel
 
+* Go straight to gmin stepping: from the node hints the plain Newton start fails at every code but
+* 31 and costs as long as the stepping that follows it.
+.option noopiter
+
 .control
+set num_threads=1
 save outp outn vdd
 
 * keep results in the const plot, which every analysis can reach
@@ -22,17 +27,38 @@ let code = 0
 set wr_singlescale
 set wr_vecnames
 
-* start every code from a fresh operating point, so that no earlier solution leads Newton astray
+* Set the code on the pins with alter, which keeps the parsed circuit, where alterparam and reset
+* would parse the whole netlist again for each code. With gmin stepping from the hints at every
+* code this gives the 32 gains and common-mode errors of a fresh start for each code, within the
+* solver's tolerance (0.006 dB and 0.05 mV at worst at tt, ss and ff).
+let vdd_pins = @vdd[dc]
 while code lt 32
-  alterparam code = $&code
-  reset
+  let pin0 = vdd_pins * (code - 2 * floor(code / 2))
+  let pin1 = vdd_pins * (floor(code / 2) - 2 * floor(code / 4))
+  let pin2 = vdd_pins * (floor(code / 4) - 2 * floor(code / 8))
+  let pin3 = vdd_pins * (floor(code / 8) - 2 * floor(code / 16))
+  let pin4 = vdd_pins * floor(code / 16)
+  alter vc0 dc = $&pin0
+  alter vc1 dc = $&pin1
+  alter vc2 dc = $&pin2
+  alter vc3 dc = $&pin3
+  alter vc4 dc = $&pin4
   op
   let cm_error = (v(outp) + v(outn) - v(vdd)) / 2
   let const.common[const.code] = cm_error
   echo "code $&code output common mode error $&cm_error V"
-  ac dec 20 1e5 1e9
+  * the whole response only where it is written or the bandwidth is read, one point elsewhere
+  if code eq 0 | code eq 16 | code eq 31
+    ac dec 20 1e5 1e9
+  else
+    ac lin 1 1e6 1e6
+  end
   let response = db(mag(v(outp) - v(outn)))
-  meas ac gain find response at=1e6
+  if length(response) gt 1
+    meas ac gain find response at=1e6
+  else
+    let gain = response
+  end
   let const.gains[const.code] = gain
   echo "code $&code gain $&gain dB"
   if code eq 0 | code eq 16 | code eq 31

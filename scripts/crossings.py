@@ -30,6 +30,7 @@ CASES = [
 # block, configuration, bench, schematic only
 BENCHES = [
     ("whole channel", "signoff/freqgain.toml", "ac", False),
+    ("whole channel", "signoff/freqgain.toml", "ac_edges", False),
     ("fg_dac", "signoff/freqgain.toml", "dac_block", False),
     ("fg_testmux", "signoff/freqgain.toml", "testmux_block", False),
     ("fg_vcbuf", "signoff/freqgain.toml", "vcbuf_stb", False),

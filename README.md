@@ -112,7 +112,7 @@ This passes the tests:
 
     make test
 
-CI runs `.ci/run`, which installs what it uses, builds the sequencer (for co-simulation, and synthesised onto sky130_fd_sc_hd for the transistor benches) and draws the six blocks, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The sign-off run includes the model at every corner and the sequencer's OpenROAD flow.
+CI runs `.ci/run`, which installs what it uses, builds the sequencer (for co-simulation, and synthesised onto sky130_fd_sc_hd for the transistor benches) and draws the six blocks, runs `make test`, then `signoff run` on every configuration in `signoff/` (the six drawn blocks side by side, each into its own log under build/ci, then the whole channel), and prints `signoff/pending`. The sign-off run includes the model at every corner and the sequencer's OpenROAD flow.
 
 ## Make targets
 
