@@ -19,7 +19,9 @@ export SYNTH_ARGS = -noabc
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(cell_libs)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(cell_libs)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.1
+# Repair hold to 0.3 ns rather than zero, so that logic added later keeps 0.2 ns after routing.
+# The routed parasitics take about 10 ps off the slack that the repair saw.
+export HOLD_SLACK_MARGIN = 0.3
 export SETUP_SLACK_MARGIN = 0.1
 
 # Floorplan

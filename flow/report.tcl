@@ -67,8 +67,12 @@ set hold_slack [worst_slack -min]
 foreach value [list $setup_slack $hold_slack] {
   if {![string is double -strict $value] || abs($value) > 1e6} { fail "no constrained path, slack '$value'" }
 }
+if {![string is double -strict $env(HOLD_SLACK_MARGIN)]} {
+  fail "HOLD_SLACK_MARGIN is '$env(HOLD_SLACK_MARGIN)', not a number"
+}
 set channel [open $env(FIGURES) w]
 puts $channel "route_violations = [expr {$drc_count + $antenna_count}]"
 puts $channel [format "setup_slack_ns = %.3f" $setup_slack]
 puts $channel [format "hold_slack_ns = %.3f" $hold_slack]
+puts $channel [format "hold_margin_ns = %.3f" $env(HOLD_SLACK_MARGIN)]
 close $channel

@@ -36,8 +36,8 @@ if ! orfs finish >"$work/flow.log" 2>&1; then
 fi
 echo "flow: ORFS finished in $((SECONDS - start)) s"
 
-# Pass the flow's paths to the report
-names=(RESULTS_DIR REPORTS_DIR LOG_DIR SLOW_LIB_FILES FAST_LIB_FILES RCX_RULES SEQUENCER_SDC)
+# Pass the flow's paths and hold margin to the report
+names=(RESULTS_DIR REPORTS_DIR LOG_DIR SLOW_LIB_FILES FAST_LIB_FILES RCX_RULES SEQUENCER_SDC HOLD_SLACK_MARGIN)
 paths=$(orfs -s "${names[@]/#/print-}")
 for name in "${names[@]}"; do
   value=$(sed -n "s/^$name: //p" <<<"$paths")
@@ -56,7 +56,7 @@ if ! openroad -no_init -no_splash -exit "$root/flow/report.tcl" >"$work/report.l
 fi
 
 # Print the figures
-for name in route_violations setup_slack_ns hold_slack_ns; do
+for name in route_violations setup_slack_ns hold_slack_ns hold_margin_ns; do
   grep -Eq "^$name = -?[0-9]+(\.[0-9]+)?$" "$FIGURES" || { echo "flow: no $name in the report" >&2; exit 1; }
 done
 cat "$FIGURES"

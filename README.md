@@ -126,7 +126,7 @@ CI runs `.ci/run`, which installs what it uses, builds the sequencer (for co-sim
 | `make signoff` | `signoff run` on every configuration, as CI runs it, noting the commit in each run folder |
 | `make datasheet` | doc/datasheet.md, its plots in doc/plots and the results and block tables of this page, from the last `make signoff` run and the model's tables in build/model |
 | `make testmode` | the Icarus bench of the sequencer, then `make flow` |
-| `make flow` | the stock OpenROAD flow on the sequencer for sky130hd, with slow and fast corners and a 5 % derate, in build/flow (about a minute on two cores); prints route_violations, setup_slack_ns and hold_slack_ns |
+| `make flow` | the stock OpenROAD flow on the sequencer for sky130hd, with slow and fast corners, a 5 % derate and hold repaired to a 0.3 ns margin, in build/flow (about two and a half minutes on two cores); prints route_violations, setup_slack_ns, hold_slack_ns and the margin used, hold_margin_ns |
 | `make gds` | draws every block into build/gds with its script in layout/ |
 | `make layout` | `make gds`, then `signoff run` on each block's own configuration (DRC, LVS, extraction and the block's row) |
 | `make crossings` | the shortest bench of each block at the five crossed cases, outside CI, into doc/crossings.md (about 21 minutes on 8 cores) |

@@ -106,6 +106,8 @@ The stretch rows ask for 8 nV/rtHz and 25 MHz at tt, where the channel gave 8.36
 
 **Low-power cells in the synthesised sequencer.** abc mapped part of the sequencer onto lpflow isolation cells, which have a second supply pin. Fix: scripts/sequencer_netlist.py keeps lpflow and probe cells out of the mapping.
 
+**Hold slack under the margin that the flow repaired to.** With HOLD_SLACK_MARGIN at 0.1 ns, the repair after the clock tree and after global routing found no hold violation, yet the routed sequencer with extracted parasitics had 0.09 ns at the fast corner (RST_N to the removal check of the reset flops). The repair judges estimated parasitics, and the routed wires took about 10 ps off. That met the specification's row but not the project's reserve of 0.2 ns for logic still to be added. Fix: HOLD_SLACK_MARGIN of 0.3 ns, which inserts 17 hold buffers after the clock tree and gives 0.306 ns (fast corner) with setup slack unchanged at 7.94 ns.
+
 ## Model
 
 **Square-law triode fit.** The first fit of M1 to K1((VGS - VT) VDS - VDS^2/2) missed the swept currents by up to 31 %, because the low codes hold M1 in moderate inversion. At code 0 the branch then had no solution at all, since the parabola turns down above VDS = VGS - VT and VSN sits at 0.186 V there (tt). Fix: one EKV law for M1 and M2, which reduces to the square law in strong inversion.
