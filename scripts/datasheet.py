@@ -3,6 +3,7 @@
 
 import argparse
 import hashlib
+import io
 import json
 import os
 import re
@@ -15,6 +16,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from PIL import Image
 
 from freqgain import measure, tables
 
@@ -33,8 +35,10 @@ THD_TONE_HZ = 2e6
 WAKE_RELEASE_S = 14e-6
 SIZE = (6, 3.6)
 DPI = 100
-LAYOUT_PIXELS = (1200, 420)
-BLOCK_SPACING_UM = 20.0
+LAYOUT_PIXELS_PER_UM = 6.0
+LAYOUT_WIDTH_MAX = 1200
+LAYOUT_MARGINS = (70, 20, 50, 45)
+LAYOUT_COLOURS = 64
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 # Rejection rows by figure, one a code; the greatest transfer is the worst
@@ -44,6 +48,11 @@ REJECTION = (
     ("Supply to output common mode", "supply_to_common_mode_code"),
 )
 REJECTION_CODES = (0, 31)
+
+# Gain rows by code: over corners, at the supply and common-mode edges, and over mismatch
+SPREAD_CORNER_ROWS = {0: "gain_min", 31: "gain_max"}
+SPREAD_EDGE_ROWS = {0: "gain_min_edges", 31: "gain_max_edges"}
+SPREAD_SIGMA_CODES = (0, 16, 31)
 
 # Sources of the command benches
 COMMAND_SOURCES = {"model": "model", "logic": "RTL in Icarus", "gates": "gates in Icarus", "flow": "OpenROAD flow"}
@@ -246,6 +255,77 @@ def rejection(run, config, values):
     return rows, run.source("rejection", netlists.pop())
 
 
+def gain_spread(run, config, values):
+    """Return the gain at codes 0 and 31 over corners and edges, its sigma over mismatch, and their netlist."""
+    specs = {spec["name"]: spec for spec in config.get("spec", [])}
+    spread = {"corners": {}, "edges": {}, "sigma": {}}
+    for code, name in SPREAD_CORNER_ROWS.items():
+        spread["corners"][code] = {corner: figure_value(values, name, corner) for corner in CORNERS}
+    for code, name in SPREAD_EDGE_ROWS.items():
+        found = [value["value"] for value in values if value["row"] == name]
+        if not found:
+            raise DataError(f"values.csv holds no value of {name}")
+        spread["edges"][code] = (min(found), max(found))
+
+    # Take each sigma with its sample count
+    samples = set()
+    names = list(SPREAD_CORNER_ROWS.values()) + list(SPREAD_EDGE_ROWS.values())
+    for code in SPREAD_SIGMA_CODES:
+        name = f"gain_spread_code{code}"
+        spec = specs.get(name)
+        if spec is None or spec.get("statistic") != "sigma" or not spec.get("samples"):
+            raise DataError(f"{CONFIG}: no [[spec]] {name} with statistic sigma and a sample count")
+        found = [value["value"] for value in values if value["row"] == name]
+        if len(found) != 1:
+            raise DataError(f"values.csv holds {len(found)} values of {name}, expected one")
+        spread["sigma"][code] = found[0]
+        samples.add(spec["samples"])
+        names.append(name)
+    if len(samples) != 1:
+        raise DataError(f"{CONFIG}: the gain_spread rows take {', '.join(map(str, sorted(samples)))} samples, expected one count")
+    spread["samples"] = samples.pop()
+
+    # Name the netlist, which must be one for every row used
+    sources = set()
+    for name in names:
+        bench = specs[name]["figure"].split(".")[0]
+        for netlist in {value["netlist"] for value in values if value["row"] == name}:
+            sources.add(run.source(bench, netlist))
+    if len(sources) != 1:
+        raise DataError(f"the gain rows come from {', '.join(sorted(sources))} netlists, expected one")
+    spread["source"] = sources.pop()
+    return spread
+
+
+def saturation_margins(model, codes=(0, 31)):
+    """Return VC - VS and M1's margin from the edge of saturation (gds1/K1), in mV, from one corner's model."""
+    k1 = model["figures"].get("k1_ma_v2")
+    if k1 is None or k1 <= 0:
+        raise DataError("the model's figures hold no positive k1_ma_v2; run make model")
+    return {code: (model["codes"][code]["vc_minus_vs_mv"], model["codes"][code]["gds1_us"] / k1) for code in codes}
+
+
+def gain_law_text(spread, margins, run, model_folder):
+    corners, edges, sigma = spread["corners"], spread["edges"], spread["sigma"]
+    netlist = "with all six analog blocks extracted" if spread["source"] == "extracted blocks" else f"({spread['source']})"
+    (drive_low, margin_low), (drive_high, margin_high) = margins[0], margins[31]
+    return (
+        "The gain follows M1's margin from the edge of saturation (gds1/K1 in the model), which is VC - VS plus a "
+        "residue set by the thresholds of M1 and M2 and by the follower source voltage that VCMI sets. The ratio of "
+        "like devices and resistors holds the gain over process and temperature only where VC - VS makes up most of "
+        f"that margin, which is near code 31 ({drive_high:.0f} of {margin_high:.0f} mV at tt). There the gain spans "
+        f"{min(corners[31].values()):.2f} to {max(corners[31].values()):.2f} dB over tt, ss and ff, and "
+        f"{edges[31][0]:.2f} to {edges[31][1]:.2f} dB with the supply and common-mode edges. At code 0 the margin is "
+        f"only {margin_low:.0f} mV, of which VC - VS is {drive_low:.1f} mV, so millivolts of threshold error or of "
+        "error in the replica that sets VCMI are a large share of it. Code 0 gives "
+        f"{corners[0]['ss']:.2f} dB at ss, {corners[0]['tt']:.2f} dB at tt and {corners[0]['ff']:.2f} dB at ff, and "
+        f"{edges[0][0]:.2f} to {edges[0][1]:.2f} dB with the edges. Over {spread['samples']} mismatch samples at tt, "
+        f"the standard deviation of the gain is {sigma[0]:.2f} dB at code 0, {sigma[16]:.2f} dB at code 16 and "
+        f"{sigma[31]:.2f} dB at code 31. The gains come from the sign-off {run.label}, {netlist}, and the margins "
+        f"from the model's tables in `{model_folder}`."
+    )
+
+
 def figure_value(values, name, corner="tt"):
     found = [value["value"] for value in values if value["row"] == name and value["where"] == corner]
     if len(found) != 1:
@@ -439,58 +519,86 @@ def plot_range(input_range, run, target):
     finish_plot(figure, axes, f"THD against input at tt, {input_range['plot_source']}", run, target)
 
 
-def plot_blocks(folder, target):
-    """Draw every block side by side at one scale, in the order of BLOCKS"""
+def render_layout(gds, name):
+    """Return a block's layout as an RGBA array, at most LAYOUT_WIDTH_MAX pixels wide, and its box in um"""
     try:
         from klayout import db, lay
     except ImportError:
         raise DataError("the klayout Python module is needed to draw the layouts") from None
+    if not gds.is_file():
+        raise DataError(f"{gds}: no such file; run make gds")
+    if not LAYER_PROPERTIES.is_file():
+        raise DataError(f"{LAYER_PROPERTIES}: no such file; the kit's layer properties are needed to draw the layouts")
     layout = db.Layout()
-    top = layout.create_cell("blocks")
-    x = 0.0
-    for name in BLOCKS:
-        gds = Path(folder) / f"{name}.gds"
-        if not gds.is_file():
-            raise DataError(f"{gds}: no such file; run make gds")
-        part = db.Layout()
-        part.read(str(gds))
-        cell = part.cell(name)
-        if cell is None:
-            raise DataError(f"{gds}: no cell {name}")
-        box = cell.dbbox()
-        target_cell = layout.create_cell(name)
-        target_cell.copy_tree(cell)
-        shift = db.DCplxTrans(1.0, 0, False, x - box.left, -box.bottom)
-        top.insert(db.DCellInstArray(target_cell.cell_index(), shift))
-        x += box.width() + BLOCK_SPACING_UM
-    merged = Path(target).with_suffix(".gds")
-    layout.write(str(merged))
+    layout.read(str(gds))
+    cell = layout.cell(name)
+    if cell is None:
+        raise DataError(f"{gds}: no cell {name}")
+    box = cell.dbbox()
+    scale = min(LAYOUT_PIXELS_PER_UM, LAYOUT_WIDTH_MAX / box.width())
+
     view = lay.LayoutView()
-    view.load_layout(str(merged), 0)
-    if LAYER_PROPERTIES.is_file():
-        view.load_layer_props(str(LAYER_PROPERTIES))
+    view.load_layout(str(gds), 0)
+    view.load_layer_props(str(LAYER_PROPERTIES))
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.zoom_fit()
-    view.save_image(str(target), *LAYOUT_PIXELS)
-    merged.unlink()
+    view.zoom_box(box)
+    pixels = view.get_pixels_with_options(round(box.width() * scale), round(box.height() * scale))
+    return plt.imread(io.BytesIO(pixels.to_png_data()), format="png"), box
+
+
+def plot_layout(gds, name, area, area_run, target):
+    image, box = render_layout(gds, name)
+    height, width = image.shape[:2]
+    left, right, bottom, top = LAYOUT_MARGINS
+    size = (width + left + right, height + bottom + top)
+    figure = plt.figure(figsize=(size[0] / DPI, size[1] / DPI), dpi=DPI)
+    axes = figure.add_axes([left / size[0], bottom / size[1], width / size[0], height / size[1]])
+    axes.imshow(image, extent=(0, box.width(), 0, box.height()), interpolation="none")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.set_title(f"{name}, {area:.0f} um2\n{gds}, area from {area_run.label}", fontsize=9)
+
+    # Save with a small palette, because a layout has few colours and a full-colour PNG is several times larger
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    plt.close(figure)
+    Image.open(buffer).convert("RGB").quantize(colors=LAYOUT_COLOURS).save(target, optimize=True)
     print(f"datasheet: wrote {target}")
+
+
+def block_report(folder, name):
+    report = Path(folder) / name / "report.json"
+    if not report.is_file():
+        raise DataError(f"{report}: no such file; run make layout or make signoff")
+    try:
+        return report, json.loads(report.read_text())
+    except json.JSONDecodeError as error:
+        raise DataError(f"{report}: not JSON ({error})") from None
+
+
+def block_figure(report, data, name):
+    figures = data.get("figures", {})
+    if name not in figures:
+        raise DataError(f"{report}: no figure {name}")
+    return figures[name]
+
+
+def block_areas(folder):
+    areas = {}
+    for name in BLOCKS:
+        report, data = block_report(folder, name)
+        areas[name] = block_figure(report, data, f"{name}.area_um2")
+    return areas
 
 
 def block_status(folder):
     """Rows of the README's block table, from each block's own sign-off run"""
     rows = []
     for name in BLOCKS:
-        report = Path(folder) / name / "report.json"
-        if not report.is_file():
-            raise DataError(f"{report}: no such file; run make layout or make signoff")
-        try:
-            data = json.loads(report.read_text())
-        except json.JSONDecodeError as error:
-            raise DataError(f"{report}: not JSON ({error})") from None
+        report, data = block_report(folder, name)
         checks = data.get("checks", {})
-        figures = data.get("figures", {})
         row = [name]
         for check in ("drc", "lvs", "pex"):
             items = [item for item in checks.get(check, {}).get("items", []) if item.get("name") == name]
@@ -498,9 +606,7 @@ def block_status(folder):
                 raise DataError(f"{report}: no {check} item for {name}")
             row.append(items[0]["status"])
         for figure in (f"{name}.area_um2", f"{name}.wiring_fF"):
-            if figure not in figures:
-                raise DataError(f"{report}: no figure {figure}")
-            row.append(f"{figures[figure]:.0f}")
+            row.append(f"{block_figure(report, data, figure):.0f}")
         verdict = data.get("verdict")
         if verdict is None:
             raise DataError(f"{report}: no verdict")
@@ -628,7 +734,7 @@ The rejection testbench drives an AC signal at 1 MHz onto both inputs at the dri
 
 
 def datasheet(result_run, bench_run, rows, values, data, input_range, models, model_folder, diagram, rejection_rows,
-              rejection_source):
+              rejection_source, spread, config_path):
     gain_min = figure_value(values, "gain_min")
     gain_max = figure_value(values, "gain_max")
     step = (gain_max - gain_min) / 31
@@ -637,6 +743,10 @@ def datasheet(result_run, bench_run, rows, values, data, input_range, models, mo
     noise_typical = figure_value(values, "noise")
     gain_rows, noise_rows = code_tables(models, data["gains"]["tt"])
     model_top = models["tt"]["codes"][31]
+    writer = "`make datasheet`"
+    if Path(config_path) != CONFIG:
+        writer = f"`scripts/datasheet.py --config {config_path}`, which reads the run's rows as {config_path} defines them"
+    gain_law = gain_law_text(spread, saturation_margins(models["tt"]), result_run, model_folder)
     result_table = markdown_table(
         ["Parameter", "Min", "Typ (tt)", "Max", "Limit", "Unit", "Over", "Netlist", "Status"],
         [[row["about"], row["least"], row["typical"], row["greatest"], row["limit"], row["unit"], row["over"],
@@ -649,9 +759,9 @@ def datasheet(result_run, bench_run, rows, values, data, input_range, models, mo
         ("thd_spectrum_tt.png", "Output spectrum", f"Output spectrum of the THD transient at code 31 and 0.5 Vppd, tt ({data['sources']['thd']}, {bench_name})."),
         ("thd_vs_input_tt.png", "THD against input", f"THD at 2 MHz against the differential input at codes 0, 16 and 31, tt, from the levels that the range bench leaves in its run folder (range.csv, {input_range['plot_source']}, {bench_name}). Circles mark the largest input for -40 dBc."),
         ("wake_tt.png", "Wake-up", f"Differential output around the power-down release at codes 0, 16 and 31, tt ({data['sources']['wake']}, {bench_name})."),
-        ("blocks_layout.png", "Layout of the six blocks", "The six analog blocks at one scale, from the left fg_core, fg_dac, fg_vcbuf, fg_cmfb, fg_bias and fg_testmux, as drawn by their scripts in layout/ (build/gds). Every whole-circuit bench simulates their extracted netlists."),
     ]
     figures = "\n\n".join(f"![{title}](plots/{name})\n\n{caption}" for name, title, caption in plots)
+    layouts = "\n\n".join(f"![Layout of {name}](plots/layout_{name}.png)" for name in BLOCKS)
 
     return f"""# freqgain datasheet
 
@@ -663,7 +773,9 @@ The amplifier is built on the triode transconductor of "A 0.35um-CMOS low noise 
 
 The follower sets the drain voltage of M1, so the branch transconductance is the channel conductance of M1 (gds1, proportional to VC - VS) times the follower gain Af = gm2 / (gm2 + gds1). The gain is therefore close to K1 (VC - VS) RL times Af, the gain law of the reference with the follower gain added. The two halves are independent, and each output has a res_high_po load RL to the midpoint VMID, in parallel with a PMOS current source that carries the branch current. A replica of one branch sets that current at every code, and fg_cmfb trims the output common mode to VDD/2.
 
-VC comes from a 5-bit resistor-string DAC (fg_dac). The string carries a current from the constant-gm bias (fg_bias), and a two-stage Miller amplifier (fg_vcbuf) drives its top so that the tap selected by the code sits at the input common mode VS. VC is a string node above every tap, so VC - VS is the string current times the resistance between VC and the selected tap, and no switch carries DC current. The string current follows the bias, so the gain is a ratio of like devices and like resistors and holds over process and temperature.
+VC comes from a 5-bit resistor-string DAC (fg_dac). The string carries a current from the constant-gm bias (fg_bias), and a two-stage Miller amplifier (fg_vcbuf) drives its top so that the tap selected by the code sits at the input common mode VS. VC is a string node above every tap, so VC - VS is the string current times the resistance between VC and the selected tap, and no switch carries DC current. The string current follows the bias, so K1 (VC - VS) RL is a ratio of like devices and like resistors.
+
+{gain_law}
 
 The driving stage must set its output common mode to VCMI, which a replica of the follower provides, so the follower sources sit about 0.1 V above VSS at every corner. The gain depends on this common mode, most at the low codes, which is why the driver must stay within 25 mV of VCMI.
 
@@ -735,11 +847,17 @@ At 20 MHz the wake wait lasts 3.2 us and each step 0.8 us. RST_N low clears the 
 
 {figures}
 
+### Layout
+
+Each analog block is shown at its own scale, as drawn by its script in layout/ (build/gds). The title gives the cell name and the area from the block's own sign-off run. Every whole-circuit bench simulates the extracted netlists of these blocks. What each block matches, and how, is described in "freqgain design", section Layout.
+
+{layouts}
+
 ## Runs
 
 {markdown_table(["Folder", "Commit", "Used for"], run_rows(result_run, bench_run, model_folder))}
 
-This datasheet is written by `make datasheet`.
+This datasheet is written by {writer}.
 """
 
 
@@ -767,6 +885,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/freqgain", help="folder of a whole signoff run, for the results")
     parser.add_argument("--bench-run", help="folder of a signoff run of ac, noise, thd and wake, for the plots (default: --run)")
+    parser.add_argument("--config", default=str(CONFIG), help="configuration whose rows the run judged (default: the present one)")
     parser.add_argument("--model", default="build/model", help="folder of the model's tables")
     parser.add_argument("--gds", default="build/gds", help="folder of the blocks' layouts")
     parser.add_argument("--blocks", default="build/signoff", help="folder of the blocks' own sign-off runs")
@@ -787,11 +906,12 @@ def main():
             print(f"datasheet: note, inputs changed since {run.folder}: {', '.join(changed)}")
     problems = []
     rows = values = data = diagram = None
-    rejection_rows = rejection_source = None
+    rejection_rows = rejection_source = spread = None
     try:
-        config = load_config(CONFIG)
+        config = load_config(Path(args.config))
         rows, values = results(result_run, config)
         rejection_rows, rejection_source = rejection(result_run, config, values)
+        spread = gain_spread(result_run, config, values)
     except (DataError, tables.TableError) as error:
         problems.append(str(error))
     try:
@@ -808,9 +928,10 @@ def main():
         diagram = block_diagram(readme.read_text())
     except (DataError, OSError) as error:
         problems.append(str(error))
-    blocks = None
+    blocks = areas = None
     try:
         blocks = block_status(args.blocks)
+        areas = block_areas(args.blocks)
     except DataError as error:
         problems.append(str(error))
     noise_model = None
@@ -832,7 +953,9 @@ def main():
     plot_wake(data, bench_run, plots / "wake_tt.png")
     plot_range(input_range, bench_run, plots / "thd_vs_input_tt.png")
     try:
-        plot_blocks(Path(args.gds), plots / "blocks_layout.png")
+        for name in BLOCKS:
+            plot_layout(Path(args.gds) / f"{name}.gds", name, areas[name], Run(Path(args.blocks) / name),
+                        plots / f"layout_{name}.png")
     except DataError as error:
         fail([str(error)])
 
@@ -842,7 +965,7 @@ def main():
         fail(problems)
     try:
         text = datasheet(result_run, bench_run, rows, values, data, input_range, models, model_folder, diagram,
-                         rejection_rows, rejection_source)
+                         rejection_rows, rejection_source, spread, args.config)
         (doc / "datasheet.md").write_text(text)
         print(f"datasheet: wrote {doc / 'datasheet.md'}")
         update_readme(readme, result_run, blocks)

@@ -1,6 +1,7 @@
-"""Datasheet rejection table tests"""
+"""Datasheet reader tests"""
 
 import importlib.util
+import json
 from pathlib import Path
 
 import pytest
@@ -23,13 +24,14 @@ def load_datasheet():
 datasheet = load_datasheet()
 
 
-def write_run(folder, extracted=BLOCKS):
-    """Write a run folder whose rejection runs simulated the given extracted blocks."""
-    for where in ["tt", "ss", "ff"] + [f"tt_sample_{index}" for index in range(1, 11)]:
-        place = folder / "spec" / "rejection" / where
-        place.mkdir(parents=True)
-        lines = [f"* {name}, extracted by Magic" for name in extracted] + [".subckt fg_analog VDD VSS"]
-        (place / "cells.spice").write_text("\n".join(lines) + "\n")
+def write_run(folder, extracted=BLOCKS, benches=("rejection",)):
+    """Write a run folder whose bench runs simulated the given extracted blocks."""
+    for bench in benches:
+        for where in ["tt", "ss", "ff"] + [f"tt_sample_{index}" for index in range(1, 11)]:
+            place = folder / "spec" / bench / where
+            place.mkdir(parents=True)
+            lines = [f"* {name}, extracted by Magic" for name in extracted] + [".subckt fg_analog VDD VSS"]
+            (place / "cells.spice").write_text("\n".join(lines) + "\n")
     return datasheet.Run(folder)
 
 
@@ -118,3 +120,119 @@ def test_rejection_missing_bench_run(tmp_path, config):
     run = datasheet.Run(tmp_path)
     with pytest.raises(datasheet.DataError, match="no run with a cells.spice"):
         datasheet.rejection(run, config, write_values())
+
+
+# Gain spread over corners, edges and mismatch
+
+SPREAD_BENCHES = ("ac", "ac_edges", "offset")
+EDGES = [f"vdd={vdd} cm_offset={offset}" for vdd in (1.71, 1.89) for offset in (-0.025, 0.025)]
+
+
+def spread_values():
+    values = []
+    for row, gains in [("gain_min", (-6.75, -10.0, -2.69)), ("gain_max", (19.98, 19.8, 19.87))]:
+        values += [{"row": row, "where": corner, "value": gain, "unit": "dB", "netlist": "schematic"}
+                   for corner, gain in zip(("tt", "ss", "ff"), gains)]
+    for row, base in [("gain_min_edges", -8.0), ("gain_max_edges", 19.5)]:
+        values += [{"row": row, "where": f"{corner} {edge}", "value": base + index * 0.5 - corner_index * 2,
+                    "unit": "dB", "netlist": "schematic"}
+                   for corner_index, corner in enumerate(("tt", "ss", "ff")) for index, edge in enumerate(EDGES)]
+    for code, sigma in [(0, 0.73), (16, 0.48), (31, 0.23)]:
+        values.append({"row": f"gain_spread_code{code}", "where": "tt, sigma of 10 samples", "value": sigma,
+                       "unit": "dB", "netlist": "schematic"})
+    return values
+
+
+def model_corner():
+    codes = [{"code": code, "vc_minus_vs_mv": 2.5 + 16.7 * code, "gds1_us": 80.0 + 100.0 * code} for code in range(32)]
+    return {"codes": codes, "figures": {"k1_ma_v2": 5.0}}
+
+
+def test_gain_spread_known_answer(tmp_path, config):
+    run = write_run(tmp_path, benches=SPREAD_BENCHES)
+    spread = datasheet.gain_spread(run, config, spread_values())
+    print(spread)
+    assert spread["corners"][0] == {"tt": -6.75, "ss": -10.0, "ff": -2.69}
+    assert spread["corners"][31] == {"tt": 19.98, "ss": 19.8, "ff": 19.87}
+    assert spread["edges"][0] == (-12.0, -6.5)
+    assert spread["edges"][31] == (15.5, 21.0)
+    assert spread["sigma"] == {0: 0.73, 16: 0.48, 31: 0.23}
+    assert spread["samples"] == 10
+    assert spread["source"] == "extracted blocks"
+
+
+def test_gain_spread_missing_sigma(tmp_path, config):
+    run = write_run(tmp_path, benches=SPREAD_BENCHES)
+    values = [value for value in spread_values() if value["row"] != "gain_spread_code16"]
+    with pytest.raises(datasheet.DataError, match="0 values of gain_spread_code16, expected one"):
+        datasheet.gain_spread(run, config, values)
+
+
+def test_gain_spread_missing_corner(tmp_path, config):
+    run = write_run(tmp_path, benches=SPREAD_BENCHES)
+    values = [value for value in spread_values() if not (value["row"] == "gain_min" and value["where"] == "ss")]
+    with pytest.raises(datasheet.DataError, match="0 values of gain_min at ss"):
+        datasheet.gain_spread(run, config, values)
+
+
+def test_gain_spread_mixed_netlists(tmp_path, config):
+    run = write_run(tmp_path, benches=("ac", "ac_edges"))
+    write_run(tmp_path / "other", extracted=("fg_core",), benches=("offset",))
+    (tmp_path / "other" / "spec" / "offset").rename(tmp_path / "spec" / "offset")
+    with pytest.raises(datasheet.DataError, match="extracted blocks, extracted core netlists"):
+        datasheet.gain_spread(run, config, spread_values())
+
+
+def test_saturation_margins():
+    margins = datasheet.saturation_margins(model_corner())
+    assert margins[0] == pytest.approx((2.5, 16.0))
+    assert margins[31] == pytest.approx((520.2, 636.0))
+
+
+def test_saturation_margins_need_k1():
+    model = model_corner()
+    del model["figures"]["k1_ma_v2"]
+    with pytest.raises(datasheet.DataError, match="no positive k1_ma_v2"):
+        datasheet.saturation_margins(model)
+
+
+def test_gain_law_text(tmp_path, config):
+    run = write_run(tmp_path, benches=SPREAD_BENCHES)
+    spread = datasheet.gain_spread(run, config, spread_values())
+    text = datasheet.gain_law_text(spread, datasheet.saturation_margins(model_corner()), run, Path("build/model"))
+    print(text)
+    assert "near code 31 (520 of 636 mV at tt)" in text
+    assert "19.80 to 19.98 dB over tt, ss and ff" in text
+    assert "only 16 mV, of which VC - VS is 2.5 mV" in text
+    assert "-10.00 dB at ss, -6.75 dB at tt and -2.69 dB at ff" in text
+    assert "-12.00 to -6.50 dB with the edges" in text
+    assert "Over 10 mismatch samples at tt" in text
+    assert "0.73 dB at code 0, 0.48 dB at code 16 and 0.23 dB at code 31" in text
+    assert f"run {tmp_path}, with all six analog blocks extracted" in text
+
+
+# Block areas from their own runs
+
+def write_block_reports(folder, drop=None):
+    for index, name in enumerate(BLOCKS):
+        figures = {f"{name}.area_um2": 1000.0 * (index + 1), f"{name}.wiring_fF": 100.0}
+        figures.pop(drop, None)
+        (folder / name).mkdir(parents=True)
+        (folder / name / "report.json").write_text(json.dumps({"verdict": "PASS", "figures": figures}))
+
+
+def test_block_areas(tmp_path):
+    write_block_reports(tmp_path)
+    areas = datasheet.block_areas(tmp_path)
+    assert areas == {name: 1000.0 * (index + 1) for index, name in enumerate(BLOCKS)}
+
+
+def test_block_areas_missing_figure(tmp_path):
+    write_block_reports(tmp_path, drop="fg_dac.area_um2")
+    with pytest.raises(datasheet.DataError, match="no figure fg_dac.area_um2"):
+        datasheet.block_areas(tmp_path)
+
+
+def test_block_areas_missing_report(tmp_path):
+    with pytest.raises(datasheet.DataError, match="report.json: no such file"):
+        datasheet.block_areas(tmp_path)

@@ -98,7 +98,12 @@ The [datasheet](doc/datasheet.md) gives these results with their minimum, typica
 ![Output spectrum at tt](doc/plots/thd_spectrum_tt.png)
 ![Wake-up at tt](doc/plots/wake_tt.png)
 ![THD against input amplitude at tt](doc/plots/thd_vs_input_tt.png)
-![Layout of the six blocks, from the left fg_core, fg_dac, fg_vcbuf, fg_cmfb, fg_bias and fg_testmux](doc/plots/blocks_layout.png)
+![Layout of fg_core](doc/plots/layout_fg_core.png)
+![Layout of fg_dac](doc/plots/layout_fg_dac.png)
+![Layout of fg_vcbuf](doc/plots/layout_fg_vcbuf.png)
+![Layout of fg_cmfb](doc/plots/layout_fg_cmfb.png)
+![Layout of fg_bias](doc/plots/layout_fg_bias.png)
+![Layout of fg_testmux](doc/plots/layout_fg_testmux.png)
 
 ## Setting up and running
 

@@ -8,7 +8,9 @@ The amplifier is built on the triode transconductor of "A 0.35um-CMOS low noise 
 
 The follower sets the drain voltage of M1, so the branch transconductance is the channel conductance of M1 (gds1, proportional to VC - VS) times the follower gain Af = gm2 / (gm2 + gds1). The gain is therefore close to K1 (VC - VS) RL times Af, the gain law of the reference with the follower gain added. The two halves are independent, and each output has a res_high_po load RL to the midpoint VMID, in parallel with a PMOS current source that carries the branch current. A replica of one branch sets that current at every code, and fg_cmfb trims the output common mode to VDD/2.
 
-VC comes from a 5-bit resistor-string DAC (fg_dac). The string carries a current from the constant-gm bias (fg_bias), and a two-stage Miller amplifier (fg_vcbuf) drives its top so that the tap selected by the code sits at the input common mode VS. VC is a string node above every tap, so VC - VS is the string current times the resistance between VC and the selected tap, and no switch carries DC current. The string current follows the bias, so the gain is a ratio of like devices and like resistors and holds over process and temperature.
+VC comes from a 5-bit resistor-string DAC (fg_dac). The string carries a current from the constant-gm bias (fg_bias), and a two-stage Miller amplifier (fg_vcbuf) drives its top so that the tap selected by the code sits at the input common mode VS. VC is a string node above every tap, so VC - VS is the string current times the resistance between VC and the selected tap, and no switch carries DC current. The string current follows the bias, so K1 (VC - VS) RL is a ratio of like devices and like resistors.
+
+The gain follows M1's margin from the edge of saturation (gds1/K1 in the model), which is VC - VS plus a residue set by the thresholds of M1 and M2 and by the follower source voltage that VCMI sets. The ratio of like devices and resistors holds the gain over process and temperature only where VC - VS makes up most of that margin, which is near code 31 (518 of 556 mV at tt). There the gain spans 19.80 to 19.98 dB over tt, ss and ff, and 19.24 to 20.49 dB with the supply and common-mode edges. At code 0 the margin is only 14 mV, of which VC - VS is 2.3 mV, so millivolts of threshold error or of error in the replica that sets VCMI are a large share of it. Code 0 gives -10.00 dB at ss, -6.75 dB at tt and -2.69 dB at ff, and -13.67 to -1.13 dB with the edges. Over 10 mismatch samples at tt, the standard deviation of the gain is 0.73 dB at code 0, 0.48 dB at code 16 and 0.23 dB at code 31. The gains come from the sign-off run build/signoff/freqgain, commit a96d223-dirty, with all six analog blocks extracted, and the margins from the model's tables in `build/model`.
 
 The driving stage must set its output common mode to VCMI, which a replica of the follower provides, so the follower sources sit about 0.1 V above VSS at every corner. The gain depends on this common mode, most at the low codes, which is why the driver must stay within 25 mV of VCMI.
 
@@ -282,9 +284,21 @@ THD at 2 MHz against the differential input at codes 0, 16 and 31, tt, from the 
 
 Differential output around the power-down release at codes 0, 16 and 31, tt (extracted blocks, run build/signoff/freqgain, commit a96d223-dirty).
 
-![Layout of the six blocks](plots/blocks_layout.png)
+### Layout
 
-The six analog blocks at one scale, from the left fg_core, fg_dac, fg_vcbuf, fg_cmfb, fg_bias and fg_testmux, as drawn by their scripts in layout/ (build/gds). Every whole-circuit bench simulates their extracted netlists.
+Each analog block is shown at its own scale, as drawn by its script in layout/ (build/gds). The title gives the cell name and the area from the block's own sign-off run. Every whole-circuit bench simulates the extracted netlists of these blocks. What each block matches, and how, is described in "freqgain design", section Layout.
+
+![Layout of fg_core](plots/layout_fg_core.png)
+
+![Layout of fg_dac](plots/layout_fg_dac.png)
+
+![Layout of fg_vcbuf](plots/layout_fg_vcbuf.png)
+
+![Layout of fg_cmfb](plots/layout_fg_cmfb.png)
+
+![Layout of fg_bias](plots/layout_fg_bias.png)
+
+![Layout of fg_testmux](plots/layout_fg_testmux.png)
 
 ## Runs
 
@@ -293,4 +307,4 @@ The six analog blocks at one scale, from the left fg_core, fg_dac, fg_vcbuf, fg_
 | `build/signoff/freqgain` | a96d223-dirty | results table, plots and transistor gain per code |
 | `build/model` | model bench at tt, run folder build/signoff/freqgain/spec/model/tt | model tables and the model's noise curve |
 
-This datasheet is written by `make datasheet`.
+This datasheet is written by `scripts/datasheet.py --config build/freqgain.a96d223.toml`, which reads the run's rows as build/freqgain.a96d223.toml defines them.
