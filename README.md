@@ -98,7 +98,12 @@ The [datasheet](doc/datasheet.md) gives these results with their minimum, typica
 ![Output spectrum at tt](doc/plots/thd_spectrum_tt.png)
 ![Wake-up at tt](doc/plots/wake_tt.png)
 ![THD against input amplitude at tt](doc/plots/thd_vs_input_tt.png)
-![Layout of the six blocks, from the left fg_core, fg_dac, fg_vcbuf, fg_cmfb, fg_bias and fg_testmux](doc/plots/blocks_layout.png)
+![Layout of fg_core](doc/plots/layout_fg_core.png)
+![Layout of fg_dac](doc/plots/layout_fg_dac.png)
+![Layout of fg_vcbuf](doc/plots/layout_fg_vcbuf.png)
+![Layout of fg_cmfb](doc/plots/layout_fg_cmfb.png)
+![Layout of fg_bias](doc/plots/layout_fg_bias.png)
+![Layout of fg_testmux](doc/plots/layout_fg_testmux.png)
 
 ## Setting up and running
 
@@ -126,7 +131,7 @@ CI runs `.ci/run`, which installs what it uses, builds the sequencer (for co-sim
 | `make signoff` | `signoff run` on every configuration, as CI runs it, noting the commit in each run folder |
 | `make datasheet` | doc/datasheet.md, its plots in doc/plots and the results and block tables of this page, from the last `make signoff` run and the model's tables in build/model |
 | `make testmode` | the Icarus bench of the sequencer, then `make flow` |
-| `make flow` | the stock OpenROAD flow on the sequencer for sky130hd, with slow and fast corners and a 5 % derate, in build/flow (about a minute on two cores); prints route_violations, setup_slack_ns and hold_slack_ns |
+| `make flow` | the stock OpenROAD flow on the sequencer for sky130hd, with slow and fast corners, a 5 % derate and hold repaired to a 0.3 ns margin, in build/flow (about two and a half minutes on two cores); prints route_violations, setup_slack_ns, hold_slack_ns and the margin used, hold_margin_ns |
 | `make gds` | draws every block into build/gds with its script in layout/ |
 | `make layout` | `make gds`, then `signoff run` on each block's own configuration (DRC, LVS, extraction and the block's row) |
 | `make crossings` | the shortest bench of each block at the five crossed cases, outside CI, into doc/crossings.md (about 21 minutes on 8 cores) |
