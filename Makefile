@@ -12,7 +12,7 @@ AT := $(if $(TEMP),--at temp=$(TEMP))
 unexport PYTHON CONFIG CORNER TEMP AT
 MAKEOVERRIDES :=
 
-.PHONY: all rtl gds gmid sim test logic gates signoff layout model testmode flow datasheet crossings pending clean
+.PHONY: all rtl gds gmid sim test logic gates signoff layout model spread testmode flow datasheet crossings pending clean
 
 all: rtl gds
 
@@ -94,6 +94,10 @@ layout: gds
 model: gds
 	signoff sim $(CONFIG) model --corner $(CORNER) $(AT) --out build/signoff/model.$(CORNER)
 	$(PYTHON) -m freqgain.model show build/model/$(CORNER)
+
+# Gain spread over mismatch from each device's sensitivity, on the schematics at one corner
+spread: rtl
+	signoff sim $(CONFIG) spread --corner $(CORNER) $(AT) --schematic -j 1 --out build/signoff/spread.$(CORNER)
 
 # Sequencer through the stock OpenROAD flow, slow and fast corners
 flow:

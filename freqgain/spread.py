@@ -12,7 +12,7 @@ from freqgain.model import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["fg_core", "fg_cmfb", "fg_dac", "fg_vcbuf", "fg_bias"]
-CODES = [31, 16, 0]
+CODES = [31, 0]
 RESULTS = "spread.csv"
 FETS = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8",
         "sky130_fd_pr__pfet_01v8_lvt"]

@@ -40,14 +40,14 @@ The crossed cases of the specification are in doc/crossings.md.
 |---|---|---|---|---|---|---|---|
 | Maximum gain at 1 MHz (code 31) | at least 18 | 19.797 | dB | ss | 19.797 | 19.978 | met on the schematic |
 | Minimum gain at 1 MHz (code 0) | at most 0 | -2.6876 | dB | ff | -9.9966 | -2.6876 | met on the schematic |
-| Smallest rise in gain from one code to the next, over all 32 codes (two codes on one tap fail) | at least 0.01 | 0.58135 | dB | ff | 0.58135 | 0.75152 | met on the schematic |
+| Smallest rise in gain from one code to the next, over all 32 codes (two codes on one tap fail) | at least 0.01 | 0.58135 | dB | ff | 0.58135 | 0.75161 | met on the schematic |
 | -3 dB bandwidth at maximum gain | at least 15 | 24.364 | MHz | ss | 24.364 | 31.682 | met on the schematic |
 | -3 dB bandwidth at maximum gain, stretch target at typical | at least 25 | 27.358 | MHz | tt | 27.358 | 27.358 | met on the schematic (stretch) |
 | Input-referred noise at 1 MHz and maximum gain, from .noise | at most 12 | 8.0116 | nV/rtHz | ff | 6.9796 | 8.0116 | met on the schematic |
 | Input-referred noise at 1 MHz and maximum gain, stretch target at typical | at most 8 | 7.1342 | nV/rtHz | tt | 7.1342 | 7.1342 | met on the schematic (stretch) |
 | THD at 0.5 Vppd output, 2 MHz, maximum gain | at most -40 | -59.093 | dBc | ff | -67.316 | -59.093 | met on the schematic |
 | THD at 0.5 Vppd output, 2 MHz, maximum gain, every mismatch sample at typical | at most -40 | -65.304 | dBc | tt sample 3 | -66.64 | -65.304 | met on the schematic |
-| Untrimmed differential output offset at maximum gain, standard deviation over mismatch (reported) | no limit | 8.9951 | mV | tt, sigma of 10 samples | 8.9951 | 8.9951 | measured on the schematic (stretch) |
+| Untrimmed differential output offset at maximum gain, standard deviation over mismatch (reported) | no limit | 8.9944 | mV | tt, sigma of 10 samples | 8.9944 | 8.9944 | measured on the schematic (stretch) |
 | From power-down release to within 0.1 dB of final gain, at codes 0, 16 and 31 | at most 2 | 0.8 | us | ss | 0.4 | 0.8 | met on the schematic |
 | Supply power at maximum gain, from a transient | at most 1.6 | 1.5259 | mW | tt | 1.5259 | 1.5259 | met on the schematic |
 | Supply current in power-down at 85 C | at most 5 | 0.14684 | uA | ff temp=85 | 0.0053696 | 0.14684 | met on the schematic |
@@ -61,13 +61,13 @@ The crossed cases of the specification are in doc/crossings.md.
 | Self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Setup slack at slow and fast corners, 5% derate | at least 0 | 7.947 | ns | tt | 7.947 | 7.947 | met |
-| Hold slack at slow and fast corners, 5% derate | at least 0 | 0.09 | ns | tt | 0.09 | 0.09 | met |
+| Setup slack at slow and fast corners, 5% derate | at least 0 | 7.939 | ns | tt | 7.939 | 7.939 | met |
+| Hold slack at slow and fast corners, 5% derate | at least 0 | 0.306 | ns | tt | 0.306 | 0.306 | met |
 | Largest distance of the output common mode from VDD/2 over the 32 codes | at most 100 | 20.196 | mV | ff | 10.041 | 20.196 | met on the schematic |
 | Largest distance of the output common mode from VDD/2 over the 32 codes, every mismatch sample at typical | at most 100 | 53.889 | mV | tt sample 5 | 7.7085 | 53.889 | met on the schematic |
-| Gain at code 0 and 1 MHz, standard deviation over mismatch (reported) | no limit | 0.72781 | dB | tt, sigma of 10 samples | 0.72781 | 0.72781 | measured on the schematic (stretch) |
-| Gain at code 16 and 1 MHz, standard deviation over mismatch (reported) | no limit | 0.47526 | dB | tt, sigma of 10 samples | 0.47526 | 0.47526 | measured on the schematic (stretch) |
-| Gain at code 31 and 1 MHz, standard deviation over mismatch (reported) | no limit | 0.23449 | dB | tt, sigma of 10 samples | 0.23449 | 0.23449 | measured on the schematic (stretch) |
+| Gain at code 0 and 1 MHz, standard deviation over mismatch (reported) | no limit | 0.72797 | dB | tt, sigma of 10 samples | 0.72797 | 0.72797 | measured on the schematic (stretch) |
+| Gain at code 16 and 1 MHz, standard deviation over mismatch (reported) | no limit | 0.47528 | dB | tt, sigma of 10 samples | 0.47528 | 0.47528 | measured on the schematic (stretch) |
+| Gain at code 31 and 1 MHz, standard deviation over mismatch (reported) | no limit | 0.23451 | dB | tt, sigma of 10 samples | 0.23451 | 0.23451 | measured on the schematic (stretch) |
 | Input common mode to differential output at code 0 and 1 MHz, every mismatch sample at typical (reported, the greatest is the worst) | no limit | -23.562 | dB | tt sample 1 | -59.38 | -17.184 | measured on the schematic (stretch) |
 | Input common mode to differential output at code 31 and 1 MHz, every mismatch sample at typical (reported, the greatest is the worst) | no limit | -28.237 | dB | tt sample 1 | -47.885 | -24.484 | measured on the schematic (stretch) |
 | Supply to differential output at code 0 and 1 MHz, every mismatch sample at typical (reported, the greatest is the worst) | no limit | -53.489 | dB | tt sample 1 | -71.58 | -47.268 | measured on the schematic (stretch) |
@@ -81,6 +81,7 @@ The crossed cases of the specification are in doc/crossings.md.
 | Gain at code 31 after a 10 us supply ramp with PD low and no node hints, against the ac bench | at most 0.1 | 0.00070903 | dB | ff | 0.00028413 | 0.00070903 | met on the schematic |
 | Self-checking bench failures on the synthesised sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset on the synthesised sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Hold slack at slow and fast corners, 5% derate, kept for logic still to be added | at least 0.2 | 0.306 | ns | tt | 0.306 | 0.306 | met |
 | Smallest rise in gain from one code to the next in the model's 32-code table | at least 0.01 | 0.57281 | dB | ff | 0.57281 | 0.72499 | met |
 | Largest differential input for -40 dBc THD at 2 MHz, code 0 (reported) | no limit | 0.11737 | Vppd | tt | 0.099683 | 0.18487 | measured on the schematic (stretch) |
 | Largest differential input for -40 dBc THD at 2 MHz, code 8 (reported) | no limit | 0.24702 | Vppd | tt | 0.14107 | 0.86576 | measured on the schematic (stretch) |
@@ -130,6 +131,7 @@ CI runs `.ci/run`, which installs what it uses, builds the sequencer (for co-sim
 | `make gmid` | gm/ID tables for the devices used, at tt, ss and ff, in build/gmid |
 | `make signoff` | `signoff run` on every configuration, as CI runs it, noting the commit in each run folder |
 | `make datasheet` | doc/datasheet.md, its plots in doc/plots and the results and block tables of this page, from the last `make signoff` run and the model's tables in build/model |
+| `make spread` | the gain spread at codes 31 and 0 predicted from each device's sensitivity to one sigma of the kit's threshold and resistor mismatch, on the schematics at tt, with each block's share (about 10 minutes on one core) |
 | `make testmode` | the Icarus bench of the sequencer, then `make flow` |
 | `make flow` | the stock OpenROAD flow on the sequencer for sky130hd, with slow and fast corners, a 5 % derate and hold repaired to a 0.3 ns margin, in build/flow (about two and a half minutes on two cores); prints route_violations, setup_slack_ns, hold_slack_ns and the margin used, hold_margin_ns |
 | `make gds` | draws every block into build/gds with its script in layout/ |

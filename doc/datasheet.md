@@ -10,7 +10,7 @@ The follower sets the drain voltage of M1, so the branch transconductance is the
 
 VC comes from a 5-bit resistor-string DAC (fg_dac). The string carries a current from the constant-gm bias (fg_bias), and a two-stage Miller amplifier (fg_vcbuf) drives its top so that the tap selected by the code sits at the input common mode VS. VC is a string node above every tap, so VC - VS is the string current times the resistance between VC and the selected tap, and no switch carries DC current. The string current follows the bias, so K1 (VC - VS) RL is a ratio of like devices and like resistors.
 
-The gain follows M1's margin from the edge of saturation (gds1/K1 in the model), which is VC - VS plus a residue set by the thresholds of M1 and M2 and by the follower source voltage that VCMI sets. The ratio of like devices and resistors holds the gain over process and temperature only where VC - VS makes up most of that margin, which is near code 31 (518 of 556 mV at tt). There the gain spans 19.80 to 19.98 dB over tt, ss and ff, and 19.24 to 20.49 dB with the supply and common-mode edges. At code 0 the margin is only 14 mV, of which VC - VS is 2.3 mV, so millivolts of threshold error or of error in the replica that sets VCMI are a large share of it. Code 0 gives -10.00 dB at ss, -6.75 dB at tt and -2.69 dB at ff, and -13.67 to -1.13 dB with the edges. Over 10 mismatch samples at tt, the standard deviation of the gain is 0.73 dB at code 0, 0.48 dB at code 16 and 0.23 dB at code 31. The gains come from the sign-off run build/signoff/freqgain, commit a96d223-dirty, with all six analog blocks extracted, and the margins from the model's tables in `build/model`.
+The gain follows M1's margin from the edge of saturation (gds1/K1 in the model), which is VC - VS plus a residue set by the thresholds of M1 and M2 and by the follower source voltage that VCMI sets. The ratio of like devices and resistors holds the gain over process and temperature only where VC - VS makes up most of that margin, which is near code 31 (518 of 556 mV at tt). There the gain spans 19.80 to 19.98 dB over tt, ss and ff, and 19.24 to 20.49 dB with the supply and common-mode edges. At code 0 the margin is only 14 mV, of which VC - VS is 2.3 mV, so millivolts of threshold error or of error in the replica that sets VCMI are a large share of it. Code 0 gives -10.00 dB at ss, -6.75 dB at tt and -2.69 dB at ff, and -13.67 to -1.13 dB with the edges. Over 10 mismatch samples at tt, the standard deviation of the gain is 0.73 dB at code 0, 0.48 dB at code 16 and 0.23 dB at code 31. The gains come from the sign-off run build/signoff/freqgain, commit de7378d-dirty, with all six analog blocks extracted, and the margins from the model's tables in `build/model`.
 
 The driving stage must set its output common mode to VCMI, which a replica of the follower provides, so the follower sources sit about 0.1 V above VSS at every corner. The gain depends on this common mode, most at the low codes, which is why the driver must stay within 25 mV of VCMI.
 
@@ -58,20 +58,20 @@ The results are given at three corners: tt (1.8 V, 27 C), ss (1.71 V, 0 C, resis
 
 ## Results
 
-The figures below come from the sign-off run build/signoff/freqgain, commit a96d223-dirty. The Netlist column says what each bench simulated. "extracted blocks" means that all six analog blocks were simulated from their extracted layouts, with only the level above them (its sky130_fd_sc_hd input buffers and its estimates of the wires between blocks) and the bench's own elements as schematics. "model" marks a figure of the Python model, and "RTL in Icarus", "gates in Icarus" and "OpenROAD flow" mark the sequencer's own benches. Min and Max are taken over every corner and condition in the Over column, and Typ over those at tt.
+The figures below come from the sign-off run build/signoff/freqgain, commit de7378d-dirty. The Netlist column says what each bench simulated. "extracted blocks" means that all six analog blocks were simulated from their extracted layouts, with only the level above them (its sky130_fd_sc_hd input buffers and its estimates of the wires between blocks) and the bench's own elements as schematics. "model" marks a figure of the Python model, and "RTL in Icarus", "gates in Icarus" and "OpenROAD flow" mark the sequencer's own benches. Min and Max are taken over every corner and condition in the Over column, and Typ over those at tt.
 
 | Parameter | Min | Typ (tt) | Max | Limit | Unit | Over | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | Maximum gain at 1 MHz (code 31) | 19.8 | 19.98 | 19.98 | at least 18 | dB | tt, ss, ff | extracted blocks | met on the schematic |
 | Minimum gain at 1 MHz (code 0) | -9.997 | -6.751 | -2.688 | at most 0 | dB | tt, ss, ff | extracted blocks | met on the schematic |
-| Smallest rise in gain from one code to the next, over all 32 codes (two codes on one tap fail) | 0.5814 | 0.6819 | 0.7515 | at least 0.01 | dB | tt, ss, ff | extracted blocks | met on the schematic |
+| Smallest rise in gain from one code to the next, over all 32 codes (two codes on one tap fail) | 0.5814 | 0.6819 | 0.7516 | at least 0.01 | dB | tt, ss, ff | extracted blocks | met on the schematic |
 | -3 dB bandwidth at maximum gain | 24.36 | 27.36 | 31.68 | at least 15 | MHz | tt, ss, ff | extracted blocks | met on the schematic |
 | -3 dB bandwidth at maximum gain, stretch target at typical | 27.36 | 27.36 | 27.36 | at least 25 | MHz | tt | extracted blocks | met on the schematic (stretch) |
 | Input-referred noise at 1 MHz and maximum gain, from .noise | 6.98 | 7.134 | 8.012 | at most 12 | nV/rtHz | tt, ss, ff | extracted blocks | met on the schematic |
 | Input-referred noise at 1 MHz and maximum gain, stretch target at typical | 7.134 | 7.134 | 7.134 | at most 8 | nV/rtHz | tt | extracted blocks | met on the schematic (stretch) |
 | THD at 0.5 Vppd output, 2 MHz, maximum gain | -67.32 | -66.02 | -59.09 | at most -40 | dBc | tt, ss, ff | extracted blocks | met on the schematic |
 | THD at 0.5 Vppd output, 2 MHz, maximum gain, every mismatch sample at typical | -66.64 | -66.64 to -65.3 | -65.3 | at most -40 | dBc | tt (10 mismatch samples) | extracted blocks | met on the schematic |
-| Untrimmed differential output offset at maximum gain, standard deviation over mismatch (reported) | 8.995 | 8.995 | 8.995 | no limit | mV | tt (sigma of 10 samples) | extracted blocks | measured on the schematic (stretch) |
+| Untrimmed differential output offset at maximum gain, standard deviation over mismatch (reported) | 8.994 | 8.994 | 8.994 | no limit | mV | tt (sigma of 10 samples) | extracted blocks | measured on the schematic (stretch) |
 | From power-down release to within 0.1 dB of final gain, at codes 0, 16 and 31 | 0.4 | 0.6 | 0.8 | at most 2 | us | tt, ss, ff | extracted blocks | met on the schematic |
 | Supply power at maximum gain, from a transient | 1.526 | 1.526 | 1.526 | at most 1.6 | mW | tt | extracted blocks | met on the schematic |
 | Supply current in power-down at 85 C | 0.00537 | 0.02296 to 0.02301 | 0.1468 | at most 5 | uA | tt, ss, ff (temp 85) | extracted blocks | met on the schematic |
@@ -85,11 +85,11 @@ The figures below come from the sign-off run build/signoff/freqgain, commit a96d
 | Self-checking bench failures | 0 | 0 | 0 | at most 0 |  | tt | RTL in Icarus | met |
 | Outputs unknown after reset | 0 | 0 | 0 | at most 0 |  | tt | RTL in Icarus | met |
 | Routing violations after the stock flow | 0 | 0 | 0 | at most 0 |  | tt | OpenROAD flow | met |
-| Setup slack at slow and fast corners, 5% derate | 7.947 | 7.947 | 7.947 | at least 0 | ns | tt | OpenROAD flow | met |
-| Hold slack at slow and fast corners, 5% derate | 0.09 | 0.09 | 0.09 | at least 0 | ns | tt | OpenROAD flow | met |
+| Setup slack at slow and fast corners, 5% derate | 7.939 | 7.939 | 7.939 | at least 0 | ns | tt | OpenROAD flow | met |
+| Hold slack at slow and fast corners, 5% derate | 0.306 | 0.306 | 0.306 | at least 0 | ns | tt | OpenROAD flow | met |
 | Largest distance of the output common mode from VDD/2 over the 32 codes | 10.04 | 10.04 | 20.2 | at most 100 | mV | tt, ss, ff | extracted blocks | met on the schematic |
 | Largest distance of the output common mode from VDD/2 over the 32 codes, every mismatch sample at typical | 7.708 | 7.708 to 53.89 | 53.89 | at most 100 | mV | tt (10 mismatch samples) | extracted blocks | met on the schematic |
-| Gain at code 0 and 1 MHz, standard deviation over mismatch (reported) | 0.7278 | 0.7278 | 0.7278 | no limit | dB | tt (sigma of 10 samples) | extracted blocks | measured on the schematic (stretch) |
+| Gain at code 0 and 1 MHz, standard deviation over mismatch (reported) | 0.728 | 0.728 | 0.728 | no limit | dB | tt (sigma of 10 samples) | extracted blocks | measured on the schematic (stretch) |
 | Gain at code 16 and 1 MHz, standard deviation over mismatch (reported) | 0.4753 | 0.4753 | 0.4753 | no limit | dB | tt (sigma of 10 samples) | extracted blocks | measured on the schematic (stretch) |
 | Gain at code 31 and 1 MHz, standard deviation over mismatch (reported) | 0.2345 | 0.2345 | 0.2345 | no limit | dB | tt (sigma of 10 samples) | extracted blocks | measured on the schematic (stretch) |
 | Input common mode to differential output at code 0 and 1 MHz, every mismatch sample at typical (reported, the greatest is the worst) | -59.38 | -59.38 to -17.18 | -17.18 | no limit | dB | tt (10 mismatch samples) | extracted blocks | measured on the schematic (stretch) |
@@ -105,6 +105,7 @@ The figures below come from the sign-off run build/signoff/freqgain, commit a96d
 | Gain at code 31 after a 10 us supply ramp with PD low and no node hints, against the ac bench | 0.0002841 | 0.0003346 | 0.000709 | at most 0.1 | dB | tt, ss, ff | extracted blocks | met on the schematic |
 | Self-checking bench failures on the synthesised sequencer | 0 | 0 | 0 | at most 0 |  | tt | gates in Icarus | met |
 | Outputs unknown after reset on the synthesised sequencer | 0 | 0 | 0 | at most 0 |  | tt | gates in Icarus | met |
+| Hold slack at slow and fast corners, 5% derate, kept for logic still to be added | 0.306 | 0.306 | 0.306 | at least 0.2 | ns | tt | OpenROAD flow | met |
 | Smallest rise in gain from one code to the next in the model's 32-code table | 0.5728 | 0.6643 | 0.725 | at least 0.01 | dB | tt, ss, ff | model | met |
 | Largest differential input for -40 dBc THD at 2 MHz, code 0 (reported) | 0.09968 | 0.1174 | 0.1849 | no limit | Vppd | tt, ss, ff | extracted blocks | measured on the schematic (stretch) |
 | Largest differential input for -40 dBc THD at 2 MHz, code 8 (reported) | 0.1411 | 0.247 | 0.8658 | no limit | Vppd | tt, ss, ff | extracted blocks | measured on the schematic (stretch) |
@@ -116,7 +117,7 @@ The transistor benches are short. THD is measured at code 31 on a 6 us transient
 
 ### Rejection
 
-The rejection testbench drives an AC signal at 1 MHz onto both inputs at the driver's output, which moves the input common mode, or in series with VDD. The differential output and the output common mode are read at codes 0 and 31, each code from its own operating point. The table gives the worst of each figure, which is the greatest (least negative) transfer. The transfers to the differential output come from mismatch (tt, 10 mismatch samples), because without mismatch the two branches nearly cancel. The supply reaches the output common mode at every corner, because the output common mode is held at VDD/2. These figures come from the whole circuit with all six analog blocks extracted, in the sign-off run build/signoff/freqgain, commit a96d223-dirty.
+The rejection testbench drives an AC signal at 1 MHz onto both inputs at the driver's output, which moves the input common mode, or in series with VDD. The differential output and the output common mode are read at codes 0 and 31, each code from its own operating point. The table gives the worst of each figure, which is the greatest (least negative) transfer. The transfers to the differential output come from mismatch (tt, 10 mismatch samples), because without mismatch the two branches nearly cancel. The supply reaches the output common mode at every corner, because the output common mode is held at VDD/2. These figures come from the whole circuit with all six analog blocks extracted, in the sign-off run build/signoff/freqgain, commit de7378d-dirty.
 
 | Figure | Code | Worst (dB) | Where | Over |
 |---|---|---|---|---|
@@ -137,7 +138,7 @@ The model (`make model`, tables in `build/model`) computes gain, output pole, th
 | ss | 19.71 | 19.80 | 0.091 | 19.80 |
 | ff | 19.66 | 19.87 | 0.212 | 19.87 |
 
-The gain of each code at 1 MHz, from the model and from the transistors at tt (extracted blocks, run build/signoff/freqgain, commit a96d223-dirty):
+The gain of each code at 1 MHz, from the model and from the transistors at tt (extracted blocks, run build/signoff/freqgain, commit de7378d-dirty):
 
 | Code | VC - VS (mV) | Model tt (dB) | Transistors tt (dB) | Model - transistors (dB) | Model ss (dB) | Model ff (dB) |
 |---|---|---|---|---|---|---|
@@ -152,7 +153,7 @@ The gain of each code at 1 MHz, from the model and from the transistors at tt (e
 | 8 | 35.6 | 0.12 | 0.61 | -0.49 | -2.40 | 3.16 |
 | 9 | 40.6 | 1.03 | 1.51 | -0.48 | -1.41 | 3.94 |
 | 10 | 46.0 | 1.96 | 2.43 | -0.47 | -0.39 | 4.72 |
-| 11 | 51.8 | 2.90 | 3.34 | -0.45 | 0.65 | 5.50 |
+| 11 | 51.8 | 2.90 | 3.34 | -0.44 | 0.65 | 5.50 |
 | 12 | 57.8 | 3.80 | 4.21 | -0.41 | 1.66 | 6.24 |
 | 13 | 64.6 | 4.75 | 5.12 | -0.37 | 2.73 | 7.01 |
 | 14 | 71.9 | 5.67 | 6.00 | -0.33 | 3.78 | 7.76 |
@@ -215,7 +216,7 @@ At code 31 and tt the model gives 7.07 nV/rtHz against 7.13 nV/rtHz from .noise 
 
 ## Input range
 
-The range bench finds the largest differential input for which THD at 2 MHz stays below -40 dBc, at five codes, on the whole circuit with every block extracted (extracted blocks, run build/signoff/freqgain, commit a96d223-dirty). The input is the differential voltage of the driving stage ahead of its two 50 ohm resistors, as in the THD bench. The bench steps a 2 MHz tone through levels 3 dB apart from 0.05 to 1.6 Vppd, each held for half a cycle to settle and one cycle that is measured. It then runs three levels inside the first step that reaches the limit and interpolates THD in dB between the two levels either side, so the figures rest on levels 0.75 dB apart. The gain column is that of the ac bench.
+The range bench finds the largest differential input for which THD at 2 MHz stays below -40 dBc, at five codes, on the whole circuit with every block extracted (extracted blocks, run build/signoff/freqgain, commit de7378d-dirty). The input is the differential voltage of the driving stage ahead of its two 50 ohm resistors, as in the THD bench. The bench steps a 2 MHz tone through levels 3 dB apart from 0.05 to 1.6 Vppd, each held for half a cycle to settle and one cycle that is measured. It then runs three levels inside the first step that reaches the limit and interpolates THD in dB between the two levels either side, so the figures rest on levels 0.75 dB apart. The gain column is that of the ac bench.
 
 | Code | Gain tt (dB) | Input tt (Vppd) | Input ss (Vppd) | Input ff (Vppd) | Output at that input, tt (Vppd) |
 |---|---|---|---|---|---|
@@ -262,27 +263,27 @@ At 20 MHz the wake wait lasts 3.2 us and each step 0.8 us. RST_N low clears the 
 
 ![Gain against code](plots/gain_vs_code.png)
 
-Gain at 1 MHz against code at tt, ss and ff, from the ac bench (extracted blocks, run build/signoff/freqgain, commit a96d223-dirty).
+Gain at 1 MHz against code at tt, ss and ff, from the ac bench (extracted blocks, run build/signoff/freqgain, commit de7378d-dirty).
 
 ![Frequency response](plots/response_tt.png)
 
-Differential gain from 100 kHz to 1 GHz at codes 0, 16 and 31, tt (extracted blocks, run build/signoff/freqgain, commit a96d223-dirty).
+Differential gain from 100 kHz to 1 GHz at codes 0, 16 and 31, tt (extracted blocks, run build/signoff/freqgain, commit de7378d-dirty).
 
 ![Input-referred noise](plots/noise_tt.png)
 
-Input-referred noise density at code 31, tt, from .noise (extracted blocks, run build/signoff/freqgain, commit a96d223-dirty), with the model's curve (build/model/tt).
+Input-referred noise density at code 31, tt, from .noise (extracted blocks, run build/signoff/freqgain, commit de7378d-dirty), with the model's curve (build/model/tt).
 
 ![Output spectrum](plots/thd_spectrum_tt.png)
 
-Output spectrum of the THD transient at code 31 and 0.5 Vppd, tt (extracted blocks, run build/signoff/freqgain, commit a96d223-dirty).
+Output spectrum of the THD transient at code 31 and 0.5 Vppd, tt (extracted blocks, run build/signoff/freqgain, commit de7378d-dirty).
 
 ![THD against input](plots/thd_vs_input_tt.png)
 
-THD at 2 MHz against the differential input at codes 0, 16 and 31, tt, from the levels that the range bench leaves in its run folder (range.csv, extracted blocks, run build/signoff/freqgain, commit a96d223-dirty). Circles mark the largest input for -40 dBc.
+THD at 2 MHz against the differential input at codes 0, 16 and 31, tt, from the levels that the range bench leaves in its run folder (range.csv, extracted blocks, run build/signoff/freqgain, commit de7378d-dirty). Circles mark the largest input for -40 dBc.
 
 ![Wake-up](plots/wake_tt.png)
 
-Differential output around the power-down release at codes 0, 16 and 31, tt (extracted blocks, run build/signoff/freqgain, commit a96d223-dirty).
+Differential output around the power-down release at codes 0, 16 and 31, tt (extracted blocks, run build/signoff/freqgain, commit de7378d-dirty).
 
 ### Layout
 
@@ -304,7 +305,7 @@ Each analog block is shown at its own scale, as drawn by its script in layout/ (
 
 | Folder | Commit | Used for |
 |---|---|---|
-| `build/signoff/freqgain` | a96d223-dirty | results table, plots and transistor gain per code |
+| `build/signoff/freqgain` | de7378d-dirty | results table, plots and transistor gain per code |
 | `build/model` | model bench at tt, run folder build/signoff/freqgain/spec/model/tt | model tables and the model's noise curve |
 
-This datasheet is written by `scripts/datasheet.py --config build/freqgain.a96d223.toml`, which reads the run's rows as build/freqgain.a96d223.toml defines them.
+This datasheet is written by `make datasheet`.

@@ -36,7 +36,7 @@ That offset matters most at code 0, which sits only 2.4 mV above VS, where the g
 
 The tap resistances follow the gain the core measured against VC at tt, spaced for about 0.8 dB a code, and now run from -6.8 dB at code 0 (VC - VS = 2.4 mV) to 20.0 dB at code 31 (518 mV). Code 0 sits on a first segment of 0.8 um, the shortest that passes Magic's check of the resistor's width, because the wider M1 raised code 0 more than code 31 and the fast corner needs code 0 at least 1 dB under 0 dB with the driver 25 mV high and 1.89 V (-1.13 dB). The tap tree is a binary tree of lvt transmission gates, one 2:1 selector a node. The string current comes from the constant-gm bias, I = 1/(K R^2), so K1 I R RL is a ratio of like devices. That ratio sets the gain only where VC - VS makes up most of M1's margin from the edge of saturation, which is the case near code 31 alone.
 
-The gain of the low codes therefore moves with process, temperature and mismatch. In the sign-off run of commit a96d223 (build/signoff/freqgain, every analog block extracted), code 31 spans 19.80 to 19.98 dB over tt, ss and ff. Code 0 gives -10.00 dB at ss, -6.75 dB at tt and -2.69 dB at ff, and -13.67 to -1.13 dB with the supply and common-mode edges. Over 10 mismatch samples at tt, the standard deviation of the gain is 0.73 dB at code 0, 0.48 dB at code 16 and 0.23 dB at code 31. M1's margin (gds1/K1 in the model at tt, see Input range) is only 14 mV at code 0, of which VC - VS is 2.3 mV, against 556 mV at code 31. A few millivolts of threshold mismatch between M1 and M2, of offset in fg_vcbuf or of error in the replica that sets VCMI are a large share of 14 mV and a small one of 556 mV. More margin at the low codes, such as M1 split into groups of gates (see Input range), would bring the ratio back there.
+The gain of the low codes therefore moves with process, temperature and mismatch. In the sign-off run of commit de7378d (build/signoff/freqgain, every analog block extracted), code 31 spans 19.80 to 19.98 dB over tt, ss and ff. Code 0 gives -10.00 dB at ss, -6.75 dB at tt and -2.69 dB at ff, and -13.67 to -1.13 dB with the supply and common-mode edges. Over 10 mismatch samples at tt, the standard deviation of the gain is 0.73 dB at code 0, 0.48 dB at code 16 and 0.23 dB at code 31. M1's margin (gds1/K1 in the model at tt, see Input range) is only 14 mV at code 0, of which VC - VS is 2.3 mV, against 556 mV at code 31. A few millivolts of threshold mismatch between M1 and M2, of offset in fg_vcbuf or of error in the replica that sets VCMI are a large share of 14 mV and a small one of 556 mV. More margin at the low codes, such as M1 split into groups of gates (see Input range), would bring the ratio back there.
 
 With one sink at the end of the string, the bottom node would fall below what the sink needs at low codes (finding R10). The four group sinks sit at taps 15, 23, 27 and 31, and only the one below the selected tap is on, so the bottom stays above 0.44 V.
 
