@@ -296,3 +296,57 @@ The review also checked these cases and found no fault in them. Each is now run 
      - ``vcbuf_stb`` at every corner, on the slowest tree path
    * - CI time
      - the time that ``.ci/run`` prints at each step
+
+The plan of three ranges
+------------------------
+
+A fresh reviewer read the plan that splits M1 into three gate groups (freqgain architecture,
+section "Next: the gain in three ranges") before any of it was built, and found E1 to E5. The
+product does not contain the ranges yet, so only the first step of E3 has a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - V0 and the follower gain move with the follower current, so taps shared by the three ranges
+       give 140 to 160 mV of overdrive in range A instead of 200 mV, and boundary steps of 0.6 to
+       2.1 dB.
+     - serious
+     - One tap per code, set at each range's own current; the model carries V0 and Af per range.
+     - not built yet (``ac`` over 32 codes at tt, ss and ff, smallest and largest step)
+   * - E2
+     - In range A the follower source sits 0.16 to 0.19 V above VSS and swings with the input, so
+       0.5 Vppd at code 0 fails at 0 C with the driver 25 mV low.
+     - serious
+     - Input limit taken as the smaller of the two edges, a current floor under 50 mV or none, VSN
+       as a lever; 0.5 Vppd at tt and 0.3 Vppd at every corner and crossed case.
+     - not built yet (``range`` at codes 0, 10, 11 and 21)
+   * - E3
+     - Single small units match to about 7.5 mV, which is 0.24 to 0.35 dB of gain, and code 31
+       already spreads 0.23 to 0.28 dB over 10 samples.
+     - serious
+     - Series-parallel units, 30 samples, and the cause of the code-31 spread found first. It is
+       the bias current: the string current copies the constant-gm reference, whose XMN1, XMN2,
+       XMP1 and XMP2 give 0.29 of the 0.30 dB predicted at code 31, while fg_vcbuf's offset gives
+       0.03 dB (doc/design.md, Gain control).
+     - cause: ``spread`` at tt on the schematics (``make spread``); the ranges: not built yet
+   * - E4
+     - A range change while amplifying moves VC by about 310 mV and leaves the gain about 9 dB off
+       for about 0.3 us, and an unclocked decoder with 1 ns of pin skew passes through a far range.
+     - serious
+     - The change made one event or its error bounded and measured; a decoder that cannot pass
+       through a far range.
+     - not built yet (``range_step`` at ss, 1.71 V, 0 C)
+   * - E5
+     - Eight channels on one fg_bias put about 9.4 pF on PG, which takes ``bias_startup`` to about
+       1.5 us and the wake with a code change past 2 us.
+     - serious
+     - One current to each channel, mirrored locally, PG under 3 pF.
+     - belongs to the eight-channel array, not built yet (``startup`` and ``wake_change`` on the
+       array at ss)

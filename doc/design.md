@@ -38,6 +38,19 @@ The tap resistances follow the gain the core measured against VC at tt, spaced f
 
 The gain of the low codes therefore moves with process, temperature and mismatch. In the sign-off run of commit de7378d (build/signoff/freqgain, every analog block extracted), code 31 spans 19.80 to 19.98 dB over tt, ss and ff. Code 0 gives -10.00 dB at ss, -6.75 dB at tt and -2.69 dB at ff, and -13.67 to -1.13 dB with the supply and common-mode edges. Over 10 mismatch samples at tt, the standard deviation of the gain is 0.73 dB at code 0, 0.48 dB at code 16 and 0.23 dB at code 31. M1's margin (gds1/K1 in the model at tt, see Input range) is only 14 mV at code 0, of which VC - VS is 2.3 mV, against 556 mV at code 31. A few millivolts of threshold mismatch between M1 and M2, of offset in fg_vcbuf or of error in the replica that sets VCMI are a large share of 14 mV and a small one of 556 mV. More margin at the low codes, such as M1 split into groups of gates (see Input range), would bring the ratio back there.
 
+The `spread` bench (`make spread`) finds where the mismatch spread comes from. On the schematics at tt it moves the threshold of every transistor and the resistance of every res_high_po resistor in fg_core, fg_cmfb, fg_dac, fg_vcbuf and fg_bias by one standard deviation of the kit's mismatch, one device at a time, and adds the gain changes in quadrature. It knows only the kit's threshold and sheet-resistance mismatch. Its run of commit 5b15f7c (build/signoff/spread.tt) predicts 0.30 dB at code 31 and 1.14 dB at code 0. Ten mismatch samples of the same schematics at tt give 0.35 and 1.21 dB (the `offset` bench with `--schematic`, run build/signoff/offset_schematic.tt of the same commit), and of the extracted blocks 0.23 and 0.73 dB (sign-off run of commit de7378d), but ten samples leave a standard deviation uncertain by about a quarter.
+
+| Block | Code 31 (dB) | Code 0 (dB) |
+|---|---|---|
+| fg_bias | 0.29 | 0.68 |
+| fg_vcbuf | 0.03 | 0.75 |
+| fg_core | 0.05 | 0.53 |
+| fg_dac | 0.05 | 0.00 |
+| fg_cmfb | 0.00 | 0.01 |
+| All, in quadrature | 0.30 | 1.14 |
+
+At code 31 the spread is that of the bias current. The string current is a copy of the constant-gm reference, whose current moves with the threshold difference of XMN1 and XMN2 against the 114 mV across XRB and with the mirror XMP1 and XMP2. One sigma of each moves code 31 by 0.21, 0.11, 0.08 and 0.13 dB, because VC - VS follows the string current. The offset of fg_vcbuf (3.2 mV) moves code 31 by only 0.03 dB, so bringing it to 2 mV would not bring code 31 under 0.2 dB. A reference with four times the area in XMN1 and XMN2 would halve their share, and more voltage across XRB would lower all four. Both change the start-up of fg_bias, which the `startup` bench holds. At code 0, fg_vcbuf's input pair and loads, the reference, and the VCMI replica XMR and M1 in the core share the spread, and only more margin at the low codes reduces it.
+
 With one sink at the end of the string, the bottom node would fall below what the sink needs at low codes (finding R10). The four group sinks sit at taps 15, 23, 27 and 31, and only the one below the selected tap is on, so the bottom stays above 0.44 V.
 
 ## Input range

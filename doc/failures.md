@@ -131,3 +131,5 @@ The stretch rows ask for 8 nV/rtHz and 25 MHz at tt, where the channel gave 8.36
 **`make sim CORNER=ss TEMP=0` stopped in iverilog on a fresh clone.** Make puts the variables given on its command line into every recipe's environment, and iverilog takes TEMP as its folder for temporary files, so the first build of the sequencer failed. CI never met it, because it built the sequencer with no TEMP given. Fix: the Makefile unexports its own variables (PYTHON, CONFIG, CORNER, TEMP, AT) and clears MAKEOVERRIDES, so they reach `signoff sim` as arguments and neither a tool's environment nor the flow's make. CI now runs the README's set-up commands exactly as printed, first, on the clean checkout.
 
 **CI over 30 minutes.** With the range and rejection benches, CI took 2127 to 2310 s on this machine (1796 s where it landed) against its aim of 30 minutes. Three causes were found in the run folders. The `ac` and `offset` decks set each of their 32 codes with `alterparam` and `reset`, which parse the whole netlist again, and each operating point began with a plain Newton start that fails at every code but 31 and costs as long as the gmin stepping that follows it. The twelve runs of the two edge rows ran all 32 codes and their responses for two figures. The six block configurations ran one after another. Fix: the two decks set the code on the pins with `alter` and go straight to gmin stepping (`.option noopiter`); `ac` sweeps the whole response only at codes 0, 16 and 31 and takes one point at 1 MHz elsewhere; the edge rows read a deck of their own, `ac_edges`, with codes 31 and 0 only; CI runs the block configurations side by side. The figures are those of a fresh start within the solver's tolerance: 0.006 dB of gain and 0.05 mV of output common mode at worst over the 32 codes at tt, ss and ff, and 0.003 mV of offset and 0.0002 dB of gain over the 10 samples. On this machine the three `ac` runs at tt, ss and ff took 82 to 112 s (145 s before), the four edge runs at tt took 23 s together, and the 10 offset samples 111 s on five cores (87 s each before).
+
+**Sensitivity bench over signoff's time limit.** The first `spread` run moved 140 devices and measured codes 31, 16 and 0 after each move, two operating points a code. With the other benches of the machine running, it had reached 116 devices when signoff ended it at its 30-minute limit for a command bench. Fix: codes 31 and 0 only, the two that the design's question needs, which takes about 9 minutes on one core.
