@@ -35,16 +35,13 @@ def mismatch_constants(pdk_root):
     if not path.is_file():
         raise ModelError(f"{path}: no such file")
     text = path.read_text()
+    names = {model: f"sw_mm_vth0_{model}" for model in FETS} | {RESISTOR: f"sw_mm_{RESISTOR}"}
     constants = {}
-    for model in FETS:
-        found = re.findall(rf"\bsw_mm_vth0_{model}\s*=\s*([-+0-9.eE]+)", text)
+    for model, name in names.items():
+        found = re.findall(rf"\b{name}\s*=\s*([-+0-9.eE]+)", text)
         if len(found) != 1:
-            raise ModelError(f"{path}: {len(found)} values of sw_mm_vth0_{model}, expected one")
+            raise ModelError(f"{path}: {len(found)} values of {name}, expected one")
         constants[model] = float(found[0])
-    found = re.findall(rf"\bsw_mm_{RESISTOR}\s*=\s*([-+0-9.eE]+)", text)
-    if len(found) != 1:
-        raise ModelError(f"{path}: {len(found)} values of sw_mm_{RESISTOR}, expected one")
-    constants[RESISTOR] = float(found[0])
     return constants
 
 

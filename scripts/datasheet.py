@@ -734,7 +734,7 @@ The rejection testbench drives an AC signal at 1 MHz onto both inputs at the dri
 
 
 def datasheet(result_run, bench_run, rows, values, data, input_range, models, model_folder, diagram, rejection_rows,
-              rejection_source, spread, config_path):
+              rejection_source, spread):
     gain_min = figure_value(values, "gain_min")
     gain_max = figure_value(values, "gain_max")
     step = (gain_max - gain_min) / 31
@@ -743,9 +743,6 @@ def datasheet(result_run, bench_run, rows, values, data, input_range, models, mo
     noise_typical = figure_value(values, "noise")
     gain_rows, noise_rows = code_tables(models, data["gains"]["tt"])
     model_top = models["tt"]["codes"][31]
-    writer = "`make datasheet`"
-    if Path(config_path) != CONFIG:
-        writer = f"`scripts/datasheet.py --config {config_path}`, which reads the run's rows as {config_path} defines them"
     gain_law = gain_law_text(spread, saturation_margins(models["tt"]), result_run, model_folder)
     result_table = markdown_table(
         ["Parameter", "Min", "Typ (tt)", "Max", "Limit", "Unit", "Over", "Netlist", "Status"],
@@ -857,7 +854,7 @@ Each analog block is shown at its own scale, as drawn by its script in layout/ (
 
 {markdown_table(["Folder", "Commit", "Used for"], run_rows(result_run, bench_run, model_folder))}
 
-This datasheet is written by {writer}.
+This datasheet is written by `make datasheet`.
 """
 
 
@@ -885,7 +882,6 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/freqgain", help="folder of a whole signoff run, for the results")
     parser.add_argument("--bench-run", help="folder of a signoff run of ac, noise, thd and wake, for the plots (default: --run)")
-    parser.add_argument("--config", default=str(CONFIG), help="configuration whose rows the run judged (default: the present one)")
     parser.add_argument("--model", default="build/model", help="folder of the model's tables")
     parser.add_argument("--gds", default="build/gds", help="folder of the blocks' layouts")
     parser.add_argument("--blocks", default="build/signoff", help="folder of the blocks' own sign-off runs")
@@ -908,7 +904,7 @@ def main():
     rows = values = data = diagram = None
     rejection_rows = rejection_source = spread = None
     try:
-        config = load_config(Path(args.config))
+        config = load_config(CONFIG)
         rows, values = results(result_run, config)
         rejection_rows, rejection_source = rejection(result_run, config, values)
         spread = gain_spread(result_run, config, values)
@@ -965,7 +961,7 @@ def main():
         fail(problems)
     try:
         text = datasheet(result_run, bench_run, rows, values, data, input_range, models, model_folder, diagram,
-                         rejection_rows, rejection_source, spread, args.config)
+                         rejection_rows, rejection_source, spread)
         (doc / "datasheet.md").write_text(text)
         print(f"datasheet: wrote {doc / 'datasheet.md'}")
         update_readme(readme, result_run, blocks)

@@ -136,7 +136,7 @@ CI runs `.ci/run`, which installs what it uses, builds the sequencer (for co-sim
 | `make flow` | the stock OpenROAD flow on the sequencer for sky130hd, with slow and fast corners, a 5 % derate and hold repaired to a 0.3 ns margin, in build/flow (about two and a half minutes on two cores); prints route_violations, setup_slack_ns, hold_slack_ns and the margin used, hold_margin_ns |
 | `make gds` | draws every block into build/gds with its script in layout/ |
 | `make layout` | `make gds`, then `signoff run` on each block's own configuration (DRC, LVS, extraction and the block's row) |
-| `make crossings` | the shortest bench of each block at the five crossed cases, outside CI, into doc/crossings.md (about 21 minutes on 8 cores) |
+| `make crossings` | the shortest bench of each block at the five crossed cases, outside CI, into doc/crossings.md (about 21 minutes on 8 cores at f8bc140; not timed again since the `ac` bench was made faster) |
 | `make model CORNER=ss` | fits the model from block simulations at one corner through `signoff sim`, writes its 32-code gain and noise tables into build/model/CORNER and prints them, with its largest input for -40 dBc HD3 at codes 0, 8, 16, 24 and 31 |
 
 ## Interface
