@@ -102,7 +102,7 @@ The stretch rows ask for 8 nV/rtHz and 25 MHz at tt, where the channel gave 8.36
 
 **Shared stability deck lost its operating point.** The two stability benches were merged into one include with both loop breaks as 0 V sources. At ss one code then had no operating point, although the circuit was unchanged, because the extra sources change Newton's path through a fragile DC solution. Not fixed: the two decks stay separate, each with only its own break, as they were when they passed at every corner.
 
-**ngspice control-language traps.** `shift` is a command name, so `let shift = ...` silently did nothing. Vectors made with `let` belong to the plot of the last analysis, so loop results are kept in the `const` plot. A `>` in a `let` line is an output redirect (use `gt`), and `v(a, b)` with a space breaks a `meas` line.
+**ngspice control-language traps.** `shift` is a command name, so `let shift = ...` silently did nothing. Vectors made with `let` belong to the plot of the last analysis, so loop results are kept in the `const` plot. A `>` in a `let` line is an output redirect (use `gt`), and `v(a, b)` with a space breaks a `meas` line. A one-point `ac` leaves a scalar, so `response[0]` fails with 'indexing a scalar' and the figure is taken from the vector itself.
 
 **Low-power cells in the synthesised sequencer.** abc mapped part of the sequencer onto lpflow isolation cells, which have a second supply pin. Fix: scripts/sequencer_netlist.py keeps lpflow and probe cells out of the mapping.
 
