@@ -4,6 +4,10 @@
 
 Vdd vdd 0 {vdd}
 
+* range enables from the code, as the decode of fg_analog sets them
+Vg2en g2en 0 {code >= 11 ? vdd : 0}
+Vg3en g3en 0 {code >= 22 ? vdd : 0}
+
 * input driver, common mode follows VCMI through its lag
 Cvcmi vcmi 0 2p
 Elag lagin 0 vcmi 0 1
@@ -24,7 +28,7 @@ Iprobe 0 vcp_drive dc 0 ac 0
 * Start the operating point near the working point, as the channel benches do.
 .nodeset v(vs)=0.67 v(vcmi)=0.67 v(vmid)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2} v(vcp)={vdd-0.85} v(xcore.snl)=0.1 v(xcore.snp)=0.1 v(xcore.snn)=0.1
 Xbias vdd 0 pd idac icmfb ivcbuf vcmi imon fg_bias
-Xcore vdd 0 inp inn outp outn vc vs vmid vcp vcmi pd fg_core
+Xcore vdd 0 inp inn outp outn vc vs vmid vcp vcmi pd idac g2en g3en fg_core
 Xcmfb vdd 0 vmid vcp_drive icmfb pd fg_cmfb
 Xdac vdd 0 top vc tap codein0 codein1 codein2 codein3 codein4 idac pd fg_dac
 Xvcbuf vdd 0 vs tap top ivcbuf pd fg_vcbuf

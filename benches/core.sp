@@ -22,7 +22,7 @@ Rsn inn_d inn 50
 Clp outp 0 1p
 Cln outn 0 1p
 
-Xcore vdd 0 inp inn outp outn vc vs vmid vcp vcmi pd fg_core
+Xcore vdd 0 inp inn outp outn vc vs vmid vcp vcmi pd idac vdd vdd fg_core
 Xcmfb vdd 0 vmid vcp icmfb pd fg_cmfb
 
 * Start Newton near the working point, as the whole-circuit benches do.

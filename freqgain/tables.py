@@ -12,7 +12,7 @@ CODE_COLUMNS = [
 ]
 DENSITY_COLUMNS = ["freq_hz", "total_nv", "thermal_nv", "flicker_nv"]
 MODEL_FIGURES = ["gain_max_db", "gain_error_db", "transistor_gain_max_db"]
-RANGE_CODES = (0, 8, 16, 24, 31)
+RANGE_CODES = (0, 10, 11, 21, 31)
 RANGE_FIGURES = [f"vin_code{code}_vppd" for code in RANGE_CODES]
 RANGE_COLUMNS = ["code", "vin_vppd", "vout_vppd", "thd_dbc"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]

@@ -13,9 +13,16 @@ XBE1 ENIN1 VSS VSS VDD VDD EN1 sky130_fd_sc_hd__buf_2
 XBE2 ENIN2 VSS VSS VDD VDD EN2 sky130_fd_sc_hd__buf_2
 XBE3 ENIN3 VSS VSS VDD VDD EN3 sky130_fd_sc_hd__buf_2
 
+* range enables, G2EN from code 11 and G3EN from code 22
+XR2A CODE1 CODE0 CODE2 VSS VSS VDD VDD R2LOW sky130_fd_sc_hd__a21o_1
+XR2B R2LOW CODE3 VSS VSS VDD VDD R2MID sky130_fd_sc_hd__and2_1
+XR2C R2MID CODE4 VSS VSS VDD VDD G2EN sky130_fd_sc_hd__or2_1
+XR3A CODE2 CODE1 CODE3 VSS VSS VDD VDD R3LOW sky130_fd_sc_hd__a21o_1
+XR3B R3LOW CODE4 VSS VSS VDD VDD G3EN sky130_fd_sc_hd__and2_1
+
 * blocks
 XBIAS VDD VSS PD IDAC ICMFB IVCBUF VCMI IMON fg_bias
-XCORE VDD VSS INP INN OUTP OUTN VC VS VMID VCP VCMI PD fg_core
+XCORE VDD VSS INP INN OUTP OUTN VC VS VMID VCP VCMI PD IDAC G2EN G3EN fg_core
 XCMFB VDD VSS VMID VCP ICMFB PD fg_cmfb
 XDAC VDD VSS TOP VC TAP CODE0 CODE1 CODE2 CODE3 CODE4 IDAC PD fg_dac
 XVCBUF VDD VSS VS TAP TOP IVCBUF PD fg_vcbuf

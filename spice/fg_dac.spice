@@ -25,44 +25,48 @@ Xinv_pd PD VSS VSS VDD VDD pd_n sky130_fd_sc_hd__inv_1
 
 * divide the string
 * VC sits 750 ohm below TOP and every tap lies below VC. Tap k is held at VS, so VC - VS is
-* 20 uA times the resistance from the VC node to tap k. That law comes from the core's measured gain
-* against VC at tt, spaced for 0.8 dB a code. Code 0 sits only 2.4 mV above VS on a 0.8 um segment,
-* so that the fast corner stays 1 dB under 0 dB with the driver's common mode 25 mV high. Lengths
-* follow R = 72.8 ohm + 56.64 ohm/um * l, the res_high_po fit at w=5.73 and tt.
+* 20 uA times the resistance from the VC node to tap k. Each of the three gain ranges (codes 0 to 10
+* on G1, 11 to 21 on G1 and G2, 22 to 31 on all nine units) has its own taps, set from the core's
+* gain against VC - VS measured in that range at tt, so the taps of the three ranges interleave
+* along the string and the tree maps each code to its own tap. Steps are 0.84 dB inside a range and
+* 1.2 and 1.1 dB across the two boundaries, which keeps the boundary steps above 0.3 dB at ss.
+* Where two taps of different ranges fall closer than the shortest segment (0.8 um, 2.4 mV), the
+* lower one takes that segment. Lengths follow R = 72.8 ohm + 56.64 ohm/um * l, the res_high_po fit
+* at w=5.73 and tt.
 *        from     to     body  device                   width  length       $ R (ohm)  VC - VS (V)
 Xseg_top TOP      vcnode VSS   sky130_fd_pr__res_high_po w=5.73 l=11.96    $   750.0
-Xseg0    vcnode   tap0   VSS   sky130_fd_pr__res_high_po w=5.73 l=0.8      $    118.1  0.0024
-Xseg1    tap0     tap1   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.07     $    190.0  0.0062
-Xseg2    tap1     tap2   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.07     $    190.0  0.0100
-Xseg3    tap2     tap3   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.16     $    195.0  0.0139
-Xseg4    tap3     tap4   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.25     $    200.0  0.0179
-Xseg5    tap4     tap5   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.51     $    215.0  0.0222
-Xseg6    tap5     tap6   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.51     $    215.0  0.0265
-Xseg7    tap6     tap7   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.69     $    225.0  0.0310
-Xseg8    tap7     tap8   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.95     $    240.0  0.0358
-Xseg9    tap8     tap9   VSS   sky130_fd_pr__res_high_po w=5.73 l=3.13     $    250.0  0.0408
-Xseg10   tap9     tap10  VSS   sky130_fd_pr__res_high_po w=5.73 l=3.48     $    270.0  0.0462
-Xseg11   tap10    tap11  VSS   sky130_fd_pr__res_high_po w=5.73 l=3.83     $    290.0  0.0520
-Xseg12   tap11    tap12  VSS   sky130_fd_pr__res_high_po w=5.73 l=4.01     $    300.0  0.0580
-Xseg13   tap12    tap13  VSS   sky130_fd_pr__res_high_po w=5.73 l=4.72     $    340.0  0.0648
-Xseg14   tap13    tap14  VSS   sky130_fd_pr__res_high_po w=5.73 l=5.07     $    360.0  0.0720
-Xseg15   tap14    tap15  VSS   sky130_fd_pr__res_high_po w=5.73 l=5.69     $    395.0  0.0799
-Xseg16   tap15    tap16  VSS   sky130_fd_pr__res_high_po w=5.73 l=6.31     $    430.0  0.0885
-Xseg17   tap16    tap17  VSS   sky130_fd_pr__res_high_po w=5.73 l=7.19     $    480.0  0.0981
-Xseg18   tap17    tap18  VSS   sky130_fd_pr__res_high_po w=5.73 l=8.16     $    535.0  0.1088
-Xseg19   tap18    tap19  VSS   sky130_fd_pr__res_high_po w=5.73 l=9.40     $    605.0  0.1209
-Xseg20   tap19    tap20  VSS   sky130_fd_pr__res_high_po w=5.73 l=10.54    $    670.0  0.1343
-Xseg21   tap20    tap21  VSS   sky130_fd_pr__res_high_po w=5.73 l=11.96    $    750.0  0.1493
-Xseg22   tap21    tap22  VSS   sky130_fd_pr__res_high_po w=5.73 l=13.90    $    860.0  0.1665
-Xseg23   tap22    tap23  VSS   sky130_fd_pr__res_high_po w=5.73 l=15.93    $    975.0  0.1860
-Xseg24   tap23    tap24  VSS   sky130_fd_pr__res_high_po w=5.73 l=18.40    $   1115.0  0.2083
-Xseg25   tap24    tap25  VSS   sky130_fd_pr__res_high_po w=5.73 l=21.40    $   1285.0  0.2340
-Xseg26   tap25    tap26  VSS   sky130_fd_pr__res_high_po w=5.73 l=25.02    $   1490.0  0.2638
-Xseg27   tap26    tap27  VSS   sky130_fd_pr__res_high_po w=5.73 l=29.26    $   1730.0  0.2984
-Xseg28   tap27    tap28  VSS   sky130_fd_pr__res_high_po w=5.73 l=34.82    $   2045.0  0.3393
-Xseg29   tap28    tap29  VSS   sky130_fd_pr__res_high_po w=5.73 l=41.62    $   2430.0  0.3879
-Xseg30   tap29    tap30  VSS   sky130_fd_pr__res_high_po w=5.73 l=50.44    $   2930.0  0.4465
-Xseg31   tap30    tap31  VSS   sky130_fd_pr__res_high_po w=5.73 l=62.19    $   3595.0  0.5184
+Xseg0    vcnode   tap22  VSS   sky130_fd_pr__res_high_po w=5.73 l=154.35   $   8815.2  0.1763
+Xseg1    tap22    tap11  VSS   sky130_fd_pr__res_high_po w=5.73 l=0.80     $    118.1  0.1787
+Xseg2    tap11    tap12  VSS   sky130_fd_pr__res_high_po w=5.73 l=12.05    $    755.3  0.1938
+Xseg3    tap12    tap23  VSS   sky130_fd_pr__res_high_po w=5.73 l=0.80     $    118.1  0.1961
+Xseg4    tap23    tap0   VSS   sky130_fd_pr__res_high_po w=5.73 l=9.63     $    618.2  0.2085
+Xseg5    tap0     tap13  VSS   sky130_fd_pr__res_high_po w=5.73 l=0.80     $    118.1  0.2109
+Xseg6    tap13    tap24  VSS   sky130_fd_pr__res_high_po w=5.73 l=2.99     $    242.2  0.2157
+Xseg7    tap24    tap1   VSS   sky130_fd_pr__res_high_po w=5.73 l=3.96     $    297.1  0.2216
+Xseg8    tap1     tap14  VSS   sky130_fd_pr__res_high_po w=5.73 l=3.56     $    274.4  0.2271
+Xseg9    tap14    tap2   VSS   sky130_fd_pr__res_high_po w=5.73 l=6.67     $    450.6  0.2361
+Xseg10   tap2     tap25  VSS   sky130_fd_pr__res_high_po w=5.73 l=2.00     $    186.1  0.2399
+Xseg11   tap25    tap15  VSS   sky130_fd_pr__res_high_po w=5.73 l=4.77     $    343.0  0.2467
+Xseg12   tap15    tap3   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.81     $    232.0  0.2514
+Xseg13   tap3     tap26  VSS   sky130_fd_pr__res_high_po w=5.73 l=12.39    $    774.6  0.2669
+Xseg14   tap26    tap16  VSS   sky130_fd_pr__res_high_po w=5.73 l=0.80     $    118.1  0.2692
+Xseg15   tap16    tap4   VSS   sky130_fd_pr__res_high_po w=5.73 l=0.80     $    118.1  0.2716
+Xseg16   tap4     tap5   VSS   sky130_fd_pr__res_high_po w=5.73 l=14.12    $    872.6  0.2890
+Xseg17   tap5     tap17  VSS   sky130_fd_pr__res_high_po w=5.73 l=2.59     $    219.5  0.2934
+Xseg18   tap17    tap27  VSS   sky130_fd_pr__res_high_po w=5.73 l=5.26     $    370.7  0.3008
+Xseg19   tap27    tap6   VSS   sky130_fd_pr__res_high_po w=5.73 l=7.35     $    489.1  0.3106
+Xseg20   tap6     tap18  VSS   sky130_fd_pr__res_high_po w=5.73 l=8.15     $    534.4  0.3213
+Xseg21   tap18    tap7   VSS   sky130_fd_pr__res_high_po w=5.73 l=10.53    $    669.2  0.3347
+Xseg22   tap7     tap28  VSS   sky130_fd_pr__res_high_po w=5.73 l=3.00     $    242.7  0.3395
+Xseg23   tap28    tap19  VSS   sky130_fd_pr__res_high_po w=5.73 l=10.54    $    669.8  0.3529
+Xseg24   tap19    tap8   VSS   sky130_fd_pr__res_high_po w=5.73 l=6.26     $    427.4  0.3615
+Xseg25   tap8     tap29  VSS   sky130_fd_pr__res_high_po w=5.73 l=20.03    $   1207.3  0.3856
+Xseg26   tap29    tap20  VSS   sky130_fd_pr__res_high_po w=5.73 l=1.65     $    166.3  0.3890
+Xseg27   tap20    tap9   VSS   sky130_fd_pr__res_high_po w=5.73 l=0.89     $    123.2  0.3914
+Xseg28   tap9     tap10  VSS   sky130_fd_pr__res_high_po w=5.73 l=28.47    $   1685.3  0.4251
+Xseg29   tap10    tap21  VSS   sky130_fd_pr__res_high_po w=5.73 l=3.21     $    254.6  0.4302
+Xseg30   tap21    tap30  VSS   sky130_fd_pr__res_high_po w=5.73 l=8.37     $    546.9  0.4412
+Xseg31   tap30    tap31  VSS   sky130_fd_pr__res_high_po w=5.73 l=58.79    $   3402.7  0.5092
 
 * select the tap, CODE0 level first
 Xmux1_0  tap0 tap1 branch1_0 bit0 bit0_n VDD VSS fg_dac_mux
@@ -98,42 +102,18 @@ Xmux4_1  branch3_2 branch3_3 branch4_1 bit3 bit3_n VDD VSS fg_dac_mux
 Xmux5_0  branch4_0 branch4_1 TAP bit4 bit4_n VDD VSS fg_dac_mux
 
 * sink the string current
-* Each group of codes has its own sink at the bottom of its group, so the string below the tap
-* drops at most 0.15 V and the sink stays saturated with VS down to 0.45 V. Only one sink is on.
-Xdiode IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=2 nf=2 ad=8.12 as=8.12 pd=57.16 ps=57.16  $ 10 uA, half a sink, L 2 for ro
-Xsink0 tap15 sink_gate0 VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=2 nf=4 ad=16.24 as=16.24 pd=114.32 ps=114.32  $ 20 uA, VDSAT under 0.1 V at ff
-Xsink1 tap23 sink_gate1 VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=2 nf=4 ad=16.24 as=16.24 pd=114.32 ps=114.32  $ 20 uA, VDSAT under 0.1 V at ff
-Xsink2 tap27 sink_gate2 VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=2 nf=4 ad=16.24 as=16.24 pd=114.32 ps=114.32  $ 20 uA, VDSAT under 0.1 V at ff
-Xsink3 tap31 sink_gate3 VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=2 nf=4 ad=16.24 as=16.24 pd=114.32 ps=114.32  $ 20 uA, VDSAT under 0.1 V at ff
+* The taps are not in code order, so one sink at the bottom of the string serves every code. With
+* the shallowest tap selected it sits about 0.37 V under VS, so the diode and the sink run deep in
+* weak inversion (0.042 uA/um), where they stay saturated down to about 50 mV.
+Xdiode IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=1 nf=12 ad=34.8 as=40.6 pd=243.5 ps=284.0  $ 10 uA, VDSAT 44 mV at tt, also the core's floor
+Xsink tap31 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=480 l=1 nf=24 ad=69.6 as=75.4 pd=486.96 ps=527.5  $ 20 uA, twice the diode
 Xbias_off IBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, min size
-
-* pick the sink of the code group
-Xselect0 bit4 PD VSS VSS VDD VDD select0 sky130_fd_sc_hd__nor2_1
-Xselect1 bit4_n bit3 PD VSS VSS VDD VDD select1 sky130_fd_sc_hd__nor3_1
-Xselect2 bit4_n bit3_n bit2 PD VSS VSS VDD VDD select2 sky130_fd_sc_hd__nor4_1
-Xselect3 bit4_n bit3_n bit2_n PD VSS VSS VDD VDD select3 sky130_fd_sc_hd__nor4_1
-Xinv_select0 select0 VSS VSS VDD VDD select0_n sky130_fd_sc_hd__inv_1
-Xinv_select1 select1 VSS VSS VDD VDD select1_n sky130_fd_sc_hd__inv_1
-Xinv_select2 select2 VSS VSS VDD VDD select2_n sky130_fd_sc_hd__inv_1
-Xinv_select3 select3 VSS VSS VDD VDD select3_n sky130_fd_sc_hd__inv_1
-Xngate0 IBIAS select0 sink_gate0 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt min L, gate line only
-Xpgate0 IBIAS select0_n sink_gate0 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2x n width for mobility
-Xgate_off0 sink_gate0 select0_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, min size
-Xngate1 IBIAS select1 sink_gate1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt min L, gate line only
-Xpgate1 IBIAS select1_n sink_gate1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2x n width for mobility
-Xgate_off1 sink_gate1 select1_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, min size
-Xngate2 IBIAS select2 sink_gate2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt min L, gate line only
-Xpgate2 IBIAS select2_n sink_gate2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2x n width for mobility
-Xgate_off2 sink_gate2 select2_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, min size
-Xngate3 IBIAS select3 sink_gate3 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt min L, gate line only
-Xpgate3 IBIAS select3_n sink_gate3 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2x n width for mobility
-Xgate_off3 sink_gate3 select3_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, min size
 
 * time the release after wake
 * The hold switch closes only after a 1 uA copy of IBIAS has pulled the timer node from VDD through
 * the inverter threshold, about 0.75 us after release with the bias ramping in 0.5 us. VC then meets a
 * string that already carries its current, so the held value is kept instead of following the ramp.
-Xready_leg timer IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ IBIAS/10, matches diode L
+Xready_leg timer IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16  $ IBIAS/10, matches diode L
 Xtimer_reset timer pd_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, min size
 Xtimer timer VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 0.39 pF, 0.75 us to threshold on the ramp
 Xinv_timer timer VSS VSS VDD VDD ready sky130_fd_sc_hd__inv_1

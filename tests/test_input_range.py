@@ -145,7 +145,7 @@ def test_bench_prints_no_figure_for_a_failed_code(tmp_path, monkeypatch, capsys)
     law, _ = straight_law(0.2)
 
     def simulate(run, code, levels):
-        if code == 16:
+        if code == 11:
             raise model.ModelError("deck failed")
         return law(code, levels)
     monkeypatch.setattr(input_range, "simulate", simulate)
@@ -153,7 +153,7 @@ def test_bench_prints_no_figure_for_a_failed_code(tmp_path, monkeypatch, capsys)
     output = capsys.readouterr().out
     print(output)
     assert status == 1
-    assert "vin_code16_vppd" not in output
+    assert "vin_code11_vppd" not in output
     assert "vin_code0_vppd = 0.2\n" in output
     assert (tmp_path / "run" / input_range.RESULTS).read_text().startswith("code,vin_vppd,vout_vppd,thd_dbc")
 

@@ -163,11 +163,10 @@ def test_bench_needs_signoff_environment():
         blocks.Environment.from_signoff({"SIGNOFF_DIR": "/tmp"})
 
 
-def test_device_cards_follow_the_schematic():
-    cards = blocks.device_cards()
-    assert blocks.size(cards["M1"], "w") == pytest.approx(12)
-    assert blocks.size(cards["M2"], "l") == pytest.approx(0.5)
-    assert cards["RL"].startswith("sky130_fd_pr__res_high_po")
+def test_device_cards_refuse_the_grouped_triode_device():
+    # M1 is now nine units in three gate groups, which the model's single device does not describe
+    with pytest.raises(model.ModelError, match="XM1P"):
+        blocks.device_cards()
 
 
 def test_channel_fit_with_conductance_recovers_barrier_lowering():

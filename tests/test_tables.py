@@ -320,7 +320,7 @@ def test_greatest_garbled(tmp_path):
 # Range levels
 
 
-def write_range(path, codes=(0, 8, 16, 24, 31), reverse=False):
+def write_range(path, codes=(0, 10, 11, 21, 31), reverse=False):
     """Write a range.csv whose THD rises 2 dB a dB of input from -50 dBc at 0.1 Vppd"""
     lines = [",".join(tables.RANGE_COLUMNS)]
     inputs = [0.05, 0.1, 0.2, 0.4]
@@ -337,20 +337,20 @@ def write_range(path, codes=(0, 8, 16, 24, 31), reverse=False):
 def test_range_known_answer(tmp_path, reverse):
     levels = tables.read_range(write_range(tmp_path / "range.csv", reverse=reverse))
     print({code: [row["vin_vppd"] for row in rows] for code, rows in levels.items()})
-    assert sorted(levels) == [0, 8, 16, 24, 31]
-    assert [row["vin_vppd"] for row in levels[16]] == [0.05, 0.1, 0.2, 0.4]
-    assert levels[16][2]["vout_vppd"] == pytest.approx(3.4)
+    assert sorted(levels) == [0, 10, 11, 21, 31]
+    assert [row["vin_vppd"] for row in levels[11]] == [0.05, 0.1, 0.2, 0.4]
+    assert levels[11][2]["vout_vppd"] == pytest.approx(2.4)
     assert levels[31][3]["thd_dbc"] == pytest.approx(-50 + 40 * math.log10(4), abs=1e-4)
 
 
 @pytest.mark.parametrize(
     "codes, extra, message",
     [
-        ((0, 8, 16, 24), "", "no levels at code 31"),
-        ((0, 8, 16, 24, 31), "5,0.1,0.2,-50", "code 5"),
-        ((0, 8, 16, 24, 31), "16,0.1,0.2,-50", "distinct"),
-        ((0, 8, 16, 24, 31), "16,0.3,0.2,nan", "not finite"),
-        ((0, 8, 16, 24, 31), "16,0.3,-50", "fields"),
+        ((0, 10, 11, 21), "", "no levels at code 31"),
+        ((0, 10, 11, 21, 31), "5,0.1,0.2,-50", "code 5"),
+        ((0, 10, 11, 21, 31), "11,0.1,0.2,-50", "distinct"),
+        ((0, 10, 11, 21, 31), "11,0.3,0.2,nan", "not finite"),
+        ((0, 10, 11, 21, 31), "11,0.3,-50", "fields"),
     ],
 )
 def test_range_garbled(tmp_path, codes, extra, message):

@@ -4,6 +4,10 @@
 .param code=0
 
 Vdd vdd 0 {vdd}
+
+* range enables from the code, as the decode of fg_analog sets them
+Vg2en g2en 0 {code >= 11 ? vdd : 0}
+Vg3en g3en 0 {code >= 22 ? vdd : 0}
 Vpd pd 0 0
 
 * code pins
@@ -33,7 +37,7 @@ Cln outn 0 1p
 Iinjp 0 outp dc 0 ac 0
 Iinjn 0 outn dc 0 ac 0
 
-Xcore vdd 0 inp inn outp outn vc vs vmid vcp vcmi pd fg_core
+Xcore vdd 0 inp inn outp outn vc vs vmid vcp vcmi pd idac g2en g3en fg_core
 Xcmfb vdd 0 vmid vcp icmfb pd fg_cmfb
 
 .nodeset v(vs)=0.67 v(vcmi)=0.67 v(vmid)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2} v(vcp)={vdd-0.85}
