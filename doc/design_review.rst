@@ -274,6 +274,43 @@ configuration with all six blocks drawn and extracted, at the commit named in do
        driver 25 mV low, ``gain_max_edges``) and 1.30 dB over the crossed cases (ss at 85 C,
        1.71 V, driver 25 mV low), doc/crossings.md.
      - ``gain_max_edges`` at every corner; ``make crossings``
+   * - E1
+     - Taps shared by the three gain ranges give the wrong VC - VS in ranges A and B, because the
+       follower gain and V0 move with the follower current, so the boundary steps come out at 0.6 to
+       2.1 dB.
+     - serious
+     - One tap per code, each range's taps set from the gain measured in that range. The steps at
+       tt are 0.75 to 1.17 dB, but at ss and ff the boundary steps reach 0.39 and 2.07 dB
+       (schematics, doc/failures.md).
+     - ``ac`` over 32 codes at tt, ss and ff
+   * - E2
+     - In range A the follower sources sit 0.16 to 0.19 V over VSS, so 0.5 Vppd at code 0 reaches
+       only -34 to -37 dBc at 0 C with the driver 25 mV low.
+     - serious
+     - A 5 uA current floor with 44 mV of saturation voltage, off in range C, and VCMI 50 mV higher
+       in ranges A and B. At tt the inputs for -40 dBc are 1.26, 0.69 and 0.52 Vppd at codes 0, 10
+       and 11 (schematics), and code 21 is held to 0.48 Vppd by the output swing.
+     - ``range`` at codes 0, 10, 11, 21 and 31 at tt, ss and ff; the crossed cases are not run yet
+   * - E3
+     - A single finger per unit has a threshold sigma of about 7.5 mV, which is 0.24 to 0.35 dB of
+       gain at the bottom of a range, and code 31 already spreads 0.28 dB.
+     - serious
+     - Units of three 4/0.5 devices in series (about 2.2 mV). The spread that remains comes from the
+       string current, which varies by about 10 % with the mismatch of fg_bias (doc/failures.md).
+     - ``gain_spread`` at codes 0, 10, 11, 21, 22 and 31 over 10 samples at tt; 30 samples and ss
+       are not run yet
+   * - E4
+     - A range change while the channel amplifies moves VC by about 310 mV, and an unclocked decoder
+       can pass through a far range.
+     - serious
+     - Open. The range enables come from three kit gates until the separate decoder replaces them,
+       and the range change is not yet measured.
+     - none yet
+   * - E5
+     - Eight channels on one fg_bias slow its start-up past 1 us.
+     - serious
+     - Open, part of the eight-channel array.
+     - none yet
 
 The review also checked these cases and found no fault in them. Each is now run as named.
 

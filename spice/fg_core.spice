@@ -20,9 +20,9 @@ XG3TP VC G3ENB VG3 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.
 XG3OFF VG3 G3ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, min size
 
 * triode devices, P side
-* A unit is three 4/0.5 devices in series, each three 1.33 um fingers: the W/L of one finger pair
-* (8/3) from nine fingers of gate area, for a threshold sigma near 2.2 mV. Nine units give the
-* 12/0.5 of the whole M1 at code 31. L matches M2 so that the thresholds cancel.
+* A unit is three 4/0.5 devices in series, each of three 1.33 um fingers. It has a W/L of 8/3 on
+* nine fingers of gate, so its threshold sigma is near 2.2 mV against 6.7 mV for one finger. Nine
+* units give the 12/0.5 of the whole M1 at code 31. L matches M2 so that the thresholds cancel.
 XM1P1A SNP VC M1P1B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=3 ad=0.773 as=0.773 pd=6.49 ps=6.49 $ G1, range A K1 a ninth of code 31
 XM1P1B M1P1B VC M1P1C VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=3 ad=0.773 as=0.773 pd=6.49 ps=6.49
 XM1P1C M1P1C VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=3 ad=0.773 as=0.773 pd=6.49 ps=6.49

@@ -1,10 +1,10 @@
 # freqgain design
 
-This guide explains how the circuit works and why its devices have the sizes they have. Figures come from `signoff sim` runs at tt (1.8 V, 27 C) unless a corner is named. Every analog block is drawn by its own script in layout/, and every whole-circuit figure below simulates the six extracted netlists. Only the sky130_fd_sc_hd input buffers of the level above (fg_analog) and its estimates of the wires between blocks remain schematic. The gm/ID tables that the sizes come from are made by `make gmid`.
+This guide explains how the circuit works and why its devices have the sizes they have. Figures come from `signoff sim` runs at tt (1.8 V, 27 C) unless a corner is named. Every analog block is drawn by its own script in layout/, and every whole-circuit figure below simulates the six extracted netlists. Only the sky130_fd_sc_hd input buffers of the level above (fg_analog) and its estimates of the wires between blocks remain schematic. The gm/ID tables that the sizes come from are made by `make gmid`. The gain ranges (see Gain ranges) are simulated from schematics only so far. The drawn fg_core and fg_dac do not have them yet, so the extracted figures of the other sections belong to the single-range circuit of commit ad1399f.
 
 ## Transconductor
 
-Each half of fg_core is one branch of "A 0.35um-CMOS low noise VGA" (Chung and Han, translated title), Section II, Fig. 1. The triode device M1 (nfet_01v8_lvt, 12/0.5 in six fingers of 2 um) has VC on its gate and its source at VSS. The follower M2 (nfet_01v8_lvt, 144/0.5) takes the input on its gate, drives the drain of M1 from its source and delivers the signal current at its drain, which is the output. M2 sits in its own isolated p-well with the body tied to its source, so it has no body effect.
+Each half of fg_core is one branch of "A 0.35um-CMOS low noise VGA" (Chung and Han, translated title), Section II, Fig. 1. The triode device M1 (nfet_01v8_lvt, nine matched units that together make 12/0.5, see Gain ranges) has VC on its gate and its source at VSS. The follower M2 (nfet_01v8_lvt, 144/0.5) takes the input on its gate, drives the drain of M1 from its source and delivers the signal current at its drain, which is the output. M2 sits in its own isolated p-well with the body tied to its source, so it has no body effect.
 
 The branch transconductance is gds1 times the follower gain Af = gm2 / (gm2 + gds1), where gds1 is set by VC. At code 31 a branch carries 0.34 mA, gds1 is 3.4 mS, gm2 is 5.7 mS and Af is 0.62, so the transconductance is 2.1 mS. The two branches are independent (a pseudo-differential pair), so nothing subtracts from that transconductance. Input-referred noise is 7.1 nV/rtHz at 1 MHz, mostly from M1 and the loads (schematic operating point, noise from `.noise` with every block extracted).
 
@@ -18,7 +18,7 @@ The follower source sits only 0.09 to 0.17 V above VSS (code 31 to code 0), so a
 
 ## Load current and output common mode
 
-The branch current runs from 71 uA at code 0 to 336 uA at code 31. A sixth-scale replica of one branch (M1R with VC on its gate, and M2R 24/0.5 with VS on its gate) feeds the PMOS diode that sets VCP (20/2, in the 10 um fingers of the loads), and the loads mirror it six times. The loads therefore carry the branch current at every code without a control loop. M1R is a stack of two pairs of 2/0.5 fingers, the fingers of M1, so its narrow-width threshold shift is that of M1 and it carries one finger's current from four fingers' area. The replica was shown to track the branch within 2.5 % from code 0 to 31 at tt, ss and ff with the earlier 1.6 um fingers, and was not measured again after M1 was widened.
+The branch current runs from 71 uA at code 0 to 336 uA at code 31. A sixth-scale replica of one branch (M1R with VC on its gate, and M2R 24/0.5 with VS on its gate) feeds the PMOS diode that sets VCP (20/2, in the 10 um fingers of the loads), and the loads mirror it six times. The loads therefore carry the branch current at every code without a control loop. M1R holds a sixth of each gate group of M1 on the same gate nets, built from M1's own 1.33 um fingers, and a sixth of the current floor, so the loads follow the branch in every range (see Gain ranges).
 
 fg_cmfb trims what the replica misses. A degenerated lvt NMOS pair (8/2, 36 kOhm between the sources) compares VMID with VDD/2 from a res_high_po divider, and a symmetrical mirror output pushes or pulls up to 6 uA at VCP, centred at zero. The mirror diodes are pfet_01v8_lvt 8/2, so they need only about 0.5 V and leave the pair's drains above its sources at 1.71 V. Eight gate capacitors (20 pF) sit on VMID, which carries no differential signal, so the output common mode is the dominant pole of the loop and the replica diode is the second. The loop has at least 56 degrees of margin over codes 0, 16 and 31 at every corner (the `cmfb_stb` bench, 56.8 degrees at ff, code 0). The replica diode is the second pole, so the loads keep L = 2 um: at 3 um their gate capacitance on VCP took the margin at ff, code 0, to 45 degrees (see Design failures, Stretch rows).
 
@@ -30,13 +30,63 @@ The output common mode is held at VDD/2 from a divider on VDD, so the supply rea
 
 ## Gain control
 
-fg_dac holds a string of res_high_po segments (5.73 um wide) that carries 20 uA from TOP to one of four group sinks. fg_vcbuf, a two-stage Miller amplifier with an lvt PMOS input pair, drives TOP so that the tap selected by the code sits at VS. VC is a string node 750 ohm below TOP and above every tap, so VC - VS is 20 uA times the resistance from VC to the selected tap. No switch carries DC current, and an offset of fg_vcbuf moves every code alike.
+fg_dac holds a string of res_high_po segments (5.73 um wide) that carries 20 uA from TOP to one sink at its bottom. fg_vcbuf, a two-stage Miller amplifier with an lvt PMOS input pair, drives TOP so that the tap selected by the code sits at VS. VC is a string node 750 ohm below TOP and above every tap, so VC - VS is 20 uA times the resistance from VC to the selected tap. No switch carries DC current, and an offset of fg_vcbuf moves every code alike.
 
 That offset matters most at code 0, which sits only 2.4 mV above VS, where the gain moves by about 0.3 dB a millivolt. The input pair is 40/1 in eight fingers, which brings the offset from 7.8 mV to 3.2 mV (standard deviation over 10 mismatch samples at tt, schematic). A standard-threshold pair would halve it again for the same area, but at ss and 1.71 V its tail source ran out of headroom (see Design failures). The wider pair loads the tap tree, so the Miller capacitor is 3.3 pF, which keeps 56.8 degrees of margin at ff on the extracted blocks. What remains of the gain spread at code 0 (0.73 dB standard deviation at tt, 10 samples) comes as much from the threshold mismatch of M1 against M2 in the core, which adds to VC - VS in the same way.
 
-The tap resistances follow the gain the core measured against VC at tt, spaced for about 0.8 dB a code, and now run from -6.8 dB at code 0 (VC - VS = 2.4 mV) to 20.0 dB at code 31 (518 mV). Code 0 sits on a first segment of 0.8 um, the shortest that passes Magic's check of the resistor's width, because the wider M1 raised code 0 more than code 31 and the fast corner needs code 0 at least 1 dB under 0 dB with the driver 25 mV high and 1.89 V (-1.13 dB). The tap tree is a binary tree of lvt transmission gates, one 2:1 selector a node. The string current comes from the constant-gm bias, I = 1/(K R^2), so K1 I R RL is a ratio of like devices and the gain law holds over process.
+Every code has its own tap, and the taps of the three gain ranges interleave along the string (see Gain ranges). The shortest segment is 0.8 um, the shortest that passes Magic's check of the resistor's width. The tap tree is a binary tree of lvt transmission gates, one 2:1 selector a node. The string current comes from the constant-gm bias, I = 1/(K R^2), so K1 I R RL is a ratio of like devices and the gain law holds over process.
 
-With one sink at the end of the string, the bottom node would fall below what the sink needs at low codes (finding R10). The four group sinks sit at taps 15, 23, 27 and 31, and only the one below the selected tap is on, so the bottom stays above 0.44 V.
+The taps are not in code order, so the sink sits at the bottom of the string, below the tap of code 31. With the shallowest tap (code 22) selected, the bottom sits about 0.37 V under VS. The string's diode and the sink therefore run deep in weak inversion (0.042 uA/um, nfet_01v8 at L = 1 um), where the gm/ID tables give a saturation voltage of 44 mV at tt and about 50 mV at ff, so the sink keeps its current with VS down to about 0.42 V (finding R10).
+
+## Gain ranges
+
+M1 is built from nine matched units in three gate groups, and the 32 codes fall into three ranges that switch groups on. The ranges differ by 9.5 dB by count of identical units, so each range spans its ten or eleven codes with VC - VS between about 0.17 and 0.55 V. At code 0 M1 therefore sits about 130 mV above the edge of saturation, where the single-range circuit had 24 mV, and the input that code 0 takes at -40 dBc grows tenfold.
+
+| Range | Codes | Groups on | Units | G2EN | G3EN | Current floor | VCMI |
+|---|---|---|---|---|---|---|---|
+| A | 0 to 10 | G1 | 1 | low | low | on | +50 mV |
+| B | 11 to 21 | G1, G2 | 3 | high | low | on | +50 mV |
+| C | 22 to 31 | G1, G2, G3 | 9 | high | high | off | as at code 31 |
+
+A unit is three 4/0.5 devices in series, each of three 1.33 um fingers. It has the W/L of one pair of fingers (8/3) on 6 um2 of gate, so its threshold sigma is about 2.2 mV, where a single finger would have about 6.7 mV. Nine units make the 12/0.5 of M1 at code 31, so code 31 keeps its current, its gain and its bandwidth. G1 sits on VC in every range. G2 and G3 take VC through an lvt transmission gate while their enable is high, and a switch holds their gates at VSS otherwise, so an off group carries no current and does not load VC. fg_core makes the complements of G2EN and G3EN itself. The enables come from three kit gates in fg_analog (G2EN for codes from 11, G3EN for codes from 22), which are not glitch-free and will be replaced by a separate decoder.
+
+In ranges A and B a current floor of 5 uA sinks from each follower source. It mirrors the string's diode in fg_dac through the new IBIAS port of fg_core, at the same 0.042 uA/um in weak inversion, so it stays saturated down to about 50 mV (44 mV at tt from the gm/ID tables). G3EN cuts its gate off in range C, so code 31 draws what it drew before. The branch carries a few times less current in ranges A and B than at code 31 for the same VC - VS, so the follower's VGS is smaller and its source sits higher. At the bottom of range B the sources were still only about 0.13 V over VSS and limited the input first. A 5 kOhm segment under the VCMI replica therefore lifts VCMI, VS and the follower sources by 50 mV in ranges A and B, and a switch shorts it in range C. VC - VS does not change with it. Note that VCMI steps by 50 mV at a change between ranges B and C, which the driver follows as a common-mode step.
+
+The load replica holds a sixth of each gate group on the same gate nets (G1 as six fingers in series, G2 as three, G3 as one unit) and a sixth of the floor, so the loads carry the branch current in every range and fg_cmfb still trims only the mismatch. The output common mode stays within 25 mV of VDD/2 over the 32 codes at tt, ss and ff, and within 33 mV over 10 mismatch samples at tt.
+
+Each range has its own taps on the string. They were set from the gain of the core against VC - VS, measured in each range with VC - VS forced and swept from 60 to 650 mV at tt (a deck outside the project, with fg_bias, fg_core and fg_cmfb as schematics), and then corrected once from the gains that the `ac` bench printed at tt. The steps are 0.84 dB inside a range and 1.2 dB and 1.1 dB across the two boundaries, because the boundary steps shrink at ss (see Design failures, Gain ranges). The taps of the three ranges interleave along the string, and five pairs lie closer than the shortest segment, which moves the lower tap by up to 2 mV.
+
+The figures below are from `signoff sim signoff/freqgain.toml BENCH --schematic` at commit 2b89fae, with every block as a schematic, against the single-range circuit of commit ad1399f in the same runs. The mismatch figures are from 10 samples at tt.
+
+| Figure | Corner | Single range | Three ranges |
+|---|---|---|---|
+| Gain at code 31 (dB) | tt, ss, ff | 19.91, 19.87, 19.71 | 19.90, 19.72, 19.87 |
+| Gain at code 0 (dB) | tt, ss, ff | -6.74, -9.24, -3.14 | -6.66, -8.16, -5.01 |
+| Smallest gain at code 31, supply and common-mode edges (dB) | every corner | 19.21 (ff) | 19.16 (ss) |
+| Largest gain at code 0, supply and common-mode edges (dB) | every corner | -1.59 (ff) | -4.85 (ff) |
+| Smallest to largest step over the 32 codes (dB) | tt | 0.67 to 0.96 | 0.75 to 1.17 |
+| | ss | 0.72 to 1.04 | 0.39 to 1.09 |
+| | ff | 0.58 to 0.94 | 0.64 to 2.07 |
+| Steps at codes 10 to 11 and 21 to 22 (dB) | tt, ss, ff | 0.91 and 0.83, 1.03 and 0.93, 0.74 and 0.71 | 1.17 and 1.08, 0.39 and 0.47, 2.07 and 1.82 |
+| Bandwidth at code 31 (MHz) | tt, ss, ff | 30.4, 27.2, 35.2 | 30.4, 27.1, 35.2 |
+| Noise at code 31 and 1 MHz (nV/rtHz) | tt, ss, ff | 7.04, 6.82, 7.96 | 6.18, 6.26, 6.45 |
+| Power at code 31 (mW) | tt | 1.596 | 1.594 |
+| THD at 0.5 Vppd out, code 31 (dBc) | tt, ss, ff | -65.7, -67.1, -58.7 | -65.9, -67.3, -59.1 |
+| Wake at codes 0, 16 and 31 (us) | tt, ss, ff | 0.4, 0.6, 0.4 | 0.4, 0.4, 0.2 |
+| Input for -40 dBc at code 0 (Vppd) | tt, ss, ff | 0.12, 0.10, 0.18 | 1.26, 1.15, 0.96 |
+| Input for -40 dBc at code 10 (Vppd) | tt, ss, ff | 0.80, 0.22, 0.66 | 0.69, 0.59, 0.90 |
+| Input for -40 dBc at code 11 (Vppd) | tt, ss, ff | 0.74, 0.30, 0.55 | 0.52, 0.50, 0.65 |
+| Input for -40 dBc at code 21 (Vppd) | tt, ss, ff | 0.33, 0.29, 0.35 | 0.48, 0.46, 0.43 |
+| Gain sigma at codes 0, 10, 11, 21, 22, 31 (dB) | tt | 1.21, 0.96, 0.92, 0.59, 0.56, 0.35 | 1.18, 0.78, 0.97, 0.67, 0.82, 0.55 |
+| Input common mode to output, worst sample, codes 0 and 31 (dB) | tt | -16.7, -19.3 | -30.4, -25.4 |
+| Output offset at code 31, sigma (mV) | tt | 16.2 | 8.4 |
+| Output common mode from VDD/2, worst sample and code (mV) | tt | 41.5 | 32.9 |
+
+The rows of the specification that these benches judge are all met on schematics at tt, ss and ff. The same runs of the three-range circuit also give a wake of 0.4 to 1.0 us with the code changed in power-down (`wake_change`), 0.23 uA in power-down at ff and 85 C (`pd`), at least 54.0 degrees of margin in the common-mode loop and 52.9 degrees in the VC buffer loop (`cmfb_stb` and `vcbuf_stb`, both at ff), and a bias start-up of 0.35 us (`startup`, ss).
+
+The noise at code 31 falls because M1 now has nine times the gate area, which cuts its 1/f noise. The smallest input for -40 dBc over codes 0, 10, 11 and 21 and the three corners rises from 0.10 to 0.43 Vppd. Code 21 is limited by the output swing (1.70 Vppd out at tt), as code 31 is, and stays under 0.5 Vppd. Three more aims are missed. The boundary steps leave 0.5 to 1.2 dB at ss and ff, because the follower gain is near 0.9 in range A and 0.62 in range C, so the gain of range A follows K1 more closely over the corners. The gain spread over mismatch stays near 0.5 to 1.2 dB, because the string current from fg_bias varies by about 10 % from sample to sample and scales every VC - VS. The input common mode reaches the output 24 dB under the gain of code 0 in the worst sample, against 40 dB. Each of these is recorded in Design failures, Gain ranges.
+
+The `model` bench does not know the gate groups, and layout/fg_core.py and layout/fg_dac.py still draw the single-range blocks, so `signoff run` fails LVS on fg_core and fg_dac until they are redrawn.
 
 ## Input range
 
@@ -58,7 +108,7 @@ At code 0 the margin is 14.2 mV at tt, 8.7 mV at ss and 29.2 mV at ff, and -40 d
 
 The model's own largest input (`make model`, from the HD3 of the branch pair) lies within 8 % of the transistors at codes 0, 8 and 16 at tt and ss, and at codes 0 and 16 at ff. It is 1.9 to 4.2 times too high at code 31, and at code 24 from 1.0 times at ss to 1.8 times at ff, because it leaves out the loads and the output swing. At ff, code 8, it reads 1.2 times the transistor figure, where the transistors stay on the plateau described above.
 
-M1 could be split into three groups of gates, so that each of three ranges of codes drives VC onto its own share of M1's width while the gates of the rest sit at VSS. A low code would then get its gds1 from a narrower M1, with a margin gds1/K1 larger by the ratio of the widths, and the input range at code 0 could grow roughly with that ratio until VSN/Af or the output limits it. This needs a switch per group, a string retapped for each range and a gain law that stays monotonic across the range boundaries, and it is left for a later change.
+The table above belongs to the single-range circuit. With M1 in three gate groups, the input at code 0 grows from 0.12 to 1.26 Vppd at tt on schematics (see Gain ranges).
 
 ## Power-down and wake-up
 
@@ -101,8 +151,10 @@ The figure that the specification holds is the difference between the model's ga
 | Error amplifier drives VCP over the whole branch-current range | Load replica sets VCP, fg_cmfb trims it | The range and the loop bandwidth cannot both be met by one linear loop into 1 pF outputs |
 | pfet_01v8 loads | pfet_01v8_lvt loads | The replica's follower needs VCP above about 0.5 V |
 | Follower W/L at least ten times M1 | twelve times | Af of 0.62 at code 31 with VSN near 90 mV, for 20 dB and the stretch bandwidth |
-| VC R0 below the top, code 0 at the edge of triode | VC above every tap, code 0 at 3.8 mV above VS | The measured gain law puts -7 dB there, which keeps code 0 under 0 dB at ff with the driver 25 mV high |
-| One string sink | Four group sinks | The string bottom left no headroom at low codes |
+| VC R0 below the top, code 0 at the edge of triode | VC above every tap, code 0 at 0.21 V above VS in range A | The measured gain law of range A puts -6.7 dB there |
+| Code 0 about 200 mV above the edge of saturation | About 130 mV | At range A's current the follower's VGS is about 80 mV lower than at code 31, which the string must make up |
+| fg_core gains the ports G2EN and G3EN | Also IBIAS, the gate of the string's diode | The current floor mirrors that diode, because fg_core had no bias input |
+| Range enables from a glitch-free decoder | Three kit gates in fg_analog | The decoder is a separate change and will replace them |
 | fg_cmfb budget 0.10 mA | 0.02 mA | The trim needs only a few microamps |
 
 ## Layout
