@@ -28,45 +28,46 @@ Xinv_pd PD VSS VSS VDD VDD pd_n sky130_fd_sc_hd__inv_1
 * 20 uA times the resistance from the VC node to tap k. Each of the three gain ranges (codes 0 to 10
 * on G1, 11 to 21 on G1 and G2, 22 to 31 on all nine units) has its own taps, set from the core's
 * gain against VC - VS measured in that range at tt, so the taps of the three ranges interleave
-* along the string and the tree maps each code to its own tap. Steps are 0.84 dB inside a range and
-* 1.2 and 1.1 dB across the two boundaries, which keeps the boundary steps above 0.3 dB at ss.
+* along the string and the tree maps each code to its own tap. Steps are 0.81 dB inside a range and
+* 1.65 and 1.6 dB across the two boundaries at tt. The bottom of a range falls further than the top
+* of the range below at ss with the driver 25 mV low, and these steps keep 0.55 dB there.
 * Where two taps of different ranges fall closer than the shortest segment (0.8 um, 2.4 mV), the
 * lower one takes that segment. Lengths follow R = 72.8 ohm + 56.64 ohm/um * l, the res_high_po fit
 * at w=5.73 and tt.
 *        from     to     body  device                   width  length       $ R (ohm)  VC - VS (V)
 Xseg_top TOP      vcnode VSS   sky130_fd_pr__res_high_po w=5.73 l=11.96    $   750.0
-Xseg0    vcnode   tap22  VSS   sky130_fd_pr__res_high_po w=5.73 l=154.35   $   8815.2  0.1763
-Xseg1    tap22    tap11  VSS   sky130_fd_pr__res_high_po w=5.73 l=0.80     $    118.1  0.1787
-Xseg2    tap11    tap12  VSS   sky130_fd_pr__res_high_po w=5.73 l=12.05    $    755.3  0.1938
-Xseg3    tap12    tap23  VSS   sky130_fd_pr__res_high_po w=5.73 l=0.80     $    118.1  0.1961
-Xseg4    tap23    tap0   VSS   sky130_fd_pr__res_high_po w=5.73 l=9.63     $    618.2  0.2085
-Xseg5    tap0     tap13  VSS   sky130_fd_pr__res_high_po w=5.73 l=0.80     $    118.1  0.2109
-Xseg6    tap13    tap24  VSS   sky130_fd_pr__res_high_po w=5.73 l=2.99     $    242.2  0.2157
-Xseg7    tap24    tap1   VSS   sky130_fd_pr__res_high_po w=5.73 l=3.96     $    297.1  0.2216
-Xseg8    tap1     tap14  VSS   sky130_fd_pr__res_high_po w=5.73 l=3.56     $    274.4  0.2271
-Xseg9    tap14    tap2   VSS   sky130_fd_pr__res_high_po w=5.73 l=6.67     $    450.6  0.2361
-Xseg10   tap2     tap25  VSS   sky130_fd_pr__res_high_po w=5.73 l=2.00     $    186.1  0.2399
-Xseg11   tap25    tap15  VSS   sky130_fd_pr__res_high_po w=5.73 l=4.77     $    343.0  0.2467
-Xseg12   tap15    tap3   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.81     $    232.0  0.2514
-Xseg13   tap3     tap26  VSS   sky130_fd_pr__res_high_po w=5.73 l=12.39    $    774.6  0.2669
-Xseg14   tap26    tap16  VSS   sky130_fd_pr__res_high_po w=5.73 l=0.80     $    118.1  0.2692
-Xseg15   tap16    tap4   VSS   sky130_fd_pr__res_high_po w=5.73 l=0.80     $    118.1  0.2716
-Xseg16   tap4     tap5   VSS   sky130_fd_pr__res_high_po w=5.73 l=14.12    $    872.6  0.2890
-Xseg17   tap5     tap17  VSS   sky130_fd_pr__res_high_po w=5.73 l=2.59     $    219.5  0.2934
-Xseg18   tap17    tap27  VSS   sky130_fd_pr__res_high_po w=5.73 l=5.26     $    370.7  0.3008
-Xseg19   tap27    tap6   VSS   sky130_fd_pr__res_high_po w=5.73 l=7.35     $    489.1  0.3106
-Xseg20   tap6     tap18  VSS   sky130_fd_pr__res_high_po w=5.73 l=8.15     $    534.4  0.3213
-Xseg21   tap18    tap7   VSS   sky130_fd_pr__res_high_po w=5.73 l=10.53    $    669.2  0.3347
-Xseg22   tap7     tap28  VSS   sky130_fd_pr__res_high_po w=5.73 l=3.00     $    242.7  0.3395
-Xseg23   tap28    tap19  VSS   sky130_fd_pr__res_high_po w=5.73 l=10.54    $    669.8  0.3529
-Xseg24   tap19    tap8   VSS   sky130_fd_pr__res_high_po w=5.73 l=6.26     $    427.4  0.3615
-Xseg25   tap8     tap29  VSS   sky130_fd_pr__res_high_po w=5.73 l=20.03    $   1207.3  0.3856
-Xseg26   tap29    tap20  VSS   sky130_fd_pr__res_high_po w=5.73 l=1.65     $    166.3  0.3890
-Xseg27   tap20    tap9   VSS   sky130_fd_pr__res_high_po w=5.73 l=0.89     $    123.2  0.3914
-Xseg28   tap9     tap10  VSS   sky130_fd_pr__res_high_po w=5.73 l=28.47    $   1685.3  0.4251
-Xseg29   tap10    tap21  VSS   sky130_fd_pr__res_high_po w=5.73 l=3.21     $    254.6  0.4302
-Xseg30   tap21    tap30  VSS   sky130_fd_pr__res_high_po w=5.73 l=8.37     $    546.9  0.4412
-Xseg31   tap30    tap31  VSS   sky130_fd_pr__res_high_po w=5.73 l=58.79    $   3402.7  0.5092
+Xseg0    vcnode   tap11  VSS   sky130_fd_pr__res_high_po w=5.73 l=158.08   $   9026.5  0.1805
+Xseg1    tap11    tap22  VSS   sky130_fd_pr__res_high_po w=5.73 l=0.80     $    118.1  0.1829
+Xseg2    tap22    tap12  VSS   sky130_fd_pr__res_high_po w=5.73 l=9.21     $    594.5  0.1948
+Xseg3    tap12    tap23  VSS   sky130_fd_pr__res_high_po w=5.73 l=3.19     $    253.5  0.1998
+Xseg4    tap23    tap0   VSS   sky130_fd_pr__res_high_po w=5.73 l=5.82     $    402.4  0.2079
+Xseg5    tap0     tap13  VSS   sky130_fd_pr__res_high_po w=5.73 l=0.80     $    118.1  0.2103
+Xseg6    tap13    tap1   VSS   sky130_fd_pr__res_high_po w=5.73 l=7.73     $    510.6  0.2205
+Xseg7    tap1     tap24  VSS   sky130_fd_pr__res_high_po w=5.73 l=0.80     $    118.1  0.2228
+Xseg8    tap24    tap14  VSS   sky130_fd_pr__res_high_po w=5.73 l=2.36     $    206.5  0.2270
+Xseg9    tap14    tap2   VSS   sky130_fd_pr__res_high_po w=5.73 l=5.19     $    366.8  0.2343
+Xseg10   tap2     tap15  VSS   sky130_fd_pr__res_high_po w=5.73 l=8.85     $    574.1  0.2458
+Xseg11   tap15    tap25  VSS   sky130_fd_pr__res_high_po w=5.73 l=0.80     $    118.1  0.2481
+Xseg12   tap25    tap3   VSS   sky130_fd_pr__res_high_po w=5.73 l=0.80     $    118.1  0.2505
+Xseg13   tap3     tap4   VSS   sky130_fd_pr__res_high_po w=5.73 l=10.73    $    680.5  0.2641
+Xseg14   tap4     tap16  VSS   sky130_fd_pr__res_high_po w=5.73 l=0.80     $    118.1  0.2665
+Xseg15   tap16    tap26  VSS   sky130_fd_pr__res_high_po w=5.73 l=5.77     $    399.6  0.2745
+Xseg16   tap26    tap5   VSS   sky130_fd_pr__res_high_po w=5.73 l=7.49     $    497.0  0.2844
+Xseg17   tap5     tap17  VSS   sky130_fd_pr__res_high_po w=5.73 l=3.82     $    289.2  0.2902
+Xseg18   tap17    tap6   VSS   sky130_fd_pr__res_high_po w=5.73 l=11.47    $    722.5  0.3046
+Xseg19   tap6     tap27  VSS   sky130_fd_pr__res_high_po w=5.73 l=0.80     $    118.1  0.3070
+Xseg20   tap27    tap18  VSS   sky130_fd_pr__res_high_po w=5.73 l=7.23     $    482.3  0.3167
+Xseg21   tap18    tap7   VSS   sky130_fd_pr__res_high_po w=5.73 l=7.85     $    517.4  0.3270
+Xseg22   tap7     tap28  VSS   sky130_fd_pr__res_high_po w=5.73 l=14.53    $    895.8  0.3449
+Xseg23   tap28    tap19  VSS   sky130_fd_pr__res_high_po w=5.73 l=0.80     $    118.1  0.3473
+Xseg24   tap19    tap8   VSS   sky130_fd_pr__res_high_po w=5.73 l=2.76     $    229.1  0.3519
+Xseg25   tap8     tap9   VSS   sky130_fd_pr__res_high_po w=5.73 l=23.12    $   1382.3  0.3795
+Xseg26   tap9     tap20  VSS   sky130_fd_pr__res_high_po w=5.73 l=0.80     $    118.1  0.3819
+Xseg27   tap20    tap29  VSS   sky130_fd_pr__res_high_po w=5.73 l=5.72     $    396.8  0.3898
+Xseg28   tap29    tap10  VSS   sky130_fd_pr__res_high_po w=5.73 l=16.85    $   1027.2  0.4104
+Xseg29   tap10    tap21  VSS   sky130_fd_pr__res_high_po w=5.73 l=5.79     $    400.7  0.4184
+Xseg30   tap21    tap30  VSS   sky130_fd_pr__res_high_po w=5.73 l=21.07    $   1266.2  0.4437
+Xseg31   tap30    tap31  VSS   sky130_fd_pr__res_high_po w=5.73 l=56.46    $   3270.7  0.5091
 
 * select the tap, CODE0 level first
 Xmux1_0  tap0 tap1 branch1_0 bit0 bit0_n VDD VSS fg_dac_mux
