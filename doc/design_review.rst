@@ -279,10 +279,10 @@ configuration with all six blocks drawn and extracted, at the commit named in do
        follower gain and V0 move with the follower current, so the boundary steps come out at 0.6 to
        2.1 dB.
      - serious
-     - One tap per code, each range's taps set from the gain measured in that range. The steps at
-       tt are 0.75 to 1.17 dB, but at ss and ff the boundary steps reach 0.39 and 2.07 dB
-       (schematics, doc/failures.md).
-     - ``ac`` over 32 codes at tt, ss and ff
+     - One tap per code, each range's taps set from the gain measured in that range. Every step is
+       at least 0.55 dB at every corner and at the supply and common-mode edges, but the boundary
+       steps reach 1.64 dB at tt and 2.6 dB at ff (schematics, doc/failures.md).
+     - ``ac`` over 32 codes at tt, ss and ff, and at ss and ff at the supply and common-mode edges
    * - E2
      - In range A the follower sources sit 0.16 to 0.19 V over VSS, so 0.5 Vppd at code 0 reaches
        only -34 to -37 dBc at 0 C with the driver 25 mV low.

@@ -54,37 +54,38 @@ In ranges A and B a current floor of 5 uA sinks from each follower source. It mi
 
 The load replica holds a sixth of each gate group on the same gate nets (G1 as six fingers in series, G2 as three, G3 as one unit) and a sixth of the floor, so the loads carry the branch current in every range and fg_cmfb still trims only the mismatch. The output common mode stays within 25 mV of VDD/2 over the 32 codes at tt, ss and ff, and within 33 mV over 10 mismatch samples at tt.
 
-Each range has its own taps on the string. They were set from the gain of the core against VC - VS, measured in each range with VC - VS forced and swept from 60 to 650 mV at tt (a deck outside the project, with fg_bias, fg_core and fg_cmfb as schematics), and then corrected once from the gains that the `ac` bench printed at tt. The steps are 0.84 dB inside a range and 1.2 dB and 1.1 dB across the two boundaries, because the boundary steps shrink at ss (see Design failures, Gain ranges). The taps of the three ranges interleave along the string, and five pairs lie closer than the shortest segment, which moves the lower tap by up to 2 mV.
+Each range has its own taps on the string. They were set from the gain of the core against VC - VS, measured in each range with VC - VS forced and swept from 60 to 650 mV at tt (a deck outside the project, with fg_bias, fg_core and fg_cmfb as schematics), and then corrected once from the gains that the `ac` bench printed at tt. The steps are 0.81 dB inside a range and 1.65 dB and 1.6 dB across the two boundaries at tt. The bottom of each range loses more gain than the top of the range below at ss and with the driver's common mode low, and with these steps the gain still rises by at least 0.55 dB a code at ss and ff at both supply edges and both common-mode edges (see Design failures, Gain ranges). The taps of the three ranges interleave along the string, and nine pairs lie closer than the shortest segment, which moves the lower tap by up to 2 mV.
 
-The figures below are from `signoff sim signoff/freqgain.toml BENCH --schematic` at commit 2b89fae, with every block as a schematic, against the single-range circuit of commit ad1399f in the same runs. The mismatch figures are from 10 samples at tt.
+The figures below are from `signoff sim signoff/freqgain.toml BENCH --schematic` at commit 7ff82f4, with every block as a schematic, against the single-range circuit of commit ad1399f run the same way. The mismatch figures are from 10 samples at tt.
 
 | Figure | Corner | Single range | Three ranges |
 |---|---|---|---|
 | Gain at code 31 (dB) | tt, ss, ff | 19.91, 19.87, 19.71 | 19.90, 19.72, 19.87 |
-| Gain at code 0 (dB) | tt, ss, ff | -6.74, -9.24, -3.14 | -6.66, -8.16, -5.01 |
+| Gain at code 0 (dB) | tt, ss, ff | -6.74, -9.24, -3.14 | -6.70, -8.21, -5.04 |
 | Smallest gain at code 31, supply and common-mode edges (dB) | every corner | 19.21 (ff) | 19.16 (ss) |
-| Largest gain at code 0, supply and common-mode edges (dB) | every corner | -1.59 (ff) | -4.85 (ff) |
-| Smallest to largest step over the 32 codes (dB) | tt | 0.67 to 0.96 | 0.75 to 1.17 |
-| | ss | 0.72 to 1.04 | 0.39 to 1.09 |
-| | ff | 0.58 to 0.94 | 0.64 to 2.07 |
-| Steps at codes 10 to 11 and 21 to 22 (dB) | tt, ss, ff | 0.91 and 0.83, 1.03 and 0.93, 0.74 and 0.71 | 1.17 and 1.08, 0.39 and 0.47, 2.07 and 1.82 |
+| Largest gain at code 0, supply and common-mode edges (dB) | every corner | -1.59 (ff) | -4.88 (ff) |
+| Smallest to largest step over the 32 codes (dB) | tt | 0.67 to 0.96 | 0.66 to 1.64 |
+| | ss | 0.72 to 1.04 | 0.75 to 1.07 |
+| | ff | 0.58 to 0.94 | 0.56 to 2.48 |
+| | ss and ff, supply and common-mode edges | not run | 0.55 to 2.60 |
+| Steps at codes 10 to 11 and 21 to 22 (dB) | tt, ss, ff | 0.91 and 0.83, 1.03 and 0.93, 0.74 and 0.71 | 1.64 and 1.62, 0.90 and 1.07, 2.48 and 2.29 |
 | Bandwidth at code 31 (MHz) | tt, ss, ff | 30.4, 27.2, 35.2 | 30.4, 27.1, 35.2 |
 | Noise at code 31 and 1 MHz (nV/rtHz) | tt, ss, ff | 7.04, 6.82, 7.96 | 6.18, 6.26, 6.45 |
 | Power at code 31 (mW) | tt | 1.596 | 1.594 |
 | THD at 0.5 Vppd out, code 31 (dBc) | tt, ss, ff | -65.7, -67.1, -58.7 | -65.9, -67.3, -59.1 |
 | Wake at codes 0, 16 and 31 (us) | tt, ss, ff | 0.4, 0.6, 0.4 | 0.4, 0.4, 0.2 |
-| Input for -40 dBc at code 0 (Vppd) | tt, ss, ff | 0.12, 0.10, 0.18 | 1.26, 1.15, 0.96 |
-| Input for -40 dBc at code 10 (Vppd) | tt, ss, ff | 0.80, 0.22, 0.66 | 0.69, 0.59, 0.90 |
-| Input for -40 dBc at code 11 (Vppd) | tt, ss, ff | 0.74, 0.30, 0.55 | 0.52, 0.50, 0.65 |
-| Input for -40 dBc at code 21 (Vppd) | tt, ss, ff | 0.33, 0.29, 0.35 | 0.48, 0.46, 0.43 |
-| Gain sigma at codes 0, 10, 11, 21, 22, 31 (dB) | tt | 1.21, 0.96, 0.92, 0.59, 0.56, 0.35 | 1.18, 0.78, 0.97, 0.67, 0.82, 0.55 |
+| Input for -40 dBc at code 0 (Vppd) | tt, ss, ff | 0.12, 0.10, 0.18 | 1.26, 1.14, 0.97 |
+| Input for -40 dBc at code 10 (Vppd) | tt, ss, ff | 0.80, 0.22, 0.66 | 0.68, 0.58, 0.90 |
+| Input for -40 dBc at code 11 (Vppd) | tt, ss, ff | 0.74, 0.30, 0.55 | 0.52, 0.49, 0.65 |
+| Input for -40 dBc at code 21 (Vppd) | tt, ss, ff | 0.33, 0.29, 0.35 | 0.48, 0.46, 0.44 |
+| Gain sigma at codes 0, 10, 11, 21, 22, 31 (dB) | tt | 1.21, 0.96, 0.92, 0.59, 0.56, 0.35 | 1.18, 0.79, 0.96, 0.67, 0.81, 0.55 |
 | Input common mode to output, worst sample, codes 0 and 31 (dB) | tt | -16.7, -19.3 | -30.4, -25.4 |
 | Output offset at code 31, sigma (mV) | tt | 16.2 | 8.4 |
 | Output common mode from VDD/2, worst sample and code (mV) | tt | 41.5 | 32.9 |
 
-The rows of the specification that these benches judge are all met on schematics at tt, ss and ff. The same runs of the three-range circuit also give a wake of 0.4 to 1.0 us with the code changed in power-down (`wake_change`), 0.23 uA in power-down at ff and 85 C (`pd`), at least 54.0 degrees of margin in the common-mode loop and 52.9 degrees in the VC buffer loop (`cmfb_stb` and `vcbuf_stb`, both at ff), and a bias start-up of 0.35 us (`startup`, ss).
+The rows of the specification that these benches judge are all met on schematics at tt, ss and ff. The three-range circuit also gives a wake of 0.4 to 1.0 us with the code changed in power-down (`wake_change`), 0.23 uA in power-down at ff and 85 C (`pd`), at least 54.0 degrees of margin in the common-mode loop and 52.9 degrees in the VC buffer loop (`cmfb_stb` and `vcbuf_stb`, both at ff), and a bias start-up of 0.35 us (`startup`, ss). Of these, all but the wake with a code change come from commit 2b89fae, whose taps gave steps of 1.17 and 1.08 dB across the boundaries at tt before the string was retapped.
 
-The noise at code 31 falls because M1 now has nine times the gate area, which cuts its 1/f noise. The smallest input for -40 dBc over codes 0, 10, 11 and 21 and the three corners rises from 0.10 to 0.43 Vppd. Code 21 is limited by the output swing (1.70 Vppd out at tt), as code 31 is, and stays under 0.5 Vppd. Three more aims are missed. The boundary steps leave 0.5 to 1.2 dB at ss and ff, because the follower gain is near 0.9 in range A and 0.62 in range C, so the gain of range A follows K1 more closely over the corners. The gain spread over mismatch stays near 0.5 to 1.2 dB, because the string current from fg_bias varies by about 10 % from sample to sample and scales every VC - VS. The input common mode reaches the output 24 dB under the gain of code 0 in the worst sample, against 40 dB. Each of these is recorded in Design failures, Gain ranges.
+The noise at code 31 falls because M1 now has nine times the gate area, which cuts its 1/f noise. The smallest input for -40 dBc over codes 0, 10, 11 and 21 and the three corners rises from 0.10 to 0.44 Vppd. Code 11 takes 0.49 Vppd at ss. Code 21 is limited by the output swing (1.68 Vppd out at tt), as code 31 is, and stays under 0.5 Vppd. Three more aims are missed. The boundary steps leave 0.5 to 1.2 dB (1.64 dB at tt, 2.6 dB at ff), because the bottom of each range moves over the corners and with the driver's common mode differently from the top of the range below, and the taps keep the gain monotonic at the cost of the larger steps. The gain spread over mismatch stays near 0.5 to 1.2 dB, because the string current from fg_bias varies by about 10 % from sample to sample and scales every VC - VS. The input common mode reaches the output 24 dB under the gain of code 0 in the worst sample, against 40 dB. Each of these is recorded in Design failures, Gain ranges.
 
 The `model` bench does not know the gate groups, and layout/fg_core.py and layout/fg_dac.py still draw the single-range blocks, so `signoff run` fails LVS on fg_core and fg_dac until they are redrawn.
 

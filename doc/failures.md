@@ -126,15 +126,17 @@ The stretch rows ask for 8 nV/rtHz and 25 MHz at tt, where the channel gave 8.36
 
 ## Gain ranges
 
-These entries cover M1 in three gate groups. Every figure is from `signoff sim --schematic` with the schematics of every block, because the layouts were not redrawn for the groups.
+These entries cover M1 in three gate groups. Every figure is from the schematics of every block, because the layouts were not redrawn for the groups, and from `signoff sim --schematic` unless the entry names another deck.
 
-**Boundary steps follow the corner.** With every range's taps set at tt for 0.86 dB a step, the `ac` bench gave steps of 0.78 to 0.98 dB at tt, but 0.18 and 0.28 dB at ss and 1.90 and 1.60 dB at ff across the two boundaries (codes 10 to 11 and 21 to 22), against 0.5 to 1.2 dB. Inside each range the steps stayed between 0.63 and 1.05 dB at every corner. A deck that forced VC - VS and swept it in each range showed the cause. At the same VC - VS, the gain of range A moves by +1.26 dB at ss and -2.24 dB at ff against tt, range B by +1.05 and -1.93 dB, and range C by +0.77 and -1.55 dB. The follower gain Af is near 0.9 in range A and 0.62 at code 31, so the transconductance gds1 Af follows K1 more closely in range A, and the constant-gm string current only balances the law of range C. A current floor of 100 uA a side, which brought the followers of range A closer to the current density of range C, left the spread as it was in the same deck. The taps now put 1.2 and 1.1 dB across the boundaries at tt, which keeps every step above 0.34 dB at ss (the gain stays monotonic), at the cost of 2.04 dB at ff. Not fixed in this cut. The boundary steps stay inside 0.5 to 1.2 dB at every corner only if every range has the same follower gain, for example with the followers in groups that follow M1's.
+**Boundary steps follow the corner.** With every range's taps set at tt for 0.86 dB a step, the `ac` bench gave steps of 0.78 to 0.98 dB at tt, but 0.18 and 0.28 dB at ss and 1.90 and 1.60 dB at ff across the two boundaries (codes 10 to 11 and 21 to 22), against 0.5 to 1.2 dB. Inside each range the steps stayed between 0.63 and 1.05 dB at every corner. A deck that forced VC - VS and swept it in each range (fg_bias, fg_core and fg_cmfb as schematics) showed two parts. At 0.5 V of VC - VS the gain of range A moves by +1.28 dB at ss and -2.28 dB at ff against tt, and range C by only +0.76 and -1.55 dB, because the follower gain Af is near 0.9 in range A and 0.62 in range C. In every range the gain also moves less over the corners at the bottom of the range than at its top (range A +1.00 dB at 0.2 V against +1.28 dB at 0.5 V at ss), because M1's overdrive sits an offset away from VC - VS that moves with the corner and weighs more where VC - VS is small. A boundary joins the top of one range to the bottom of the next, so both parts add there. Two changes were tried in the same deck and left the spread nearly as it was. A current floor of 100 uA a side, which brought the followers of range A closer to the current density of range C, gave boundary steps of 0.30 to 1.70 dB over tt, ss and ff. Followers split into groups like M1, so that Af is the same in every range, brought the ranges' shifts together (range A +0.92 dB, range C +0.75 dB at ss) but still gave 0.47 to 1.54 dB, from the second part alone. The taps first put 1.2 and 1.1 dB across the boundaries at tt, which gave 0.39 dB at ss and 2.07 dB at ff (see the next entry for what that left). Not fixed in this cut. More units per range at the bottom of each range, or a VC offset that follows M1's threshold against the follower's, are the next candidates.
 
-**Input range at codes 11 and 21 under 0.5 Vppd.** In the first run of the `range` bench the largest input for -40 dBc was 0.43 Vppd at code 11 (tt) and 0.38 Vppd at ss. At the bottom of range B each branch carries three times the current of range A at the same VC - VS, so the follower sources sat about 0.13 V over VSS and met the floor's saturation voltage first. Fix: a 5 kOhm segment under the VCMI replica, shorted in range C, lifts VCMI and the follower sources by 50 mV in ranges A and B, which gives 0.52 Vppd at tt and 0.50 Vppd at ss. Code 21 stays at 0.48 Vppd at tt (0.46 at ss, 0.43 at ff) because the output reaches -40 dBc first, at 1.70 Vppd at tt with the 11.2 dB of code 21, as code 31 does at 1.69 Vppd. Not fixed.
+**Gain not monotonic at ss with the driver 25 mV low.** With 1.2 and 1.1 dB across the boundaries at tt, the `ac` bench at ss, 1.71 V and the driver's common mode 25 mV under VCMI gave 0.03 dB from code 10 to 11 and -0.07 dB from code 21 to 22 (-0.01 dB at 1.89 V), while the corner itself gave 0.39 and 0.47 dB. A low driver lowers the follower sources and with them the overdrive of M1, which costs most at the bottom of each range. Fix: the boundaries take 1.65 and 1.6 dB at tt and the steps inside a range 0.81 dB, so code 0 stays at -6.7 dB. Every step is now at least 0.55 dB at ss and ff at both supply edges and both common-mode edges, and at tt the steps run from 0.66 to 1.64 dB. The cost is a boundary step of up to 2.6 dB at ff with the driver 25 mV high, against the aim of 1.2 dB.
 
-**Gain spread over mismatch set by the string current.** Over 10 mismatch samples at tt the gain spread 1.18 dB at code 0, 0.97 dB at code 11 and 0.55 dB at code 31 (standard deviation), against the aim of 0.2 dB, and the present circuit spread 1.21, 0.92 and 0.35 dB in the same deck. Every code moved together in each sample. VC - VS at code 31 ran from 0.474 to 0.583 V over the samples, and the voltage of the string's diode followed it (8.7 mV over the samples, in weak inversion), so the string current from fg_bias varies by about 10 % from sample to sample. A 2.7 mV threshold offset between the two devices of the constant-gm core is about 5 % of its 10 uA. The units of M1 are no longer the limit. In ranges A and B the gain follows the string current by more than one to one, because the taps there sit 40 to 80 mV above what M1's overdrive needs. Not fixed in this cut, since fg_bias is a drawn block outside this change. Larger devices in the bias core, or a string current that is trimmed, are the next steps.
+**Input range at codes 11 and 21 under 0.5 Vppd.** In the first run of the `range` bench the largest input for -40 dBc was 0.43 Vppd at code 11 (tt) and 0.38 Vppd at ss. At the bottom of range B each branch carries three times the current of range A at the same VC - VS, so the follower sources sat about 0.13 V over VSS and met the floor's saturation voltage first. Fix: a 5 kOhm segment under the VCMI replica, shorted in range C, lifts VCMI and the follower sources by 50 mV in ranges A and B, which gave 0.52 Vppd at tt and 0.50 Vppd at ss, and 0.52 and 0.49 Vppd with the taps that followed (next entries). Code 21 stays at 0.48 Vppd at tt (0.46 at ss, 0.44 at ff) because the output reaches -40 dBc first, at 1.68 Vppd at tt with the 11 dB of code 21, as code 31 does at 1.69 Vppd. Not fixed.
 
-**Taps of two ranges closer than the shortest segment.** Taps of different ranges interleave along the string, and five pairs wanted less than the 118 ohm (2.4 mV) of the shortest 0.8 um segment. The lower tap of each pair takes that segment, which moves its code by up to 2 mV. The steps at tt stay between 0.75 and 1.17 dB.
+**Gain spread over mismatch set by the string current.** Over 10 mismatch samples at tt the gain spread 1.18 dB at code 0, 0.96 dB at code 11 and 0.55 dB at code 31 (standard deviation), against the aim of 0.2 dB, and the present circuit spread 1.21, 0.92 and 0.35 dB in the same deck. Every code moved together in each sample. VC - VS at code 31 ran from 0.474 to 0.583 V over the samples, and the voltage of the string's diode followed it (8.7 mV over the samples, in weak inversion), so the string current from fg_bias varies by about 10 % from sample to sample. A 2.7 mV threshold offset between the two devices of the constant-gm core is about 5 % of its 10 uA. The units of M1 are no longer the limit. In ranges A and B the gain follows the string current by more than one to one, because the taps there sit 40 to 80 mV above what M1's overdrive needs. Not fixed in this cut, since fg_bias is a drawn block outside this change. A copy of the project with the two devices of the constant-gm core at 16 times their gate area (same W/L, L = 8 um) roughly halved the spread in the same deck (0.67 dB at code 0, 0.53 dB at code 11, 0.30 dB at code 31), so the core pair is most of it and its mirrors hold the rest. That copy was not run for start-up or stability and is not part of the project.
+
+**Taps of two ranges closer than the shortest segment.** Taps of different ranges interleave along the string, and up to nine pairs wanted less than the 118 ohm (2.4 mV) of the shortest 0.8 um segment. The lower tap of each pair takes that segment, which moves its code by up to 2 mV.
 
 ## Make targets
 
