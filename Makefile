@@ -12,12 +12,12 @@ AT := $(if $(TEMP),--at temp=$(TEMP))
 unexport PYTHON CONFIG CORNER TEMP AT
 MAKEOVERRIDES :=
 
-.PHONY: all rtl gds gmid sim test logic gates signoff layout model testmode flow datasheet crossings pending clean
+.PHONY: all rtl gds gmid sim test logic gates decoder decoder_flow signoff layout model testmode flow datasheet crossings pending clean
 
 all: rtl gds
 
 # Sequencer for d_cosim and the transistor benches
-rtl: build/fg_sequencer.vvp build/fg_sequencer_hd.spice
+rtl: build/fg_sequencer.vvp build/fg_sequencer_hd.spice build/fg_decoder_hd.spice
 
 build/fg_sequencer.vvp: rtl/fg_sequencer.sv
 	mkdir -p build
@@ -27,11 +27,25 @@ build/fg_sequencer.vvp: rtl/fg_sequencer.sv
 build/fg_sequencer_hd.spice: rtl/fg_sequencer.sv scripts/sequencer_netlist.py
 	$(PYTHON) scripts/sequencer_netlist.py --spice $@
 
+# Range decoder on sky130_fd_sc_hd for transistor-level benches
+build/fg_decoder_hd.spice: rtl/fg_decoder.sv scripts/sequencer_netlist.py
+	$(PYTHON) scripts/sequencer_netlist.py --top fg_decoder --spice $@
+
 # Self-checking bench of the sequencer, with its reset test
 logic: build/tb_fg_sequencer.vvp
 	vvp -n build/tb_fg_sequencer.vvp
 
 build/tb_fg_sequencer.vvp: benches/logic/tb_fg_sequencer.sv rtl/fg_sequencer.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+# Self-checking bench of the range decoder, with skewed code bits
+decoder: build/tb_fg_decoder.vvp
+	vvp -n $< > build/decoder.log; status=$$?; cat build/decoder.log; test $$status -eq 0
+	@grep -qx "failures = 0" build/decoder.log \
+	  || { echo "make decoder: the range decoder failed its bench" >&2; exit 1; }
+
+build/tb_fg_decoder.vvp: benches/logic/tb_fg_decoder.sv rtl/fg_decoder.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
 
@@ -98,6 +112,10 @@ model: gds
 # Sequencer through the stock OpenROAD flow, slow and fast corners
 flow:
 	scripts/flow.sh
+
+# Range decoder through the same flow as a design of its own
+decoder_flow:
+	scripts/flow.sh flow/fg_decoder.mk
 
 # Datasheet and README results from the last make signoff and the model's tables
 datasheet: gds
