@@ -307,3 +307,108 @@ def testmode(columns, f0=None, tclk_period=TCLK_PERIOD):
         "wait_cycles": wait_cycles,
         "amplitudes": amplitudes,
     }
+
+
+
+RANGE_B_FIRST = 11
+RANGE_C_FIRST = 22
+
+
+def range_word(code):
+    """Return G2EN as bit 0 and G3EN as bit 1 for a code."""
+    return int(code >= RANGE_B_FIRST) | int(code >= RANGE_C_FIRST) << 1
+
+
+def bit_edges(time, values, threshold):
+    """Return the start level and the sorted times at which values cross threshold."""
+    edges = np.sort(np.concatenate([crossings(time, values, threshold, rising)
+                                    for rising in (True, False)]))
+    return int(values[0] > threshold), [float(when) for when in edges]
+
+
+def word_at(bits, when):
+    """Return the word that bit_edges results spell at a time, bit 0 first."""
+    word = 0
+    for index, (start, edges) in enumerate(bits):
+        level = start ^ (sum(1 for edge in edges if edge <= when) & 1)
+        word |= level << index
+    return word
+
+
+def decoder_steps(columns, quiet=20e-9):
+    """Check each code step of the decoder bench and return its figures as a dict.
+
+    columns holds time, code0 to code4, tap0 to tap4, g2en and g3en. A step is a burst of
+    code edges with no gap longer than quiet, and it is judged up to the next burst.
+    """
+    named = {signal_name(name): values for name, values in columns.items()}
+    time = named.pop("time")
+    wanted = [f"code{bit}" for bit in range(5)] + [f"tap{bit}" for bit in range(5)] + ["g2en", "g3en"]
+    missing = [name for name in wanted if name not in named]
+    if missing:
+        raise MeasurementError(f"no column {' '.join(missing)}")
+    threshold = max(np.max(named[name]) for name in wanted) / 2
+    code = [bit_edges(time, named[f"code{bit}"], threshold) for bit in range(5)]
+    tap = [bit_edges(time, named[f"tap{bit}"], threshold) for bit in range(5)]
+    enables = [bit_edges(time, named[name], threshold) for name in ("g2en", "g3en")]
+
+    # Group the code edges into steps
+    edges = sorted(edge for _, bit in code for edge in bit)
+    if not edges:
+        raise MeasurementError("the code never moves")
+    bursts = [[edges[0]]]
+    for edge in edges[1:]:
+        if edge - bursts[-1][-1] > quiet:
+            bursts.append([edge])
+        else:
+            bursts[-1].append(edge)
+
+    figures = {"steps": len(bursts), "failures": 0, "far_range_ns": 0.0,
+               "tap_intermediate_ns": 0.0, "settle_ns": 0.0}
+    for number, burst in enumerate(bursts):
+        first, last = burst[0], burst[-1]
+        end = bursts[number + 1][0] if number + 1 < len(bursts) else float(time[-1])
+        old = word_at(code, first - quiet / 2)
+        new = word_at(code, last)
+        good = {range_word(old), range_word(new)}
+        if word_at(tap, first) != old or word_at(enables, first) != range_word(old):
+            figures["failures"] += 1
+
+        # Walk the outputs through the step
+        moves = sorted({edge for _, bit in tap + enables for edge in bit if first < edge <= end})
+        previous = first
+        far = 0.0
+        intermediate = 0.0
+        longest = 0.0
+        for when in moves + [end]:
+            span = when - previous
+            if word_at(enables, previous) not in good:
+                far += span
+            if word_at(tap, previous) in (old, new):
+                intermediate = 0.0
+            else:
+                intermediate += span
+                longest = max(longest, intermediate)
+            previous = when
+
+        # Count each output's moves and the time an enable spends back at its old level
+        for index, (_, bit) in enumerate(tap + enables):
+            inside = [edge for edge in bit if first < edge <= end]
+            if index < 5:
+                needed = (old ^ new) >> index & 1
+            else:
+                needed = (range_word(old) ^ range_word(new)) >> (index - 5) & 1
+            if len(inside) > needed:
+                figures["failures"] += 1
+                if index >= 5 and needed:
+                    back = inside[1:] + [end]
+                    far += sum(back[pair + 1] - back[pair] for pair in range(0, len(back) - 1, 2))
+
+        # Check the final outputs and time the last move
+        if word_at(tap, end) != new or word_at(enables, end) != range_word(new):
+            figures["failures"] += 1
+        if moves:
+            figures["settle_ns"] = max(figures["settle_ns"], (moves[-1] - last) * 1e9)
+        figures["far_range_ns"] = max(figures["far_range_ns"], far * 1e9)
+        figures["tap_intermediate_ns"] = max(figures["tap_intermediate_ns"], longest * 1e9)
+    return figures

@@ -63,6 +63,16 @@ def post_testmode(arguments):
     print(f"strobes = {result['strobes']}")
 
 
+def post_decoder(arguments):
+    columns = load("decoder.txt")
+    figures = measure.decoder_steps(columns)
+    print(f"steps = {figures['steps']}")
+    print(f"failures = {figures['failures']}")
+    print(f"far_range_ns = {figures['far_range_ns']:.4f}")
+    print(f"tap_intermediate_ns = {figures['tap_intermediate_ns']:.4f}")
+    print(f"settle_ns = {figures['settle_ns']:.3f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m freqgain.post")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -81,6 +91,9 @@ def main(argv=None):
     testmode.add_argument("--f0", type=float, help="tone frequency in Hz (default: peak-to-peak)")
     testmode.add_argument("--tclk", type=float, default=measure.TCLK_PERIOD, help="TCLK period in s")
     testmode.set_defaults(run=post_testmode)
+
+    decoder = commands.add_parser("decoder", help="code steps of the range decoder in decoder.txt")
+    decoder.set_defaults(run=post_decoder)
 
     arguments = parser.parse_args(argv)
     try:

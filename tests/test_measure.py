@@ -416,7 +416,9 @@ def test_bad_file_is_refused(monkeypatch, capsys, name):
     # Run every post command on the bad file
     folder = GENERATED / "bad"
     folder.mkdir(parents=True, exist_ok=True)
-    for command, argv in (("thd", ["thd"]), ("wake", ["wake", "1e-6", "5e6"]), ("testmode", ["testmode"])):
+    commands = (("thd", ["thd"]), ("wake", ["wake", "1e-6", "5e6"]), ("testmode", ["testmode"]),
+                ("decoder", ["decoder"]))
+    for command, argv in commands:
         target = folder / f"{command}.txt"
         target.unlink(missing_ok=True)
         if (CASES / name).exists():
@@ -456,3 +458,87 @@ def test_tone_fit_needs_points():
     time = np.linspace(0, 400e-9, 801)
     with pytest.raises(measure.MeasurementError):
         measure.tone_fit(time, np.sin(time), 5e6, 500e-9, 600e-9)
+
+
+# Range decoder steps
+
+
+def decoder_record(steps, outputs=None, glitch=None):
+    """Code bits stepped with 1 ns between bits, and outputs that follow 10 ns later.
+
+    steps lists (from, to) pairs 100 ns apart from 100 ns. glitch is (name, start, width) in s,
+    a pulse that inverts one output column.
+    """
+    time = np.arange(0, (len(steps) + 2) * 100e-9, 20e-12)
+    vdd = 1.8
+    code = np.full(len(time), steps[0][0])
+    shown = np.full(len(time), steps[0][0])
+    bits = np.zeros((5, len(time)), dtype=int)
+    for bit in range(5):
+        bits[bit] = (steps[0][0] >> bit) & 1
+    for number, (old, new) in enumerate(steps):
+        start = (number + 1) * 100e-9
+        changed = [bit for bit in range(5) if (old ^ new) >> bit & 1]
+        for order, bit in enumerate(changed):
+            bits[bit][time >= start + order * 1e-9] = (new >> bit) & 1
+        shown[time >= start + 10e-9] = new
+    columns = {"time": time}
+    for bit in range(5):
+        columns[f"v(code{bit})"] = vdd * bits[bit]
+        columns[f"v(tap{bit})"] = vdd * ((shown >> bit) & 1)
+    columns["v(g2en)"] = vdd * (shown >= 11)
+    columns["v(g3en)"] = vdd * (shown >= 22)
+    if glitch is not None:
+        name, start, width = glitch
+        inside = (time >= start) & (time < start + width)
+        columns[name] = np.where(inside, vdd - columns[name], columns[name])
+    return columns
+
+
+def test_decoder_clean_steps():
+    figures = measure.decoder_steps(decoder_record([(15, 16), (16, 21), (21, 22), (22, 21)]))
+    print(figures)
+    assert figures["steps"] == 4
+    assert figures["failures"] == 0
+    assert figures["far_range_ns"] == 0
+    assert figures["tap_intermediate_ns"] == 0
+    assert figures["settle_ns"] == pytest.approx(9, abs=0.1)
+
+
+@pytest.mark.parametrize(
+    "steps, glitch, expected",
+    [
+        ([(15, 16), (16, 15)], ("v(g2en)", 105e-9, 2e-9), 2.0),
+        ([(15, 16), (16, 15)], ("v(g3en)", 105e-9, 2e-9), 2.0),
+        ([(10, 11)], ("v(g2en)", 112e-9, 3e-9), 3.0),
+    ],
+)
+def test_decoder_wrong_range(steps, glitch, expected):
+    figures = measure.decoder_steps(decoder_record(steps, glitch=glitch))
+    print(figures)
+    assert figures["far_range_ns"] == pytest.approx(expected, abs=0.05)
+    assert figures["failures"] == 1
+
+
+def test_decoder_intermediate_tap():
+    columns = decoder_record([(15, 16)], glitch=("v(tap0)", 109e-9, 1e-9))
+    figures = measure.decoder_steps(columns)
+    print(figures)
+    assert figures["tap_intermediate_ns"] == pytest.approx(1, abs=0.05)
+    assert figures["far_range_ns"] == 0
+
+
+def test_decoder_wrong_final_code():
+    columns = decoder_record([(15, 16)], glitch=("v(tap3)", 150e-9, 100e-9))
+    assert measure.decoder_steps(columns)["failures"] >= 1
+
+
+def test_post_decoder(monkeypatch, capsys):
+    columns = decoder_record([(10, 11), (11, 10)])
+    time = columns.pop("time")
+    write_wrdata("decoder.txt", time, columns)
+    status, figures = run_post(monkeypatch, capsys, "decoder")
+    print(figures)
+    assert status == 0
+    assert figures["failures"] == 0
+    assert figures["steps"] == 2
