@@ -1,4 +1,4 @@
-# Sequencer routing and timing figures
+# Routing and timing figures of a flow design
 
 proc fail {message} {
   puts stderr "report: $message"
@@ -50,7 +50,7 @@ if {![check_setup -verbose]} { fail "the constraints leave paths unchecked" }
 # The platform's rules hold one RC corner, so both timing corners share it.
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $env(RCX_RULES)
-set spef [file join [file dirname $env(FIGURES)] fg_sequencer.spef]
+set spef [file join [file dirname $env(FIGURES)] $env(DESIGN_NAME).spef]
 write_spef $spef
 read_spef $spef
 

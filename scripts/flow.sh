@@ -1,11 +1,12 @@
 #!/usr/bin/env bash
-# Sequencer through OpenROAD
+# Logic through OpenROAD, the sequencer unless another design's configuration is given
 
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+config=$root/${1:-flow/config.mk}
 work=$root/build/flow
-config=$root/flow/config.mk
+[[ $config == */config.mk ]] || work=$root/build/flow_$(basename "$config" .mk)
 
 # Yosys's abc hangs under a long TMPDIR, so keep it short
 export TMPDIR=/tmp
@@ -37,7 +38,7 @@ fi
 echo "flow: ORFS finished in $((SECONDS - start)) s"
 
 # Pass the flow's paths to the report
-names=(RESULTS_DIR REPORTS_DIR LOG_DIR SLOW_LIB_FILES FAST_LIB_FILES RCX_RULES SEQUENCER_SDC)
+names=(DESIGN_NAME RESULTS_DIR REPORTS_DIR LOG_DIR SLOW_LIB_FILES FAST_LIB_FILES RCX_RULES SEQUENCER_SDC)
 paths=$(orfs -s "${names[@]/#/print-}")
 for name in "${names[@]}"; do
   value=$(sed -n "s/^$name: //p" <<<"$paths")
