@@ -112,7 +112,7 @@ This passes the tests:
 
     make test
 
-CI runs `.ci/run`, which installs what it uses, builds the sequencer (for co-simulation, and synthesised onto sky130_fd_sc_hd for the transistor benches) and draws the six blocks, runs `make test`, then `signoff run` on every configuration in `signoff/` (the six drawn blocks side by side, each into its own log under build/ci, then the whole channel), and prints `signoff/pending`. The sign-off run includes the model at every corner and the sequencer's OpenROAD flow.
+CI runs `.ci/run`, which installs what it uses, builds the sequencer (for co-simulation, and synthesised onto sky130_fd_sc_hd for the transistor benches) and draws the six blocks, runs `make test`, then `signoff run` on every configuration in `signoff/` (the six drawn blocks side by side, each into its own log under build/ci, then the whole channel), and prints `signoff/pending`. The sign-off run includes the model at every corner, the sequencer's OpenROAD flow, and the range decoder's Icarus bench, transistor bench (every corner) and flow.
 
 ## Make targets
 
@@ -122,6 +122,8 @@ CI runs `.ci/run`, which installs what it uses, builds the sequencer (for co-sim
 | `make test` | pytest tests of the measurement code, the model and the datasheet's readers |
 | `make logic` | Icarus self-checking bench and reset test of the sequencer |
 | `make gates` | the same bench on the sequencer synthesised onto sky130_fd_sc_hd, with the kit's cell models |
+| `make decoder` | Icarus self-checking bench of the range decoder, with every code pair stepped in every order of its bits up to 2 ns apart (about 2 minutes) |
+| `make decoder_flow` | the stock OpenROAD flow on the range decoder alone, in build/flow_fg_decoder; prints route_violations, setup_slack_ns and hold_slack_ns |
 | `make gmid` | gm/ID tables for the devices used, at tt, ss and ff, in build/gmid |
 | `make signoff` | `signoff run` on every configuration, as CI runs it, noting the commit in each run folder |
 | `make datasheet` | doc/datasheet.md, its plots in doc/plots and the results and block tables of this page, from the last `make signoff` run and the model's tables in build/model |

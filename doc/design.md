@@ -78,6 +78,45 @@ fg_sequencer passes GAIN and PD through combinationally while TEST_EN is low. Wh
 
 fg_testmux puts a buffered copy of VC, VMID (NMOS-input buffer), VS or the bias monitor (PMOS-input buffer) onto ATB through a 35 kOhm resistor, with 10 pF on the buffer output. Connecting 50 pF at either rail moves the selected node by less than 0.6 mV. The buffers draw current only while an enable is high. Each buffer is a unity-gain follower whose output BUFO and inverting input FB are ports of fg_testmux, joined in fg_analog, so that the `tmux_stb` bench can open the loop on the extracted block. The 35 kOhm resistor and the 50 pF bus form a lead at the buffer output, which gives at least 104 degrees of margin at every corner.
 
+## Range decoder
+
+fg_decoder (rtl/fg_decoder.sv) turns the 5-bit code into the tap select and the two group enables that the core will take once M1 is split into three gate groups. Codes 0 to 10 are range A (G1 alone), 11 to 21 range B (G2EN high) and 22 to 31 range C (G2EN and G3EN high). TAP equals the code, since the string keeps one tap per code. The core makes the complements of G2EN and G3EN itself. The code pins are static and TCLK runs only in test mode, so the decoder has no clock.
+
+| Port | Direction | Description |
+|---|---|---|
+| CODE[4:0] | in | gain code after the sequencer's mode mux and the input buffers of the analog blocks |
+| TAP[4:0] | out | code to the tap tree of fg_dac |
+| G2EN | out | high in ranges B and C (code 11 and up) |
+| G3EN | out | high in range C (code 22 and up) |
+
+Each code bit runs down a line of twelve sky130_fd_sc_hd__dlygate4sd3_1 cells. An exclusive OR across every two cells of a line flags an edge anywhere on the five lines, and seven latches hold TAP, G2EN and G3EN while the flag is high. The latches take the code and its range compare from the ninth cell, so they are closed long before a new edge gets there, and the three cells after it keep the flag up until the compare has settled. A code change therefore reaches the outputs in one move, with no other code and no other range in between, once every bit has been still for the length of a line. This holds in any order of the bits as long as they arrive within one line of each other, which is 4.2 ns with the fastest Liberty view (ff, -40 C, 1.95 V), against the 2 ns of skew that the pins may have. A code changed again before the first change has left the lines goes straight to the last code.
+
+Each window spans two cells, so an edge that moves from one window to the next is always inside a third, and the flag is a plain OR tree of the kept window nets. The flag thus stays high through every hand-over. The delay cells are instantiated in the RTL with a keep attribute, and the flow marks them dont_touch before its first repair.
+
+The decoder draws only leakage while the code is still and does not look at PD, so a code changed in power-down is decoded before the wake. On transistors the outputs settle 5.1 to 6.4 ns after the last bit moves (below), well inside the 100 ns allowed.
+
+### Verification
+
+| Bench | What it runs | Result |
+|---|---|---|
+| `make decoder` | Icarus, with the line cells at 0.35, 0.50 and 1.40 ns (inertial): every code, every ordered code pair in every order of its changed bits spread over 2 ns, with the first bit alone or the last bit alone at 2 ns, codes changed again 1 to 4 ns after a first change, and single-bit pulses. It counts far ranges, outputs that move more than once and intermediate codes. | 93,690 steps, no failure, no far range, no output moved twice, no intermediate code; settled at most 16.8 ns after the last bit (1.40 ns cells) |
+| `signoff sim signoff/freqgain.toml decoder_block --corner X` | the synthesised decoder on transistors, behind the kit's buf_2 input buffers and into one inverter and 10 fF on each output, stepped across 10/11, 21/22 and 15/16 with 1 and 2 ns of skew, bit 0 first and bit 4 first (20 steps) | table below |
+| `make decoder_flow` | the stock OpenROAD flow on fg_decoder alone, slow and fast corners, 5 % derate | no routing violation, setup slack 37.50 ns, hold slack 3.43 ns |
+
+Figures of the Icarus bench and the flow are from `make decoder` and `make decoder_flow` at commit 79bb106. The transistor figures are from `signoff sim signoff/freqgain.toml decoder_block --corner X` at each corner, on the netlist that scripts/sequencer_netlist.py synthesised from the same RTL (kit cell schematics, no layout).
+
+| Corner | Steps | Failures | Range enable wrong (ns) | Intermediate TAP (ns) | Settling (ns) |
+|---|---|---|---|---|---|
+| tt | 20 | 0 | 0 | 0.136 | 6.39 |
+| ss | 20 | 0 | 0 | 0.194 | 5.78 |
+| ff | 20 | 0 | 0 | 0.105 | 5.11 |
+
+The range enables never show a range other than the old or the new one, and each output moves at most once. TAP does show another code for up to 0.19 ns: when the latches open, an output that falls moves 120 ps (tt) to 180 ps (ss) before one that rises, so TAP passes through the bits that the old and the new code share (code 0 between 15 and 16). The flag reaches all seven latches from one gate, so this is the latch's own difference between its rising and falling output, not skew between the latches.
+
+The decoder goes through the flow as a design of its own, not under a top level with the sequencer. flow/fg_decoder.mk takes every setting of flow/config.mk and changes only the design, its constraints (flow/fg_decoder.sdc) and the hook that keeps the delay cells. The decoder belongs to each channel, after the input buffers of the analog blocks, while the array keeps one sequencer for eight channels, and the two share no clock. In the flow, the flag's driver is declared as a clock of 100 ns, so every latch input is timed from the code pins through the line and the compare against the flag's fall, and the outputs against the same edge. Setup slack is then the margin of the settling against half that period.
+
+A pulse on one code bit shorter than one delay cell is stopped only by the cell's own inertia, since both of its edges can sit inside one window. The Icarus bench models the cells as inertial, and the pins are static in operation, so this case is not part of the checks. A step straight between ranges A and C moves G2EN and G3EN from two latches on the same edge, a few picoseconds apart.
+
 ## Model
 
 freqgain/model.py holds the equations of one branch, after "A 0.35um-CMOS low noise VGA", Section II, with the follower gain added. M1 and M2 follow one long-channel law (EKV), which reduces to the paper's K1((VC - VT - VSN/2) VSN) for M1 in strong inversion and also holds in moderate inversion, where the followers and the low codes sit. For each code the model solves the source voltage VSN at which M1's current equals the follower's, then takes gds1 = dI1/dVSN, Af = gm2/(gm2 + gds1) and Gm = gds1 Af. The output resistance is RL in parallel with the load's output resistance and the follower's, raised by M1's degeneration, and the output pole is that resistance against the output capacitance. Gain is the product of the 50 ohm source's share of the input, Gm and that resistance, at 1 MHz.
