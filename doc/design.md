@@ -99,7 +99,7 @@ The decoder draws only leakage while the code is still and does not look at PD, 
 
 | Bench | What it runs | Result |
 |---|---|---|
-| `make decoder` | Icarus, with the line cells at 0.35, 0.50 and 1.40 ns (inertial): every code, every ordered code pair in every order of its changed bits spread over 2 ns, with the first bit alone or the last bit alone at 2 ns, codes changed again 1 to 4 ns after a first change, and single-bit pulses. It counts far ranges, outputs that move more than once and intermediate codes. | 93,690 steps, no failure, no far range, no output moved twice, no intermediate code; settled at most 16.8 ns after the last bit (1.40 ns cells) |
+| `make decoder` | Icarus, with the line cells at 0.35, 0.50 and 1.40 ns (inertial): every code, every ordered code pair in every order of its changed bits spread over 2 ns, with the first bit alone or the last bit alone at 2 ns, codes changed again 1 to 4 ns after a first change, and single-bit pulses. It counts far ranges, outputs that move more than once and intermediate codes. | 93,690 steps, no failure, no far range, no output moved twice and no intermediate code, settled at most 16.8 ns after the last bit (1.40 ns cells) |
 | `signoff sim signoff/freqgain.toml decoder_block --corner X` | the synthesised decoder on transistors, behind the kit's buf_2 input buffers and into one inverter and 10 fF on each output, stepped across 10/11, 21/22 and 15/16 with 1 and 2 ns of skew, bit 0 first and bit 4 first (20 steps) | table below |
 | `make decoder_flow` | the stock OpenROAD flow on fg_decoder alone, slow and fast corners, 5 % derate | no routing violation, setup slack 37.50 ns, hold slack 3.43 ns |
 
