@@ -108,11 +108,11 @@ The stretch rows ask for 8 nV/rtHz and 25 MHz at tt, where the channel gave 8.36
 
 ## Range decoder
 
-**Short pulses through a window.** In the first run of `make decoder` the line cells passed every pulse (transport delay), and at 0.97 ns a cell a 0.5 ns pulse on one code bit reached the outputs, two of them through a far range. Both edges of such a pulse sit inside one two-cell window, so the flag has gaps, and the pulse reaches the latches just as the flag rises. Not fixed in the logic: the kit's delay cell has a slow inner stage that stops a pulse shorter than its delay, so the bench models the cells as inertial, and the design guide names the case as a limit. The code pins move once a change in operation.
+**Short pulses through a window.** In the first run of `make decoder` the line cells passed every pulse (transport delay), and at 0.97 ns a cell a 0.5 ns pulse on one code bit reached the outputs, two of them through a far range. Both edges of such a pulse sit inside one two-cell window, so the flag has gaps, and the pulse reaches the latches just as the flag rises. Not fixed in the logic: the kit's delay cell has a slow inner stage that stops a pulse shorter than its delay, so the bench models the cells as inertial, and the design guide names the case as a limit. In operation each code pin moves once for a change.
 
-**Slow transistor bench.** The first `decoder_block` deck, 22 steps 100 ns apart with `tran 10p 2.4u 0 20p`, was still running after 18 minutes at tt. ngspice took every one of the 20 ps steps on about 1,400 transistors. Fix: steps 50 ns apart and `tran 1n`, so that the quiet stretches take large steps.
+**Slow transistor bench.** The first `decoder_block` deck, 22 steps 100 ns apart with `tran 10p 2.4u 0 20p`, was still running after 18 minutes at tt. ngspice took every one of the 20 ps steps on about 1,400 transistors. Fix: steps 50 ns apart and `tran 1n`, so that the quiet stretches take large steps. With the tolerance of the next entry a corner still takes about 11 minutes on one core.
 
-**Far range from a coarse time step.** At the default truncation tolerance the `tran 1n` run at tt reported G2EN low for 2.85 ns in the step from 21 to 15, which must keep G2EN high. ngspice had taken steps of 0.2 to 0.5 ns on the lines, about half a cell delay, and in 125 ns it kept only 202 points. The same step alone with steps of at most 20 ps showed the flag high from 0.3 ns after the first bit until the outputs moved, and G2EN still, and so did a run with `trtol=1` (edges within 35 ps of the 20 ps run, 428 points). Fix: the deck sets `option trtol=1`.
+**Far range from a coarse time step.** At the default truncation tolerance the `tran 1n` run at tt reported G2EN low for 2.85 ns in the step from 21 to 15, which must keep G2EN high. ngspice had taken steps of 0.2 to 0.5 ns on the lines, about half a cell delay, and in 125 ns it kept only 202 points. The same step alone with steps of at most 20 ps showed the flag high from 0.3 ns after the first bit until the outputs moved, and G2EN still, and so did a run with `trtol=1` (edges within 35 ps of the 20 ps run, 428 points). Fix: the deck sets `option trtol=1`, and with it the whole deck shows no wrong range at tt, ss or ff.
 
 ## Model
 
