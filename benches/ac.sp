@@ -1,7 +1,8 @@
 * freqgain AC gain over the 32 codes
-.include ../spice/fg_analog.spice
+.include ../build/fg_analog_held.spice
 .include common/channel.spice
 .include common/pins.spice
+.include common/gain_line.spice
 .param code=31
 
 Vdd vdd 0 {vdd}
@@ -78,10 +79,15 @@ let gain_max = gains[31]
 let gain_min = gains[0]
 let steps = gains[1,31] - gains[0,30]
 let step_min = vecmin(steps)
+let step_max = vecmax(steps)
+let line = line_code0_db + line_step_db * vector(32)
+let distance = vecmax(abs(gains - line))
 let error_mv = 1e3 * vecmax(abs(common))
 echo "gain_max_db = $&gain_max"
 echo "gain_min_db = $&gain_min"
 echo "gain_step_min_db = $&step_min"
+echo "gain_step_max_db = $&step_max"
+echo "line_distance_db = $&distance"
 echo "bw_mhz = $&bw_mhz"
 echo "vocm_error_mv = $&error_mv"
 .endc

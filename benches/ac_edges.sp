@@ -1,9 +1,11 @@
-* freqgain gain at codes 31 and 0 and 1 MHz, for the rows held at the supply and common-mode edges
-* The ac bench gives the same two figures among its 32 codes; this deck runs only the two, so that
-* the twelve edge runs cost two operating points each instead of 32.
-.include ../spice/fg_analog.spice
+* freqgain gain at the ends of the three ranges and 1 MHz, for the rows held at the supply and common-mode edges
+* The ac bench gives the same figures among its 32 codes; this deck runs only the codes at the ends
+* of the ranges, where the gain lies furthest from its line, so that the twelve edge runs cost six
+* operating points each instead of 32.
+.include ../build/fg_analog_held.spice
 .include common/channel.spice
 .include common/pins.spice
+.include common/gain_line.spice
 .param code=31
 
 Vdd vdd 0 {vdd}
@@ -22,25 +24,44 @@ save outp outn
 
 * keep results in the const plot, which every analysis can reach
 setplot const
-let gain_max = 0
+let codes = vector(6)
+let codes[0] = 31
+let codes[1] = 0
+let codes[2] = 10
+let codes[3] = 11
+let codes[4] = 21
+let codes[5] = 22
+let gains = vector(6)
+let index = 0
 
-* code 31, as the pins start
-op
-ac lin 1 1e6 1e6
-let const.gain_max = db(mag(v(outp) - v(outn)))
-echo "code 31 gain $&const.gain_max dB"
+* set each code on the pins with alter, which keeps the parsed circuit
+let vdd_pins = @vdd[dc]
+while index lt 6
+  let code = codes[index]
+  let pin0 = vdd_pins * (code - 2 * floor(code / 2))
+  let pin1 = vdd_pins * (floor(code / 2) - 2 * floor(code / 4))
+  let pin2 = vdd_pins * (floor(code / 4) - 2 * floor(code / 8))
+  let pin3 = vdd_pins * (floor(code / 8) - 2 * floor(code / 16))
+  let pin4 = vdd_pins * floor(code / 16)
+  alter vc0 dc = $&pin0
+  alter vc1 dc = $&pin1
+  alter vc2 dc = $&pin2
+  alter vc3 dc = $&pin3
+  alter vc4 dc = $&pin4
+  op
+  ac lin 1 1e6 1e6
+  let gain = db(mag(v(outp) - v(outn)))
+  let const.gains[const.index] = gain
+  echo "code $&const.code gain $&gain dB"
+  setplot const
+  let index = index + 1
+end
 
-* code 0, set on the pins with alter, which keeps the parsed circuit
-alter vc0 dc = 0
-alter vc1 dc = 0
-alter vc2 dc = 0
-alter vc3 dc = 0
-alter vc4 dc = 0
-op
-ac lin 1 1e6 1e6
-let gain_min = db(mag(v(outp) - v(outn)))
-echo "code 0 gain $&gain_min dB"
-
-echo "gain_max_db = $&const.gain_max"
+* figures
+let gain_max = gains[0]
+let gain_min = gains[1]
+let distance = vecmax(abs(gains - (line_code0_db + line_step_db * codes)))
+echo "gain_max_db = $&gain_max"
 echo "gain_min_db = $&gain_min"
+echo "line_distance_db = $&distance"
 .endc

@@ -1,5 +1,5 @@
 * freqgain whole circuit wakes with code 31 on the pins and amplifies 1 MHz
-.include ../spice/fg_analog.spice
+.include ../build/fg_analog_held.spice
 .include common/channel.spice
 .include common/sequencer.spice
 

@@ -1,5 +1,5 @@
 * freqgain untrimmed output offset, output common mode over the 32 codes, gain at codes 0, 16 and 31
-.include ../spice/fg_analog.spice
+.include ../build/fg_analog_held.spice
 .include common/channel.spice
 .include common/pins.spice
 .param code=31

@@ -1,5 +1,5 @@
 * freqgain supply power at code 31
-.include ../spice/fg_analog.spice
+.include ../build/fg_analog_held.spice
 .include common/channel.spice
 .include common/pins.spice
 .param code=31

@@ -1,5 +1,5 @@
 * freqgain power-up from a supply ramp with no node hints
-.include ../spice/fg_analog.spice
+.include ../build/fg_analog_held.spice
 .include common/channel.spice
 
 * ramp the supply with code 31 and PD low on the pins

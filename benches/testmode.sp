@@ -1,5 +1,5 @@
 * freqgain test sequence on the whole circuit, 50 pF on ATB
-.include ../spice/fg_analog.spice
+.include ../build/fg_analog_held.spice
 .include common/channel.spice
 .include common/sequencer.spice
 

@@ -1,5 +1,5 @@
 * freqgain THD at 0.5 Vppd output, 2 MHz, code 31
-.include ../spice/fg_analog.spice
+.include ../build/fg_analog_held.spice
 .include common/channel.spice
 .include common/pins.spice
 .param code=31

@@ -1,5 +1,5 @@
 * freqgain wake-up from power-down at codes 0, 16 and 31
-.include ../spice/fg_analog.spice
+.include ../build/fg_analog_held.spice
 .include common/channel.spice
 
 Vdd vdd 0 {vdd}

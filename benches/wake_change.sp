@@ -1,5 +1,5 @@
 * freqgain wake-up after a code change in power-down, codes 31 to 0 and 0 to 31
-.include ../spice/fg_analog.spice
+.include ../build/fg_analog_held.spice
 .include common/channel.spice
 
 Vdd vdd 0 {vdd}

@@ -3,7 +3,7 @@
 include $(dir $(lastword $(MAKEFILE_LIST)))config.mk
 
 export DESIGN_NAME = fg_decoder
-export VERILOG_FILES = $(project_dir)/rtl/fg_decoder.sv
+export VERILOG_FILES = $(project_dir)/rtl/fg_decoder.sv $(project_dir)/rtl/fg_range_map.sv
 export SDC_FILE = $(flow_dir)/fg_decoder.sdc
 
 # Keep the delay lines

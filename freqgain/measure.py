@@ -412,3 +412,50 @@ def decoder_steps(columns, quiet=20e-9):
         figures["far_range_ns"] = max(figures["far_range_ns"], far * 1e9)
         figures["tap_intermediate_ns"] = max(figures["tap_intermediate_ns"], longest * 1e9)
     return figures
+
+
+def range_step(time, vout, vin, vocm, f0, step, final_start, band_db=0.1, floor=0.5):
+    """Gain error against the settled gain after a code step, point by point.
+
+    The settled output is a fitted sine at f0 over [final_start, end]. Each point after the step
+    where that sine is at least floor of its peak gives the gain error in dB, so the settling
+    is resolved to the time step rather than to a cycle.
+    """
+    end = time[-1]
+    if not step < final_start < end:
+        raise MeasurementError(f"final window from {final_start:g} s does not follow the step at {step:g} s")
+    inside = time >= final_start
+    if np.count_nonzero(inside) < 16:
+        raise MeasurementError("fewer than 16 points in the final window")
+
+    # Fit the settled tone
+    phase = 2 * np.pi * f0 * time
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(time)])
+    output, *_ = np.linalg.lstsq(basis[inside], vout[inside], rcond=None)
+    source, *_ = np.linalg.lstsq(basis[inside], vin[inside], rcond=None)
+    settled = basis @ output
+    peak = float(np.hypot(output[0], output[1]))
+    if peak <= 0:
+        raise MeasurementError("no tone at the end of the record")
+    gain_db = 20 * np.log10(peak / float(np.hypot(source[0], source[1])))
+
+    # Compare point by point away from the zero crossings
+    usable = (time > step) & (np.abs(settled - output[2]) >= floor * peak)
+    ratio = (vout[usable] - output[2]) / (settled[usable] - output[2])
+    if np.any(ratio <= 0):
+        error_db = np.full(len(ratio), np.inf)
+        error_db[ratio > 0] = 20 * np.log10(ratio[ratio > 0])
+    else:
+        error_db = 20 * np.log10(ratio)
+    outside = np.flatnonzero(np.abs(error_db) > band_db)
+    times = time[usable]
+    if len(outside) and times[outside[-1]] >= final_start:
+        raise MeasurementError("gain has not settled by the final window")
+    settle = float(times[outside[-1]] - step) if len(outside) else 0.0
+
+    # Output common mode against its settled value
+    cm_final = float(np.mean(vocm[inside]))
+    after = time > step
+    excursion = float(np.max(np.abs(vocm[after] - cm_final)))
+    return {"gain_db": gain_db, "peak_error_db": float(np.max(np.abs(error_db))),
+            "settle_us": settle * 1e6, "cm_excursion_mv": excursion * 1e3}

@@ -73,6 +73,19 @@ def post_decoder(arguments):
     print(f"settle_ns = {figures['settle_ns']:.3f}")
 
 
+def post_range_step(arguments):
+    columns = load("range_step.txt")
+    for name in ("vout", "vin", "vocm"):
+        if name not in columns:
+            raise measure.MeasurementError(f"range_step.txt has no column {name}")
+    figures = measure.range_step(columns["time"], columns["vout"], columns["vin"], columns["vocm"],
+                                 arguments.f0, arguments.step, arguments.final)
+    print(f"settled gain {figures['gain_db']:.3f} dB", flush=True)
+    print(f"peak_error_db = {figures['peak_error_db']:.3f}")
+    print(f"settle_us = {figures['settle_us']:.4f}")
+    print(f"cm_excursion_mv = {figures['cm_excursion_mv']:.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m freqgain.post")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -94,6 +107,12 @@ def main(argv=None):
 
     decoder = commands.add_parser("decoder", help="code steps of the range decoder in decoder.txt")
     decoder.set_defaults(run=post_decoder)
+
+    range_step = commands.add_parser("range_step", help="gain after a code step in range_step.txt")
+    range_step.add_argument("step", type=float, help="time of the code step in s")
+    range_step.add_argument("final", type=float, help="start of the settled window in s")
+    range_step.add_argument("--f0", type=float, default=1e6, help="tone frequency in Hz")
+    range_step.set_defaults(run=post_range_step)
 
     arguments = parser.parse_args(argv)
     try:

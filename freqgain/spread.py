@@ -113,7 +113,7 @@ def write_deck(environment, found):
         "* freqgain gain sensitivity to one sigma of each device's mismatch",
         f".include {environment.header}",
         f".include {environment.netlist}",
-        f".include {ROOT}/spice/fg_analog.spice",
+        f".include {ROOT}/build/fg_analog_held.spice",
         f".include {ROOT}/benches/common/channel.spice",
         f".include {ROOT}/benches/common/pins.spice",
         ".param code=31",

@@ -12,11 +12,12 @@ module fg_decoder (
     localparam int LINE_CELLS = 9;
     localparam int TAIL_CELLS = 3;
     localparam int NODES = LINE_CELLS + TAIL_CELLS + 1;
-    localparam logic [4:0] RANGE_B_FIRST = 5'd11;
-    localparam logic [4:0] RANGE_C_FIRST = 5'd22;
 
     logic [4:0] line [NODES];
     logic [4:0] settled;
+    logic [4:0] settled_tap;
+    logic       settled_g2en;
+    logic       settled_g3en;
 
     // The flow's constraints find the latches' release by this net's name
     (* keep *) logic moving;
@@ -54,15 +55,22 @@ module fg_decoder (
 
     // Take the code after the line
     // The tail cells keep the flag up for three cell delays after this tap has moved, so the
-    // range compare below has settled before the latches open.
+    // tap table and range compare have settled before the latches open.
     assign settled = line[LINE_CELLS];
+
+    fg_range_map map (
+        .CODE(settled),
+        .TAP (settled_tap),
+        .G2EN(settled_g2en),
+        .G3EN(settled_g3en)
+    );
 
     // Hold the outputs while any edge is in flight
     always_latch begin
         if (!moving) begin
-            TAP  <= settled;
-            G2EN <= settled >= RANGE_B_FIRST;
-            G3EN <= settled >= RANGE_C_FIRST;
+            TAP  <= settled_tap;
+            G2EN <= settled_g2en;
+            G3EN <= settled_g3en;
         end
     end
 

@@ -1,4 +1,6 @@
 * fg_analog the analog blocks wired together
+.include ../build/fg_decoder_hd.spice
+
 .subckt fg_analog VDD VSS INP INN OUTP OUTN VCMI ATB PDIN CODEIN0 CODEIN1 CODEIN2 CODEIN3 CODEIN4 ENIN0 ENIN1 ENIN2 ENIN3
 
 * logic input buffers
@@ -13,18 +15,16 @@ XBE1 ENIN1 VSS VSS VDD VDD EN1 sky130_fd_sc_hd__buf_2
 XBE2 ENIN2 VSS VSS VDD VDD EN2 sky130_fd_sc_hd__buf_2
 XBE3 ENIN3 VSS VSS VDD VDD EN3 sky130_fd_sc_hd__buf_2
 
-* range enables, G2EN from code 11 and G3EN from code 22
-XR2A CODE1 CODE0 CODE2 VSS VSS VDD VDD R2LOW sky130_fd_sc_hd__a21o_1
-XR2B R2LOW CODE3 VSS VSS VDD VDD R2MID sky130_fd_sc_hd__and2_1
-XR2C R2MID CODE4 VSS VSS VDD VDD G2EN sky130_fd_sc_hd__or2_1
-XR3A CODE2 CODE1 CODE3 VSS VSS VDD VDD R3LOW sky130_fd_sc_hd__a21o_1
-XR3B R3LOW CODE4 VSS VSS VDD VDD G3EN sky130_fd_sc_hd__and2_1
+* range decoder
+* It holds the tap select, G2EN and G3EN while any code bit moves, so a skewed code word never passes
+* through a far range on its way to the new one.
+XDEC CODE4 CODE3 CODE2 CODE1 CODE0 SEL4 SEL3 SEL2 SEL1 SEL0 G2EN G3EN VDD VSS fg_decoder_hd
 
 * blocks
 XBIAS VDD VSS PD IDAC ICMFB IVCBUF VCMI IMON fg_bias
 XCORE VDD VSS INP INN OUTP OUTN VC VS VMID VCP VCMI PD IDAC G2EN G3EN fg_core
 XCMFB VDD VSS VMID VCP ICMFB PD fg_cmfb
-XDAC VDD VSS TOP VC TAP CODE0 CODE1 CODE2 CODE3 CODE4 IDAC PD fg_dac
+XDAC VDD VSS TOP VC TAP SEL0 SEL1 SEL2 SEL3 SEL4 IDAC PD fg_dac
 XVCBUF VDD VSS VS TAP TOP IVCBUF PD fg_vcbuf
 XTMUX VDD VSS ATB VC VS VMID IMON EN0 EN1 EN2 EN3 TBUF TBUF fg_testmux
 

@@ -89,12 +89,13 @@ XM2N OUTP INN SNN SNN sky130_fd_pr__nfet_01v8_lvt w=144 l=0.5 nf=12 ad=20.88 as=
 * current floor at the follower sources
 * In ranges A and B the floor keeps each follower conducting when its source swings down toward
 * VSS. It mirrors the string's diode at 0.04 uA/um, deep in weak inversion, so it stays saturated
-* down to about 50 mV at ff. G3EN cuts it off, so code 31 draws what it drew without the floor.
-XFLTN IBIAS G3ENB VFL VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, passes 0.5 V
-XFLTP IBIAS G3EN VFL VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x n width for mobility
-XFLOFF VFL G3EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, min size
-XFLP SNP VFL VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=1 nf=6 ad=17.4 as=23.2 pd=121.7 ps=162.3 $ half the string diode, 5 uA, VDSAT 44 mV at tt
-XFLN SNN VFL VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=1 nf=6 ad=17.4 as=23.2 pd=121.7 ps=162.3 $ half the string diode, 5 uA, VDSAT 44 mV at tt
+* down to about 50 mV at ff. Its gates stay on IBIAS, and a switch in each drain opens it in range C,
+* so code 31 draws what it drew without the floor and a range change does not pull charge from the
+* string's bias.
+XFLSP SNP G3ENB FLP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.5 kohm, 2.5 mV at 5 uA
+XFLSN SNN G3ENB FLN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.5 kohm, 2.5 mV at 5 uA
+XFLP FLP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=1 nf=6 ad=17.4 as=23.2 pd=121.7 ps=162.3 $ half the string diode, 5 uA, VDSAT 44 mV at tt
+XFLN FLN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=1 nf=6 ad=17.4 as=23.2 pd=121.7 ps=162.3 $ half the string diode, 5 uA, VDSAT 44 mV at tt
 
 * PMOS current-source loads
 XMLP OUTP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ VDSAT near 0.5 V at ff, 85 C, saturated with 0.85 V across it at 1.71 V
@@ -117,7 +118,8 @@ XM1R2C M1R2C VG2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.33 l=0.5 nf=1 ad=0.386 
 XM1R3A SNL VG3 M1R3B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=3 ad=0.773 as=0.773 pd=6.49 ps=6.49 $ G3 over 6: one unit of M1
 XM1R3B M1R3B VG3 M1R3C VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=3 ad=0.773 as=0.773 pd=6.49 ps=6.49
 XM1R3C M1R3C VG3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=3 ad=0.773 as=0.773 pd=6.49 ps=6.49
-XFLR SNL VFL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ floor over 6
+XFLSR SNL G3ENB FLR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same switch as the floor's
+XFLR FLR IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ floor over 6
 XSWL VCP PDB DRL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ opens the replica in power-down, 14 mV at code 31
 XM2R DRL VS SNL SNL sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ M2 over 6
 XMLR VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ load over 6, same 10 um fingers

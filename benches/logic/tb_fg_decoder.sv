@@ -50,6 +50,13 @@ module tb_fg_decoder;
 
     fg_decoder dut (.*);
 
+    // Read the tap table once, from the module that the decoder latches
+    logic [4:0] table_code, table_tap;
+    logic       table_g2en, table_g3en;
+    logic [4:0] tap_of [32];
+
+    fg_range_map table_reader (.CODE(table_code), .TAP(table_tap), .G2EN(table_g2en), .G3EN(table_g3en));
+
     function automatic logic [1:0] range_of(input logic [4:0] code);
         return (code >= 22) ? 2'b11 : (code >= 11) ? 2'b01 : 2'b00;
     endfunction
@@ -75,7 +82,7 @@ module tb_fg_decoder;
             last_tap = TAP;
             last_g2 = G2EN;
             last_g3 = G3EN;
-            if (TAP !== old_code && TAP !== new_code) intermediate_codes++;
+            if (TAP !== tap_of[old_code] && TAP !== tap_of[new_code]) intermediate_codes++;
             if (seen !== range_of(old_code) && seen !== range_of(new_code)) begin
                 far_range++;
                 check(0, $sformatf("far range %b on %0d to %0d", seen, old_code, new_code));
@@ -84,7 +91,7 @@ module tb_fg_decoder;
     end
 
     task automatic check_outputs(input logic [4:0] code, input string what);
-        check(TAP === code && {G3EN, G2EN} === range_of(code),
+        check(TAP === tap_of[code] && {G3EN, G2EN} === range_of(code),
               $sformatf("%s: code %0d", what, code));
     endtask
 
@@ -238,6 +245,11 @@ module tb_fg_decoder;
     endtask
 
     initial begin
+        for (int code = 0; code < 32; code++) begin
+            table_code = code;
+            #1;
+            tap_of[code] = table_tap;
+        end
         make_orders();
 
         // Come up from power-on with no reset

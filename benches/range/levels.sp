@@ -1,7 +1,7 @@
 * freqgain input range, a 2 MHz tone stepped in amplitude at one code
 .include HEADER
 .include NETLIST
-.include ROOT/spice/fg_analog.spice
+.include ROOT/build/fg_analog_held.spice
 .include ROOT/benches/common/channel.spice
 .include ROOT/benches/common/pins.spice
 .param code=CODE
