@@ -1,6 +1,6 @@
 # freqgain design
 
-This guide explains how the circuit works and why its devices have the sizes they have. Figures come from `signoff sim` runs at tt (1.8 V, 27 C) unless a corner is named. Every analog block is drawn by its own script in layout/, and every whole-circuit figure below simulates the six extracted netlists. Only the sky130_fd_sc_hd input buffers of the level above (fg_analog) and its estimates of the wires between blocks remain schematic. The gm/ID tables that the sizes come from are made by `make gmid`. The gain ranges (see Gain ranges) are simulated from schematics only so far. The drawn fg_core and fg_dac do not have them yet, so the extracted figures of the other sections belong to the single-range circuit of commit ad1399f.
+This guide explains how the circuit works and why its devices have the sizes they have. Figures come from `signoff sim` runs at tt (1.8 V, 27 C) unless a corner is named. Every analog block is drawn by its own script in layout/, and every whole-circuit figure below simulates the six extracted netlists. Only the sky130_fd_sc_hd input buffers of the level above (fg_analog) and its estimates of the wires between blocks remain schematic. The gm/ID tables that the sizes come from are made by `make gmid`. The gain ranges (see Gain ranges) are simulated from schematics only so far. The drawn fg_dac has them (see Layout), but the drawn fg_core does not yet, so the extracted figures of the other sections belong to the single-range circuit of commit ad1399f.
 
 ## Transconductor
 
@@ -104,7 +104,7 @@ The rows of the specification that these benches judge are all met on schematics
 
 The noise at code 31 falls because M1 now has nine times the gate area, which cuts its 1/f noise. The smallest input for -40 dBc over codes 0, 10, 11 and 21 and the three corners rises from 0.10 to 0.44 Vppd. Code 11 takes 0.49 Vppd at ss. Code 21 is limited by the output swing (1.68 Vppd out at tt), as code 31 is, and stays under 0.5 Vppd. Three more aims are missed. The boundary steps leave 0.5 to 1.2 dB (1.64 dB at tt, 2.6 dB at ff), because the bottom of each range moves over the corners and with the driver's common mode differently from the top of the range below, and the taps keep the gain monotonic at the cost of the larger steps. The gain spread over mismatch stays near 0.5 to 1.2 dB, because the string current from fg_bias varies by about 10 % from sample to sample and scales every VC - VS. The input common mode reaches the output 24 dB under the gain of code 0 in the worst sample, against 40 dB. Each of these is recorded in Design failures, Gain ranges.
 
-The `model` bench does not know the gate groups, and layout/fg_core.py and layout/fg_dac.py still draw the single-range blocks, so `signoff run` fails LVS on fg_core and fg_dac until they are redrawn.
+The `model` bench does not know the gate groups, and layout/fg_core.py still draws the single-range block, so `signoff run` fails LVS on fg_core until it is redrawn. The one row of signoff/fg_dac.toml, dac_monotonic, asks VC - VS to rise from each code to the next. Every range now has its own taps, so VC - VS falls by about 0.24 V from code 10 to 11 and from code 21 to 22, and the row fails on the schematic as on the drawing (-243 mV at tt, -272 mV at ss).
 
 ## Input range
 
@@ -221,7 +221,7 @@ Each block is drawn by a short gdstk script of its own in layout/, which reads t
 | Block | What is matched, and how |
 |---|---|
 | fg_core | The resistors form one bank of res_high_po segments with dummy ends. The two M1 devices are interdigitated on one diffusion with dummies, and the replica stack sits beside them in M1's fingers. Each follower and each replica sits in its own p-well pocket of one deep n-well, split by n-well walls, because every body is tied to its own source. The PMOS loads are interdigitated with dummies. |
-| fg_dac | The 33 string segments lie in one row in tap order, all 5.73 um wide, with a dummy at each end. The 31 selectors of the tap tree sit in one row above the string, each first-level selector between its own two taps. The four group sinks and their diode are cut into two-finger units in common centroid about the diode, with dummy units at the ends. The hold and timer capacitors sit under the short segments, and grounded tracks separate VC and the timer from the logic lines. |
+| fg_dac | The 33 string segments lie in one row in string order, all 5.73 um wide, with a dummy at each end. The 31 selectors of the tap tree sit in one row above the string, and each tap reaches its first-level input through a track of its own between the two. The diode and the sink share one diffusion in two-finger units mirrored about its middle, with a dummy finger at each end. The hold and timer capacitors, the switches and the kit cells sit under the short segments, and grounded tracks separate VC and the timer from the logic lines. |
 | fg_vcbuf | The input pair is one diffusion in the order A BB AA .. BB A with dummies, in an n-well of its own tied to its tail. The NMOS mirror is interdigitated between dummies. The Miller capacitors share one bottom plate. |
 | fg_cmfb | The degenerated pair is mirrored about its centre with dummies, with its PMOS diodes and mirrors placed symmetrically. The two divider halves are equal segments in one row joined at VOCM in the middle, with dummy stripes at both ends. The eight gate capacitors on VMID sit in two rows with substrate taps between them. |
 | fg_bias | The 1 : 4 pair is drawn as B B A B B between dummies. The two mirror devices and the five outputs share one diffusion with dummies at both ends. The bias resistor is two equal segments between dummy stripes. |
@@ -230,13 +230,19 @@ Each block is drawn by a short gdstk script of its own in layout/, which reads t
 | Block | Area (um2) | Wiring (fF) |
 |---|---|---|
 | fg_core | 10,260 | 727 |
-| fg_dac | 39,189 | 2,234 |
+| fg_dac | 35,587 | 2,291 |
 | fg_vcbuf | 7,810 | 431 |
 | fg_cmfb | 10,860 | 437 |
 | fg_bias | 5,549 | 300 |
 | fg_testmux | 17,257 | 1,076 |
 
 The areas and wiring capacitances are those of each block's own sign-off run (`make layout`), and the README keeps the table that `make datasheet` writes from them.
+
+The taps of the three gain ranges interleave along the string of fg_dac, so the tap wires cross between the string and the tree. Each wire rises in metal 3 from its node to a metal 2 track between the string and the tree, runs along it and rises again to land on its input column. Tracks are shared only where two runs lie apart, which needs 16 tracks for the 32 taps. The taps and the tree's inputs never share an x, because the selectors sit centred over the stripes and the taps rise in the gaps between them.
+
+The string is as tall as its longest stripe. The segment from VC to the first tap (Xseg0, 158 um) is therefore drawn as two stripes of 78.39 um in series, each shorter by half a head (the 72.8 ohm of the schematic's length fit, 1.29 um), so that the pair keeps the schematic's resistance. LVS merges the pair into one resistor and compares its length within 1 %, so only one extra head can be made up this way, and the string is 78.4 um tall. A string of equal unit stripes would be shorter still, but the schematic would have to draw the same units to keep LVS and the simulated resistance in step. Both halves meet their neighbours at the top. Where two stripes of unequal length meet at the bottom, the two heads are joined in metal 3, so no metal 1 runs down a gap.
+
+In the sign-off run of signoff/fg_dac.toml at commit d9af20e (build/signoff/fg_dac, extracted), the `dac` bench gives VC - VS within 6 uV of the schematic at every code at tt. Across power-down VC moves by -0.57 to 0.40 mV at tt, ss and ff, against -0.40 to 0.24 mV on the schematic at tt (build/explore/dac_schematic). VC returns within 1 mV of its final value 1.34 to 1.51 us after release at code 31, and 1.25 us on the schematic at tt, so the slow return belongs to the three-range circuit, not to the drawing. In the `ac` bench at tt, with fg_dac extracted and every other block as a schematic, the 32 gains agree with those of the schematics within 0.0004 dB (build/explore/dac_ac_only, a configuration that gives the other blocks no layout).
 
 Magic extracts each p-well pocket's junction to the deep n-well as an area capacitance only (0.12 fF/um2 on the grown p-well), with no diode. The schematic therefore carries no p-well diode either, and the extracted netlist carries 11 to 28 fF from each follower source to VDD.
 

@@ -134,6 +134,14 @@ The stretch rows ask for 8 nV/rtHz and 25 MHz at tt, where the channel gave 8.36
 
 **Merged via2.** Two tracks of one net a few nanometres apart (a ring's VSS track and a logic rail in fg_testmux, two VSS tracks in fg_dac) gave overlapping via2 cuts (via2.1a). Fix: such rings join their net in metal 3, and coordinates are snapped before a track is placed. A via2 under a capacitor of fg_testmux (capm.8) moved to a metal 3 tab beside the bank.
 
+**fg_dac string too tall for its block.** With one tap per code for each gain range, the segment from VC to the first tap (Xseg0) is 158 um long, so a string of one stripe a segment would have been 158 um tall. It was first folded into four stripes, each shortened so that the three extra heads kept the schematic's resistance, and LVS refused it: the merged resistor measured 154.22 um against 158.08 um, outside its 1 % on length. Fix: two stripes of 78.39 um, whose one extra head (1.29 um) falls within the tolerance. The string is now 78.4 um tall.
+
+**TOP shorted to VSS in the redrawn fg_dac.** The kit cells' rails and metal 1 tracks run left to the channel under the first stripes of the string, and they crossed the bottom head of the top segment, which carries the TOP pin. Fix: the string hangs so that every stripe over those tracks clears them, except the two halves of Xseg0, whose heads lie below the kit cells.
+
+**One finger too many in the sink of fg_dac.** The diode and the sink share one diffusion, and the dummy at its right end was placed one finger past the end. That left an active finger from VSS to VSS with its gate on IBIAS, and LVS counted 18 nfet_01v8 against 17. Fix: the dummies are the first and the last finger of the row.
+
+**VC droop from a gate line beside the hold capacitors' track.** In the first sign-off run of the redrawn fg_dac (extracted), VC moved by 1.0 to 2.6 mV across power-down at tt, ss and ff against -0.40 to 0.24 mV on the schematic at tt. The VC track under the hold capacitors ran next to ready_n on one side and the timer track on the other. Fix: a VSS track between ready_n and VC, and the capacitors' VSS track between VC and the timer. VC now moves by -0.57 to 0.40 mV at tt, ss and ff (sign-off run build/signoff/fg_dac of commit d9af20e, extracted).
+
 ## Gain ranges
 
 These entries cover M1 in three gate groups. Every figure is from the schematics of every block, because the layouts were not redrawn for the groups, and from `signoff sim --schematic` unless the entry names another deck.
