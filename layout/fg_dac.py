@@ -218,11 +218,6 @@ def string(y_top):
     return nodes, heads
 
 
-def stripe_bottom(p, y_top):
-    # lowest y of a stripe's implants
-    return y_top - BANK[p][1] - 2.3
-
-
 # Tap tree
 
 NA, PA, NB, PB = (DEVICES[name] for name in ("XNA", "XPA", "XNB", "XPB"))
@@ -252,11 +247,11 @@ def leaf_input(k):
     return snap(xa + 0.145) if pin == "A" else snap(xb + 0.145 + NB["l"] + 0.29)
 
 
-def tap_tree(y_base, heads, y_top):
+def tap_tree(y_base, heads):
     """31 selectors in one row in tree order, NMOS below and PMOS above, with their bit lines.
 
     Each tap lands on its first-level input from below, and each output runs only to the nearest selector of
-    the next level. Returns the row's top and the y where the taps land.
+    the next level. Returns the y where the taps land.
     """
     x_left, x_right = XS - 0.5, stripe_x(len(BANK) - 1) + RES_WIDTH
     bits = [f"bit{b}" for b in range(5)] + [f"bit{b}_n" for b in range(5)]
@@ -331,7 +326,7 @@ def tap_tree(y_base, heads, y_top):
     wire2(y, top["YL"], top["YR"])
     via1(top["YL"], y)
     label("TAP", MET2, top["YL"] - 0.13, y - TRACK_HEIGHT / 2, top["YR"] + 0.13, y + TRACK_HEIGHT / 2)
-    return strip2 + RING + 0.3, middle[0]
+    return middle[0]
 
 
 # Crossing from the string to the tree
@@ -401,11 +396,6 @@ def kit_nets():
     up = [net for net in UP_NETS if net in nets]
     down = [net for net in nets if net not in UP_NETS + ["PD", "pd_n"]]
     return up, ["PD"] + down + ["pd_n"]
-
-
-def kit_height():
-    up, down = kit_nets()
-    return (len(down) - 1) * BAND_PITCH + 0.74 + 3.46 + (len(up) - 1) * BAND_PITCH + 0.3
 
 
 def kit_row(x0, y_low):
@@ -614,7 +604,7 @@ def main():
     print(f"crossing the taps on {count} tracks")
     channel_y = snap(y_top + 2.3 + 1.0)
     tree_y = snap(channel_y + (count - 1) * TRACK_PITCH + 1.0)
-    tree_top, land_y = tap_tree(tree_y, heads, y_top)
+    land_y = tap_tree(tree_y, heads)
     crossing(nodes, chosen, channel_y, land_y)
 
     for net in PROBED:
