@@ -2,7 +2,7 @@
 
 import argparse
 import csv
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 import math
 from pathlib import Path
 import sys
@@ -11,8 +11,8 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq, least_squares
 
-from freqgain.tables import (CODE_COLUMNS, CODES, DENSITY_COLUMNS, RANGE_CODES, RANGE_FIGURES, TableError, read_codes,
-                             read_figures)
+from freqgain.tables import (CODE_COLUMNS, CODES, DENSITY_COLUMNS, LAW_COLUMNS, RANGE_CODES, RANGE_FIGURES, TableError,
+                             read_codes, read_figures, read_laws)
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -28,6 +28,32 @@ LIMIT_DBC = -40.0
 
 class ModelError(Exception):
     pass
+
+
+# Gain ranges
+
+@dataclass(frozen=True)
+class Range:
+    """Codes that share one set of M1's gate groups"""
+    name: str
+    first: int
+    last: int
+    units: int          # matched units of M1 on
+    floor: bool         # current floor at the follower sources
+
+    @property
+    def codes(self):
+        return range(self.first, self.last + 1)
+
+
+RANGES = (Range("A", 0, 10, 1, True), Range("B", 11, 21, 3, True), Range("C", 22, 31, 9, False))
+
+
+def range_of(code):
+    for gain_range in RANGES:
+        if gain_range.first <= code <= gain_range.last:
+            return gain_range
+    raise ModelError(f"code {code} lies in no gain range")
 
 
 # Device law
@@ -65,6 +91,11 @@ def channel_current(device, vgs, vds):
     return current * (1 + device.lambda_ * vds) / (1 + device.theta * overdrive)
 
 
+def parallel(device, units):
+    """The law of several matched units side by side"""
+    return replace(device, beta=device.beta * units)
+
+
 def derivative(function, value, step=1e-5):
     return (function(value + step) - function(value - step)) / (2 * step)
 
@@ -99,21 +130,31 @@ class Branch:
     gds2: float
 
 
-def source_voltage(triode, follower, vc, vs, vout):
-    """VSN where M1's current equals the follower's"""
+def floor_sink(floor, vsn, thermal_voltage):
+    """The floor's current, saturated in weak inversion a few Ut above VSS
+
+    At the input's largest swing the follower source can fall toward VSS, where the floor leaves
+    saturation, so a constant current would leave the branch with no solution.
+    """
+    return floor * -np.expm1(-vsn / thermal_voltage)
+
+
+def source_voltage(triode, follower, vc, vs, vout, floor=0.0):
+    """VSN where M1's current and the floor's equal the follower's"""
     def balance(vsn):
-        return channel_current(triode, vc, vsn) - channel_current(follower, vs - vsn, vout - vsn)
+        return (channel_current(triode, vc, vsn) + floor_sink(floor, vsn, follower.thermal_voltage)
+                - channel_current(follower, vs - vsn, vout - vsn))
     if balance(0.0) * balance(vs) > 0:
         raise ModelError(f"no source voltage balances the branch at VC {vc:.3f} V, VS {vs:.3f} V")
     return brentq(balance, 0.0, vs, xtol=1e-9)
 
 
-def branch_point(triode, follower, control, common, vout):
+def branch_point(triode, follower, control, common, vout, floor=0.0):
     vc = common + control
-    vsn = source_voltage(triode, follower, vc, common, vout)
+    vsn = source_voltage(triode, follower, vc, common, vout, floor)
     return Branch(
         control=control, common=common, source=vsn,
-        current=float(channel_current(triode, vc, vsn)),
+        current=float(channel_current(triode, vc, vsn) + floor_sink(floor, vsn, follower.thermal_voltage)),
         gds1=float(triode_conductance(triode, vc, vsn)),
         gm1=float(transconductance(triode, vc, vsn)),
         gch1=float(channel_conductance(triode, vc)),
@@ -187,10 +228,14 @@ def thermal_noise(branch, coefficients, load_resistance, load_gm, temperature):
     return triode + follower + load
 
 
-def flicker_noise(branch, coefficients, geometry, load_gm, frequency):
-    """Input-referred 1/f noise of one branch, V^2/Hz at the follower's gate"""
+def flicker_noise(branch, coefficients, geometry, load_gm, frequency, units=1):
+    """Input-referred 1/f noise of one branch, V^2/Hz at the follower's gate
+
+    geometry holds one unit of M1, and units of them are on.
+    """
     transconductance = branch_transconductance(branch)
-    triode = (branch.gm1 / branch.gds1) ** 2 * coefficients.kf1 / (geometry.w1 * geometry.l1 * frequency ** coefficients.ef1)
+    area = units * geometry.w1 * geometry.l1
+    triode = (branch.gm1 / branch.gds1) ** 2 * coefficients.kf1 / (area * frequency ** coefficients.ef1)
     follower = coefficients.kf2 / (geometry.w2 * geometry.l2 * frequency ** coefficients.ef2)
     load = (load_gm ** 2 * coefficients.kf_load / (geometry.w_load * geometry.l_load * frequency ** coefficients.ef_load)
             / transconductance ** 2)
@@ -204,13 +249,13 @@ def input_noise(branch_density, share, temperature):
 
 # Linearity
 
-def differential_current(triode, follower, branch, swing, vout):
+def differential_current(triode, follower, branch, swing, vout, floor=0.0):
     """Output current difference of the two branches for a differential input swing"""
     vc = branch.common + branch.control
 
     def one_side(delta):
         vs = branch.common + delta
-        return channel_current(triode, vc, source_voltage(triode, follower, vc, vs, vout))
+        return channel_current(triode, vc, source_voltage(triode, follower, vc, vs, vout, floor))
     return np.array([one_side(x / 2) - one_side(-x / 2) for x in np.atleast_1d(swing)])
 
 
@@ -221,19 +266,19 @@ def harmonic_ratio(transfer, amplitude, order=3, points=64):
     return 20 * math.log10(max(spectrum[order], 1e-30) / spectrum[1])
 
 
-def third_harmonic(triode, follower, branch, amplitude, vout):
+def third_harmonic(triode, follower, branch, amplitude, vout, floor=0.0):
     """HD3 of the branch pair for a differential input amplitude"""
-    return harmonic_ratio(lambda swing: differential_current(triode, follower, branch, swing, vout), amplitude)
+    return harmonic_ratio(lambda swing: differential_current(triode, follower, branch, swing, vout, floor), amplitude)
 
 
-def largest_input(triode, follower, branch, vout, limit_dbc=LIMIT_DBC, smallest=0.01, octaves=7):
+def largest_input(triode, follower, branch, vout, limit_dbc=LIMIT_DBC, smallest=0.01, octaves=7, floor=0.0):
     """Largest differential input amplitude at the follower gates for which HD3 stays below limit_dbc
 
     HD3 rises as the square of the amplitude while the pair is weakly nonlinear. The amplitude is
     doubled from smallest until HD3 reaches the limit, and the crossing is solved inside that octave.
     """
     def excess(amplitude):
-        return third_harmonic(triode, follower, branch, amplitude, vout) - limit_dbc
+        return third_harmonic(triode, follower, branch, amplitude, vout, floor) - limit_dbc
 
     low = smallest
     if excess(low) >= 0:
@@ -248,8 +293,9 @@ def largest_input(triode, follower, branch, vout, limit_dbc=LIMIT_DBC, smallest=
 
 def input_range(corner, code, limit_dbc=LIMIT_DBC):
     """Largest differential input at the pins, in Vppd, for HD3 at limit_dbc"""
-    branch = branch_point(corner.triode, corner.follower, corner.control[code], corner.common, corner.vdd / 2)
-    amplitude = largest_input(corner.triode, corner.follower, branch, corner.vdd / 2, limit_dbc)
+    triode, floor = code_devices(corner, code)
+    branch = code_branch(corner, code)
+    amplitude = largest_input(triode, corner.follower, branch, corner.vdd / 2, limit_dbc, floor=floor)
     return 2 * amplitude / input_share(corner.sense_resistance)
 
 
@@ -314,10 +360,12 @@ class Corner:
     name: str
     vdd: float
     temperature: float
+    taps: list             # string tap of each code
     control: list          # VC - VS at each code
-    common: float          # VS
-    triode: Channel
+    common: list           # VS at each code
+    triode: Channel        # one unit of M1
     follower: Channel
+    floor_current: float   # sunk at each follower source in the ranges that have the floor
     load_current: CubicSpline       # load current against its gate voltage
     load_conductance: CubicSpline   # load ro^-1 against its gate voltage
     load_resistance: float
@@ -325,6 +373,17 @@ class Corner:
     output_capacitance: float
     coefficients: NoiseCoefficients = None
     geometry: Geometry = None
+
+
+def code_devices(corner, code):
+    """M1 with the units of the code's range on, and the floor current at its follower source"""
+    gain_range = range_of(code)
+    return parallel(corner.triode, gain_range.units), corner.floor_current if gain_range.floor else 0.0
+
+
+def code_branch(corner, code):
+    triode, floor = code_devices(corner, code)
+    return branch_point(triode, corner.follower, corner.control[code], corner.common[code], corner.vdd / 2, floor)
 
 
 def load_point(corner, current):
@@ -338,21 +397,32 @@ def load_point(corner, current):
     return gate, abs(float(corner.load_current(gate, 1))), float(corner.load_conductance(gate))
 
 
-def code_row(corner, code):
-    branch = branch_point(corner.triode, corner.follower, corner.control[code], corner.common, corner.vdd / 2)
+def output_node(corner, branch):
+    """The load's transconductance, and the output resistance and pole of a branch"""
     _, load_gm, load_gds = load_point(corner, branch.current)
-    transconductance = branch_transconductance(branch)
     resistance = output_resistance(corner.load_resistance, load_gds, branch)
-    pole = output_pole(resistance, corner.output_capacitance)
+    return load_gm, resistance, output_pole(resistance, corner.output_capacitance)
+
+
+def code_row(corner, code):
+    gain_range = range_of(code)
+    triode, floor = code_devices(corner, code)
+    branch = code_branch(corner, code)
+    load_gm, resistance, pole = output_node(corner, branch)
+    transconductance = branch_transconductance(branch)
     share = input_share(corner.sense_resistance)
     gain = voltage_gain(transconductance, resistance, share, pole, SPOT_HZ)
     thermal = input_noise(thermal_noise(branch, corner.coefficients, corner.load_resistance, load_gm,
                                         corner.temperature), share, corner.temperature)
-    flicker = 2 * flicker_noise(branch, corner.coefficients, corner.geometry, load_gm, SPOT_HZ) / share ** 2
+    flicker = 2 * flicker_noise(branch, corner.coefficients, corner.geometry, load_gm, SPOT_HZ,
+                                gain_range.units) / share ** 2
     core_gain = transconductance * resistance / math.hypot(1, THD_HZ / pole)
     amplitude = OUTPUT_PPD / 2 / core_gain
     return {
         "code": code,
+        "tap": corner.taps[code],
+        "units": gain_range.units,
+        "vs_mv": 1e3 * branch.common,
         "vc_minus_vs_mv": 1e3 * branch.control,
         "gds1_us": 1e6 * branch.gds1,
         "af": follower_gain(branch.gm2, branch.gds1),
@@ -363,19 +433,68 @@ def code_row(corner, code):
         "noise_nv": 1e9 * math.sqrt(thermal + flicker),
         "thermal_nv": 1e9 * math.sqrt(thermal),
         "flicker_nv": 1e9 * math.sqrt(flicker),
-        "hd3_dbc": third_harmonic(corner.triode, corner.follower, branch, amplitude, corner.vdd / 2),
+        "hd3_dbc": third_harmonic(triode, corner.follower, branch, amplitude, corner.vdd / 2, floor),
+    }
+
+
+# Range law
+
+@dataclass(frozen=True)
+class RangeLaw:
+    """Gm = Af N K1 (VC - VS + V0) through one range's codes, with N units of M1 on"""
+    gain_range: Range
+    v0: float
+    af: float
+
+
+def fit_range(corner, gain_range):
+    """V0 and Af of one range, by a straight line through Gm / (N K1) against VC - VS"""
+    codes = list(gain_range.codes)
+    if len(codes) < 2:
+        raise ModelError(f"range {gain_range.name} needs two codes for its law")
+    conductance = gain_range.units * corner.triode.beta
+    controls = np.array([corner.control[code] for code in codes])
+    margins = np.array([branch_transconductance(code_branch(corner, code)) / conductance for code in codes])
+    af, intercept = np.polyfit(controls, margins, 1, w=1 / margins)
+    if af <= 0:
+        raise ModelError(f"range {gain_range.name}: Gm does not rise with VC - VS")
+    return RangeLaw(gain_range, v0=float(intercept / af), af=float(af))
+
+
+def law_gain_db(corner, law, code):
+    """Gain of one code from its range's V0 and Af"""
+    _, resistance, pole = output_node(corner, code_branch(corner, code))
+    transconductance = law.af * law.gain_range.units * corner.triode.beta * (corner.control[code] + law.v0)
+    return 20 * math.log10(voltage_gain(transconductance, resistance, input_share(corner.sense_resistance), pole,
+                                        SPOT_HZ))
+
+
+def law_row(corner, law, rows):
+    gain_range = law.gain_range
+    error = max(abs(law_gain_db(corner, law, code) - rows[code]["gain_db"]) for code in gain_range.codes)
+    return {
+        "range": gain_range.name,
+        "first_code": gain_range.first,
+        "last_code": gain_range.last,
+        "units": gain_range.units,
+        "floor_ua": 1e6 * corner.floor_current if gain_range.floor else 0.0,
+        "vs_mv": 1e3 * float(np.mean([corner.common[code] for code in gain_range.codes])),
+        "v0_mv": 1e3 * law.v0,
+        "af": law.af,
+        "law_error_db": error,
     }
 
 
 def density_rows(corner, code=CODES - 1):
-    branch = branch_point(corner.triode, corner.follower, corner.control[code], corner.common, corner.vdd / 2)
+    branch = code_branch(corner, code)
+    units = range_of(code).units
     _, load_gm, _ = load_point(corner, branch.current)
     share = input_share(corner.sense_resistance)
     thermal = input_noise(thermal_noise(branch, corner.coefficients, corner.load_resistance, load_gm,
                                         corner.temperature), share, corner.temperature)
     rows = []
     for frequency in np.logspace(3, 8, 51):
-        flicker = 2 * flicker_noise(branch, corner.coefficients, corner.geometry, load_gm, frequency) / share ** 2
+        flicker = 2 * flicker_noise(branch, corner.coefficients, corner.geometry, load_gm, frequency, units) / share ** 2
         rows.append({"freq_hz": frequency, "total_nv": 1e9 * math.sqrt(thermal + flicker),
                      "thermal_nv": 1e9 * math.sqrt(thermal), "flicker_nv": 1e9 * math.sqrt(flicker)})
     return rows
@@ -397,6 +516,13 @@ def print_table(rows, stream=sys.stdout):
                        for name in CODE_COLUMNS), file=stream)
 
 
+def print_laws(rows, stream=sys.stdout):
+    print(" ".join(f"{name:>14}" for name in LAW_COLUMNS), file=stream)
+    for row in rows:
+        print(" ".join(f"{row[name]:>14}" if isinstance(row[name], (str, int)) else f"{row[name]:>14.4g}"
+                       for name in LAW_COLUMNS), file=stream)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -407,6 +533,8 @@ def main(argv=None):
     rows = read_codes(Path(arguments.folder) / "codes.csv")
     print(f"model of {arguments.folder}")
     print_table(rows)
+    print("law of each range, Gm = Af N K1 (VC - VS + V0)")
+    print_laws(read_laws(Path(arguments.folder) / "ranges.csv"))
 
     # Print the largest inputs for the HD3 limit
     figures = read_figures(Path(arguments.folder) / "figures.txt", RANGE_FIGURES)

@@ -7,9 +7,10 @@ import re
 
 CODES = 32
 CODE_COLUMNS = [
-    "code", "vc_minus_vs_mv", "gds1_us", "af", "gm_us", "rout_kohm",
+    "code", "tap", "units", "vs_mv", "vc_minus_vs_mv", "gds1_us", "af", "gm_us", "rout_kohm",
     "gain_db", "f3db_mhz", "noise_nv", "thermal_nv", "flicker_nv", "hd3_dbc",
 ]
+LAW_COLUMNS = ["range", "first_code", "last_code", "units", "floor_ua", "vs_mv", "v0_mv", "af", "law_error_db"]
 DENSITY_COLUMNS = ["freq_hz", "total_nv", "thermal_nv", "flicker_nv"]
 MODEL_FIGURES = ["gain_max_db", "gain_error_db", "transistor_gain_max_db"]
 RANGE_CODES = (0, 10, 11, 21, 31)
@@ -69,6 +70,24 @@ def read_codes(path):
         raise TableError(f"{path}: codes are not 0 to {CODES - 1} in order")
     for row in rows:
         row["code"] = int(row["code"])
+    return rows
+
+
+def read_laws(path):
+    """Return the rows of a model's ranges.csv, the range by its letter and the rest as floats."""
+    path, lines = _lines(path)
+    if not lines or [name.strip() for name in lines[0].split(",")] != LAW_COLUMNS:
+        raise TableError(f"{path}:1: header is not {','.join(LAW_COLUMNS)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = [field.strip() for field in line.split(",")]
+        if len(fields) != len(LAW_COLUMNS):
+            raise TableError(f"{path}:{number}: {len(fields)} fields, expected {len(LAW_COLUMNS)}")
+        row = {"range": fields[0]}
+        row.update({name: _number(path, number, name, field) for name, field in zip(LAW_COLUMNS[1:], fields[1:])})
+        rows.append(row)
+    if not rows:
+        raise TableError(f"{path}: no rows")
     return rows
 
 

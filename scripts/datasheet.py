@@ -298,11 +298,17 @@ def gain_spread(run, config, values):
 
 
 def saturation_margins(model, codes=(0, 31)):
-    """Return VC - VS and M1's margin from the edge of saturation (gds1/K1), in mV, from one corner's model."""
+    """Return VC - VS and M1's margin from the edge of saturation (gds1/K1), in mV, from one corner's model.
+
+    k1_ma_v2 holds every unit of M1, so each code's K1 is the share of the units that its range turns on.
+    """
     k1 = model["figures"].get("k1_ma_v2")
     if k1 is None or k1 <= 0:
         raise DataError("the model's figures hold no positive k1_ma_v2; run make model")
-    return {code: (model["codes"][code]["vc_minus_vs_mv"], model["codes"][code]["gds1_us"] / k1) for code in codes}
+    rows = model["codes"]
+    full = max(row["units"] for row in rows)
+    return {code: (rows[code]["vc_minus_vs_mv"], rows[code]["gds1_us"] / (k1 * rows[code]["units"] / full))
+            for code in codes}
 
 
 def gain_law_text(spread, margins, run, model_folder):

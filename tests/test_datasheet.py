@@ -144,7 +144,8 @@ def spread_values():
 
 
 def model_corner():
-    codes = [{"code": code, "vc_minus_vs_mv": 2.5 + 16.7 * code, "gds1_us": 80.0 + 100.0 * code} for code in range(32)]
+    codes = [{"code": code, "units": 9, "vc_minus_vs_mv": 2.5 + 16.7 * code, "gds1_us": 80.0 + 100.0 * code}
+             for code in range(32)]
     return {"codes": codes, "figures": {"k1_ma_v2": 5.0}}
 
 
@@ -186,6 +187,15 @@ def test_gain_spread_mixed_netlists(tmp_path, config):
 def test_saturation_margins():
     margins = datasheet.saturation_margins(model_corner())
     assert margins[0] == pytest.approx((2.5, 16.0))
+    assert margins[31] == pytest.approx((520.2, 636.0))
+
+
+def test_saturation_margins_take_the_units_of_each_range():
+    model = model_corner()
+    for row in model["codes"][:11]:
+        row["units"] = 1
+    margins = datasheet.saturation_margins(model)
+    assert margins[0] == pytest.approx((2.5, 144.0))
     assert margins[31] == pytest.approx((520.2, 636.0))
 
 

@@ -163,10 +163,160 @@ def test_bench_needs_signoff_environment():
         blocks.Environment.from_signoff({"SIGNOFF_DIR": "/tmp"})
 
 
-def test_device_cards_refuse_the_grouped_triode_device():
-    # M1 is now nine units in three gate groups, which the model's single device does not describe
-    with pytest.raises(model.ModelError, match="XM1P"):
-        blocks.device_cards()
+def test_device_cards_read_one_unit_of_the_grouped_triode_device():
+    cards = blocks.device_cards()
+    assert cards["M1"].startswith("sky130_fd_pr__nfet_01v8_lvt")
+    shape = blocks.geometry(cards)
+    assert shape.w1 * shape.l1 == pytest.approx(3 * blocks.size(cards["M1"], "w") * blocks.size(cards["M1"], "l") * 1e-12)
+
+
+def test_schematic_groups_match_the_ranges():
+    assert blocks.group_units() == {1: 1, 2: 2, 3: 6}
+    blocks.check_ranges()
+
+
+def test_schematic_with_a_group_too_few_fails(tmp_path):
+    text = blocks.CORE.read_text().replace("XM1P9A SNP VG3", "XM1P9A SNX VG3")
+    schematic = tmp_path / "fg_core.spice"
+    schematic.write_text(text)
+    with pytest.raises(model.ModelError, match="range C"):
+        blocks.check_ranges(schematic)
+
+
+def test_unit_stack_of_another_length_fails(tmp_path):
+    text = blocks.CORE.read_text().replace(
+        "XM1P1C M1P1C VC VSS VSS", "XM1P1C M1P1C VC M1P1D VSS").replace(
+        "XM1P2A SNP", "XM1P1D M1P1D VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=3\nXM1P2A SNP", 1)
+    schematic = tmp_path / "fg_core.spice"
+    schematic.write_text(text)
+    with pytest.raises(model.ModelError, match="XM1P1D"):
+        blocks.device_cards(schematic)
+
+
+def test_taps_follow_the_range_map():
+    taps = blocks.read_taps()
+    assert (taps[0], taps[11], taps[22], taps[31]) == (4, 0, 1, 31)
+    assert sorted(taps) == list(range(model.CODES))
+
+
+def test_range_map_with_a_tap_twice_fails(tmp_path):
+    path = tmp_path / "fg_range_map.sv"
+    path.write_text(blocks.RANGE_MAP.read_text().replace("5'd1:  TAP = 5'd6;", "5'd1:  TAP = 5'd4;"))
+    with pytest.raises(model.ModelError, match="every tap"):
+        blocks.read_taps(path)
+
+
+def test_range_map_with_other_range_starts_fails(tmp_path):
+    path = tmp_path / "fg_range_map.sv"
+    path.write_text(blocks.RANGE_MAP.read_text().replace("RANGE_B_FIRST = 5'd11", "RANGE_B_FIRST = 5'd12"))
+    with pytest.raises(model.ModelError, match="range starts"):
+        blocks.read_taps(path)
+
+
+def test_ranges_cover_every_code_once():
+    codes = [code for gain_range in model.RANGES for code in gain_range.codes]
+    assert codes == list(range(model.CODES))
+    assert [model.range_of(code).name for code in (0, 10, 11, 21, 22, 31)] == ["A", "A", "B", "B", "C", "C"]
+    assert [gain_range.units for gain_range in model.RANGES] == [1, 3, 9]
+    with pytest.raises(model.ModelError):
+        model.range_of(32)
+
+
+def test_parallel_units_multiply_the_current():
+    unit = device()
+    assert model.channel_current(model.parallel(unit, 9), 1.0, 0.1) == pytest.approx(
+        9 * model.channel_current(unit, 1.0, 0.1))
+
+
+def test_floor_adds_to_the_follower_current_alone():
+    triode, follower = device(), device(beta=60e-3, lambda_=0.05)
+    bare = model.branch_point(triode, follower, 0.3, 0.7, 0.9)
+    floored = model.branch_point(triode, follower, 0.3, 0.7, 0.9, floor=5e-6)
+    assert floored.current == pytest.approx(model.channel_current(triode, 1.0, floored.source) + 5e-6, rel=1e-3)
+    assert model.channel_current(follower, 0.7 - floored.source, 0.9 - floored.source) == pytest.approx(
+        floored.current, rel=1e-6)
+    assert floored.source < bare.source and floored.gm2 > bare.gm2
+
+
+def test_floor_leaves_saturation_near_vss():
+    assert model.floor_sink(5e-6, 0.2, UT) == pytest.approx(5e-6, rel=1e-3)
+    assert model.floor_sink(5e-6, 0.0, UT) == 0.0
+    # A follower nearly off still balances against the floor.
+    triode, follower = device(), device(beta=60e-3, lambda_=0.05)
+    assert 0 < model.source_voltage(triode, follower, 0.9, 0.35, 0.9, floor=5e-6) < 0.35
+
+
+def test_flicker_of_units_falls_with_their_area():
+    branch = model.Branch(control=0.5, common=0.7, source=0.1, current=3e-4, gds1=1e-3, gm1=5e-4,
+                          gch1=2e-3, gm2=2e-3, gds2=0.0)
+    coefficients = model.NoiseCoefficients(gamma1=1.0, kf1=1e-24, gamma2=1.0, kf2=0.0, gamma_load=1.0, kf_load=0.0)
+    shape = model.Geometry(w1=4e-6, l1=1.5e-6, w2=100e-6, l2=0.5e-6, w_load=100e-6, l_load=2e-6)
+    one = model.flicker_noise(branch, coefficients, shape, 0.0, 1e3)
+    assert model.flicker_noise(branch, coefficients, shape, 0.0, 1e3, units=9) == pytest.approx(one / 9)
+
+
+def test_range_law_recovers_v0_and_af(monkeypatch):
+    # A branch whose Gm is exactly Af N K1 (VC - VS + V0) gives back its V0 and Af.
+    law_af, law_v0, beta = 0.8, 0.03, 1e-3
+    corner = range_corner(beta)
+    gain_range = model.RANGES[1]
+
+    def branch(corner, code):
+        conductance = gain_range.units * beta * (corner.control[code] + law_v0)
+        return model.Branch(control=corner.control[code], common=0.7, source=0.15, current=1e-4, gds1=conductance,
+                            gm1=1e-4, gch1=conductance, gm2=conductance * law_af / (1 - law_af), gds2=0.0)
+    monkeypatch.setattr(model, "code_branch", branch)
+    fitted = model.fit_range(corner, gain_range)
+    assert fitted.v0 == pytest.approx(law_v0, rel=1e-6)
+    assert fitted.af == pytest.approx(law_af, rel=1e-6)
+
+
+def test_range_law_refuses_a_falling_gm(monkeypatch):
+    corner = range_corner(1e-3)
+
+    def branch(corner, code):
+        conductance = 1e-3 * (1 - corner.control[code])
+        return model.Branch(control=corner.control[code], common=0.7, source=0.15, current=1e-4, gds1=conductance,
+                            gm1=1e-4, gch1=conductance, gm2=conductance, gds2=0.0)
+    monkeypatch.setattr(model, "code_branch", branch)
+    with pytest.raises(model.ModelError, match="does not rise"):
+        model.fit_range(corner, model.RANGES[0])
+
+
+def range_corner(beta):
+    return model.Corner(name="tt", vdd=1.8, temperature=TEMPERATURE, taps=list(range(model.CODES)),
+                        control=[0.15 + 0.02 * (code % 11) for code in range(model.CODES)],
+                        common=[0.7] * model.CODES, triode=device(beta=beta), follower=device(beta=60e-3),
+                        floor_current=5e-6, load_current=None, load_conductance=None, load_resistance=5.8e3,
+                        sense_resistance=20e3, output_capacitance=1e-12)
+
+
+def test_law_table_round_trip(tmp_path):
+    rows = [{"range": gain_range.name, "first_code": gain_range.first, "last_code": gain_range.last,
+             "units": gain_range.units, "floor_ua": 5.0 if gain_range.floor else 0.0, "vs_mv": 700.0,
+             "v0_mv": 20.0, "af": 0.8, "law_error_db": 0.1} for gain_range in model.RANGES]
+    model.write_csv(tmp_path / "ranges.csv", model.LAW_COLUMNS, rows)
+    read = tables.read_laws(tmp_path / "ranges.csv")
+    assert [row["range"] for row in read] == ["A", "B", "C"]
+    assert read[2]["units"] == 9.0
+    (tmp_path / "ranges.csv").write_text("range,units\nA,1\n")
+    with pytest.raises(tables.TableError):
+        tables.read_laws(tmp_path / "ranges.csv")
+
+
+def test_source_band_follows_each_path():
+    gates, drains = np.meshgrid(np.linspace(0.5, 1.5, 101), np.linspace(0.02, 0.32, 31), indexing="ij")
+    keep = blocks.source_band(gates, drains, [1.0, 0.8], [0.1, 0.2])
+    assert keep[np.isclose(gates, 0.9) & np.isclose(drains, 0.15)].all()
+    assert not keep[np.isclose(gates, 0.9) & np.isclose(drains, 0.25)].any()
+    assert not keep[np.isclose(gates, 0.7)].any() and not keep[np.isclose(gates, 1.15)].any()
+    assert keep[np.isclose(gates, 1.08) & np.isclose(drains, 0.1)].all()
+
+
+def test_model_against_circuit_gains():
+    rows = [{"code": code, "tap": code, "gain_db": 0.8 * code} for code in range(model.CODES)]
+    gains = [0.8 * code + (0.3 if code == 11 else 0.0) for code in range(model.CODES)]
+    assert blocks.compare_gains(rows, gains) == pytest.approx(0.3)
 
 
 def test_channel_fit_with_conductance_recovers_barrier_lowering():

@@ -20,7 +20,7 @@ def write_model(folder, corner="tt"):
     # Write the code table
     lines = [",".join(tables.CODE_COLUMNS)]
     for code in range(32):
-        row = [code, 3.8 + 16.6 * code, 80 * code, 0.66, 50 * code, 7.2,
+        row = [code, code, 1 if code < 11 else 3 if code < 22 else 9, 700.0, 3.8 + 16.6 * code, 80 * code, 0.66, 50 * code, 7.2,
                gain_of(code), 23.0, 40.0 - code, 30.0 - code, 10.0, -60.0 + code / 4]
         lines.append(",".join(f"{value:g}" for value in row))
     (place / "codes.csv").write_text("\n".join(lines) + "\n")
@@ -79,11 +79,11 @@ def test_model_missing_corner(tmp_path):
 @pytest.mark.parametrize(
     "index, text, message",
     [
-        (5, "4,70.2,320,0.66,200,7.2,-3.5,23,36,26,10", "11 fields"),
-        (5, "4,70.2,320,0.66,200,7.2,-3.5,23,36,26,10,-59,1", "13 fields"),
-        (5, "4,70.2,320,0.66,200,7.2,low,23,36,26,10,-59", "gain_db is not a number"),
-        (5, "4,70.2,320,0.66,200,7.2,nan,23,36,26,10,-59", "gain_db is not finite"),
-        (5, "5,70.2,320,0.66,200,7.2,-3.5,23,36,26,10,-59", "codes are not 0 to 31"),
+        (5, "4,4,1,700,70.2,320,0.66,200,7.2,-3.5,23,36,26,10", "14 fields"),
+        (5, "4,4,1,700,70.2,320,0.66,200,7.2,-3.5,23,36,26,10,-59,1", "16 fields"),
+        (5, "4,4,1,700,70.2,320,0.66,200,7.2,low,23,36,26,10,-59", "gain_db is not a number"),
+        (5, "4,4,1,700,70.2,320,0.66,200,7.2,nan,23,36,26,10,-59", "gain_db is not finite"),
+        (5, "5,5,1,700,70.2,320,0.66,200,7.2,-3.5,23,36,26,10,-59", "codes are not 0 to 31"),
         (0, "code,vc_mv,gds1_us,af,gm_us,rout_kohm,gain_db,f3db_mhz,noise_nv,thermal_nv,flicker_nv,hd3_dbc", "header"),
         (32, "", "codes are not 0 to 31"),
     ],

@@ -1,21 +1,21 @@
 * freqgain model, gain-control path and transistor reference
 .include HEADER
 .include NETLIST
-.param code=0
+.param code=0 tap=0
 
 Vdd vdd 0 {vdd}
 
-* range enables from the code, as the decode of fg_analog sets them
-Vg2en g2en 0 {code >= 11 ? vdd : 0}
-Vg3en g3en 0 {code >= 22 ? vdd : 0}
+* range enables from the code, as the range map sets them
+Vg2en g2en 0 {code >= RANGE_B_FIRST ? vdd : 0}
+Vg3en g3en 0 {code >= RANGE_C_FIRST ? vdd : 0}
 Vpd pd 0 0
 
-* code pins
-Vc0 code0 0 {vdd * (code - 2 * floor(code / 2))}
-Vc1 code1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-Vc2 code2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-Vc3 code3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-Vc4 code4 0 {vdd * floor(code / 16)}
+* tap select pins, as the range map sets them
+Vc0 code0 0 {vdd * (tap - 2 * floor(tap / 2))}
+Vc1 code1 0 {vdd * (floor(tap / 2) - 2 * floor(tap / 4))}
+Vc2 code2 0 {vdd * (floor(tap / 4) - 2 * floor(tap / 8))}
+Vc3 code3 0 {vdd * (floor(tap / 8) - 2 * floor(tap / 16))}
+Vc4 code4 0 {vdd * floor(tap / 16)}
 
 * gain-control path
 Xbias vdd 0 pd idac icmfb ivcbuf vcmi imon fg_bias
@@ -40,19 +40,30 @@ Iinjn 0 outn dc 0 ac 0
 Xcore vdd 0 inp inn outp outn vc vs vmid vcp vcmi pd idac g2en g3en fg_core
 Xcmfb vdd 0 vmid vcp icmfb pd fg_cmfb
 
+* copy of one side's current floor on the string's diode
+Vfloor floor 0 0.15
+Xfloor floor idac 0 0 DEVICE_FLOOR
+
 .nodeset v(vs)=0.67 v(vcmi)=0.67 v(vmid)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2} v(vcp)={vdd-0.85}
 
 .control
 set num_threads=1
-save vdd vc vs vcmi outp outn xcore.snp xcore.snn
+save vdd vc vs vcmi outp outn xcore.snp xcore.snn vfloor#branch
 setplot const
+compose taps values TAPS
 let code = 0
 
 * step the codes from a fresh operating point each
 while code lt 32
+  let tap = taps[code]
   alterparam code = $&code
+  alterparam tap = $&tap
   reset
   op
+  if code eq 0
+    let floor_current = -i(vfloor)
+    echo "floor_current = $&floor_current"
+  end
   let control = v(vc) - v(vs)
   let source_p = v(xcore.snp)
   let source_n = v(xcore.snn)

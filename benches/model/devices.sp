@@ -1,10 +1,12 @@
 * freqgain model, core devices alone
 .include HEADER
 
-* triode device
+* one unit of the triode device, three in series
 Vg1 g1 0 0.8
 Vd1 d1 0 0.1
-XM1 d1 g1 0 0 DEVICE_M1
+XM1A d1 g1 m1b 0 DEVICE_M1
+XM1B m1b g1 m1c 0 DEVICE_M1
+XM1C m1c g1 0 0 DEVICE_M1
 
 * follower at two drain voltages, body on source
 Vg2 g2 0 0.5

@@ -2,11 +2,13 @@
 .include HEADER
 .param vg1=0.8 vd1=0.1 vg2=0.5 vd2=0.8 vgl=1.0 vdl=0.9
 
-* triode device
+* one unit of the triode device, three in series
 Vg1 g1 0 dc {vg1} ac 1
 Vd1 d1s 0 {vd1}
 Vs1 d1s d1 0
-XM1 d1 g1 0 0 DEVICE_M1
+XM1A d1 g1 m1b 0 DEVICE_M1
+XM1B m1b g1 m1c 0 DEVICE_M1
+XM1C m1c g1 0 0 DEVICE_M1
 F1 0 n1 Vs1 1
 R1 n1 0 1 noisy=0
 
