@@ -118,7 +118,7 @@ layout: gds
 	done
 
 # Model fitted from block simulations at one corner, with its 32-code tables
-model: gds
+model: rtl gds
 	signoff sim $(CONFIG) model --corner $(CORNER) $(AT) --out build/signoff/model.$(CORNER)
 	$(PYTHON) -m freqgain.model show build/model/$(CORNER)
 
