@@ -4,41 +4,55 @@
 from pathlib import Path
 import sys
 
-from primitives import (DNWELL, LI, LICON, MET1, NSDM, NWELL, PSDM, RING, RPM, TAP, TRACK_PITCH, Mos, Row, box,
-                        channels, columns, crossings, cuts, finger, interdigitate, mos_row, read_sizes, resistor,
-                        ring_contacts, ring_stub, snap, start, tap_ring, track, trunks_and_labels, via1, width, write)
+from primitives import (DNWELL, LI, LICON, MET1, MET2, NSDM, NWELL, PSDM, RING, RPM, TAP, TRACK_HEIGHT, TRACK_PITCH,
+                        Mos, Row, box, channels, columns, crossings, cuts, finger, interdigitate, mcon, mos_row,
+                        read_sizes, resistor, ring_contacts, ring_stub, snap, start, tap_ring, track,
+                        trunks_and_labels, via1, width, write)
 
 # sizes from the schematic, which LVS holds the layout to
 SCHEMATIC = Path(__file__).resolve().parent.parent / "spice" / "fg_core.spice"
 
 # resistor segments joined in metal 1
-SEGMENTS = {"XRLP": 2, "XRLN": 2, "XRSP": 5, "XRSN": 5, "XRR": 2}
+SEGMENTS = {"XRLP": 2, "XRLN": 2, "XRSP": 5, "XRSN": 5, "XRR": 2, "XRRB": 2}
 DEVICES, RESISTORS = read_sizes(SCHEMATIC, SEGMENTS)
 
 # trunks in a left and a right channel
-LEFT_NETS = ["VDD", "VCP", "PD", "PDB", "VC", "RMID", "SNL", "DRL", "SNP", "INP", "OUTN"]
-RIGHT_NETS = ["OUTP", "INN", "SNN", "VS", "VCMI", "SNR", "VMID", "VSS"]
-PORTS = "VDD VSS INP INN OUTP OUTN VC VS VMID VCP VCMI PD".split()
-CORE_WIDTH = 72.0
+LEFT_NETS = ["VDD", "VCP", "PD", "PDB", "G2EN", "G2ENB", "VC", "VG2", "VG3", "SNL", "DRL", "SNP", "INP", "OUTN"]
+RIGHT_NETS = ["OUTP", "INN", "SNN", "VS", "VCMI", "SNR", "SNRB", "VMID", "VFL", "IBIAS", "G3EN", "G3ENB", "VSS"]
+PORTS = "VDD VSS INP INN OUTP OUTN VC VS VMID VCP VCMI PD IBIAS G2EN G3EN".split()
+CORE_WIDTH = 80.0
 CORE_X0, CORE_XC, TRUNK_X = channels(LEFT_NETS, RIGHT_NETS, CORE_WIDTH)
 RES_WIDTH = 1.41
 RES_SPACE = 1.2
 
+# M1 units by slot, left to right, in the lower of two mirrored rows
+# The upper row holds the same groups with the sides swapped, so each group of each side has
+# its centroid on the middle slot, and G2 and G3 have as many units in each row:
+#   lower  R1 R2 | P3 P3 N3 N2 P1 P2 N3 N3 P3
+#   upper  R3    | N3 N3 P3 P2 N1 N2 P3 P3 N3
+# R1, R2 and R3 are the replica's groups. Neighbouring units share their VSS column or, when
+# they belong to one side, their drain column, so each row is one diffusion.
+SLOTS = [(3, "P"), (3, "P"), (3, "N"), (2, "N"), (1, "P"), (2, "P"), (3, "N"), (3, "N"), (3, "P")]
+GROUP_GATES = {1: "VC", 2: "VG2", 3: "VG3"}
+UNITS = {1: [1], 2: [2, 3], 3: [4, 5, 6, 7, 8, 9]}
+
 
 def resistor_row(y):
-    bank = ["dummy"] + ["XRSP"] * 5 + ["XRLP"] * 2 + ["XRR"] * 2 + ["XRLN"] * 2 + ["XRSN"] * 5 + ["dummy"]
+    bank = (["dummy"] + ["XRSP"] * 5 + ["XRLP"] * 2 + ["XRRB"] * 2 + ["XRR"] * 2 + ["XRLN"] * 2 + ["XRSN"] * 5
+            + ["dummy"])
     pitch = RES_WIDTH + RES_SPACE
-    width = len(bank) * pitch - RES_SPACE
-    x0 = snap(CORE_XC - width / 2)
+    bank_width = len(bank) * pitch - RES_SPACE
+    x0 = snap(CORE_X0 + 1.2 + RING)
     longest = max(r["l"] / r["segments"] for r in RESISTORS.values())
     ring_y0 = y
     yc = snap(ring_y0 + RING + 0.6 + 2.28 + longest / 2)
     ring_y1 = snap(yc + longest / 2 + 2.28 + 0.6 + RING)
-    box(RPM, x0 - 0.2, yc - longest / 2 - 2.28, x0 + width + 0.2, yc + longest / 2 + 2.28)
-    box(PSDM, x0 - 1.2 - RING, ring_y0, x0 + width + 1.2 + RING, ring_y1)
-    tap_ring(x0 - 1.2 - RING, ring_y0, x0 + width + 1.2 + RING, ring_y1, True)
+    box(RPM, x0 - 0.2, yc - longest / 2 - 2.28, x0 + bank_width + 0.2, yc + longest / 2 + 2.28)
+    box(PSDM, x0 - 1.2 - RING, ring_y0, x0 + bank_width + 1.2 + RING, ring_y1)
+    tap_ring(x0 - 1.2 - RING, ring_y0, x0 + bank_width + 1.2 + RING, ring_y1, True)
     top_y = ring_y1 - RING / 2
-    tracks = {net: top_y + (i + 1) * TRACK_PITCH for i, net in enumerate(["INP", "INN", "OUTP", "OUTN", "VMID", "SNR"])}
+    nets = ["INP", "INN", "OUTP", "OUTN", "VMID", "SNR", "SNRB"]
+    tracks = {net: top_y + (i + 1) * TRACK_PITCH for i, net in enumerate(nets)}
     tracks["VS"] = ring_y0 - 0.8
 
     # stripes, each resistor's segments joined in met1
@@ -84,26 +98,182 @@ def resistor_row(y):
     stub(len(bank) - 1, 1, "VSS")
     chain(1, 5, "INP", "VS")
     chain(6, 2, "OUTP", "VMID")
-    chain(8, 2, "SNR", "VSS")
-    chain(10, 2, "OUTN", "VMID", reverse=True)
-    chain(12, 5, "INN", "VS", reverse=True)
-    ring_contacts(x0 - 1.2 - RING, x0 + width + 1.2 + RING, top_y, "VSS",
-                  [x0 - 1.2 - RING / 2, x0 + width + 1.2 + RING / 2])
-    return tracks["SNR"] + 1.5
+    chain(8, 2, "SNR", "SNRB")
+    chain(10, 2, "SNRB", "VSS")
+    chain(12, 2, "OUTN", "VMID", reverse=True)
+    chain(14, 5, "INN", "VS", reverse=True)
+    ring_contacts(x0 - 1.2 - RING, x0 + bank_width + 1.2 + RING, top_y, "VSS",
+                  [x0 - 1.2 - RING / 2, x0 + bank_width + 1.2 + RING / 2])
 
-
-def nmos_row(y):
+    # current floor beside the bank, its ring level with the bank's
     row = Row()
-    y0 = snap(y + 3 * TRACK_PITCH + 1.5 + RING)
-    parts = [("XM1P",) + interdigitate("VSS", "SNP", "SNN", DEVICES["XM1P"]["nf"]) + ("VC",),
-             # replica stack, XM1RB in the outer fingers and XM1RT in the inner two
-             ("XM1RT", ["VSS", "RMID", "SNL", "RMID", "VSS"], (), "VC"),
-             ("XSWL", columns("DRL", "VCP", DEVICES["XSWL"]["nf"]), (), "PDB"),
-             ("XMIN", columns("VSS", "PDB", DEVICES["XMIN"]["nf"]), (), "PD")]
-    ring, supply = mos_row(row, y0, CORE_XC, parts, DEVICES, False, ("XM1P", "XM1RT"))
-    top_nets = ["SNP", "SNN", "SNL", "RMID", "DRL", "VCP", "PDB"]
-    tracks, _ = row.wire(ring[3] + 0.6, ring[1] - 0.6, top_nets, ["VC", "PDB", "PD"], ring=supply)
+    floor_columns, _ = interdigitate("VSS", "SNP", "SNN", DEVICES["XFLP"]["nf"])
+    parts = [("XFLP", floor_columns[:-1], (0,), "VFL"),
+             ("XFLR", ["VSS", "SNL", "SNL"], (1,), "VFL", "abut")]
+    floor_width = sum(width(DEVICES[part[0]], part[1]) for part in parts) - 0.29
+    centre = snap(CORE_X0 + CORE_WIDTH - floor_width / 2 - 0.6 - RING)
+    ring, supply = mos_row(row, ring_y0 + 1.1 + RING, centre, parts, DEVICES, False, ())
+    floor_tracks, _ = row.wire(tracks["SNRB"] + TRACK_PITCH, ring_y0 - 1.6, ["SNP", "SNN", "SNL"], ["VFL"],
+                               ring=supply)
+    return max(floor_tracks.values()) + 1.0
+
+
+def switch_row(y):
+    # range and power-down switches, NMOS and PMOS side by side under shared tracks
+    nmos = [("XSWL", columns("DRL", "VCP", DEVICES["XSWL"]["nf"]), (), "PDB"),
+            ("XSWRR", columns("SNRB", "SNR", DEVICES["XSWRR"]["nf"]), (), "G3EN"),
+            ("XMIN", ["PDB", "VSS"], (), "PD"),
+            ("XG2IN", ["VSS", "G2ENB"], (), "G2EN"),
+            ("XG3IN", ["VSS", "G3ENB"], (), "G3EN"),
+            ("XG2OFF", ["VG2", "VSS"], (), "G2ENB"),
+            ("XG3OFF", ["VSS", "VG3"], (), "G3ENB"),
+            ("XFLOFF", ["VSS", "VFL"], (), "G3EN"),
+            ("XG2TN", ["VG2", "VC"], (), "G2EN"),
+            ("XG3TN", ["VC", "VG3"], (), "G3EN"),
+            ("XFLTN", ["IBIAS", "VFL"], (), "G3ENB")]
+    pmos = [("XMIP", ["PDB", "VDD"], (), "PD"),
+            ("XG2IP", ["VDD", "G2ENB"], (), "G2EN"),
+            ("XG3IP", ["VDD", "G3ENB"], (), "G3EN"),
+            ("XG2TP", ["VG2", "VC"], (), "G2ENB"),
+            ("XG3TP", ["VC", "VG3"], (), "G3ENB"),
+            ("XFLTP", ["IBIAS", "VFL"], (), "G3EN")]
+    lvt = ("XG2TN", "XG3TN", "XFLTN", "XG2TP", "XG3TP", "XFLTP")
+    gate_nets = ["PD", "PDB", "G2EN", "G2ENB", "G3EN", "G3ENB"]
+    top_nets = ["DRL", "VCP", "SNR", "SNRB", "PDB", "G2ENB", "G3ENB", "VG2", "VG3", "VFL", "VC", "IBIAS"]
+
+    def span(parts):
+        total = sum(width(DEVICES[part[0]], part[1]) for part in parts)
+        return total + sum(-0.29 if len(part) > 4 else 1.5 for part in parts[1:]) + 2 * (0.6 + RING)
+
+    y0 = snap(y + len(gate_nets) * TRACK_PITCH + 1.5 + RING)
+    gap = 2.5
+    left = snap(CORE_XC - (span(nmos) + gap + span(pmos)) / 2)
+    rings = []
+    for parts, pmos_row in ((nmos, False), (pmos, True)):
+        row = Row()
+        centre = left + span(parts) / 2
+        ring, supply = mos_row(row, y0, centre, parts, DEVICES, pmos_row, lvt)
+        rings.append((row, ring, supply))
+        left += span(parts) + gap
+    top_y = max(ring[3] for _, ring, _ in rings) + 0.6
+    bottom_y = rings[0][1][1] - 0.6
+    for row, ring, supply in rings:
+        tracks, _ = row.wire(top_y, bottom_y, top_nets, gate_nets, ring=supply)
     return max(tracks.values()) + 1.0
+
+
+def unit_columns(side, number):
+    # three series devices of three fingers, drain column first
+    drain, b, c = f"SN{side}", f"M1{side}{number}B", f"M1{side}{number}C"
+    return [drain, b, drain, b, c, b, c, "VSS", c, "VSS"]
+
+
+def m1_parts():
+    """Columns and gate of each part of the lower and upper rows, left to right"""
+    replica = {"lower": [(["VSS", "M1R1F", "M1R1E", "M1R1D", "M1R1C", "M1R1B", "SNL"], "VC"),
+                         (["SNL", "M1R2B", "M1R2C", "VSS"], "VG2")],
+               "upper": [(["SNL", "M1R3B", "SNL", "M1R3B", "M1R3C", "M1R3B", "M1R3C", "VSS", "M1R3C", "VSS"],
+                          "VG3")]}
+    swap = {"P": "N", "N": "P"}
+    taken = {(side, group): 0 for side in "PN" for group in UNITS}
+    rows = {}
+    for name in ("lower", "upper"):
+        parts = list(replica[name])
+        for slot, (group, side) in enumerate(SLOTS):
+            side = side if name == "lower" else swap[side]
+            number = UNITS[group][taken[side, group]]
+            taken[side, group] += 1
+            cols = unit_columns(side, number)
+            parts.append((cols[::-1] if slot % 2 == 0 else cols, GROUP_GATES[group]))
+        rows[name] = parts
+    return rows
+
+
+def m1_row(parts, x0, y0, flip):
+    w, l = finger(DEVICES["XM1P1A"])
+    devices = []
+    x = x0
+    for index, (cols, gate) in enumerate(parts):
+        dummies = ()
+        if index == 0:
+            cols, dummies = [cols[0]] + cols, (0,)
+        if index == len(parts) - 1:
+            cols, dummies = cols + [cols[-1]], dummies + (len(cols) - 1,)
+        devices.append(Mos(x, y0, w, l, cols, gate, False, True, dummies=dummies, flip=flip))
+        x = snap(devices[-1].x1 - 0.29)
+    return devices
+
+
+def m1_array(y):
+    rows = m1_parts()
+    w, l = finger(DEVICES["XM1P1A"])
+    fingers = sum(len(cols) - 1 for cols, _ in rows["lower"]) + 2
+    row_width = 0.29 + fingers * (l + 0.29)
+    x0 = snap(CORE_XC - row_width / 2)
+    gates = list(GROUP_GATES.values())
+
+    # lower row, gates down to their tracks
+    lower_ring_y0 = snap(y + len(gates) * TRACK_PITCH + 0.2)
+    lower_y0 = snap(lower_ring_y0 + RING + 1.1)
+    lower = m1_row(rows["lower"], x0, lower_y0, False)
+    x1 = lower[-1].x1
+    lower_ring = (x0 - 0.6 - RING, lower_ring_y0, x1 + 0.6 + RING, snap(lower_y0 + w + 0.6 + RING))
+
+    # levels between the rows: straps and drain tracks of the lower row, then of the upper row
+    base = lower_ring[3] + 0.6
+    levels = [snap(base + i * TRACK_PITCH) for i in range(10)]
+    upper_ring_y0 = snap(levels[-1] + 0.6)
+    upper_y0 = snap(upper_ring_y0 + RING + 0.6)
+    upper = m1_row(rows["upper"], x0, upper_y0, True)
+    upper_ring = (lower_ring[0], upper_ring_y0, lower_ring[2], snap(upper_y0 + w + 1.1 + RING))
+
+    plan = {"lower": (lower, lower_ring, levels[:2], dict(zip(["SNP", "SNN", "SNL"], levels[2:5])), 1),
+            "upper": (upper, upper_ring, levels[9:7:-1], dict(zip(["SNP", "SNN", "SNL"], levels[7:4:-1])), -1)}
+    for name, (devices, ring, strap_levels, drain_levels, up) in plan.items():
+        tap_ring(*ring, True)
+        inner = ring[3] - RING / 2 if up > 0 else ring[1] + RING / 2
+        edge = devices[0].y1 - 0.3 if up > 0 else devices[0].y0 + 0.3
+
+        # one stripe a column, the shared columns once
+        stripes = {}
+        for device in devices:
+            for net, x in device.stripes():
+                stripes[snap(x)] = net
+        locals_ = {}
+        for x, net in sorted(stripes.items()):
+            if net == "VSS":
+                box(MET1, x - 0.115, edge, x + 0.115, inner + 0.145 * up)
+                mcon(x, inner)
+            elif net in drain_levels:
+                level = drain_levels[net]
+                box(MET1, x - 0.115, edge, x + 0.115, level + 0.16 * up)
+                via1(x, level)
+                track(net, level, x)
+            else:
+                locals_.setdefault(net, []).append(x)
+
+        # join the series nodes of each unit in met2, alternating between two levels
+        ends = [None, None]
+        for net, xs in sorted(locals_.items(), key=lambda item: item[1][0]):
+            if len(xs) < 2:
+                continue
+            slot = 0 if ends[0] is None or ends[0] < xs[0] - 1.0 else 1
+            ends[slot] = xs[-1]
+            level = strap_levels[slot]
+            box(MET2, xs[0] - 0.3, level - TRACK_HEIGHT / 2, xs[-1] + 0.3, level + TRACK_HEIGHT / 2)
+            for x in xs:
+                box(MET1, x - 0.115, edge, x + 0.115, level + 0.16 * up)
+                via1(x, level)
+
+        # gates out to their tracks beyond the ring
+        outer = ring[1] - 0.6 if up > 0 else ring[3] + 0.6
+        for device in devices:
+            level = snap(outer - up * gates.index(device.gate) * TRACK_PITCH)
+            box(MET1, device.gate_x - 0.13, level, device.gate_x + 0.13, device.gate_y + 0.1 * up)
+            via1(device.gate_x, level)
+            track(device.gate, level, device.gate_x)
+        ring_contacts(ring[0], ring[2], inner, "VSS", [ring[0] + RING / 2, ring[2] - RING / 2])
+    return upper_ring[3] + 0.6 + len(gates) * TRACK_PITCH + 0.2
 
 
 def dnw_row(y):
@@ -166,12 +336,11 @@ def dnw_row(y):
 
 def pmos_row(y):
     row = Row()
-    y0 = snap(y + 2 * TRACK_PITCH + 1.5 + RING + 0.5)
+    y0 = snap(y + TRACK_PITCH + 1.5 + RING + 0.5)
     parts = [("XMLP",) + interdigitate("VDD", "OUTP", "OUTN", DEVICES["XMLP"]["nf"]) + ("VCP",),
-             ("XMLR", columns("VDD", "VCP", DEVICES["XMLR"]["nf"]), (), "VCP"),
-             ("XMIP", columns("VDD", "PDB", DEVICES["XMIP"]["nf"]), (), "PD")]
+             ("XMLR", columns("VDD", "VCP", DEVICES["XMLR"]["nf"]), (), "VCP")]
     ring, supply = mos_row(row, y0, CORE_XC, parts, DEVICES, True, ("XMLP", "XMLR"))
-    tracks, _ = row.wire(ring[3] + 0.6, ring[1] - 0.6, ["OUTP", "OUTN", "VCP", "PDB"], ["VCP", "PD"], ring=supply)
+    tracks, _ = row.wire(ring[3] + 0.6, ring[1] - 0.6, ["OUTP", "OUTN", "VCP"], ["VCP"], ring=supply)
     return max(tracks.values()) + 1.0
 
 
@@ -180,7 +349,8 @@ def main():
     print("drawing fg_core")
     start("fg_core", TRUNK_X)
     y = resistor_row(0.0)
-    y = nmos_row(y)
+    y = switch_row(y)
+    y = m1_array(y)
     y = dnw_row(y + 2.0)
     y = pmos_row(y + 5.0)
     trunks_and_labels(PORTS)
