@@ -5,8 +5,8 @@ from pathlib import Path
 import sys
 
 from primitives import (DNWELL, LI, LICON, MET1, MET2, NSDM, NWELL, PSDM, RING, RPM, TAP, TRACK_HEIGHT, TRACK_PITCH,
-                        Mos, Row, box, channels, columns, crossings, cuts, finger, interdigitate, mcon, mos_row,
-                        read_sizes, resistor, ring_contacts, ring_stub, snap, start, tap_ring, track,
+                        TRUNK_PITCH, Mos, Row, box, channels, columns, crossings, cuts, finger, interdigitate, mcon,
+                        mos_row, read_sizes, resistor, ring_contacts, ring_stub, snap, start, tap_ring, track, trunk_x,
                         trunks_and_labels, via1, width, write)
 
 # sizes from the schematic, which LVS holds the layout to
@@ -17,10 +17,10 @@ SEGMENTS = {"XRLP": 2, "XRLN": 2, "XRSP": 5, "XRSN": 5, "XRR": 2, "XRRB": 2}
 DEVICES, RESISTORS = read_sizes(SCHEMATIC, SEGMENTS)
 
 # trunks in a left and a right channel
-LEFT_NETS = ["VDD", "VCP", "PD", "PDB", "G2EN", "G2ENB", "VC", "VG2", "VG3", "SNL", "DRL", "SNP", "INP", "OUTN"]
-RIGHT_NETS = ["OUTP", "INN", "SNN", "VS", "VCMI", "SNR", "SNRB", "VMID", "VFL", "IBIAS", "G3EN", "G3ENB", "VSS"]
+LEFT_NETS = ["VDD", "VCP", "PD", "G2EN", "VC", "VG2", "VG3", "SNL", "DRL", "SNP", "INP", "OUTN"]
+RIGHT_NETS = ["OUTP", "INN", "SNN", "VS", "VCMI", "SNR", "SNRB", "VMID", "VFL", "IBIAS", "G3EN", "VSS"]
 PORTS = "VDD VSS INP INN OUTP OUTN VC VS VMID VCP VCMI PD IBIAS G2EN G3EN".split()
-CORE_WIDTH = 80.0
+CORE_WIDTH = 77.6
 CORE_X0, CORE_XC, TRUNK_X = channels(LEFT_NETS, RIGHT_NETS, CORE_WIDTH)
 RES_WIDTH = 1.41
 RES_SPACE = 1.2
@@ -155,6 +155,10 @@ def switch_row(y):
         ring, supply = mos_row(row, y0, centre, parts, DEVICES, pmos_row, lvt)
         rings.append((row, ring, supply))
         left += span(parts) + gap
+
+    # complements that stay in this row end on met3 stubs between the rings, not in a channel
+    middle = rings[0][1][2] + gap / 2
+    trunk_x.update({net: snap(middle + (i - 1) * TRUNK_PITCH) for i, net in enumerate(["PDB", "G2ENB", "G3ENB"])})
     top_y = max(ring[3] for _, ring, _ in rings) + 0.6
     bottom_y = rings[0][1][1] - 0.6
     for row, ring, supply in rings:
