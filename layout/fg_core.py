@@ -214,26 +214,28 @@ def m1_array(y):
     fingers = sum(len(cols) - 1 for cols, _ in rows["lower"]) + 2
     row_width = 0.29 + fingers * (l + 0.29)
     x0 = snap(CORE_XC - row_width / 2)
+    x1 = x0 + row_width
     gates = list(GROUP_GATES.values())
+    drains = ["SNL", "SNN", "SNP"]
 
-    # lower row, gates down to their tracks
-    lower_ring_y0 = snap(y + len(gates) * TRACK_PITCH + 0.2)
-    lower_y0 = snap(lower_ring_y0 + RING + 1.1)
-    lower = m1_row(rows["lower"], x0, lower_y0, False)
-    x1 = lower[-1].x1
-    lower_ring = (x0 - 0.6 - RING, lower_ring_y0, x1 + 0.6 + RING, snap(lower_y0 + w + 0.6 + RING))
+    # lower row upside down: its straps and drain tracks below it, gate bars facing the upper row
+    below = [snap(y + 0.2 + i * TRACK_PITCH) for i in range(len(drains) + 2)]
+    lower_ring = [x0 - 0.6 - RING, snap(below[-1] + 0.6)]
+    lower_y0 = snap(lower_ring[1] + RING + 0.6)
+    lower_ring += [x1 + 0.6 + RING, snap(lower_y0 + w + 1.1 + RING)]
+    lower = m1_row(rows["lower"], x0, lower_y0, True)
 
-    # levels between the rows: straps and drain tracks of the lower row, then of the upper row
-    base = lower_ring[3] + 0.6
-    levels = [snap(base + i * TRACK_PITCH) for i in range(10)]
-    upper_ring_y0 = snap(levels[-1] + 0.6)
-    upper_y0 = snap(upper_ring_y0 + RING + 0.6)
-    upper = m1_row(rows["upper"], x0, upper_y0, True)
-    upper_ring = (lower_ring[0], upper_ring_y0, lower_ring[2], snap(upper_y0 + w + 1.1 + RING))
+    # one gate track a group between the rows, which both rows reach
+    middle = [snap(lower_ring[3] + 0.6 + i * TRACK_PITCH) for i in range(len(gates))]
+    upper_ring = [lower_ring[0], snap(middle[-1] + 0.6)]
+    upper_y0 = snap(upper_ring[1] + RING + 1.1)
+    upper_ring += [lower_ring[2], snap(upper_y0 + w + 0.6 + RING)]
+    upper = m1_row(rows["upper"], x0, upper_y0, False)
+    above = [snap(upper_ring[3] + 0.6 + i * TRACK_PITCH) for i in range(len(drains) + 2)]
 
-    plan = {"lower": (lower, lower_ring, levels[:2], dict(zip(["SNP", "SNN", "SNL"], levels[2:5])), 1),
-            "upper": (upper, upper_ring, levels[9:7:-1], dict(zip(["SNP", "SNN", "SNL"], levels[7:4:-1])), -1)}
-    for name, (devices, ring, strap_levels, drain_levels, up) in plan.items():
+    plan = [(lower, lower_ring, below[:-3:-1], dict(zip(drains, below)), -1),
+            (upper, upper_ring, above[:2], dict(zip(drains, above[:1:-1])), 1)]
+    for devices, ring, strap_levels, drain_levels, up in plan:
         tap_ring(*ring, True)
         inner = ring[3] - RING / 2 if up > 0 else ring[1] + RING / 2
         edge = devices[0].y1 - 0.3 if up > 0 else devices[0].y0 + 0.3
@@ -269,15 +271,14 @@ def m1_array(y):
                 box(MET1, x - 0.115, edge, x + 0.115, level + 0.16 * up)
                 via1(x, level)
 
-        # gates out to their tracks beyond the ring
-        outer = ring[1] - 0.6 if up > 0 else ring[3] + 0.6
+        # gates to the shared tracks between the rows
         for device in devices:
-            level = snap(outer - up * gates.index(device.gate) * TRACK_PITCH)
+            level = middle[gates.index(device.gate)]
             box(MET1, device.gate_x - 0.13, level, device.gate_x + 0.13, device.gate_y + 0.1 * up)
             via1(device.gate_x, level)
             track(device.gate, level, device.gate_x)
         ring_contacts(ring[0], ring[2], inner, "VSS", [ring[0] + RING / 2, ring[2] - RING / 2])
-    return upper_ring[3] + 0.6 + len(gates) * TRACK_PITCH + 0.2
+    return above[-1] + 0.8
 
 
 def dnw_row(y):
