@@ -20,10 +20,11 @@ DEVICES, RESISTORS = read_sizes(SCHEMATIC, SEGMENTS)
 LEFT_NETS = ["VDD", "VCP", "PD", "G2EN", "VC", "VG2", "VG3", "SNL", "DRL", "SNP", "INP", "OUTN"]
 RIGHT_NETS = ["OUTP", "INN", "SNN", "VS", "VCMI", "SNR", "SNRB", "VMID", "VFL", "IBIAS", "G3EN", "VSS"]
 PORTS = "VDD VSS INP INN OUTP OUTN VC VS VMID VCP VCMI PD IBIAS G2EN G3EN".split()
-CORE_WIDTH = 77.6
+CORE_WIDTH = 74.9
 CORE_X0, CORE_XC, TRUNK_X = channels(LEFT_NETS, RIGHT_NETS, CORE_WIDTH)
 RES_WIDTH = 1.41
 RES_SPACE = 1.2
+FLOOR_GAP = 2.0
 
 # M1 units by slot, left to right, in the lower of two mirrored rows
 # The upper row holds the same groups with the sides swapped, so each group of each side has
@@ -42,7 +43,7 @@ def resistor_row(y):
             + ["dummy"])
     pitch = RES_WIDTH + RES_SPACE
     bank_width = len(bank) * pitch - RES_SPACE
-    x0 = snap(CORE_X0 + 1.2 + RING)
+    x0 = snap(CORE_XC - bank_width / 2)
     longest = max(r["l"] / r["segments"] for r in RESISTORS.values())
     ring_y0 = y
     yc = snap(ring_y0 + RING + 0.6 + 2.28 + longest / 2)
@@ -105,17 +106,7 @@ def resistor_row(y):
     ring_contacts(x0 - 1.2 - RING, x0 + bank_width + 1.2 + RING, top_y, "VSS",
                   [x0 - 1.2 - RING / 2, x0 + bank_width + 1.2 + RING / 2])
 
-    # current floor beside the bank, its ring level with the bank's
-    row = Row()
-    floor_columns, _ = interdigitate("VSS", "SNP", "SNN", DEVICES["XFLP"]["nf"])
-    parts = [("XFLP", floor_columns[:-1], (0,), "VFL"),
-             ("XFLR", ["VSS", "SNL", "SNL"], (1,), "VFL", "abut")]
-    floor_width = sum(width(DEVICES[part[0]], part[1]) for part in parts) - 0.29
-    centre = snap(CORE_X0 + CORE_WIDTH - floor_width / 2 - 0.6 - RING)
-    ring, supply = mos_row(row, ring_y0 + 1.1 + RING, centre, parts, DEVICES, False, ())
-    floor_tracks, _ = row.wire(tracks["SNRB"] + TRACK_PITCH, ring_y0 - 1.6, ["SNP", "SNN", "SNL"], ["VFL"],
-                               ring=supply)
-    return max(floor_tracks.values()) + 1.0
+    return tracks["SNRB"] + 1.0
 
 
 def switch_row(y):
@@ -286,7 +277,7 @@ def dnw_row(y):
     row = Row()
     band = 2.2
     wall = 2.4
-    y0 = snap(y + 4 * TRACK_PITCH + 2.0 + band + 1.5)
+    y0 = snap(y + 5 * TRACK_PITCH + 2.0 + band + 1.5)
     pockets = []
     names = [("XMR", columns("SNR", "VCMI", DEVICES["XMR"]["nf"]), "VCMI"),
              ("XM2P", columns("SNP", "OUTN", DEVICES["XM2P"]["nf"]), "INP"),
@@ -297,7 +288,12 @@ def dnw_row(y):
     pocket_width = {name: inner[name] + 2 * (0.6 + RING + 0.5) for name in inner}
     w2 = max(finger(DEVICES[name])[0] for name, _, _ in names)
     total = band * 2 + wall * 3 + sum(pocket_width.values())
-    x = snap(CORE_XC - total / 2)
+    floor_columns, _ = interdigitate("VSS", "SNP", "SNN", DEVICES["XFLP"]["nf"])
+    floor_parts = [("XFLP", floor_columns[:-1], (0,), "VFL"),
+                   ("XFLR", ["VSS", "SNL", "SNL"], (1,), "VFL", "abut")]
+    floor_width = sum(width(DEVICES[part[0]], part[1]) for part in floor_parts) - 0.29 + 2 * (0.6 + RING)
+    group = total + 0.8 + FLOOR_GAP + floor_width
+    x = snap(CORE_XC - group / 2 + 0.4)
     dnw_x0, dnw_x1 = x, x + total
     px = x + band
     height = w2 + 0.6 + 1.1 + 2 * (RING + 0.5)
@@ -335,7 +331,18 @@ def dnw_row(y):
     stacks = [frame[0] + RING / 2, frame[2] - RING / 2] + [(a1 + b0) / 2 for a1, b0 in walls]
     ring_contacts(frame[0], frame[2], frame_y, "VDD", stacks)
     top_nets = ["SNR", "SNP", "SNN", "SNL", "VCMI", "OUTN", "OUTP", "DRL"]
-    tracks, _ = row.wire(dnw_y1 + 1.2, dnw_y0 - 1.2, top_nets, ["VCMI", "INP", "INN", "VS"])
+    bottom_nets = ["VCMI", "INP", "INN", "VS", "VFL"]
+    tracks, _ = row.wire(dnw_y1 + 1.2, dnw_y0 - 1.2, top_nets, bottom_nets)
+
+    # current floor beside the deep n-well, on the followers' own tracks
+    # Its ring tops out just under the first track above the deep n-well, because the ring's
+    # VSS track runs to the right channel, and reaches down over the tracks below it.
+    floor = Row()
+    floor_w, _ = finger(DEVICES["XFLP"])
+    floor_y0 = snap(dnw_y1 + 0.7 - RING - 0.6 - floor_w)
+    centre = snap(dnw_x1 + 0.4 + FLOOR_GAP + floor_width / 2)
+    _, supply = mos_row(floor, floor_y0, centre, floor_parts, DEVICES, False, ())
+    floor.wire(dnw_y1 + 1.2, dnw_y0 - 1.2, top_nets, bottom_nets, ring=supply)
     return max(tracks.values()) + 1.0
 
 
