@@ -27,12 +27,13 @@ RES_SPACE = 1.2
 FLOOR_GAP = 2.0
 
 # M1 units by slot, left to right, in the lower of two mirrored rows
-# The upper row holds the same groups with the sides swapped, so each group of each side has
-# its centroid on the middle slot, and G2 and G3 have as many units in each row:
+# The upper row holds the same groups with the sides swapped, so every group of either side is
+# centred on the middle slot, and G2 and G3 put as many units of each side in each row. P1 and N1
+# sit one above the other. R1, R2 and R3 are the replica's groups.
 #   lower  R1 R2 | P3 P3 N3 N2 P1 P2 N3 N3 P3
 #   upper  R3    | N3 N3 P3 P2 N1 N2 P3 P3 N3
-# R1, R2 and R3 are the replica's groups. Neighbouring units share their VSS column or, when
-# they belong to one side, their drain column, so each row is one diffusion.
+# Neighbours share their VSS column, or their drain column where both belong to one side, so
+# each row is one diffusion with a dummy at each end.
 SLOTS = [(3, "P"), (3, "P"), (3, "N"), (2, "N"), (1, "P"), (2, "P"), (3, "N"), (3, "N"), (3, "P")]
 GROUP_GATES = {1: "VC", 2: "VG2", 3: "VG3"}
 UNITS = {1: [1], 2: [2, 3], 3: [4, 5, 6, 7, 8, 9]}
@@ -110,7 +111,7 @@ def resistor_row(y):
 
 
 def switch_row(y):
-    # range and power-down switches, NMOS and PMOS side by side under shared tracks
+    # range and power-down switches
     nmos = [("XSWL", columns("DRL", "VCP", DEVICES["XSWL"]["nf"]), (), "PDB"),
             ("XSWRR", columns("SNRB", "SNR", DEVICES["XSWRR"]["nf"]), (), "G3EN"),
             ("XMIN", ["PDB", "VSS"], (), "PD"),
@@ -133,12 +134,13 @@ def switch_row(y):
     top_nets = ["DRL", "VCP", "SNR", "SNRB", "PDB", "G2ENB", "G3ENB", "VG2", "VG3", "VFL", "VC", "IBIAS"]
 
     def span(parts):
-        total = sum(width(DEVICES[part[0]], part[1]) for part in parts)
-        return total + sum(-0.29 if len(part) > 4 else 1.5 for part in parts[1:]) + 2 * (0.6 + RING)
+        return sum(width(DEVICES[part[0]], part[1]) for part in parts) + 1.5 * (len(parts) - 1) + 2 * (0.6 + RING)
 
     y0 = snap(y + len(gate_nets) * TRACK_PITCH + 1.5 + RING)
     gap = 2.5
     left = snap(CORE_XC - (span(nmos) + gap + span(pmos)) / 2)
+
+    # place NMOS and PMOS rings side by side
     rings = []
     for parts, pmos_row in ((nmos, False), (pmos, True)):
         row = Row()
@@ -147,9 +149,12 @@ def switch_row(y):
         rings.append((row, ring, supply))
         left += span(parts) + gap
 
-    # complements that stay in this row end on met3 stubs between the rings, not in a channel
+    # The complements are used only in this row, so their tracks end on met3 stubs between the
+    # rings instead of on trunks in a channel.
     middle = rings[0][1][2] + gap / 2
     trunk_x.update({net: snap(middle + (i - 1) * TRUNK_PITCH) for i, net in enumerate(["PDB", "G2ENB", "G3ENB"])})
+
+    # wire both rings to one set of tracks
     top_y = max(ring[3] for _, ring, _ in rings) + 0.6
     bottom_y = rings[0][1][1] - 0.6
     for row, ring, supply in rings:
@@ -209,14 +214,14 @@ def m1_array(y):
     gates = list(GROUP_GATES.values())
     drains = ["SNL", "SNN", "SNP"]
 
-    # lower row upside down: its straps and drain tracks below it, gate bars facing the upper row
+    # turn the lower row over, gate bars up
     below = [snap(y + 0.2 + i * TRACK_PITCH) for i in range(len(drains) + 2)]
     lower_ring = [x0 - 0.6 - RING, snap(below[-1] + 0.6)]
     lower_y0 = snap(lower_ring[1] + RING + 0.6)
     lower_ring += [x1 + 0.6 + RING, snap(lower_y0 + w + 1.1 + RING)]
     lower = m1_row(rows["lower"], x0, lower_y0, True)
 
-    # one gate track a group between the rows, which both rows reach
+    # place the gate tracks between the rows
     middle = [snap(lower_ring[3] + 0.6 + i * TRACK_PITCH) for i in range(len(gates))]
     upper_ring = [lower_ring[0], snap(middle[-1] + 0.6)]
     upper_y0 = snap(upper_ring[1] + RING + 1.1)
@@ -224,6 +229,7 @@ def m1_array(y):
     upper = m1_row(rows["upper"], x0, upper_y0, False)
     above = [snap(upper_ring[3] + 0.6 + i * TRACK_PITCH) for i in range(len(drains) + 2)]
 
+    # wire each row away from the middle
     plan = [(lower, lower_ring, below[:-3:-1], dict(zip(drains, below)), -1),
             (upper, upper_ring, above[:2], dict(zip(drains, above[:1:-1])), 1)]
     for devices, ring, strap_levels, drain_levels, up in plan:
@@ -231,12 +237,14 @@ def m1_array(y):
         inner = ring[3] - RING / 2 if up > 0 else ring[1] + RING / 2
         edge = devices[0].y1 - 0.3 if up > 0 else devices[0].y0 + 0.3
 
-        # one stripe a column, the shared columns once
+        # collect each column once
         stripes = {}
         for device in devices:
             for net, x in device.stripes():
                 stripes[snap(x)] = net
-        locals_ = {}
+
+        # take each column to its ring or track
+        series = {}
         for x, net in sorted(stripes.items()):
             if net == "VSS":
                 box(MET1, x - 0.115, edge, x + 0.115, inner + 0.145 * up)
@@ -247,11 +255,12 @@ def m1_array(y):
                 via1(x, level)
                 track(net, level, x)
             else:
-                locals_.setdefault(net, []).append(x)
+                series.setdefault(net, []).append(x)
 
-        # join the series nodes of each unit in met2, alternating between two levels
+        # strap the series nodes in met2
+        # The two nodes of a unit overlap, so their straps alternate between two levels.
         ends = [None, None]
-        for net, xs in sorted(locals_.items(), key=lambda item: item[1][0]):
+        for net, xs in sorted(series.items(), key=lambda item: item[1][0]):
             if len(xs) < 2:
                 continue
             slot = 0 if ends[0] is None or ends[0] < xs[0] - 1.0 else 1
@@ -262,7 +271,7 @@ def m1_array(y):
                 box(MET1, x - 0.115, edge, x + 0.115, level + 0.16 * up)
                 via1(x, level)
 
-        # gates to the shared tracks between the rows
+        # reach the gate tracks
         for device in devices:
             level = middle[gates.index(device.gate)]
             box(MET1, device.gate_x - 0.13, level, device.gate_x + 0.13, device.gate_y + 0.1 * up)
@@ -288,12 +297,16 @@ def dnw_row(y):
     pocket_width = {name: inner[name] + 2 * (0.6 + RING + 0.5) for name in inner}
     w2 = max(finger(DEVICES[name])[0] for name, _, _ in names)
     total = band * 2 + wall * 3 + sum(pocket_width.values())
+
+    # leave room for the current floor, XFLR in place of the pair's right dummy
     floor_columns, _ = interdigitate("VSS", "SNP", "SNN", DEVICES["XFLP"]["nf"])
     floor_parts = [("XFLP", floor_columns[:-1], (0,), "VFL"),
                    ("XFLR", ["VSS", "SNL", "SNL"], (1,), "VFL", "abut")]
     floor_width = sum(width(DEVICES[part[0]], part[1]) for part in floor_parts) - 0.29 + 2 * (0.6 + RING)
     group = total + 0.8 + FLOOR_GAP + floor_width
     x = snap(CORE_XC - group / 2 + 0.4)
+
+    # followers and replicas, one pocket each
     dnw_x0, dnw_x1 = x, x + total
     px = x + band
     height = w2 + 0.6 + 1.1 + 2 * (RING + 0.5)
