@@ -1,6 +1,6 @@
 # freqgain design
 
-This guide explains how the circuit works and why its devices have the sizes they have. Figures come from `signoff sim` runs at tt (1.8 V, 27 C) unless a corner is named. Every analog block is drawn by its own script in layout/, and every whole-circuit figure below simulates the six extracted netlists. Only the sky130_fd_sc_hd input buffers of the level above (fg_analog) and its estimates of the wires between blocks remain schematic. The gm/ID tables that the sizes come from are made by `make gmid`. The gain ranges (see Gain ranges) are simulated from schematics only so far. The drawn fg_core and fg_dac do not have them yet, so the extracted figures of the other sections belong to the single-range circuit of commit ad1399f.
+This guide explains how the circuit works and why its devices have the sizes they have. Figures come from `signoff sim` runs at tt (1.8 V, 27 C) unless a corner is named. Every analog block is drawn by its own script in layout/, and every whole-circuit figure below simulates the six extracted netlists. Only the sky130_fd_sc_hd input buffers of the level above (fg_analog) and its estimates of the wires between blocks remain schematic. The gm/ID tables that the sizes come from are made by `make gmid`. The gain ranges (see Gain ranges) are simulated from schematics only so far. fg_core is drawn with them, but the drawn fg_dac does not have them yet, so the extracted figures of the other sections belong to the single-range circuit of commit ad1399f.
 
 ## Transconductor
 
@@ -104,7 +104,7 @@ The rows of the specification that these benches judge are all met on schematics
 
 The noise at code 31 falls because M1 now has nine times the gate area, which cuts its 1/f noise. The smallest input for -40 dBc over codes 0, 10, 11 and 21 and the three corners rises from 0.10 to 0.44 Vppd. Code 11 takes 0.49 Vppd at ss. Code 21 is limited by the output swing (1.68 Vppd out at tt), as code 31 is, and stays under 0.5 Vppd. Three more aims are missed. The boundary steps leave 0.5 to 1.2 dB (1.64 dB at tt, 2.6 dB at ff), because the bottom of each range moves over the corners and with the driver's common mode differently from the top of the range below, and the taps keep the gain monotonic at the cost of the larger steps. The gain spread over mismatch stays near 0.5 to 1.2 dB, because the string current from fg_bias varies by about 10 % from sample to sample and scales every VC - VS. The input common mode reaches the output 24 dB under the gain of code 0 in the worst sample, against 40 dB. Each of these is recorded in Design failures, Gain ranges.
 
-The `model` bench does not know the gate groups, and layout/fg_core.py and layout/fg_dac.py still draw the single-range blocks, so `signoff run` fails LVS on fg_core and fg_dac until they are redrawn.
+The `model` bench does not know the gate groups, and layout/fg_dac.py still draws the single-range string, so `signoff run` fails LVS on fg_dac until it is redrawn. The drawn fg_core has the gate groups (see Layout).
 
 ## Input range
 
@@ -220,7 +220,7 @@ Each block is drawn by a short gdstk script of its own in layout/, which reads t
 
 | Block | What is matched, and how |
 |---|---|
-| fg_core | The resistors form one bank of res_high_po segments with dummy ends. The two M1 devices are interdigitated on one diffusion with dummies, and the replica stack sits beside them in M1's fingers. Each follower and each replica sits in its own p-well pocket of one deep n-well, split by n-well walls, because every body is tied to its own source. The PMOS loads are interdigitated with dummies. |
+| fg_core | The resistors form one bank of res_high_po segments with dummy ends. The 18 units of M1 lie in two mirrored rows, each one diffusion with a dummy at each end, in the order below, so that every gate group of either side is centred on the middle slot. The replica's groups sit at the left end of the rows in M1's own fingers. The current floor pair is interdigitated with XFLR in place of one dummy. Each follower and each replica sits in its own p-well pocket of one deep n-well, split by n-well walls, because every body is tied to its own source. The PMOS loads are interdigitated with dummies. |
 | fg_dac | The 33 string segments lie in one row in tap order, all 5.73 um wide, with a dummy at each end. The 31 selectors of the tap tree sit in one row above the string, each first-level selector between its own two taps. The four group sinks and their diode are cut into two-finger units in common centroid about the diode, with dummy units at the ends. The hold and timer capacitors sit under the short segments, and grounded tracks separate VC and the timer from the logic lines. |
 | fg_vcbuf | The input pair is one diffusion in the order A BB AA .. BB A with dummies, in an n-well of its own tied to its tail. The NMOS mirror is interdigitated between dummies. The Miller capacitors share one bottom plate. |
 | fg_cmfb | The degenerated pair is mirrored about its centre with dummies, with its PMOS diodes and mirrors placed symmetrically. The two divider halves are equal segments in one row joined at VOCM in the middle, with dummy stripes at both ends. The eight gate capacitors on VMID sit in two rows with substrate taps between them. |
@@ -229,7 +229,7 @@ Each block is drawn by a short gdstk script of its own in layout/, which reads t
 
 | Block | Area (um2) | Wiring (fF) |
 |---|---|---|
-| fg_core | 10,260 | 727 |
+| fg_core | 13,936 | 1,107 |
 | fg_dac | 39,189 | 2,234 |
 | fg_vcbuf | 7,810 | 431 |
 | fg_cmfb | 10,860 | 437 |
@@ -237,6 +237,17 @@ Each block is drawn by a short gdstk script of its own in layout/, which reads t
 | fg_testmux | 17,257 | 1,076 |
 
 The areas and wiring capacitances are those of each block's own sign-off run (`make layout`), and the README keeps the table that `make datasheet` writes from them.
+
+The M1 units of fg_core are placed as follows, where P3 is a unit of G3 on the P side and R1 to R3 are the replica's groups of G1 to G3. The lower row is drawn upside down, so the gate bars of both rows face one gate track a group between them.
+
+| Row | Left end | Slots 1 to 9 |
+|---|---|---|
+| Upper | R3 | N3 N3 P3 P2 N1 N2 P3 P3 N3 |
+| Lower | R1 R2 | P3 P3 N3 N2 P1 P2 N3 N3 P3 |
+
+Each side thus holds G1 : G2 : G3 as 1 : 2 : 6 units about the middle slot, and G2 and G3 put as many units of each side in each row, so a linear gradient along or across the rows moves both sides alike. P1 and N1 sit one above the other, so only a gradient across the rows separates range A's two sides. Neighbouring units share their VSS column, or their drain column where both belong to one side, and the series nodes inside a unit are strapped in metal 2 between the row and its drain tracks. The range switches, their complement inverters and the power-down switches sit in one row of an NMOS and a PMOS ring under shared tracks, and the current floor sits beside the deep n-well on the followers' source tracks.
+
+fg_core grew from 10,260 to 13,936 um2 with the three ranges, because each side's M1 now takes 81 fingers of 1.33 um in nine series units where it took six fingers of 1.6 um, and the floor (two 120/1 devices) and the switch row were added. Its row in the table above is from the sign-off run of signoff/fg_core.toml at commit ae14e07 (extracted layout), in which fg_core passes DRC, LVS, its planted fault and the core bench at tt, ss and ff (19.94, 19.61 and 20.00 dB), while fg_dac's single-range layout fails LVS against its new schematic.
 
 Magic extracts each p-well pocket's junction to the deep n-well as an area capacitance only (0.12 fF/um2 on the grown p-well), with no diode. The schematic therefore carries no p-well diode either, and the extracted netlist carries 11 to 28 fF from each follower source to VDD.
 

@@ -134,6 +134,12 @@ The stretch rows ask for 8 nV/rtHz and 25 MHz at tt, where the channel gave 8.36
 
 **Merged via2.** Two tracks of one net a few nanometres apart (a ring's VSS track and a logic rail in fg_testmux, two VSS tracks in fg_dac) gave overlapping via2 cuts (via2.1a). Fix: such rings join their net in metal 3, and coordinates are snapped before a track is placed. A via2 under a capacitor of fg_testmux (capm.8) moved to a metal 3 tab beside the bank.
 
+## Core layout for the gain ranges
+
+**Enable shorted to power-down.** The first drawing of the switch row abutted XMIN and XG2IN on a shared VSS column, and LVS found PD and G2EN shorted. A 0.15 um gate's contact bar is widened to 0.45 um, but the two gates were only 0.44 um apart, so the two bars merged. Fix: switches with different gates are never abutted and sit 1.5 um apart.
+
+**Dummy tie against the replica floor's gate bar.** XFLR was abutted beyond the right dummy of the floor pair. The dummy's li tie to the outer column came within 0.06 um of XFLR's gate bar (li.3 and li.c2 in Magic, li.3 in KLayout). Fix: XFLR takes the place of that dummy and shares the pair's last VSS column.
+
 ## Gain ranges
 
 These entries cover M1 in three gate groups. Every figure is from the schematics of every block, because the layouts were not redrawn for the groups, and from `signoff sim --schematic` unless the entry names another deck.
