@@ -39,7 +39,7 @@ def test_shifts_need_every_code():
 def test_devices_of_the_schematics():
     found = spread.devices(CONSTANTS)
     names = {(device.cell, device.name) for device in found}
-    assert {("fg_core", "XM1P"), ("fg_bias", "XMN1"), ("fg_core", "XRLP"), ("fg_vcbuf", "Xdiode")} <= names
+    assert {("fg_core", "XM1P1A"), ("fg_bias", "XMN1"), ("fg_core", "XRLP"), ("fg_vcbuf", "Xdiode")} <= names
     assert {device.cell for device in found} == set(spread.CELLS)
     first = next(device for device in found if device.name == "XMN1")
     assert first.path == "m.x1.xb.x1.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt"
