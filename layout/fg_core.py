@@ -107,7 +107,7 @@ def resistor_row(y):
     ring_contacts(x0 - 1.2 - RING, x0 + bank_width + 1.2 + RING, top_y, "VSS",
                   [x0 - 1.2 - RING / 2, x0 + bank_width + 1.2 + RING / 2])
 
-    return tracks["SNRB"] + 1.0
+    return tracks["SNRB"] + 0.2
 
 
 def switch_row(y):
@@ -159,7 +159,7 @@ def switch_row(y):
     bottom_y = rings[0][1][1] - 0.6
     for row, ring, supply in rings:
         tracks, _ = row.wire(top_y, bottom_y, top_nets, gate_nets, ring=supply)
-    return max(tracks.values()) + 1.0
+    return max(tracks.values()) + 0.2
 
 
 def unit_columns(side, number):
@@ -215,7 +215,7 @@ def m1_array(y):
     drains = ["SNL", "SNN", "SNP"]
 
     # turn the lower row over, gate bars up
-    below = [snap(y + 0.2 + i * TRACK_PITCH) for i in range(len(drains) + 2)]
+    below = [snap(y + 0.6 + i * TRACK_PITCH) for i in range(len(drains) + 2)]
     lower_ring = [x0 - 0.6 - RING, snap(below[-1] + 0.6)]
     lower_y0 = snap(lower_ring[1] + RING + 0.6)
     lower_ring += [x1 + 0.6 + RING, snap(lower_y0 + w + 1.1 + RING)]
@@ -278,7 +278,7 @@ def m1_array(y):
             via1(device.gate_x, level)
             track(device.gate, level, device.gate_x)
         ring_contacts(ring[0], ring[2], inner, "VSS", [ring[0] + RING / 2, ring[2] - RING / 2])
-    return above[-1] + 0.8
+    return above[-1] + 0.2
 
 
 def dnw_row(y):
@@ -286,7 +286,7 @@ def dnw_row(y):
     row = Row()
     band = 2.2
     wall = 2.4
-    y0 = snap(y + 5 * TRACK_PITCH + 2.0 + band + 1.5)
+    y0 = snap(y + 0.6 + 4 * TRACK_PITCH + 1.2 + band + 0.5 + RING + 1.1)
     pockets = []
     names = [("XMR", columns("SNR", "VCMI", DEVICES["XMR"]["nf"]), "VCMI"),
              ("XM2P", columns("SNP", "OUTN", DEVICES["XM2P"]["nf"]), "INP"),
@@ -356,12 +356,12 @@ def dnw_row(y):
     centre = snap(dnw_x1 + 0.4 + FLOOR_GAP + floor_width / 2)
     _, supply = mos_row(floor, floor_y0, centre, floor_parts, DEVICES, False, ())
     floor.wire(dnw_y1 + 1.2, dnw_y0 - 1.2, top_nets, bottom_nets, ring=supply)
-    return max(tracks.values()) + 1.0
+    return max(tracks.values()) + 0.2
 
 
 def pmos_row(y):
     row = Row()
-    y0 = snap(y + TRACK_PITCH + 1.5 + RING + 0.5)
+    y0 = snap(y + 0.6 + 0.6 + RING + 1.1)
     parts = [("XMLP",) + interdigitate("VDD", "OUTP", "OUTN", DEVICES["XMLP"]["nf"]) + ("VCP",),
              ("XMLR", columns("VDD", "VCP", DEVICES["XMLR"]["nf"]), (), "VCP")]
     ring, supply = mos_row(row, y0, CORE_XC, parts, DEVICES, True, ("XMLP", "XMLR"))
@@ -376,8 +376,8 @@ def main():
     y = resistor_row(0.0)
     y = switch_row(y)
     y = m1_array(y)
-    y = dnw_row(y + 2.0)
-    y = pmos_row(y + 5.0)
+    y = dnw_row(y)
+    y = pmos_row(y)
     trunks_and_labels(PORTS)
     write(out)
 
