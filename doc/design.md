@@ -229,7 +229,7 @@ Each block is drawn by a short gdstk script of its own in layout/, which reads t
 
 | Block | Area (um2) | Wiring (fF) |
 |---|---|---|
-| fg_core | 13,936 | 1,107 |
+| fg_core | 12,800 | 1,102 |
 | fg_dac | 39,189 | 2,234 |
 | fg_vcbuf | 7,810 | 431 |
 | fg_cmfb | 10,860 | 437 |
@@ -247,7 +247,7 @@ The M1 units of fg_core are placed as follows, where P3 is a unit of G3 on the P
 
 Each side thus holds G1 : G2 : G3 as 1 : 2 : 6 units about the middle slot, so a linear gradient along the rows moves both sides and all three groups alike. G2 and G3 put as many units of each side in each row, so a gradient across the rows cancels in them too. P1 and N1 sit one above the other, so only a gradient across the rows separates range A's two sides. Neighbouring units share their VSS column, or their drain column where both belong to one side, and the series nodes inside a unit are strapped in metal 2 between the row and its drain tracks. The range switches, their complement inverters and the power-down switches sit in one row of an NMOS and a PMOS ring under shared tracks, and the current floor sits beside the deep n-well on the followers' source tracks.
 
-fg_core grew from 10,260 to 13,936 um2 with the three ranges, because each side's M1 now takes 81 fingers of 1.33 um in nine series units where it took six fingers of 1.6 um, and the floor (two 120/1 devices) and the switch row were added. Its row in the table above is from the sign-off run of signoff/fg_core.toml at commit dd8e3b7 (build/signoff/fg_core, extracted layout). In that run fg_core passes DRC and LVS, its planted fault is caught, and the core bench gives 19.94, 19.61 and 20.00 dB at tt, ss and ff, while fg_dac's single-range layout fails LVS against its new schematic.
+fg_core grew from 10,260 to 12,800 um2 with the three ranges, because each side's M1 now takes 81 fingers of 1.33 um in nine series units where it took six fingers of 1.6 um, and the floor (two 120/1 devices) and the switch row were added. Its row in the table above is from the sign-off run of signoff/fg_core.toml at commit 482bb28 (build/signoff/fg_core, extracted layout). In that run fg_core passes DRC and LVS, its planted fault is caught, and the core bench gives 19.94, 19.61 and 20.00 dB at tt, ss and ff, while fg_dac's single-range layout fails LVS against its new schematic.
 
 Magic extracts each p-well pocket's junction to the deep n-well as an area capacitance only (0.12 fF/um2 on the grown p-well), with no diode. The schematic therefore carries no p-well diode either, and the extracted netlist carries 11 to 28 fF from each follower source to VDD.
 
