@@ -18,13 +18,13 @@ DEVICES, RESISTORS = read_sizes(SCHEMATIC, SEGMENTS)
 
 # trunks in a left and a right channel
 LEFT_NETS = ["VDD", "VCP", "PD", "G2EN", "VC", "VG2", "VG3", "SNL", "DRL", "SNP", "INP", "OUTN"]
-RIGHT_NETS = ["OUTP", "INN", "SNN", "VS", "VCMI", "SNR", "SNRB", "VMID", "VFL", "IBIAS", "G3EN", "VSS"]
+RIGHT_NETS = ["OUTP", "INN", "SNN", "VS", "VCMI", "SNR", "SNRB", "VMID", "G3ENB", "IBIAS", "G3EN", "VSS"]
 PORTS = "VDD VSS INP INN OUTP OUTN VC VS VMID VCP VCMI PD IBIAS G2EN G3EN".split()
-CORE_WIDTH = 74.9
+CORE_WIDTH = 76.5
 CORE_X0, CORE_XC, TRUNK_X = channels(LEFT_NETS, RIGHT_NETS, CORE_WIDTH)
 RES_WIDTH = 1.41
 RES_SPACE = 1.2
-FLOOR_GAP = 2.0
+FLOOR_GAP = 1.0
 
 # M1 units by slot, left to right, in the lower of two mirrored rows
 # The upper row holds the same groups with the sides swapped, so every group of either side is
@@ -119,19 +119,16 @@ def switch_row(y):
             ("XG3IN", ["VSS", "G3ENB"], (), "G3EN"),
             ("XG2OFF", ["VG2", "VSS"], (), "G2ENB"),
             ("XG3OFF", ["VSS", "VG3"], (), "G3ENB"),
-            ("XFLOFF", ["VSS", "VFL"], (), "G3EN"),
             ("XG2TN", ["VG2", "VC"], (), "G2EN"),
-            ("XG3TN", ["VC", "VG3"], (), "G3EN"),
-            ("XFLTN", ["IBIAS", "VFL"], (), "G3ENB")]
+            ("XG3TN", ["VC", "VG3"], (), "G3EN")]
     pmos = [("XMIP", ["PDB", "VDD"], (), "PD"),
             ("XG2IP", ["VDD", "G2ENB"], (), "G2EN"),
             ("XG3IP", ["VDD", "G3ENB"], (), "G3EN"),
             ("XG2TP", ["VG2", "VC"], (), "G2ENB"),
-            ("XG3TP", ["VC", "VG3"], (), "G3ENB"),
-            ("XFLTP", ["IBIAS", "VFL"], (), "G3EN")]
-    lvt = ("XG2TN", "XG3TN", "XFLTN", "XG2TP", "XG3TP", "XFLTP")
+            ("XG3TP", ["VC", "VG3"], (), "G3ENB")]
+    lvt = ("XG2TN", "XG3TN", "XG2TP", "XG3TP")
     gate_nets = ["PD", "PDB", "G2EN", "G2ENB", "G3EN", "G3ENB"]
-    top_nets = ["DRL", "VCP", "SNR", "SNRB", "PDB", "G2ENB", "G3ENB", "VG2", "VG3", "VFL", "VC", "IBIAS"]
+    top_nets = ["DRL", "VCP", "SNR", "SNRB", "PDB", "G2ENB", "G3ENB", "VG2", "VG3", "VC"]
 
     def span(parts):
         return sum(width(DEVICES[part[0]], part[1]) for part in parts) + 1.5 * (len(parts) - 1) + 2 * (0.6 + RING)
@@ -149,10 +146,10 @@ def switch_row(y):
         rings.append((row, ring, supply))
         left += span(parts) + gap
 
-    # The complements are used only in this row, so their tracks end on met3 stubs between the
-    # rings instead of on trunks in a channel.
+    # PDB and G2ENB are used only in this row, so their tracks end on met3 stubs between the rings
+    # instead of on trunks in a channel.
     middle = rings[0][1][2] + gap / 2
-    trunk_x.update({net: snap(middle + (i - 1) * TRUNK_PITCH) for i, net in enumerate(["PDB", "G2ENB", "G3ENB"])})
+    trunk_x.update({net: snap(middle + (i - 0.5) * TRUNK_PITCH) for i, net in enumerate(["PDB", "G2ENB"])})
 
     # wire both rings to one set of tracks
     top_y = max(ring[3] for _, ring, _ in rings) + 0.6
@@ -286,7 +283,9 @@ def dnw_row(y):
     row = Row()
     band = 2.2
     wall = 2.4
-    y0 = snap(y + 0.6 + 4 * TRACK_PITCH + 1.2 + band + 0.5 + RING + 1.1)
+    top_nets = ["SNR", "SNP", "SNN", "SNL", "VCMI", "OUTN", "OUTP", "DRL"]
+    bottom_nets = ["VCMI", "INP", "INN", "VS", "IBIAS", "G3ENB"]
+    y0 = snap(y + 0.6 + (len(bottom_nets) - 1) * TRACK_PITCH + 1.2 + band + 0.5 + RING + 1.1)
     pockets = []
     names = [("XMR", columns("SNR", "VCMI", DEVICES["XMR"]["nf"]), "VCMI"),
              ("XM2P", columns("SNP", "OUTN", DEVICES["XM2P"]["nf"]), "INP"),
@@ -298,11 +297,15 @@ def dnw_row(y):
     w2 = max(finger(DEVICES[name])[0] for name, _, _ in names)
     total = band * 2 + wall * 3 + sum(pocket_width.values())
 
-    # leave room for the current floor, XFLR in place of the pair's right dummy
-    floor_columns, _ = interdigitate("VSS", "SNP", "SNN", DEVICES["XFLP"]["nf"])
-    floor_parts = [("XFLP", floor_columns[:-1], (0,), "VFL"),
-                   ("XFLR", ["VSS", "SNL", "SNL"], (1,), "VFL", "abut")]
-    floor_width = sum(width(DEVICES[part[0]], part[1]) for part in floor_parts) - 0.29 + 2 * (0.6 + RING)
+    # leave room for the current floor and its drain switches, XFLR in place of the pair's right dummy
+    floor_columns, _ = interdigitate("VSS", "FLP", "FLN", DEVICES["XFLP"]["nf"])
+    floor_parts = [("XFLSP", ["SNP", "FLP"], (), "G3ENB"),
+                   ("XFLSN", ["SNN", "FLN"], (), "G3ENB"),
+                   ("XFLP", floor_columns[:-1], (0,), "IBIAS"),
+                   ("XFLR", ["VSS", "FLR", "FLR"], (1,), "IBIAS", "abut"),
+                   ("XFLSR", ["FLR", "SNL"], (), "G3ENB")]
+    floor_width = (sum(width(DEVICES[part[0]], part[1]) for part in floor_parts)
+                   + sum(-0.29 if len(part) > 4 else 1.5 for part in floor_parts[1:]) + 2 * (0.6 + RING))
     group = total + 0.8 + FLOOR_GAP + floor_width
     x = snap(CORE_XC - group / 2 + 0.4)
 
@@ -343,8 +346,6 @@ def dnw_row(y):
     frame_y = frame[3] - RING / 2
     stacks = [frame[0] + RING / 2, frame[2] - RING / 2] + [(a1 + b0) / 2 for a1, b0 in walls]
     ring_contacts(frame[0], frame[2], frame_y, "VDD", stacks)
-    top_nets = ["SNR", "SNP", "SNN", "SNL", "VCMI", "OUTN", "OUTP", "DRL"]
-    bottom_nets = ["VCMI", "INP", "INN", "VS", "VFL"]
     tracks, _ = row.wire(dnw_y1 + 1.2, dnw_y0 - 1.2, top_nets, bottom_nets)
 
     # current floor beside the deep n-well, on the followers' own tracks
@@ -355,6 +356,17 @@ def dnw_row(y):
     floor_y0 = snap(dnw_y1 + 0.7 - RING - 0.6 - floor_w)
     centre = snap(dnw_x1 + 0.4 + FLOOR_GAP + floor_width / 2)
     _, supply = mos_row(floor, floor_y0, centre, floor_parts, DEVICES, False, ())
+
+    # strap the floor's drains on the levels of OUTN and DRL, whose tracks stop short of the floor
+    straps = {"FLP": tracks["OUTN"], "FLN": tracks["DRL"], "FLR": tracks["OUTN"]}
+    for net, level in straps.items():
+        xs = [x for stripe_net, x, _ in floor.stripes if stripe_net == net]
+        box(MET2, min(xs) - 0.3, level - TRACK_HEIGHT / 2, max(xs) + 0.3, level + TRACK_HEIGHT / 2)
+        for stripe_net, x, top in floor.stripes:
+            if stripe_net == net:
+                box(MET1, x - 0.115, top - 0.3, x + 0.115, level + 0.16)
+                via1(x, level)
+    floor.stripes = [stripe for stripe in floor.stripes if stripe[0] not in straps]
     floor.wire(dnw_y1 + 1.2, dnw_y0 - 1.2, top_nets, bottom_nets, ring=supply)
     return max(tracks.values()) + 0.2
 
