@@ -220,7 +220,7 @@ Each block is drawn by a short gdstk script of its own in layout/, which reads t
 
 | Block | What is matched, and how |
 |---|---|
-| fg_core | The resistors form one bank of res_high_po segments with dummy ends. The 18 units of M1 lie in two mirrored rows, each one diffusion with a dummy at each end, in the order below, so that every gate group of either side is centred on the middle slot. The replica's groups sit at the left end of the rows in M1's own fingers. The current floor pair is interdigitated with XFLR in place of one dummy. Each follower and each replica sits in its own p-well pocket of one deep n-well, split by n-well walls, because every body is tied to its own source. The PMOS loads are interdigitated with dummies. |
+| fg_core | The resistors form one bank of res_high_po segments with dummy ends. The 18 units of M1 lie in two mirrored rows, each one diffusion with a dummy at each end, in the order below, so that every gate group of either side is centred on the middle slot. The replica's groups sit at the left end of the rows in M1's own fingers. The current floor pair is interdigitated with XFLR in place of one dummy, and its three drain switches sit beside it in the same ring. Each follower and each replica sits in its own p-well pocket of one deep n-well, split by n-well walls, because every body is tied to its own source. The PMOS loads are interdigitated with dummies. |
 | fg_dac | The 33 string segments lie in one row in string order, all 5.73 um wide, with a dummy at each end. The 31 selectors of the tap tree sit in one row above the string, and each tap reaches its first-level input through a track of its own between the two. The diode and the sink share one diffusion in two-finger units mirrored about its middle, with a dummy finger at each end. The hold and timer capacitors, the switches and the kit cells sit under the short segments, and grounded tracks separate VC and the timer from the logic lines. |
 | fg_vcbuf | The input pair is one diffusion in the order A BB AA .. BB A with dummies, in an n-well of its own tied to its tail. The NMOS mirror is interdigitated between dummies. The Miller capacitors share one bottom plate. |
 | fg_cmfb | The degenerated pair is mirrored about its centre with dummies, with its PMOS diodes and mirrors placed symmetrically. The two divider halves are equal segments in one row joined at VOCM in the middle, with dummy stripes at both ends. The eight gate capacitors on VMID sit in two rows with substrate taps between them. |
@@ -229,7 +229,7 @@ Each block is drawn by a short gdstk script of its own in layout/, which reads t
 
 | Block | Area (um2) | Wiring (fF) |
 |---|---|---|
-| fg_core | 12,800 | 1,102 |
+| fg_core | 12,906 | 1,116 |
 | fg_dac | 35,587 | 2,291 |
 | fg_vcbuf | 7,810 | 431 |
 | fg_cmfb | 10,860 | 437 |
@@ -245,9 +245,9 @@ The M1 units of fg_core are placed as follows, where P3 is a unit of G3 on the P
 | Upper | R3 | N3 N3 P3 P2 N1 N2 P3 P3 N3 |
 | Lower | R1 R2 | P3 P3 N3 N2 P1 P2 N3 N3 P3 |
 
-Each side thus holds G1 : G2 : G3 as 1 : 2 : 6 units about the middle slot, so a linear gradient along the rows moves both sides and all three groups alike. G2 and G3 put as many units of each side in each row, so a gradient across the rows cancels in them too. P1 and N1 sit one above the other, so only a gradient across the rows separates range A's two sides. Neighbouring units share their VSS column, or their drain column where both belong to one side, and the series nodes inside a unit are strapped in metal 2 between the row and its drain tracks. The range switches, their complement inverters and the power-down switches sit in one row of an NMOS and a PMOS ring under shared tracks, and the current floor sits beside the deep n-well on the followers' source tracks.
+Each side thus holds G1 : G2 : G3 as 1 : 2 : 6 units about the middle slot, so a linear gradient along the rows moves both sides and all three groups alike. G2 and G3 put as many units of each side in each row, so a gradient across the rows cancels in them too. P1 and N1 sit one above the other, so only a gradient across the rows separates range A's two sides. Neighbouring units share their VSS column, or their drain column where both belong to one side, and the series nodes inside a unit are strapped in metal 2 between the row and its drain tracks. The range switches, their complement inverters and the power-down switches sit in one row of an NMOS and a PMOS ring under shared tracks. The current floor sits beside the deep n-well and reaches the followers' source tracks through its drain switches.
 
-fg_core grew from 10,260 to 12,800 um2 with the three ranges, because each side's M1 now takes 81 fingers of 1.33 um in nine series units where it took six fingers of 1.6 um, and the floor (two 120/1 devices) and the switch row were added. Its row in the table above is from the sign-off run of signoff/fg_core.toml at commit 482bb28 (build/signoff/fg_core, extracted layout). In that run fg_core passes DRC and LVS, its planted fault is caught, and the core bench gives 19.94, 19.61 and 20.00 dB at tt, ss and ff, while fg_dac's single-range layout fails LVS against its new schematic.
+fg_core grew from 10,260 to 12,906 um2 with the three ranges, because each side's M1 now takes 81 fingers of 1.33 um in nine series units where it took six fingers of 1.6 um, and the floor (two 120/1 devices), its switches and the switch row were added. Its row in the table above is from the sign-off run of signoff/fg_core.toml at commit f019132 (build/signoff/fg_core, extracted layout), which passes. In that run fg_core, fg_cmfb, fg_bias, fg_dac and fg_vcbuf pass DRC and LVS, the planted fault of fg_core is caught, and the core bench gives 19.96, 19.63 and 20.03 dB at tt, ss and ff. With all six blocks extracted, the `ac` bench at tt gives -6.90 dB at code 0 and 19.96 dB at code 31, steps of 0.67 to 1.57 dB, 27.2 MHz and an output common mode within 11.1 mV of VDD/2 (`signoff sim signoff/freqgain.toml ac --corner tt`, build/explore/core_ac, same commit).
 
 The taps of the three gain ranges interleave along the string of fg_dac, so the tap wires cross between the string and the tree. Each wire rises in metal 3 from its node to a metal 2 track between the string and the tree, runs along it and rises again to land on its input column. Tracks are shared only where two runs lie apart, which needs 16 tracks for the 32 taps. The taps and the tree's inputs never share an x, because the selectors sit centred over the stripes and the taps rise in the gaps between them.
 
