@@ -86,7 +86,7 @@ sim: rtl gds
 	signoff sim $(CONFIG) ac noise thd wake --corner $(CORNER) $(AT) --samples 0
 
 # Measurement tests
-test:
+test: rtl
 	$(PYTHON) -m pytest -v tests
 
 # Every configuration, as CI runs it
