@@ -4,10 +4,10 @@
 .param first=9
 .param amp=100m
 
-* Step from code first to first + 3 at 2 us. The highest bit that moves arrives 1 ns after the
-* others: bit 2 from 9 to 12, bit 1 from 20 to 23.
+* Step from code first at 2 us, up three codes from 9 and 20 and down three from 23. The highest
+* bit that moves arrives 1 ns after the others: bit 2 from 9 to 12, bit 1 from 20 to 23 and back.
 .param late = {first == 9 ? 2 : 1}
-.param last = {first + 3}
+.param last = {first == 23 ? 20 : first + 3}
 .param t_step=2u
 .func bit(value, index) {floor(value / pow(2, index)) - 2 * floor(value / pow(2, index + 1))}
 .func edge(index) {t_step + (index == late ? 1n : 0)}

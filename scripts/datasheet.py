@@ -55,6 +55,11 @@ SPREAD_EDGE_ROWS = {0: "gain_min_edges", 31: "gain_max_edges"}
 SPREAD_SIGMA_CODES = (0, 16, 31)
 
 # Sources of the command benches
+RANGES = (("A", 0, 10, "G1", 1, "on", "+50 mV"), ("B", 11, 21, "G1, G2", 3, "on", "+50 mV"),
+          ("C", 22, 31, "G1, G2, G3", 9, "off", "none"))
+RANGE_END_CODES = (0, 10, 11, 21, 22, 31)
+RANGE_STEPS = ((9, 12), (20, 23), (23, 20))
+GAIN_LINE = Path("benches/common/gain_line.spice")
 COMMAND_SOURCES = {"model": "model", "logic": "RTL in Icarus", "gates": "gates in Icarus", "flow": "OpenROAD flow"}
 
 
@@ -324,6 +329,85 @@ def gain_law_text(spread, margins, run, model_folder):
         f"{sigma[31]:.2f} dB at code 31. The gains come from the sign-off {run.label}, {netlist}, and the margins "
         f"from the model's tables in `{model_folder}`."
     )
+
+
+def gain_line(path=GAIN_LINE):
+    """Return the code-0 gain and the step of the stated gain line, from the benches' include."""
+    found = dict(re.findall(r"^\.csparam (\w+)=(\S+)\s*$", path.read_text(), re.MULTILINE))
+    if set(found) != {"line_code0_db", "line_step_db"}:
+        raise DataError(f"{path}: expected .csparam lines for line_code0_db and line_step_db")
+    return float(found["line_code0_db"]), float(found["line_step_db"])
+
+
+def values_of(values, name, count=None):
+    found = [value for value in values if value["row"] == name]
+    if not found or (count is not None and len(found) != count):
+        raise DataError(f"values.csv holds {len(found)} values of {name}, expected {count or 'some'}")
+    return found
+
+
+def ranges_section(run, values, gains, config):
+    """Return the datasheet's section on the gain ranges, from the run's values and the ac bench's gains."""
+    specs = {spec["name"]: spec for spec in config.get("spec", [])}
+    line_zero, line_step = gain_line()
+    range_table = markdown_table(
+        ["Range", "Codes", "Gate groups on", "Units of M1", "Current floor", "VCMI lift"],
+        [[name, f"{first} to {last}", groups, units, floor, lift] for name, first, last, groups, units, floor, lift in RANGES])
+
+    # Gain at the ends of the ranges and the steps across them
+    end_rows = []
+    for corner in CORNERS:
+        row = [corner] + [f"{gains[corner][code]:.2f}" for code in RANGE_END_CODES]
+        row += [f"{gains[corner][11] - gains[corner][10]:.2f}", f"{gains[corner][22] - gains[corner][21]:.2f}"]
+        row.append(f"{max(abs(gains[corner][code] - line_zero - line_step * code) for code in range(32)):.2f}")
+        end_rows.append(row)
+    end_table = markdown_table(["Corner"] + [f"Code {code} (dB)" for code in RANGE_END_CODES]
+                               + ["Step 10 to 11 (dB)", "Step 21 to 22 (dB)", "Largest distance from the line (dB)"], end_rows)
+    edges = values_of(values, "gain_line_edges", 12)
+    worst_edge = max(edges, key=lambda value: value["value"])
+
+    # Matching over mismatch samples
+    samples = specs["range_gain_sigma_code0"]["samples"]
+    sigma_rows = [[code, f"{values_of(values, f'range_gain_sigma_code{code}', 1)[0]['value']:.2f}"]
+                  for code in RANGE_END_CODES]
+    rejection_rows = []
+    for code in (0, 31):
+        name = f"range_cm_rejection_code{code}"
+        found = values_of(values, name, specs[name]["samples"])
+        rejection_rows.append([code, f"{min(value['value'] for value in found):.1f}"])
+
+    # Code steps across a boundary while amplifying
+    step_rows = []
+    for corner in CORNERS:
+        for first, last in RANGE_STEPS:
+            row = [corner, f"{first} to {last}"]
+            for name, digits in (("range_step_settle", 2), ("range_step_peak_error", 1), ("range_step_common_mode", 0)):
+                found = [value["value"] for value in values_of(values, name)
+                         if value["where"].split()[0] == corner and f"first={first}" in re.sub(r"\.0\b", "", value["where"])]
+                if len(found) != 1:
+                    raise DataError(f"values.csv holds {len(found)} values of {name} at {corner}, first={first}, expected one")
+                row.append(f"{found[0]:.{digits}f}")
+            step_rows.append(row)
+
+    return f"""## Gain ranges
+
+M1 is built from nine matched units in three gate groups, and each third of the codes turns on more of them, so that the low codes keep M1 far from the edge of saturation. The ranges differ by the count of identical units (9.5 dB), and each code has its own tap on the string, set at its range's own branch and follower current.
+
+{range_table}
+
+The stated gain line is {line_zero:.1f} dB at code 0 rising {line_step:.3f} dB a code. The gains at the ends of the ranges come from the ac bench of the sign-off {run.label}, as do the steps across the two boundaries and the largest distance of any of the 32 codes from the line. With the supply and common-mode edges (codes 0, 10, 11, 21, 22 and 31 only), the largest distance from the line is {worst_edge['value']:.2f} dB ({worst_edge['where']}).
+
+{end_table}
+
+The gain spread over {samples} fixed-seed mismatch samples at tt, standard deviation, and the rejection of the input common mode (the gain of the code over the gain from input common mode to differential output, worst sample), from the gain_spread bench of the same run:
+
+{markdown_table(["Code", "Gain sigma (dB)"], sigma_rows)}
+
+{markdown_table(["Code", "Common-mode rejection, worst sample (dB)"], rejection_rows)}
+
+A code step across a range boundary switches a gate group and moves VC by about 0.2 V. The range_step bench steps the code under a 1 MHz tone with 1 ns between its bits, through the decoder on transistors, and compares the output point by point with the settled tone. The table gives the time until the gain stays within 0.1 dB of its final value, the largest gain error and the largest excursion of the output common mode, from the same run.
+
+{markdown_table(["Corner", "Step", "Within 0.1 dB after (us)", "Largest gain error (dB)", "Output common-mode excursion (mV)"], step_rows)}"""
 
 
 def figure_value(values, name, corner="tt"):
@@ -734,7 +818,7 @@ The rejection testbench drives an AC signal at 1 MHz onto both inputs at the dri
 
 
 def datasheet(result_run, bench_run, rows, values, data, input_range, models, model_folder, diagram, rejection_rows,
-              rejection_source, spread):
+              rejection_source, spread, ranges):
     gain_min = figure_value(values, "gain_min")
     gain_max = figure_value(values, "gain_max")
     step = (gain_max - gain_min) / 31
@@ -801,6 +885,8 @@ The figures below come from the sign-off {result_run.label}. The Netlist column 
 The transistor benches are short. THD is measured at code 31 on a {1e6 * data['thd']['time'][-1]:.0f} us transient, of which {data['thd_cycles']} cycles of the 2 MHz tone are analysed, and the gain of every code only at 1 MHz. THD against level is measured at five codes by the range bench (see Input range), and long spectra come from the model.
 
 {rejection_section(result_run, rejection_rows, rejection_source)}
+
+{ranges}
 
 ## Gain and noise against code
 
@@ -914,11 +1000,16 @@ def main():
         data = bench_data(bench_run)
     except (DataError, tables.TableError, measure.MeasurementError) as error:
         problems.append(str(error))
-    input_range = None
+    input_range = ranges = None
     if values is not None:
         try:
             input_range = range_data(result_run, bench_run, values)
         except (DataError, tables.TableError, measure.MeasurementError) as error:
+            problems.append(str(error))
+    if values is not None and data is not None:
+        try:
+            ranges = ranges_section(result_run, values, data["gains"], config)
+        except (DataError, tables.TableError, OSError) as error:
             problems.append(str(error))
     try:
         diagram = block_diagram(readme.read_text())
@@ -961,7 +1052,7 @@ def main():
         fail(problems)
     try:
         text = datasheet(result_run, bench_run, rows, values, data, input_range, models, model_folder, diagram,
-                         rejection_rows, rejection_source, spread)
+                         rejection_rows, rejection_source, spread, ranges)
         (doc / "datasheet.md").write_text(text)
         print(f"datasheet: wrote {doc / 'datasheet.md'}")
         update_readme(readme, result_run, blocks)

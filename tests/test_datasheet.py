@@ -236,3 +236,39 @@ def test_block_areas_missing_figure(tmp_path):
 def test_block_areas_missing_report(tmp_path):
     with pytest.raises(datasheet.DataError, match="report.json: no such file"):
         datasheet.block_areas(tmp_path)
+
+
+def test_gain_line_reads_the_benches_include(tmp_path):
+    path = tmp_path / "line.spice"
+    path.write_text("* line\n.csparam line_code0_db=-6.6\n.csparam line_step_db=0.855\n")
+    assert datasheet.gain_line(path) == (-6.6, 0.855)
+    path.write_text("* line\n.csparam line_code0_db=-6.6\n")
+    with pytest.raises(datasheet.DataError):
+        datasheet.gain_line(path)
+
+
+def range_values(steps=("9.0", "20.0", "23.0")):
+    values = []
+    for code in datasheet.RANGE_END_CODES:
+        values.append({"row": f"range_gain_sigma_code{code}", "where": "tt, sigma of 30 samples", "value": 0.5, "netlist": "schematic"})
+    for code in (0, 31):
+        values += [{"row": f"range_cm_rejection_code{code}", "where": f"tt sample {index}", "value": 30.0 + index, "netlist": "schematic"}
+                   for index in range(1, 31)]
+    values += [{"row": "gain_line_edges", "where": f"tt edge {index}", "value": 1.0 + index / 10, "netlist": "schematic"}
+               for index in range(12)]
+    for corner in datasheet.CORNERS:
+        for first in steps:
+            for name in ("range_step_settle", "range_step_peak_error", "range_step_common_mode"):
+                values.append({"row": name, "where": f"{corner} first={first}", "value": 0.3, "netlist": "schematic"})
+    return values
+
+
+def test_ranges_section_reads_every_figure():
+    config = {"spec": [{"name": f"range_gain_sigma_code{code}", "samples": 30} for code in datasheet.RANGE_END_CODES]
+              + [{"name": f"range_cm_rejection_code{code}", "samples": 30} for code in (0, 31)]}
+    gains = {corner: [-6.6 + 0.855 * code for code in range(32)] for corner in datasheet.CORNERS}
+    run = type("FakeRun", (), {"label": "run of test"})()
+    text = datasheet.ranges_section(run, range_values(), gains, config)
+    assert "| 0 | 31.0 |" in text and "2.10 dB (tt edge 11)" in text and "| ff | 23 to 20 | 0.30 |" in text
+    with pytest.raises(datasheet.DataError):
+        datasheet.ranges_section(run, range_values(steps=("9.0", "20.0")), gains, config)

@@ -148,16 +148,16 @@ fg_testmux puts a buffered copy of VC, VMID (NMOS-input buffer), VS or the bias 
 
 ## Range decoder
 
-fg_decoder (rtl/fg_decoder.sv) turns the 5-bit code into the tap select and the two group enables that the core will take once M1 is split into three gate groups. Codes 0 to 10 are range A (G1 alone), 11 to 21 range B (G2EN high) and 22 to 31 range C (G2EN and G3EN high). TAP equals the code, since the string keeps one tap per code. The core makes the complements of G2EN and G3EN itself. The code pins are static and TCLK runs only in test mode, so the decoder has no clock.
+fg_decoder (rtl/fg_decoder.sv) turns the 5-bit code into the tap select of fg_dac and the two group enables of fg_core. It sits in fg_analog between the code's input buffers and those two blocks. Codes 0 to 10 are range A (G1 alone), 11 to 21 range B (G2EN high) and 22 to 31 range C (G2EN and G3EN high). The taps of the three ranges interleave along the string and are numbered in string order, so VC - VS rises with the tap select and a table (rtl/fg_range_map.sv) gives each code its tap. The core makes the complements of G2EN and G3EN itself. The code pins are static and TCLK runs only in test mode, so the decoder has no clock.
 
 | Port | Direction | Description |
 |---|---|---|
 | CODE[4:0] | in | gain code after the sequencer's mode mux and the input buffers of the analog blocks |
-| TAP[4:0] | out | code to the tap tree of fg_dac |
+| TAP[4:0] | out | tap of the code, in string order, to the tap tree of fg_dac (SEL[4:0] in fg_analog) |
 | G2EN | out | high in ranges B and C (code 11 and up) |
 | G3EN | out | high in range C (code 22 and up) |
 
-Each code bit runs down a line of twelve sky130_fd_sc_hd__dlygate4sd3_1 cells. An exclusive OR across every two cells of a line flags an edge anywhere on the five lines, and seven latches hold TAP, G2EN and G3EN while the flag is high. The latches take the code and its range compare from the ninth cell, so they are closed long before a new edge gets there, and the three cells after it keep the flag up until the compare has settled. A code change therefore reaches the outputs in one move, with no other code and no other range in between, once every bit has been still for the length of a line. This holds in any order of the bits as long as they arrive within one line of each other, which is 4.2 ns with the fastest Liberty view (ff, -40 C, 1.95 V), against the 2 ns of skew that the pins may have. A code changed again before the first change has left the lines goes straight to the last code.
+Each code bit runs down a line of twelve sky130_fd_sc_hd__dlygate4sd3_1 cells. An exclusive OR across every two cells of a line flags an edge anywhere on the five lines, and seven latches hold TAP, G2EN and G3EN while the flag is high. The latches take the tap table and the range compare of the code at the ninth cell, so they are closed long before a new edge gets there, and the three cells after it keep the flag up until the table has settled. A code change therefore reaches the outputs in one move, with no other code and no other range in between, once every bit has been still for the length of a line. This holds in any order of the bits as long as they arrive within one line of each other, which is 4.2 ns with the fastest Liberty view (ff, -40 C, 1.95 V), against the 2 ns of skew that the pins may have. A code changed again before the first change has left the lines goes straight to the last code.
 
 Each window spans two cells, so an edge that moves from one window to the next is always inside a third, and the flag is a plain OR tree of the kept window nets. The flag thus stays high through every hand-over. The delay cells are instantiated in the RTL with a keep attribute, and the flow marks them dont_touch before its first repair.
 
@@ -180,6 +180,8 @@ Figures of the Icarus bench and the flow are from `make decoder` and `make decod
 | ff | 20 | 0 | 0 | 0.105 | 5.11 |
 
 The range enables never show a range other than the old or the new one, and each output moves at most once. TAP does show another code for up to 0.19 ns: when the latches open, an output that falls moves 120 ps (tt) to 180 ps (ss) before one that rises, so TAP passes through the bits that the old and the new code share (code 0 between 15 and 16). The flag reaches all seven latches from one gate, so this is the latch's own difference between its rising and falling output, not skew between the latches.
+
+In the whole-circuit decks the decoder is simulated on transistors where the code moves while the channel amplifies (`range_step`) and where its leakage counts (`pd`). Its delay lines and latches hold about 1,300 transistors and make a run five times longer, and with the code held for a whole run they move no output. Every other whole-circuit deck therefore takes build/fg_analog_held.spice, which make writes from spice/fg_analog.spice with the decoder replaced by fg_range_map alone, synthesised onto the same kit cells (42 gates). Its outputs equal the decoder's once settled, and tests/test_netlists.py checks that the two netlists differ only there and that the table follows the string.
 
 The decoder goes through the flow as a design of its own, not under a top level with the sequencer. flow/fg_decoder.mk takes every setting of flow/config.mk and changes only the design, its constraints (flow/fg_decoder.sdc) and the hook that keeps the delay cells. The decoder belongs to each channel, after the input buffers of the analog blocks, while the array keeps one sequencer for eight channels, and the two share no clock. In the flow, the flag's driver is declared as a clock of 100 ns, so every latch input is timed from the code pins through the line and the compare against the flag's fall, and the outputs against the same edge. Setup slack is then the margin of the settling against half that period.
 

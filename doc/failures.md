@@ -156,10 +156,18 @@ These entries cover M1 in three gate groups. Every figure is from the schematics
 
 **Taps of two ranges closer than the shortest segment.** Taps of different ranges interleave along the string, and up to nine pairs wanted less than the 118 ohm (2.4 mV) of the shortest 0.8 um segment. The lower tap of each pair takes that segment, which moves its code by up to 2 mV.
 
+**Locked DAC row failed with the taps in code order.** With one tap per code for each range and the tree's leaf k on the tap of code k, VC - VS fell by about 0.24 V from code 10 to 11 and from code 21 to 22, so fg_dac's locked row (VC - VS rising by at least 1 mV a code) failed by design (-215 to -272 mV on the extracted block). Fix: the taps are numbered in string order, so VC - VS rises with the tap select of fg_dac, and the decoder maps each code to its tap through a table (rtl/fg_range_map.sv). `signoff run signoff/fg_dac.toml` then ended SIGNOFF PASS with 2.34 mV at tt (smallest step between neighbouring taps), and the tap wiring crossed on 3 tracks instead of 16.
+
+**Floor's gate switch pulled the string's bias.** The floor's gates were cut from IBIAS by a transmission gate in range C and held at VSS. On a change out of range C the discharged gates (about 2 pF) shared charge with IBIAS, the gate of the string's sink, and the string current fell to about 8 % for a few nanoseconds and was still 38 % low 50 ns later (schematics, ss, 0 C, 22 to 21). Fix: the floor's gates stay on IBIAS, and a minimum switch in each drain (and in the replica's) opens the floor in range C.
+
+**Range change while amplifying.** With the groups switched by the decoder and VC moved by fg_vcbuf through the string, a step from code 9 to 12 or 20 to 23 under a 1 MHz tone put the gain 3.9 and 3.5 dB off its final value and the output common mode 313 and 409 mV off, for about 0.3 us (`range_step`, schematics, tt). The new group's units turn on at the old range's VC, which lies higher for the top of a range, so the branch current jumps until fg_vcbuf has slewed VC to the new tap. The gain is within 0.1 dB after 0.32 and 0.34 us, inside the 0.5 us row. Not fixed: a second VC node, settled at the new tap before the groups move over to it in one switch event, needs a second tap tree and hold capacitor in fg_dac.
+
 ## Make targets
 
 **`make sim CORNER=ss TEMP=0` stopped in iverilog on a fresh clone.** Make puts the variables given on its command line into every recipe's environment, and iverilog takes TEMP as its folder for temporary files, so the first build of the sequencer failed. CI never met it, because it built the sequencer with no TEMP given. Fix: the Makefile unexports its own variables (PYTHON, CONFIG, CORNER, TEMP, AT) and clears MAKEOVERRIDES, so they reach `signoff sim` as arguments and neither a tool's environment nor the flow's make. CI now runs the README's set-up commands exactly as printed, first, on the clean checkout.
 
 **CI over 30 minutes.** With the range and rejection benches, CI took 2127 to 2310 s on this machine (1796 s where it landed) against its aim of 30 minutes. Three causes were found in the run folders. The `ac` and `offset` decks set each of their 32 codes with `alterparam` and `reset`, which parse the whole netlist again, and each operating point began with a plain Newton start that fails at every code but 31 and costs as long as the gmin stepping that follows it. The twelve runs of the two edge rows ran all 32 codes and their responses for two figures. The six block configurations ran one after another. Fix: the two decks set the code on the pins with `alter` and go straight to gmin stepping (`.option noopiter`); `ac` sweeps the whole response only at codes 0, 16 and 31 and takes one point at 1 MHz elsewhere; the edge rows read a deck of their own, `ac_edges`, with codes 31 and 0 only; CI runs the block configurations side by side. The figures are those of a fresh start within the solver's tolerance: 0.006 dB of gain and 0.05 mV of output common mode at worst over the 32 codes at tt, ss and ff, and 0.003 mV of offset and 0.0002 dB of gain over the 10 samples. On this machine the three `ac` runs at tt, ss and ff took 82 to 112 s (145 s before), the four edge runs at tt took 23 s together, and the 10 offset samples 111 s on five cores (87 s each before).
+
+**Decoder on transistors in every whole-circuit deck.** With fg_decoder's synthesised netlist in fg_analog, the `thd` deck at tt took 157 s where the stand-in gates took 29 s, and one operating point of the `ac` deck about 4.5 s where it took 0.8 s (schematics, one core). The decoder's 183 cells hold about 1,300 transistors, and the kit's device model gives each about five equations, so the circuit grew from 2,598 to 9,716 equations. The KLU solver brought the `thd` deck only to 113 s, and node hints for the decoder's nets made its operating point slower. Fix: decks that hold the code for the whole run take build/fg_analog_held.spice, with the decoder's settled table alone (42 gates, 44 s for the same `thd` deck), and `range_step` and `pd` keep the decoder.
 
 **Sensitivity bench over signoff's time limit.** The first `spread` run moved 140 devices and measured codes 31, 16 and 0 after each move, two operating points a code. With the other benches of the machine running, it had reached 116 devices when signoff ended it at its 30-minute limit for a command bench. Fix: codes 31 and 0 only, the two that the design's question needs, which takes about 9 minutes on one core.
