@@ -1,16 +1,16 @@
 # freqgain
 
-freqgain is a fully differential low-noise variable-gain amplifier for one receive channel of a battery-powered handheld ultrasound chip, on SKY130 at 1.8 V. Its gain is set by NMOS devices in the triode region, each under a source follower, as in "A 0.35um-CMOS low noise VGA" (Chung and Han, translated title), Section II. A 5-bit code sets the gain from about -7 dB to about 20 dB in steps of about 0.8 dB (tt). The amplifier powers down between transmit bursts and is back within 0.1 dB of its gain at most 0.8 us after release, or 1.4 us when the code changes during power-down (ss), and a production tester can step it through every code in a test mode.
+freqgain is a fully differential low-noise variable-gain amplifier for one receive channel of a battery-powered handheld ultrasound chip, on SKY130 at 1.8 V. Its gain is set by NMOS devices in the triode region, each under a source follower, as in "A 0.35um-CMOS low noise VGA" (Chung and Han, translated title), Section II. A 5-bit code sets the gain from about -7 dB to about 20 dB in steps of about 0.8 dB (tt), in three ranges that switch groups of matched triode units on, so that the low codes keep their triode devices far from saturation and take large inputs. The amplifier powers down between transmit bursts and is back within 0.1 dB of its gain at most 0.8 us after release, or 1.4 us when the code changes during power-down (ss), and a production tester can step it through every code in a test mode.
 
 ```
- INP,INN ──50 Ω── fg_core: follower M2 over triode M1, a branch a side ── OUTP,OUTN (1 pF each)
-                    │ VC (M1 gates)   VS (input CM)   VMID (load midpoint)   VCP (load gates)
+ INP,INN ──50 Ω── fg_core: follower M2 over triode M1 (nine units in groups G1, G2, G3) ── OUTP,OUTN (1 pF each)
+                    │ VC (M1 gates)   VS (input CM)   VMID (load midpoint)   VCP (load gates)   G2EN, G3EN
  GAIN[4:0],PD ──┐   │
- TEST_EN,TCLK ──┤ fg_sequencer ── CODE[4:0] ── fg_dac: string, tap tree, VC hold ── TAP ─┐
- RST_N,TSEL ────┘      │ PD_INT, TMUX_EN[3:0]                               fg_vcbuf: holds TAP at VS
-                       │                                                   fg_cmfb: trims the load replica
-                       └──────────────────────────────────────────────── fg_bias: constant-gm reference
-                                                                          fg_testmux: buffered copy onto ATB
+ TEST_EN,TCLK ──┤ fg_sequencer ── CODE[4:0] ── fg_decoder ── SEL[4:0] ── fg_dac: string, tap tree, VC hold ── TAP ─┐
+ RST_N,TSEL ────┘      │ PD_INT, TMUX_EN[3:0]     └── G2EN, G3EN to fg_core         fg_vcbuf: holds TAP at VS
+                       │                                                           fg_cmfb: trims the load replica
+                       └──────────────────────────────────────────────────────── fg_bias: constant-gm reference
+                                                                                  fg_testmux: buffered copy onto ATB
 ```
 
 ## Results
@@ -118,7 +118,7 @@ This passes the tests:
 
     make test
 
-CI runs `.ci/run`, which installs what it uses, builds the sequencer (for co-simulation, and synthesised onto sky130_fd_sc_hd for the transistor benches) and draws the six blocks, runs `make test`, then `signoff run` on every configuration in `signoff/` (the six drawn blocks side by side, each into its own log under build/ci, then the whole channel), and prints `signoff/pending`. The sign-off run includes the model at every corner, the sequencer's OpenROAD flow, and the range decoder's Icarus bench, transistor bench (every corner) and flow.
+CI runs `.ci/run`, which installs what it uses, builds the sequencer (for co-simulation, and synthesised onto sky130_fd_sc_hd for the transistor benches) and the range decoder and its tap table (synthesised onto the same cells) and draws the six blocks, runs `make test`, then `signoff run` on every configuration in `signoff/` (the six drawn blocks side by side, each into its own log under build/ci, then the whole channel), and prints `signoff/pending`. The sign-off run includes the model at every corner, the sequencer's OpenROAD flow, and the range decoder's Icarus bench, transistor bench (every corner) and flow.
 
 ## Make targets
 
