@@ -1,6 +1,6 @@
 # freqgain design
 
-This guide explains how the circuit works and why its devices have the sizes they have. Figures come from `signoff sim` runs at tt (1.8 V, 27 C) unless a corner is named. Every analog block is drawn by its own script in layout/, and every whole-circuit figure below simulates the six extracted netlists. Only the sky130_fd_sc_hd input buffers of the level above (fg_analog) and its estimates of the wires between blocks remain schematic. The gm/ID tables that the sizes come from are made by `make gmid`. The gain ranges (see Gain ranges) are simulated from schematics only so far. The drawn fg_dac has them (see Layout), but the drawn fg_core does not yet, so the extracted figures of the other sections belong to the single-range circuit of commit ad1399f.
+This guide explains how the circuit works and why its devices have the sizes they have. Figures come from `signoff sim` runs at tt (1.8 V, 27 C) unless a corner is named. Every analog block is drawn by its own script in layout/, and every whole-circuit figure below simulates the six extracted netlists. Only the sky130_fd_sc_hd input buffers of the level above (fg_analog) and its estimates of the wires between blocks remain schematic. The gm/ID tables that the sizes come from are made by `make gmid`. The gain ranges (see Gain ranges) are simulated from schematics only so far. The drawn fg_core and fg_dac have them (see Layout), but the extracted figures of the other sections still belong to the single-range circuit of commit ad1399f.
 
 ## Transconductor
 
@@ -104,7 +104,7 @@ The rows of the specification that these benches judge are all met on schematics
 
 The noise at code 31 falls because M1 now has nine times the gate area, which cuts its 1/f noise. The smallest input for -40 dBc over codes 0, 10, 11 and 21 and the three corners rises from 0.10 to 0.44 Vppd. Code 11 takes 0.49 Vppd at ss. Code 21 is limited by the output swing (1.68 Vppd out at tt), as code 31 is, and stays under 0.5 Vppd. Three more aims are missed. The boundary steps leave 0.5 to 1.2 dB (1.64 dB at tt, 2.6 dB at ff), because the bottom of each range moves over the corners and with the driver's common mode differently from the top of the range below, and the taps keep the gain monotonic at the cost of the larger steps. The gain spread over mismatch stays near 0.5 to 1.2 dB, because the string current from fg_bias varies by about 10 % from sample to sample and scales every VC - VS. The input common mode reaches the output 24 dB under the gain of code 0 in the worst sample, against 40 dB. Each of these is recorded in Design failures, Gain ranges.
 
-The `model` bench carries the three ranges (see Model), but layout/fg_core.py still draws the single-range block, so `signoff run` fails LVS on fg_core until it is redrawn, and the model bench, like the other whole-circuit benches, runs on the schematics only (`--schematic`). The one row of signoff/fg_dac.toml, dac_monotonic, asks VC - VS to rise from each code to the next. Every range now has its own taps, so VC - VS falls by about 0.24 V from code 10 to 11 and from code 21 to 22, and the row fails on the schematic as on the drawing (-243 mV at tt, -272 mV at ss).
+The `model` bench carries the three ranges (see Model). The taps are numbered in string order, so the one row of signoff/fg_dac.toml, dac_monotonic, sees VC - VS rise with the tap select, where in code order it fell by about 0.24 V at each range boundary (see Design failures, Gain ranges).
 
 ## Input range
 
@@ -148,16 +148,16 @@ fg_testmux puts a buffered copy of VC, VMID (NMOS-input buffer), VS or the bias 
 
 ## Range decoder
 
-fg_decoder (rtl/fg_decoder.sv) turns the 5-bit code into the tap select and the two group enables that the core will take once M1 is split into three gate groups. Codes 0 to 10 are range A (G1 alone), 11 to 21 range B (G2EN high) and 22 to 31 range C (G2EN and G3EN high). TAP equals the code, since the string keeps one tap per code. The core makes the complements of G2EN and G3EN itself. The code pins are static and TCLK runs only in test mode, so the decoder has no clock.
+fg_decoder (rtl/fg_decoder.sv) turns the 5-bit code into the tap select of fg_dac and the two group enables of fg_core. It sits in fg_analog between the code's input buffers and those two blocks. Codes 0 to 10 are range A (G1 alone), 11 to 21 range B (G2EN high) and 22 to 31 range C (G2EN and G3EN high). The taps of the three ranges interleave along the string and are numbered in string order, so VC - VS rises with the tap select and a table (rtl/fg_range_map.sv) gives each code its tap. The core makes the complements of G2EN and G3EN itself. The code pins are static and TCLK runs only in test mode, so the decoder has no clock.
 
 | Port | Direction | Description |
 |---|---|---|
 | CODE[4:0] | in | gain code after the sequencer's mode mux and the input buffers of the analog blocks |
-| TAP[4:0] | out | code to the tap tree of fg_dac |
+| TAP[4:0] | out | tap of the code, in string order, to the tap tree of fg_dac (SEL[4:0] in fg_analog) |
 | G2EN | out | high in ranges B and C (code 11 and up) |
 | G3EN | out | high in range C (code 22 and up) |
 
-Each code bit runs down a line of twelve sky130_fd_sc_hd__dlygate4sd3_1 cells. An exclusive OR across every two cells of a line flags an edge anywhere on the five lines, and seven latches hold TAP, G2EN and G3EN while the flag is high. The latches take the code and its range compare from the ninth cell, so they are closed long before a new edge gets there, and the three cells after it keep the flag up until the compare has settled. A code change therefore reaches the outputs in one move, with no other code and no other range in between, once every bit has been still for the length of a line. This holds in any order of the bits as long as they arrive within one line of each other, which is 4.2 ns with the fastest Liberty view (ff, -40 C, 1.95 V), against the 2 ns of skew that the pins may have. A code changed again before the first change has left the lines goes straight to the last code.
+Each code bit runs down a line of twelve sky130_fd_sc_hd__dlygate4sd3_1 cells. An exclusive OR across every two cells of a line flags an edge anywhere on the five lines, and seven latches hold TAP, G2EN and G3EN while the flag is high. The latches take the tap table and the range compare of the code at the ninth cell, so they are closed long before a new edge gets there, and the three cells after it keep the flag up until the table has settled. A code change therefore reaches the outputs in one move, with no other code and no other range in between, once every bit has been still for the length of a line. This holds in any order of the bits as long as they arrive within one line of each other, which is 4.2 ns with the fastest Liberty view (ff, -40 C, 1.95 V), against the 2 ns of skew that the pins may have. A code changed again before the first change has left the lines goes straight to the last code.
 
 Each window spans two cells, so an edge that moves from one window to the next is always inside a third, and the flag is a plain OR tree of the kept window nets. The flag thus stays high through every hand-over. The delay cells are instantiated in the RTL with a keep attribute, and the flow marks them dont_touch before its first repair.
 
@@ -180,6 +180,8 @@ Figures of the Icarus bench and the flow are from `make decoder` and `make decod
 | ff | 20 | 0 | 0 | 0.105 | 5.11 |
 
 The range enables never show a range other than the old or the new one, and each output moves at most once. TAP does show another code for up to 0.19 ns: when the latches open, an output that falls moves 120 ps (tt) to 180 ps (ss) before one that rises, so TAP passes through the bits that the old and the new code share (code 0 between 15 and 16). The flag reaches all seven latches from one gate, so this is the latch's own difference between its rising and falling output, not skew between the latches.
+
+In the whole-circuit decks the decoder is simulated on transistors where the code moves while the channel amplifies (`range_step`) and where its leakage counts (`pd`). Its delay lines and latches hold about 1,300 transistors and make a run five times longer, and with the code held for a whole run they move no output. Every other whole-circuit deck therefore takes build/fg_analog_held.spice, which make writes from spice/fg_analog.spice with the decoder replaced by fg_range_map alone, synthesised onto the same kit cells (42 gates). Its outputs equal the decoder's once settled, and tests/test_netlists.py checks that the two netlists differ only there and that the table follows the string.
 
 The decoder goes through the flow as a design of its own, not under a top level with the sequencer. flow/fg_decoder.mk takes every setting of flow/config.mk and changes only the design, its constraints (flow/fg_decoder.sdc) and the hook that keeps the delay cells. The decoder belongs to each channel, after the input buffers of the analog blocks, while the array keeps one sequencer for eight channels, and the two share no clock. In the flow, the flag's driver is declared as a clock of 100 ns, so every latch input is timed from the code pins through the line and the compare against the flag's fall, and the outputs against the same edge. Setup slack is then the margin of the settling against half that period.
 
@@ -206,7 +208,7 @@ The `model` bench (`python3 -m freqgain.blocks bench`) fits every parameter at t
 
 The bench writes build/model/CORNER/codes.csv (one row a code, with its tap, units and VS), ranges.csv (the law of each range) and noise_density.csv, and prints each code's gain beside the circuit's. `make model CORNER=ss` runs it at one corner and prints the tables.
 
-The figures below come from `signoff sim signoff/freqgain.toml model --corner X -j 2 --schematic --out build/explore/model_X` at commit 7031faf, with every block as a schematic, because the drawn fg_core is still the single-range block.
+The figures below come from `signoff sim signoff/freqgain.toml model --corner X -j 2 --schematic --out build/explore/model_X` at commit 7031faf, with every block as a schematic, before the drawing of fg_core with the three ranges (commit f019132) was merged.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -249,7 +251,7 @@ Each block is drawn by a short gdstk script of its own in layout/, which reads t
 
 | Block | What is matched, and how |
 |---|---|
-| fg_core | The resistors form one bank of res_high_po segments with dummy ends. The two M1 devices are interdigitated on one diffusion with dummies, and the replica stack sits beside them in M1's fingers. Each follower and each replica sits in its own p-well pocket of one deep n-well, split by n-well walls, because every body is tied to its own source. The PMOS loads are interdigitated with dummies. |
+| fg_core | The resistors form one bank of res_high_po segments with dummy ends. The 18 units of M1 lie in two mirrored rows, each one diffusion with a dummy at each end, in the order below, so that every gate group of either side is centred on the middle slot. The replica's groups sit at the left end of the rows in M1's own fingers. The current floor pair is interdigitated with XFLR in place of one dummy, and its three drain switches sit beside it in the same ring. Each follower and each replica sits in its own p-well pocket of one deep n-well, split by n-well walls, because every body is tied to its own source. The PMOS loads are interdigitated with dummies. |
 | fg_dac | The 33 string segments lie in one row in string order, all 5.73 um wide, with a dummy at each end. The 31 selectors of the tap tree sit in one row above the string, and each tap reaches its first-level input through a track of its own between the two. The diode and the sink share one diffusion in two-finger units mirrored about its middle, with a dummy finger at each end. The hold and timer capacitors, the switches and the kit cells sit under the short segments, and grounded tracks separate VC and the timer from the logic lines. |
 | fg_vcbuf | The input pair is one diffusion in the order A BB AA .. BB A with dummies, in an n-well of its own tied to its tail. The NMOS mirror is interdigitated between dummies. The Miller capacitors share one bottom plate. |
 | fg_cmfb | The degenerated pair is mirrored about its centre with dummies, with its PMOS diodes and mirrors placed symmetrically. The two divider halves are equal segments in one row joined at VOCM in the middle, with dummy stripes at both ends. The eight gate capacitors on VMID sit in two rows with substrate taps between them. |
@@ -258,7 +260,7 @@ Each block is drawn by a short gdstk script of its own in layout/, which reads t
 
 | Block | Area (um2) | Wiring (fF) |
 |---|---|---|
-| fg_core | 10,260 | 727 |
+| fg_core | 12,906 | 1,116 |
 | fg_dac | 35,587 | 2,291 |
 | fg_vcbuf | 7,810 | 431 |
 | fg_cmfb | 10,860 | 437 |
@@ -266,6 +268,17 @@ Each block is drawn by a short gdstk script of its own in layout/, which reads t
 | fg_testmux | 17,257 | 1,076 |
 
 The areas and wiring capacitances are those of each block's own sign-off run (`make layout`), and the README keeps the table that `make datasheet` writes from them.
+
+The M1 units of fg_core are placed as follows, where P3 is a unit of G3 on the P side and R1 to R3 are the replica's groups of G1 to G3. The lower row is drawn upside down, so the gate bars of both rows face one gate track a group between them.
+
+| Row | Left end | Slots 1 to 9 |
+|---|---|---|
+| Upper | R3 | N3 N3 P3 P2 N1 N2 P3 P3 N3 |
+| Lower | R1 R2 | P3 P3 N3 N2 P1 P2 N3 N3 P3 |
+
+Each side thus holds G1 : G2 : G3 as 1 : 2 : 6 units about the middle slot, so a linear gradient along the rows moves both sides and all three groups alike. G2 and G3 put as many units of each side in each row, so a gradient across the rows cancels in them too. P1 and N1 sit one above the other, so only a gradient across the rows separates range A's two sides. Neighbouring units share their VSS column, or their drain column where both belong to one side, and the series nodes inside a unit are strapped in metal 2 between the row and its drain tracks. The range switches, their complement inverters and the power-down switches sit in one row of an NMOS and a PMOS ring under shared tracks. The current floor sits beside the deep n-well and reaches the followers' source tracks through its drain switches.
+
+fg_core grew from 10,260 to 12,906 um2 with the three ranges, because each side's M1 now takes 81 fingers of 1.33 um in nine series units where it took six fingers of 1.6 um, and the floor (two 120/1 devices), its switches and the switch row were added. Its row in the table above is from the sign-off run of signoff/fg_core.toml at commit f019132 (build/signoff/fg_core, extracted layout), which passes. In that run fg_core, fg_cmfb, fg_bias, fg_dac and fg_vcbuf pass DRC and LVS, the planted fault of fg_core is caught, and the core bench gives 19.96, 19.63 and 20.03 dB at tt, ss and ff. With all six blocks extracted, the `ac` bench at tt gives -6.90 dB at code 0 and 19.96 dB at code 31, steps of 0.67 to 1.57 dB, 27.2 MHz and an output common mode within 11.1 mV of VDD/2 (`signoff sim signoff/freqgain.toml ac --corner tt`, build/explore/core_ac, same commit).
 
 The taps of the three gain ranges interleave along the string of fg_dac, so the tap wires cross between the string and the tree. Each wire rises in metal 3 from its node to a metal 2 track between the string and the tree, runs along it and rises again to land on its input column. Tracks are shared only where two runs lie apart, which needs 16 tracks for the 32 taps. The taps and the tree's inputs never share an x, because the selectors sit centred over the stripes and the taps rise in the gaps between them.
 
