@@ -380,6 +380,11 @@ def fit_corner(environment, cards, taps, words):
         follower=m2, floor_current=printed(text, "floor_current", "control"), load_current=load_current,
         load_conductance=load_conductance, load_resistance=load_resistance, sense_resistance=sense_resistance,
         output_capacitance=1 / (2 * math.pi * measured_resistance * measured_pole))
+
+    # Take RL from the output resistance at code 31, since the drawn resistor has more heads than its schematic
+    top_branch = model.code_branch(corner, model.CODES - 1)
+    _, _, top_load_conductance = model.load_point(corner, top_branch.current)
+    corner.load_resistance = model.load_resistance_for(measured_resistance, top_load_conductance, top_branch)
     corner.coefficients = fit_noise(environment, cards, corner)
     corner.geometry = geometry(cards)
 
@@ -400,6 +405,8 @@ def fit_corner(environment, cards, taps, words):
         "hd3_dbc": top["hd3_dbc"],
         "k1_ma_v2": 1e3 * m1.beta * model.range_of(model.CODES - 1).units,
         "vt1_v": m1.vt,
+        "rl_kohm": corner.load_resistance / 1e3,
+        "rl_device_kohm": load_resistance / 1e3,
         "floor_ua": 1e6 * corner.floor_current,
         "source_error_mv": 1e3 * source_error,
         "output_capacitance_pf": 1e12 * corner.output_capacitance,

@@ -173,10 +173,22 @@ def branch_transconductance(branch):
     return branch.gds1 * follower_gain(branch.gm2, branch.gds1)
 
 
+def follower_conductance(branch):
+    """The follower's output conductance, lowered by M1's degeneration"""
+    return branch.gds2 * branch.gds1 / (branch.gm2 + branch.gds1)
+
+
 def output_resistance(load_resistance, load_conductance, branch):
     """RL in parallel with the load's ro and the follower's ro raised by M1's degeneration"""
-    follower = branch.gds2 * branch.gds1 / (branch.gm2 + branch.gds1)
-    return 1 / (1 / load_resistance + load_conductance + follower)
+    return 1 / (1 / load_resistance + load_conductance + follower_conductance(branch))
+
+
+def load_resistance_for(measured, load_conductance, branch):
+    """RL that gives a measured output resistance beside the load's and the follower's conductance"""
+    conductance = 1 / measured - load_conductance - follower_conductance(branch)
+    if conductance <= 0:
+        raise ModelError(f"an output resistance of {measured:.4g} ohm leaves no conductance for RL")
+    return 1 / conductance
 
 
 def output_pole(resistance, capacitance):

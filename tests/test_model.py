@@ -61,6 +61,15 @@ def test_output_resistance_of_a_bare_resistor():
     assert model.output_resistance(1e4, 0.0, branch) == pytest.approx(1 / (1e-4 + 1e-5))
 
 
+def test_load_resistance_from_the_output_resistance():
+    branch = model.Branch(control=0.5, common=0.7, source=0.1, current=3e-4, gds1=1e-3, gm1=5e-4,
+                          gch1=1e-3, gm2=2e-3, gds2=3e-5)
+    measured = model.output_resistance(5.8e3, 18e-6, branch)
+    assert model.load_resistance_for(measured, 18e-6, branch) == pytest.approx(5.8e3)
+    with pytest.raises(model.ModelError):
+        model.load_resistance_for(1e5, 18e-6, branch)
+
+
 def test_source_noise_alone():
     density = model.input_noise(0.0, 1.0, TEMPERATURE)
     assert math.sqrt(density) * 1e9 == pytest.approx(1.2871, rel=1e-3)
