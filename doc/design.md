@@ -189,11 +189,11 @@ A pulse on one code bit shorter than one delay cell is stopped only by the cell'
 
 ## Model
 
-freqgain/model.py holds the equations of one branch, after "A 0.35um-CMOS low noise VGA", Section II, with the follower gain added. M1 and M2 follow one long-channel law (EKV), which reduces to the paper's K1((VC - VT - VSN/2) VSN) for M1 in strong inversion and also holds in moderate inversion, where the followers sit. For each code the model solves the source voltage VSN at which M1's current and the floor's equal the follower's, then takes gds1 = dI1/dVSN, Af = gm2/(gm2 + gds1) and Gm = gds1 Af. The output resistance is RL in parallel with the load's output resistance and the follower's, raised by M1's degeneration, and the output pole is that resistance against the output capacitance. Gain is the product of the 50 ohm source's share of the input, Gm and that resistance, at 1 MHz.
+freqgain/model.py holds the equations of one branch, after "A 0.35um-CMOS low noise VGA", Section II, with the follower gain added. M1 and M2 follow one long-channel law (EKV), which reduces to the paper's K1((VC - VT - VSN/2) VSN) for M1 in strong inversion and also holds in moderate inversion, where the followers sit. For each code the model solves the source voltage VSN at which M1's current and the floor's equal the follower's, then takes gds1 = dI1/dVSN, Af = gm2/(gm2 + gds1) and Gm = gds1 Af. The output resistance is RL in parallel with the load's output resistance and the follower's, raised by M1's degeneration, and the output pole is that resistance against the output capacitance. Both RL and the output capacitance are solved from the output resistance and pole that the control run measures at code 31. The drawn RL is two segments, whose extra head puts it 5 % above the schematic's single device (see Design failures, Model). Gain is the product of the 50 ohm source's share of the input, Gm and that resistance, at 1 MHz.
 
 Each code is read through its range and its tap, as the range decoder reads it. The range gives the units of M1 that are on (1, 3 or 9), so M1's law is the fitted law of one unit times that count. It also gives the current floor at each follower source (ranges A and B) and VS, which the control run measures at every code and which therefore carries the 50 mV lift of VCMI in ranges A and B. The tap, taken from the range map's table, gives VC - VS from the same run. The follower carries M1's current and the floor's, and the load carries the follower's. Near VSS the floor's current falls as 1 - exp(-VSN/Ut), since its device runs in weak inversion, so the branch keeps a solution at the largest swings of the HD3 search. The model checks the units of each range against the gate groups of fg_core's schematic, and the range starts against the range map, and stops if either differs.
 
-Each range is summed up by the law Gm = Af N K1 (VC - VS + V0), with N the units on and K1 that of one unit. V0 is M1's margin from the edge of saturation at VC = VS, which is VS - VT1 - n VSN in strong inversion, so it falls where VSN sits high (ranges A and B, where the branch current is small). V0 and Af come from a straight line through Gm/(N K1) against VC - VS over the range's codes, weighted by 1/Gm so that it fits the relative error. The line's Af lies among the follower gains of the range's own codes in ranges A and B, and under them in range C (0.61 against 0.63 to 0.77 at tt), where the overdrive is largest. There the mobility falls with the overdrive while K1 is the law's low-field value, and the slope takes up the difference. The 32-code table keeps the full branch solution, and the law serves as each range's summary. Its largest difference from the table is given as the law error below.
+Each range is summed up by the law Gm = Af N K1 (VC - VS + V0), with N the units on and K1 that of one unit. V0 is M1's margin from the edge of saturation at VC = VS, which is VS - VT1 - n VSN in strong inversion, so it falls where VSN sits high (ranges A and B, where the branch current is small). V0 and Af come from a straight line through Gm/(N K1) against VC - VS over the range's codes, weighted by 1/Gm so that it fits the relative error. The line's Af lies among the follower gains of the range's own codes in ranges A and B, and under them in range C (0.61 against 0.63 to 0.77 at tt on the schematics), where the overdrive is largest. There the mobility falls with the overdrive while K1 is the law's low-field value, and the slope takes up the difference. The 32-code table keeps the full branch solution, and the law serves as each range's summary. Its largest difference from the table is given as the law error below.
 
 Noise is referred to the differential input branch by branch. M1's channel noise is divided by gds1 squared, the follower's by gm2 squared, and the load's (RL and the PMOS) by Gm squared. The 1/f terms scale with 1/(W1 L1), 1/(W2 L2) and 1/(WL LL) through each device's gate-referred constant, with M1's reaching the drain through gm1 = dI1/dVC and W1 L1 the gate area of the units on. The two 50 ohm sources are added. HD3 comes from the static transfer of the branch pair, solved point by point over one period of a sine that gives 0.5 Vppd at the output.
 
@@ -201,36 +201,49 @@ The `model` bench (`python3 -m freqgain.blocks bench`) fits every parameter at t
 
 | Run | Blocks | What it gives |
 |---|---|---|
-| control | fg_bias, fg_dac, fg_vcbuf, fg_core, fg_cmfb, with each code's tap and range enables | VC - VS, VS and VSN at all 32 codes, the floor's current, the output resistance and pole at code 31, and the transistor gain at code 31 |
-| devices | one unit of M1 (three devices in series), M2, the load and the resistors of fg_core, sizes read from its schematic | the channel laws of the unit (triode sweep, in a band of 50 mV around each range's VSN) and of M2, the load's current and conductance, RL and the sense resistor |
+| control | fg_bias, fg_dac, fg_vcbuf, fg_core, fg_cmfb, with each code's tap and range enables | VC - VS, VS and VSN at all 32 codes, the floor's current, the output resistance and pole at code 31 (which set RL and the output capacitance), and the transistor gain at code 31 |
+| devices | one unit of M1 (three devices in series), M2, the load and the resistors of fg_core, sizes read from its schematic | the channel laws of the unit (triode sweep, in a band of 50 mV around each range's VSN) and of M2, the load's current and conductance, the sense resistor, and RL as the schematic gives it (reported as rl_device_kohm) |
 | noise | the same devices at their code-31 working points | thermal factors, 1/f constants and 1/f exponents |
 | gains | the whole circuit (fg_analog with the settled tap table, every block), driven and loaded as in the `ac` bench | the gain at 1 MHz of every code, each from its own operating point |
 
 The bench writes build/model/CORNER/codes.csv (one row a code, with its tap, units and VS), ranges.csv (the law of each range) and noise_density.csv, and prints each code's gain beside the circuit's. `make model CORNER=ss` runs it at one corner and prints the tables.
 
-The figures below come from `signoff sim signoff/freqgain.toml model --corner X -j 2 --schematic --out build/explore/model_X` at commit 7031faf, with every block as a schematic, before the drawing of fg_core with the three ranges (commit f019132) was merged.
+The figures below come from `signoff sim signoff/freqgain.toml model --corner X -j 2 --schematic --out build/explore/model_X` with every block as a schematic, and from the same command without `--schematic` (run folders build/explore/model_extracted_X) with fg_core, fg_dac, fg_vcbuf, fg_bias, fg_cmfb and fg_testmux extracted from their drawings, all at commit f7712b0.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Model against transistor gain at code 31 (dB) | 0.020 | 0.088 | 0.056 |
-| Largest difference from the whole circuit over the 32 codes (dB) | 0.18 | 0.25 | 0.12 |
-| Smallest step of the model's table (dB) | 0.69 | 0.76 | 0.57 |
-| Floor current (uA) | 4.80 | 3.56 | 7.53 |
-| Noise at code 31 and 1 MHz (nV/rtHz) | 6.16 | 6.23 | 6.43 |
+| Figure | Blocks | tt | ss | ff |
+|---|---|---|---|---|
+| Model against transistor gain at code 31 (dB) | schematic | 0.038 | 0.030 | 0.052 |
+|  | extracted | 0.022 | 0.045 | 0.009 |
+| Largest difference from the whole circuit over the 32 codes (dB) | schematic | 0.20 | 0.27 | 0.24 |
+|  | extracted | 0.18 | 0.33 | 0.16 |
+| Smallest step of the model's table (dB) | schematic | 0.69 | 0.76 | 0.57 |
+|  | extracted | 0.71 | 0.60 | 0.58 |
+| Model gain at code 0 (dB) | schematic | -6.82 | -8.48 | -4.91 |
+|  | extracted | -7.07 | -9.03 | -4.97 |
+| Model gain at code 31 (dB) | schematic | 19.94 | 19.75 | 19.92 |
+|  | extracted | 19.98 | 19.68 | 20.04 |
+| RL solved from the output resistance (kOhm) | schematic | 5.87 | 6.47 | 5.28 |
+|  | extracted | 6.13 | 6.77 | 5.51 |
+| Floor current (uA) | schematic | 4.80 | 3.56 | 7.53 |
+|  | extracted | 4.60 | 3.39 | 7.21 |
+| Noise at code 31 and 1 MHz (nV/rtHz) | schematic | 6.16 | 6.23 | 6.43 |
+|  | extracted | 6.28 | 6.42 | 6.52 |
+
+The law of each range on the extracted blocks is given below. On the schematics V0 lies within 11 mV and Af within 0.02 of it.
 
 | Range | Units | Figure | tt | ss | ff |
 |---|---|---|---|---|---|
-| A | 1 | V0 (mV) | -78.5 | -87.8 | -46.6 |
-| | | Af | 0.906 | 0.981 | 0.744 |
-| | | law error (dB) | 0.12 | 0.10 | 0.13 |
-| B | 3 | V0 (mV) | -28.7 | -44.8 | 15.4 |
-| | | Af | 0.837 | 0.908 | 0.693 |
-| | | law error (dB) | 0.18 | 0.18 | 0.20 |
-| C | 9 | V0 (mV) | 50.7 | 19.4 | 125.6 |
-| | | Af | 0.608 | 0.656 | 0.512 |
-| | | law error (dB) | 0.31 | 0.31 | 0.33 |
+| A | 1 | V0 (mV) | -80.5 | -88.8 | -51.0 |
+| | | Af | 0.929 | 0.988 | 0.762 |
+| | | law error (dB) | 0.11 | 0.10 | 0.13 |
+| B | 3 | V0 (mV) | -31.7 | -47.1 | 10.0 |
+| | | Af | 0.860 | 0.916 | 0.711 |
+| | | law error (dB) | 0.18 | 0.19 | 0.19 |
+| C | 9 | V0 (mV) | 43.7 | 13.2 | 115.1 |
+| | | Af | 0.626 | 0.663 | 0.526 |
+| | | law error (dB) | 0.30 | 0.32 | 0.32 |
 
-The specification holds the model's gain at code 31 within 0.5 dB of the transistors (`model_agreement`), and the project holds every code within 0.5 dB of the whole circuit (`model_table_match`), which is under the smallest step between codes at any corner and edge (0.55 dB). The model's table stays monotonic (`model_gain_monotonic`). At tt and ss the table lies under the circuit at codes 0 to 2 (by up to 0.14 and 0.20 dB) and over it at every other code, most at the bottom of range C (0.18 and 0.25 dB). At ff it lies within 0.12 dB either way. Its noise at code 31 lies within 0.03 nV/rtHz of `.noise` on the whole circuit (6.18, 6.26 and 6.45 nV/rtHz at tt, ss and ff on the schematics at commit 7ff82f4, see Gain ranges). Its HD3 at code 31 is -77 dBc at tt, while the `thd` bench gives -66 dBc on the transistors, because the model leaves out the output conductance of the loads and followers under the output swing. Its HD3 figures are therefore an estimate of the branch alone, and its largest input for -40 dBc holds only at the low codes (see Input range). `make datasheet` puts the tables beside the transistor figures.
+The specification holds the model's gain at code 31 within 0.5 dB of the transistors (`model_agreement`), and the project holds every code within 0.5 dB of the whole circuit (`model_table_match`), which is under the smallest step between codes at any corner and edge (0.55 dB). The model's table stays monotonic (`model_gain_monotonic`). On the extracted blocks the table lies under the circuit at the lowest codes of range A (by up to 0.18 dB at code 0, tt) and over it elsewhere, most at the bottom of range C (0.33 dB at code 22, ss) and in the middle of range B. On the schematics its noise at code 31 lies within 0.03 nV/rtHz of `.noise` on the whole circuit (6.18, 6.26 and 6.45 nV/rtHz at tt, ss and ff at commit 7ff82f4, see Gain ranges). Its HD3 at code 31 is -77 dBc at tt, while the `thd` bench gives -66 dBc on the transistors, because the model leaves out the output conductance of the loads and followers under the output swing. Its HD3 figures are therefore an estimate of the branch alone, and its largest input for -40 dBc holds only at the low codes (see Input range). `make datasheet` puts the tables beside the transistor figures.
 
 ## Departures from the plan
 

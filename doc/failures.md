@@ -126,9 +126,11 @@ The stretch rows ask for 8 nV/rtHz and 25 MHz at tt, where the channel gave 8.36
 
 **No branch solution under the floor.** The first run of the three-range model at tt stopped in the HD3 search at code 0 with "no source voltage balances the branch at VC 0.935 V, VS 0.367 V". The floor was a constant 5 uA, and at the search's largest swings the follower is nearly off, so no follower source above VSS could carry the floor. Fix: the floor's current falls as 1 - exp(-VSN/Ut) near VSS, as its weak-inversion device leaves saturation. Above 0.15 V it is within 0.3 % of the measured floor, so no code's gain moves.
 
-**Range law off by 0.44 dB.** The first fit of each range's law, Gm = Af N K1 (VC - VS + V0), was a straight line through Gm/(N K1) against VC - VS by absolute error, and it missed the full branch solution by up to 0.44 dB in range C at tt, mostly at the bottom of the range, where Gm is smallest. The follower gain of the codes falls from 0.77 to 0.63 across range C, which no straight line follows. A second form, with Af the mean of the codes' follower gains and V0 the mean of gds1/(N K1) - (VC - VS), missed by 0.91 dB. Fix: the straight line is weighted by 1/Gm, so it fits the relative error, which gives 0.12, 0.18 and 0.31 dB in ranges A, B and C at tt. The 32-code table keeps the full branch solution, and the law serves as each range's summary.
+**Range law off by 0.44 dB.** The first fit of each range's law, Gm = Af N K1 (VC - VS + V0), was a straight line through Gm/(N K1) against VC - VS by absolute error, and it missed the full branch solution by up to 0.44 dB in range C at tt, mostly at the bottom of the range, where Gm is smallest. The follower gain of the codes falls from 0.77 to 0.63 across range C, which no straight line follows. A second form, with Af the mean of the codes' follower gains and V0 the mean of gds1/(N K1) - (VC - VS), missed by 0.91 dB. Fix: the straight line is weighted by 1/Gm, so it fits the relative error, which gives 0.12, 0.18 and 0.31 dB in ranges A, B and C at tt (schematics). The 32-code table keeps the full branch solution, and the law serves as each range's summary.
 
-**Planted tap fault no longer caught.** The `dac_taps_swapped` fault swapped the wires of taps 20 and 21, which were neighbouring codes while the taps followed the codes. With the taps in string order, tap 20 belongs to code 18 and tap 21 to code 7, so the swap moves each of those codes by about 12 mV of VC - VS within its own range. By the model's table at tt the steps next to them stay at 0.44 dB or more, and `model_gain_monotonic` would still pass. Fix: the fault swaps taps 24 and 25 (codes 8 and 9, selector Xmux1_12). The same swap made in the schematic of fg_dac gave a step of -0.81 dB from code 8 to 9 at tt, and the row failed (`signoff sim ... model --corner tt --schematic`, run build/explore/fault_tt, with the schematic restored after). The drawn fault itself was not run, because the drawn fg_core still fails LVS.
+**Model 0.3 dB low on the drawn core.** Run on the extracted blocks at tt after the drawing of fg_core with the three ranges was merged, the model's gain at code 31 was 0.31 dB under the transistors and the table up to 0.58 dB under the whole circuit (code 0), so `model_table_match` failed. The control run measured 5.02 kOhm at each output at code 31, where the model, with RL from the schematic's device, gave about 4.8 kOhm. The drawn RL is two res_high_po_1p41 segments of 12.1 um, whose two heads make 6.13 kOhm against 5.85 kOhm for the one 24.2 um device of the schematic. Fix: RL is solved from the output resistance that the control run measures at code 31, beside the load's and the follower's fitted conductance. The same run's logs then gave 0.02 dB at code 31 and 0.18 dB over the table. A unit of M1 as the schematic gives it (three devices of 4/0.5 in three fingers) and as drawn (three fingers of 1.335/0.5 side by side, three in series) carry the same current within 0.14 % from 0.7 to 1.3 V on the gate, so M1 was not the cause.
+
+**Planted tap fault no longer caught.** The `dac_taps_swapped` fault swapped the wires of taps 20 and 21, which were neighbouring codes while the taps followed the codes. With the taps in string order, tap 20 belongs to code 18 and tap 21 to code 7, so the swap moves each of those codes by about 12 mV of VC - VS within its own range. By the model's table at tt the steps next to them stay at 0.44 dB or more, and `model_gain_monotonic` would still pass. Fix: the fault swaps taps 24 and 25 (codes 8 and 9, selector Xmux1_12). The same swap made in the schematic of fg_dac gave a step of -0.81 dB from code 8 to 9 at tt, and the row failed (`signoff sim ... model --corner tt --schematic`, run build/explore/fault_tt, with the schematic restored after).
 
 ## Layout of the other blocks
 
