@@ -130,7 +130,7 @@ The stretch rows ask for 8 nV/rtHz and 25 MHz at tt, where the channel gave 8.36
 
 **Model 0.3 dB low on the drawn core.** Run on the extracted blocks at tt after the drawing of fg_core with the three ranges was merged, the model's gain at code 31 was 0.31 dB under the transistors and the table up to 0.58 dB under the whole circuit (code 0), so `model_table_match` failed. The control run measured 5.02 kOhm at each output at code 31, where the model, with RL from the schematic's device, gave about 4.8 kOhm. The drawn RL is two res_high_po_1p41 segments of 12.1 um, whose two heads make 6.13 kOhm against 5.85 kOhm for the one 24.2 um device of the schematic. Fix: RL is solved from the output resistance that the control run measures at code 31, beside the load's and the follower's fitted conductance. The same run's logs then gave 0.02 dB at code 31 and 0.18 dB over the table. A unit of M1 as the schematic gives it (three devices of 4/0.5 in three fingers) and as drawn (three fingers of 1.335/0.5 side by side, three in series) carry the same current within 0.14 % from 0.7 to 1.3 V on the gate, so M1 was not the cause.
 
-**Planted tap fault no longer caught.** The `dac_taps_swapped` fault swapped the wires of taps 20 and 21, which were neighbouring codes while the taps followed the codes. With the taps in string order, tap 20 belongs to code 18 and tap 21 to code 7, so the swap moves each of those codes by about 12 mV of VC - VS within its own range. By the model's table at tt the steps next to them stay at 0.44 dB or more, and `model_gain_monotonic` would still pass. Fix: the fault swaps taps 24 and 25 (codes 8 and 9, selector Xmux1_12). The same swap made in the schematic of fg_dac gave a step of -0.81 dB from code 8 to 9 at tt, and the row failed (`signoff sim ... model --corner tt --schematic`, run build/explore/fault_tt, with the schematic restored after).
+**Planted tap fault no longer caught.** The `dac_taps_swapped` fault swapped the wires of taps 20 and 21, which were neighbouring codes while the taps followed the codes. With the taps in string order, tap 20 belongs to code 18 and tap 21 to code 7, so the swap moves each of those codes by about 12 mV of VC - VS within its own range. By the model's table at tt the steps next to them stay at 0.44 dB or more, and `model_gain_monotonic` would still pass. Fix: the fault swaps taps 24 and 25 (codes 8 and 9, selector Xmux1_12). The same swap made in the schematic of fg_dac gave a step of -0.81 dB from code 8 to 9 at tt, and the row failed (`signoff sim ... model --corner tt --schematic`, run build/explore/fault_tt, with the schematic restored after). The patch itself, applied to layout/fg_dac.py and drawn, gave -0.82 dB on the extracted blocks at tt (run build/explore/fault_drawn_tt of commit 89055db, with the drawing restored after). The sign-off run's fault check, which runs every row of the clean copy first, was not run.
 
 ## Layout of the other blocks
 
