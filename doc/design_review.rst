@@ -339,7 +339,7 @@ The plan of three ranges
 
 A fresh reviewer read the plan that splits M1 into three gate groups (freqgain architecture,
 section "Next: the gain in three ranges") before any of it was built, and found E1 to E5. The
-product does not contain the ranges yet, so only the first step of E3 has a run.
+product now contains the ranges, and each finding names its run in the sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -356,14 +356,16 @@ product does not contain the ranges yet, so only the first step of E3 has a run.
        2.1 dB.
      - serious
      - One tap per code, set at each range's own current; the model carries V0 and Af per range.
-     - not built yet (``ac`` over 32 codes at tt, ss and ff, smallest and largest step)
+     - ``ac`` over 32 codes at tt, ss and ff (gain_step_smallest, gain_step_largest), and
+       ``ac_edges`` at the supply and common-mode edges (gain_line_edges)
    * - E2
      - In range A the follower source sits 0.16 to 0.19 V above VSS and swings with the input, so
        0.5 Vppd at code 0 fails at 0 C with the driver 25 mV low.
      - serious
      - Input limit taken as the smaller of the two edges, a current floor under 50 mV or none, VSN
        as a lever; 0.5 Vppd at tt and 0.3 Vppd at every corner and crossed case.
-     - not built yet (``range`` at codes 0, 10, 11 and 21)
+     - ``range`` at codes 0, 10, 11 and 21 at tt, ss and ff (input_range rows), and the crossed
+       cases of ``make crossings``
    * - E3
      - Single small units match to about 7.5 mV, which is 0.24 to 0.35 dB of gain, and code 31
        already spreads 0.23 to 0.28 dB over 10 samples.
@@ -372,14 +374,16 @@ product does not contain the ranges yet, so only the first step of E3 has a run.
        the bias current: the string current copies the constant-gm reference, whose XMN1, XMN2,
        XMP1 and XMP2 give 0.29 of the 0.30 dB predicted at code 31, while fg_vcbuf's offset gives
        0.03 dB (doc/design.md, Gain control).
-     - cause: ``spread`` at tt on the schematics (``make spread``); the ranges: not built yet
+     - cause: ``spread`` at tt on the schematics (``make spread``); the ranges: ``gain_spread``
+       over 30 samples at tt (range_gain_sigma rows)
    * - E4
      - A range change while amplifying moves VC by about 310 mV and leaves the gain about 9 dB off
        for about 0.3 us, and an unclocked decoder with 1 ns of pin skew passes through a far range.
      - serious
      - The change made one event or its error bounded and measured; a decoder that cannot pass
        through a far range.
-     - not built yet (``range_step`` at ss, 1.71 V, 0 C)
+     - ``range_step`` at tt, ss (1.71 V, 0 C) and ff, and ``decoder_block`` and ``make decoder``
+       for the far range
    * - E5
      - Eight channels on one fg_bias put about 9.4 pF on PG, which takes ``bias_startup`` to about
        1.5 us and the wake with a code change past 2 us.
@@ -387,3 +391,96 @@ product does not contain the ranges yet, so only the first step of E3 has a run.
      - One current to each channel, mirrored locally, PG under 3 pF.
      - belongs to the eight-channel array, not built yet (``startup`` and ``wake_change`` on the
        array at ss)
+
+The three ranges as built
+-------------------------
+
+A second fresh reviewer read the built change (the schematics of fg_core, fg_dac and fg_analog, the
+range decoder and the designers' own figures) with only the specification and the plan beside it,
+and worked each case at its worst corner, by hand and with its own decks on the schematics (the
+stand-in range gates of the first cut, not the decoder). It found T1 to T11. Figures in the last
+column are from the sign-off run named in doc/datasheet.md unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - A range change while amplifying is not one event. The new group's units turn on at the old
+       range's VC, and VC then needs about 0.3 us to move about 0.25 V, so at ss, 0 C the gain
+       overshoots by up to 7 dB or dips by up to 10 dB and is within 0.1 dB after 0.4 to 0.45 us.
+     - serious
+     - Not fixed. A second VC node, settled at the new tap before the groups move over to it in one
+       switch event, needs a second tap tree and hold capacitor in fg_dac. The error is bounded and
+       measured instead (Design failures, Gain ranges).
+     - ``range_step`` at tt, ss and ff, 9 to 12, 20 to 23 and 23 to 20 with 1 ns of bit skew:
+       time to within 0.1 dB (row, at most 0.5 us), peak error and output common-mode excursion
+       (reported)
+   * - T2
+     - The floor's gate switch joined its discharged gates to IBIAS on a change out of range C,
+       so the string current fell to about 8 % and was still 38 % low after 50 ns (ss, 0 C, 22 to
+       21).
+     - moderate
+     - The floor's gates stay on IBIAS, and a switch in each drain opens it in range C.
+     - ``range_step`` 23 to 20 at every corner
+   * - T3
+     - With the taps in code order fg_dac's locked row (VC - VS rising with the code) fails by
+       design, by about -0.24 V at the two boundaries.
+     - serious
+     - Taps numbered in string order, so VC - VS rises with fg_dac's tap select, and a table in the
+       decoder (rtl/fg_range_map.sv) maps each code to its tap; tests/test_netlists.py checks the
+       table against the string.
+     - ``dac`` in signoff/fg_dac.toml at tt, ss and ff (dac_monotonic), and the planted
+       ``dac_taps_swapped``
+   * - T4
+     - VCMI steps by 50 mV between ranges B and C, which the driver passes into the gain while its
+       common mode follows (up to about 1.2 dB at code 22, ss, 0 C).
+     - moderate
+     - Not fixed. The benches' driver follows VCMI through its stated 20 ns lag, so the step's
+       effect is inside the range-step figures.
+     - ``range_step`` 20 to 23 and 23 to 20 (output common-mode excursion and peak error)
+   * - T5
+     - Code 22, the bottom of range C, has no floor and no lift and the lowest follower source, and
+       takes only about 0.3 Vppd for -40 dBc at ss, 0 C with the driver 25 mV low.
+     - moderate
+     - Not fixed. The floor and the lift could stay on through the lower half of range C.
+     - not covered: the ``range`` bench runs codes 0, 10, 11, 21 and 31
+   * - T6
+     - Boundary steps run 0.51 to 2.06 dB over the corners and edges against 0.5 to 1.2 dB.
+     - moderate
+     - Not fixed after three sets of taps (Design failures, Gain ranges). The spread of a step over
+       the corners is wider than the 0.7 dB window.
+     - ``ac`` at tt, ss and ff (gain_step_smallest, gain_step_largest)
+   * - T7
+     - The gain spread over mismatch misses 0.2 dB, from the constant-gm pair of fg_bias.
+     - moderate
+     - Attempts recorded in Design failures, Gain ranges.
+     - ``gain_spread`` over 30 samples at tt (range_gain_sigma rows)
+   * - T8
+     - The flow times the decoder's latches against a declared 100 ns clock, so its slack does not
+       measure the three tail cells against the table and the latch setup.
+     - minor
+     - Not fixed. The margin is at least 1 ns by hand, and the transistor bench settles every step.
+     - ``decoder_block`` at tt, ss and ff (steps and settling), not a timing check
+   * - T9
+     - The decoder's leakage is not in the power-down figure.
+     - minor
+     - ``pd`` simulates the decoder on transistors.
+     - ``pd`` at ff, 85 C
+   * - T10
+     - The stand-in range gates of the first cut pass through far ranges on multi-bit changes.
+     - minor
+     - fg_analog holds the decoder. Decks that hold the code take its settled table alone; where
+       they change the code (``func``, ``testmode``, ``wake_change``) the table may pass through a far
+       range for a few nanoseconds, which only makes them harsher.
+     - ``decoder_block`` and ``range_step`` with the decoder on transistors
+   * - T11
+     - The floor's noise about doubles M1's noise power at code 0.
+     - minor
+     - Not fixed; noise is judged at code 31, where the floor is off.
+     - not covered: ``noise`` runs code 31 only

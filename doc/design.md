@@ -181,7 +181,7 @@ Figures of the Icarus bench and the flow are from `make decoder` and `make decod
 
 The range enables never show a range other than the old or the new one, and each output moves at most once. TAP does show another code for up to 0.19 ns: when the latches open, an output that falls moves 120 ps (tt) to 180 ps (ss) before one that rises, so TAP passes through the bits that the old and the new code share (code 0 between 15 and 16). The flag reaches all seven latches from one gate, so this is the latch's own difference between its rising and falling output, not skew between the latches.
 
-In the whole-circuit decks the decoder is simulated on transistors where the code moves while the channel amplifies (`range_step`) and where its leakage counts (`pd`). Its delay lines and latches hold about 1,300 transistors and make a run five times longer, and with the code held for a whole run they move no output. Every other whole-circuit deck therefore takes build/fg_analog_held.spice, which make writes from spice/fg_analog.spice with the decoder replaced by fg_range_map alone, synthesised onto the same kit cells (42 gates). Its outputs equal the decoder's once settled, and tests/test_netlists.py checks that the two netlists differ only there and that the table follows the string.
+In the whole-circuit decks the decoder is simulated on transistors where the code moves while the channel amplifies (`range_step`) and where its leakage counts (`pd`). Its delay lines and latches hold about 1,300 transistors and make a run five times longer, and with the code held for a whole run they move no output. Every other whole-circuit deck therefore takes build/fg_analog_held.spice, which make writes from spice/fg_analog.spice with the decoder replaced by its settled outputs: ideal sources that scripts/range_map_ideal.py writes from the table of rtl/fg_range_map.sv. These decks simulate every analog block and the code's input buffers on transistors, but not the decoder's gates. tests/test_netlists.py checks that the two netlists differ only there, that the sources follow the RTL table and that the table follows the string.
 
 The decoder goes through the flow as a design of its own, not under a top level with the sequencer. flow/fg_decoder.mk takes every setting of flow/config.mk and changes only the design, its constraints (flow/fg_decoder.sdc) and the hook that keeps the delay cells. The decoder belongs to each channel, after the input buffers of the analog blocks, while the array keeps one sequencer for eight channels, and the two share no clock. In the flow, the flag's driver is declared as a clock of 100 ns, so every latch input is timed from the code pins through the line and the compare against the flag's fall, and the outputs against the same edge. Setup slack is then the margin of the settling against half that period.
 
