@@ -139,7 +139,7 @@ CI runs `.ci/run`, which installs what it uses, builds the sequencer (for co-sim
 | `make gds` | draws every block into build/gds with its script in layout/ |
 | `make layout` | `make gds`, then `signoff run` on each block's own configuration (DRC, LVS, extraction and the block's row) |
 | `make crossings` | the shortest bench of each block at the five crossed cases, outside CI, into doc/crossings.md (about 21 minutes on 8 cores at f8bc140; not timed again since the `ac` bench was made faster) |
-| `make model CORNER=ss` | fits the model from block simulations at one corner through `signoff sim`, compares its 32-code gain table with the whole circuit's AC gain at the same corner, writes its gain, range-law and noise tables into build/model/CORNER and prints them, with its largest input for -40 dBc HD3 at codes 0, 10, 11, 21 and 31 (about 2 minutes on two cores) |
+| `make model CORNER=ss` | fits the model from block simulations at one corner through `signoff sim`, compares its 32-code gain table with the whole circuit's AC gain at the same corner, writes its gain, range-law and noise tables into build/model/CORNER and prints them, with its largest input for -40 dBc HD3 at codes 0, 10, 11, 21 and 31 (2 to 4 minutes on two cores) |
 
 ## Interface
 

@@ -208,7 +208,7 @@ The `model` bench (`python3 -m freqgain.blocks bench`) fits every parameter at t
 
 The bench writes build/model/CORNER/codes.csv (one row a code, with its tap, units and VS), ranges.csv (the law of each range) and noise_density.csv, and prints each code's gain beside the circuit's. `make model CORNER=ss` runs it at one corner and prints the tables.
 
-The figures below come from `signoff sim signoff/freqgain.toml model --corner X -j 2 --schematic --out build/explore/model_X` with every block as a schematic, and from the same command without `--schematic` (run folders build/explore/model_extracted_X) with fg_core, fg_dac, fg_vcbuf, fg_bias, fg_cmfb and fg_testmux extracted from their drawings, all at commit f7712b0.
+The figures below come from `signoff sim signoff/freqgain.toml model --corner X -j 2 --schematic --out build/explore/model_X` with every block as a schematic, and from the same command without `--schematic` (run folders build/explore/model_extracted_X) with fg_core, fg_dac, fg_vcbuf, fg_bias, fg_cmfb and fg_testmux extracted from their drawings, all at commit f7712b0. The extracted runs gave the same figures at commit 6238c39 (run folders build/explore/model_merged_extracted_X), where the held netlist takes the decoder's settled outputs as ideal sources in place of its 42 gates.
 
 | Figure | Blocks | tt | ss | ff |
 |---|---|---|---|---|
