@@ -122,7 +122,8 @@ model: gds
 	signoff sim $(CONFIG) model --corner $(CORNER) $(AT) --out build/signoff/model.$(CORNER)
 	$(PYTHON) -m freqgain.model show build/model/$(CORNER)
 
-# Gain spread over mismatch from each device's sensitivity, on the schematics at one corner
+# Gain spread and common-mode rejection over mismatch from each device's sensitivity, on the
+# schematics at one corner, in three decks side by side
 spread: rtl
 	signoff sim $(CONFIG) spread --corner $(CORNER) $(AT) --schematic -j 1 --out build/signoff/spread.$(CORNER)
 

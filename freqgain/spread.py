@@ -1,5 +1,6 @@
 """Gain spread over mismatch, from each device's sensitivity"""
 
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 import math
 import os
@@ -13,6 +14,8 @@ from freqgain.model import ModelError
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["fg_core", "fg_cmfb", "fg_dac", "fg_vcbuf", "fg_bias"]
 CODES = [31, 0]
+CM_CODE = 0
+PARTS = 3
 RESULTS = "spread.csv"
 FETS = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8",
         "sky130_fd_pr__pfet_01v8_lvt"]
@@ -97,7 +100,17 @@ def measure_codes():
     for code in CODES:
         lines += set_codes(code)
         lines += ["op", "ac lin 1 1e6 1e6", f"let const.g{code} = db(mag(v(outp) - v(outn)))"]
+        if code == CM_CODE:
+            lines += measure_common_mode()
     return lines
+
+
+def measure_common_mode():
+    """Input common mode to the differential output, as real and imaginary parts"""
+    return ["alter vinp acmag = 1", "alter vinn acmag = 1", "ac lin 1 1e6 1e6",
+            "let const.cmre = real((v(outp) - v(outn)) / v(inp_s))",
+            "let const.cmim = imag((v(outp) - v(outn)) / v(inp_s))",
+            "alter vinp acmag = 0.5", "alter vinn acmag = -0.5"]
 
 
 def shifted(device):
@@ -107,8 +120,8 @@ def shifted(device):
     return f"const.nominal * (1 + {device.sigma:.6g})"
 
 
-def write_deck(environment, found):
-    gains = " ".join(f"$&const.g{code}" for code in CODES)
+def write_deck(environment, found, name="spread"):
+    gains = " ".join(f"$&const.g{code}" for code in CODES) + " $&const.cmre $&const.cmim"
     lines = [
         "* freqgain gain sensitivity to one sigma of each device's mismatch",
         f".include {environment.header}",
@@ -131,6 +144,8 @@ def write_deck(environment, found):
         "let vp = @vdd[dc]",
         "let nominal = 0",
         "let moved = 0",
+        "let cmre = 0",
+        "let cmim = 0",
     ]
     lines += [f"let g{code} = 0" for code in CODES]
 
@@ -147,14 +162,19 @@ def write_deck(environment, found):
         lines += [f'echo "sens {device.cell} {device.name} {device.sigma:.6g} {gains}"',
                   f"alter {target} = $&const.nominal"]
     lines += [".endc", ""]
-    path = environment.folder / "spread.sp"
+    path = environment.folder / f"{name}.sp"
     path.write_text("\n".join(lines))
     return path
 
 
 def read_shifts(text):
-    """Gain change of each device at each code against the nominal run"""
-    rows = re.findall(r"^sens (\S+) (\S+) (\S+)((?: \S+){%d})\s*$" % len(CODES), text, flags=re.MULTILINE)
+    """Change of each device's gains and common-mode transfer against the nominal run
+
+    Each change lists the gains at CODES in dB, then the real and imaginary parts of the common-mode
+    transfer at CM_CODE.
+    """
+    rows = re.findall(r"^sens (\S+) (\S+) (\S+)((?: \S+){%d})\s*$" % (len(CODES) + 2), text,
+                      flags=re.MULTILINE)
     if not rows or rows[0][:2] != ("nominal", "none"):
         raise ModelError("no nominal gains in the sensitivity run")
     values = [[float(value) for value in row[3].split()] for row in rows]
@@ -167,6 +187,17 @@ def spread(shifts, index):
     return math.sqrt(sum(change[index] ** 2 for _, _, _, change in shifts))
 
 
+def common_mode(change):
+    """Magnitude of one device's common-mode transfer, from the change's last two values"""
+    return math.hypot(*change[-2:])
+
+
+def common_mode_db(shifts):
+    """Expected common-mode transfer in dB, the devices' transfers added in quadrature"""
+    total = math.sqrt(sum(common_mode(change) ** 2 for _, _, _, change in shifts))
+    return 20 * math.log10(total) if total > 0 else -math.inf
+
+
 def run_bench(environment):
     environment.folder.mkdir(parents=True, exist_ok=True)
     (environment.folder / ".spiceinit").write_text(SPICEINIT)
@@ -174,20 +205,31 @@ def run_bench(environment):
 
     # Check that the netlist still names the devices
     netlist = Path(environment.netlist).read_text().lower()
-    if not re.search(r"^xm1p\s", netlist, flags=re.MULTILINE):
-        raise ModelError("the netlist has no XM1P: run this bench on the schematics (--schematic)")
+    if not re.search(r"^xm1p1a\s", netlist, flags=re.MULTILINE):
+        raise ModelError("the netlist has no XM1P1A: run this bench on the schematics (--schematic)")
 
-    deck = write_deck(environment, found)
-    print(f"spread: moving {len(found)} devices by one sigma each, codes {', '.join(map(str, CODES))}", flush=True)
-    shifts = read_shifts(run_deck(deck, environment.folder / "spread.log"))
-    if len(shifts) != len(found):
-        raise ModelError(f"spread.log: {len(shifts)} of {len(found)} devices measured")
+    # Share the devices among decks that run side by side
+    # Each deck repeats the nominal run, so a part's shifts are against its own nominal gains.
+    parts = [found[index::PARTS] for index in range(PARTS)]
+    decks = [write_deck(environment, part, f"spread{index}") for index, part in enumerate(parts)]
+    print(f"spread: moving {len(found)} devices by one sigma each in {PARTS} decks, codes "
+          f"{', '.join(map(str, CODES))}, common mode at code {CM_CODE}", flush=True)
+    with ThreadPoolExecutor(PARTS) as pool:
+        logs = list(pool.map(lambda deck: run_deck(deck, deck.with_suffix(".log")), decks))
+    shifts = []
+    for index, (part, log) in enumerate(zip(parts, logs)):
+        measured = read_shifts(log)
+        if [(cell, name) for cell, name, _, _ in measured] != [(device.cell, device.name) for device in part]:
+            raise ModelError(f"spread{index}.log: {len(measured)} of {len(part)} devices measured")
+        shifts += measured
 
     # Write each device's share
     with open(environment.folder / RESULTS, "w") as handle:
-        handle.write("cell,device,sigma," + ",".join(f"code{code}_db" for code in CODES) + "\n")
+        handle.write("cell,device,sigma," + ",".join(f"code{code}_db" for code in CODES)
+                     + f",cm_code{CM_CODE}_real,cm_code{CM_CODE}_imag\n")
         for cell, name, sigma, change in shifts:
-            handle.write(f"{cell},{name},{sigma:.6g}," + ",".join(f"{value:.5f}" for value in change) + "\n")
+            gains = ",".join(f"{value:.5f}" for value in change[:len(CODES)])
+            handle.write(f"{cell},{name},{sigma:.6g},{gains},{change[-2]:.4e},{change[-1]:.4e}\n")
 
     # Print the spread of each code and of each block
     for index, code in enumerate(CODES):
@@ -197,6 +239,14 @@ def run_bench(environment):
             print(f"{cell}_code{code}_db = {share:.4g}")
         largest = max(shifts, key=lambda row: abs(row[3][index]))
         print(f"spread: code {code}, largest share {largest[0]} {largest[1]} {largest[3][index]:+.4f} dB", flush=True)
+
+    # Print the common-mode transfer of each block and its largest shares
+    print(f"cm_code{CM_CODE}_db = {common_mode_db(shifts):.4g}")
+    for cell in CELLS:
+        print(f"{cell}_cm_code{CM_CODE}_db = {common_mode_db([row for row in shifts if row[0] == cell]):.4g}")
+    for cell, name, _, change in sorted(shifts, key=lambda row: -common_mode(row[3]))[:8]:
+        print(f"spread: code {CM_CODE} common mode, {cell} {name} {common_mode_db([(cell, name, 0, change)]):.1f} dB",
+              flush=True)
     return 0
 
 

@@ -18,22 +18,31 @@ def log(*rows):
 
 
 def test_shifts_against_nominal():
-    text = log("sens nominal none 0 20.0 -6.0", "sens fg_bias XMN1 0.00244 20.2 -5.5",
-               "sens fg_core XM1P 0.00223 19.9 -6.3")
+    text = log("sens nominal none 0 20.0 -6.0 1e-4 0", "sens fg_bias XMN1 0.00244 20.2 -5.5 1e-4 3e-3",
+               "sens fg_core XM1P1A 0.00223 19.9 -6.3 -3.9e-3 0")
     shifts = spread.read_shifts(text)
-    assert [row[:2] for row in shifts] == [("fg_bias", "XMN1"), ("fg_core", "XM1P")]
-    assert shifts[0][3] == pytest.approx([0.2, 0.5])
+    assert [row[:2] for row in shifts] == [("fg_bias", "XMN1"), ("fg_core", "XM1P1A")]
+    assert shifts[0][3] == pytest.approx([0.2, 0.5, 0, 3e-3])
     assert spread.spread(shifts, 0) == pytest.approx(math.hypot(0.2, 0.1))
+
+
+def test_common_mode_adds_each_device_in_quadrature():
+    text = log("sens nominal none 0 20.0 -6.0 1e-4 0", "sens fg_bias XMN1 0.00244 20.2 -5.5 1e-4 3e-3",
+               "sens fg_core XM1P1A 0.00223 19.9 -6.3 -3.9e-3 0")
+    shifts = spread.read_shifts(text)
+    assert spread.common_mode(shifts[1][3]) == pytest.approx(4e-3)
+    assert spread.common_mode_db(shifts) == pytest.approx(20 * math.log10(5e-3))
+    assert spread.common_mode_db([]) == -math.inf
 
 
 def test_shifts_need_the_nominal_first():
     with pytest.raises(ModelError):
-        spread.read_shifts(log("sens fg_bias XMN1 0.00244 20.2 -5.5", "sens nominal none 0 20.0 -6.0"))
+        spread.read_shifts(log("sens fg_bias XMN1 0.00244 20.2 -5.5 0 0", "sens nominal none 0 20.0 -6.0 0 0"))
 
 
 def test_shifts_need_every_code():
     with pytest.raises(ModelError):
-        spread.read_shifts(log("sens nominal none 0 20.0"))
+        spread.read_shifts(log("sens nominal none 0 20.0 0 0"))
 
 
 def test_devices_of_the_schematics():

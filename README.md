@@ -133,7 +133,7 @@ CI runs `.ci/run`, which installs what it uses, builds the sequencer (for co-sim
 | `make gmid` | gm/ID tables for the devices used, at tt, ss and ff, in build/gmid |
 | `make signoff` | `signoff run` on every configuration, as CI runs it, noting the commit in each run folder |
 | `make datasheet` | doc/datasheet.md, its plots in doc/plots and the results and block tables of this page, from the last `make signoff` run and the model's tables in build/model |
-| `make spread` | the gain spread at codes 31 and 0 predicted from each device's sensitivity to one sigma of the kit's threshold and resistor mismatch, on the schematics at tt, with each block's share (about 10 minutes on one core) |
+| `make spread` | the gain spread at codes 31 and 0 and the input common mode's path to the differential output at code 0, predicted from each device's sensitivity to one sigma of the kit's threshold and resistor mismatch, on the schematics at tt, with each block's share and the largest devices (three decks side by side on three cores) |
 | `make testmode` | the Icarus bench of the sequencer, then `make flow` |
 | `make flow` | the stock OpenROAD flow on the sequencer for sky130hd, with slow and fast corners, a 5 % derate and hold repaired to a 0.3 ns margin, in build/flow (about two and a half minutes on two cores); prints route_violations, setup_slack_ns, hold_slack_ns and the margin used, hold_margin_ns |
 | `make gds` | draws every block into build/gds with its script in layout/ |
