@@ -102,6 +102,10 @@ def measure_codes():
         lines += ["op", "ac lin 1 1e6 1e6", f"let const.g{code} = db(mag(v(outp) - v(outn)))"]
         if code == CM_CODE:
             lines += measure_common_mode()
+
+        # Drop the analyses' plots, because ngspice keeps every one and a deck of 70 devices
+        # reached its 8 GB data limit
+        lines.append("destroy all")
     return lines
 
 
@@ -140,6 +144,7 @@ def write_deck(environment, found, name="spread"):
         ".option noopiter",
         "",
         ".control",
+        "save outp outn inp_s",
         "setplot const",
         "let vp = @vdd[dc]",
         "let nominal = 0",
