@@ -5,20 +5,31 @@
 Xinv PD VSS VSS VDD VDD PDB sky130_fd_sc_hd__inv_1
 
 * set the core current
-XMN1 NG NG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ gm/ID 8, lvt to track the core K
-XMN2 PG NG NS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=4 ad=2.9 as=2.9 pd=12.3 ps=12.3 $ four unit fingers, K = 4
-XRB NS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=47.4 $ about 11.4 kohm with the heads of its two drawn segments, trimmed for 10 uA at tt
+XMN1 NG NG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 42 um2 against threshold mismatch, lvt to track the core K
+XMN2 PG NG NS VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=6 nf=4 ad=8.12 as=8.12 pd=30.32 ps=30.32 $ four unit fingers, K = 4
+XRB NS VSS VSS sky130_fd_pr__res_high_po w=2.82 l=97.8 $ about 11.4 kohm, twice the width against sheet mismatch, trimmed for 10.4 uA at tt
 
 * mirror the core
-XMP1 NG PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=3 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2 $ gm/ID 8, L 3 for ro
-XMP2 PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=3 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2 $ matches MP1
+XMP1 NG PG SP1 VDD sky130_fd_pr__pfet_01v8 w=16 l=3 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2 $ gm/ID 8, L 3 for ro
+XMP2 PG PG SP2 VDD sky130_fd_pr__pfet_01v8 w=16 l=3 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2 $ matches MP1
 
 * source the outputs
-XMO1 IDAC PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=3 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2 $ unit copy of MP2
-XMO2 ICMFB PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=3 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2 $ unit copy of MP2
-XMO3 IVCBUF PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=3 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2 $ unit copy of MP2
-XMO4 IVCMI PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=3 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2 $ unit copy of MP2
-XMO5 IMON PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=3 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2 $ unit copy of MP2
+XMO1 IDAC PG SO1 VDD sky130_fd_pr__pfet_01v8 w=16 l=3 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2 $ unit copy of MP2
+XMO2 ICMFB PG SO2 VDD sky130_fd_pr__pfet_01v8 w=16 l=3 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2 $ unit copy of MP2
+XMO3 IVCBUF PG SO3 VDD sky130_fd_pr__pfet_01v8 w=16 l=3 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2 $ unit copy of MP2
+XMO4 IVCMI PG SO4 VDD sky130_fd_pr__pfet_01v8 w=16 l=3 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2 $ unit copy of MP2
+XMO5 IMON PG SO5 VDD sky130_fd_pr__pfet_01v8 w=16 l=3 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2 $ unit copy of MP2
+
+* degenerate the mirrors
+* 145 mV across each source resistor cuts the current error of a threshold offset by about 2.2 times
+* for no added gate capacitance on PG, which would slow the start-up.
+XRP1 VDD SP1 VSS sky130_fd_pr__res_high_po w=1.41 l=60 $ about 14.5 kohm
+XRP2 VDD SP2 VSS sky130_fd_pr__res_high_po w=1.41 l=60
+XRO1 VDD SO1 VSS sky130_fd_pr__res_high_po w=1.41 l=60
+XRO2 VDD SO2 VSS sky130_fd_pr__res_high_po w=1.41 l=60
+XRO3 VDD SO3 VSS sky130_fd_pr__res_high_po w=1.41 l=60
+XRO4 VDD SO4 VSS sky130_fd_pr__res_high_po w=1.41 l=60
+XRO5 VDD SO5 VSS sky130_fd_pr__res_high_po w=1.41 l=60
 
 * clamp in power-down
 XMPD PG PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum L, off in normal use
