@@ -53,6 +53,8 @@ The `spread` bench (`make spread`) finds where the mismatch spread comes from. O
 
 At code 31 the spread is that of the bias current. The string current is a copy of the constant-gm reference, whose current moves with the threshold difference of XMN1 and XMN2 against the 114 mV across XRB and with the mirror XMP1 and XMP2. One sigma of each moves code 31 by 0.21, 0.11, 0.08 and 0.13 dB, because VC - VS follows the string current. The offset of fg_vcbuf (3.2 mV) moves code 31 by only 0.03 dB, so bringing it to 2 mV would not bring code 31 under 0.2 dB. A reference with four times the area in XMN1 and XMN2 would halve their share, and more voltage across XRB would lower all four. Both change the start-up of fg_bias, which the `startup` bench holds. At code 0, fg_vcbuf's input pair and loads, the reference, and the VCMI replica XMR and M1 in the core share the spread, and only more margin at the low codes reduces it.
 
+The bench also reads the transfer from the input common mode to the differential output at code 0, as a complex number for each device, and adds those in quadrature. Its run on the present schematics (build/signoff/spread.tt, the gate groups of M1 and the degenerated fg_bias, 211 devices in three decks, 10 minutes on three cores) predicts a gain spread of 0.13 dB at code 31 and 0.34 dB at code 0. At code 0 fg_bias gives 0.24 dB, fg_vcbuf 0.20 dB, fg_core 0.13 dB and fg_dac 0.08 dB, and at code 31 fg_bias gives 0.11 dB. The common-mode transfer comes to -38.5 dB at code 0, all of it from fg_core (M1's first group and the PMOS loads, see Design failures, Gain ranges), and every other block stays under -130 dB.
+
 The taps are not in code order, so the sink sits at the bottom of the string, below the tap of code 31. With the shallowest tap (code 22) selected, the bottom sits about 0.37 V under VS. The string's diode and the sink therefore run deep in weak inversion (0.042 uA/um, nfet_01v8 at L = 1 um), where the gm/ID tables give a saturation voltage of 44 mV at tt and about 50 mV at ff, so the sink keeps its current with VS down to about 0.42 V (finding R10).
 
 ## Gain ranges
@@ -102,7 +104,16 @@ The figures below are from `signoff sim signoff/freqgain.toml BENCH --schematic`
 
 The rows of the specification that these benches judge are all met on schematics at tt, ss and ff. The three-range circuit also gives a wake of 0.4 to 1.0 us with the code changed in power-down (`wake_change`), 0.23 uA in power-down at ff and 85 C (`pd`), at least 54.0 degrees of margin in the common-mode loop and 52.9 degrees in the VC buffer loop (`cmfb_stb` and `vcbuf_stb`, both at ff), and a bias start-up of 0.35 us (`startup`, ss).
 
-The noise at code 31 falls because M1 now has nine times the gate area, which cuts its 1/f noise. The smallest input for -40 dBc over codes 0, 10, 11 and 21 and the three corners rises from 0.10 to 0.44 Vppd. Code 11 takes 0.49 Vppd at ss. Code 21 is limited by the output swing (1.68 Vppd out at tt), as code 31 is, and stays under 0.5 Vppd. Three more aims are missed. The boundary steps leave 0.5 to 1.2 dB (1.64 dB at tt, 2.6 dB at ff), because the bottom of each range moves over the corners and with the driver's common mode differently from the top of the range below, and the taps keep the gain monotonic at the cost of the larger steps. The gain spread over mismatch stays near 0.5 to 1.2 dB, because the string current from fg_bias varies by about 10 % from sample to sample and scales every VC - VS. The input common mode reaches the output 24 dB under the gain of code 0 in the worst sample, against 40 dB. Each of these is recorded in Design failures, Gain ranges.
+The noise at code 31 falls because M1 now has nine times the gate area, which cuts its 1/f noise. The smallest input for -40 dBc over codes 0, 10, 11 and 21 and the three corners rises from 0.10 to 0.44 Vppd. Code 11 takes 0.49 Vppd at ss. Code 21 is limited by the output swing (1.68 Vppd out at tt), as code 31 is, and stays under 0.5 Vppd. Three more aims are missed. The boundary steps leave 0.5 to 1.2 dB (1.64 dB at tt, 2.6 dB at ff), because the bottom of each range moves over the corners and with the driver's common mode differently from the top of the range below, and the taps keep the gain monotonic at the cost of the larger steps. The gain spread over mismatch misses 0.2 dB at codes 0, 10, 11 and 22 (see below). The input common mode reaches the output 23 dB under the gain of code 0 in the worst of 30 samples, against 40 dB. Each of these is recorded in Design failures, Gain ranges.
+
+The string current from fg_bias scales every VC - VS, so its spread from sample to sample sets most of the gain spread, and in ranges A and B the gain follows it by more than one to one. The constant-gm pair and the mirrors of fg_bias were therefore enlarged and the mirrors degenerated, as far as the bias start-up allows (Design failures, Gain ranges). The table gives the standard deviation over 30 fixed-seed samples of the `gain_spread` bench at tt with every block as a schematic (`signoff sim signoff/freqgain.toml gain_spread --corner tt --schematic --samples 30`), for commit 0a77cc9 and for the present fg_bias.
+
+| Code | 0 | 10 | 11 | 21 | 22 | 31 |
+|---|---|---|---|---|---|---|
+| Gain sigma, commit 0a77cc9 (dB) | 0.82 | 0.54 | 0.68 | 0.46 | 0.57 | 0.37 |
+| Gain sigma, present fg_bias (dB) | 0.40 | 0.23 | 0.32 | 0.19 | 0.26 | 0.16 |
+
+The bias start-up is 0.71 us (`startup`), the wake 1.0 us (`wake`) and the wake after a code change 1.0 us (`wake_change`), all at ss. The `ac` bench meets every row at tt, ss and ff, with code 31 at 19.90, 19.49 and 19.97 dB, code 0 at -6.70, -8.73 and -4.82 dB and every step at least 0.55 dB. At the edges (`ac_edges`) code 31 gives 18.91 dB at ss, 1.71 V and the driver 25 mV low, and code 0 gives -4.67 dB at ff, 1.89 V and the driver 25 mV high. The larger pair in fg_bias tracks the core's lvt devices less closely, so the bias current moves 2 to 3 % further over the corners than before (7.56 uA at ss and 16.36 uA at ff for 10.39 uA at tt), and code 31 at ss sits about 0.2 dB under the 19.72 dB of commit 7ff82f4. The worst sample's common-mode rejection reads 23.0 dB at code 0 and 46.1 dB at code 31, against 23.0 and 39.2 dB at commit 0a77cc9. fg_bias takes no part in it, and the difference at code 31 comes from the mismatch draws, which the seven added resistors move among the devices.
 
 The `model` bench does not know the gate groups, and layout/fg_core.py still draws the single-range block, so `signoff run` fails LVS on fg_core until it is redrawn. The one row of signoff/fg_dac.toml, dac_monotonic, asks VC - VS to rise from each code to the next. Every range now has its own taps, so VC - VS falls by about 0.24 V from code 10 to 11 and from code 21 to 22, and the row fails on the schematic as on the drawing (-243 mV at tt, -272 mV at ss).
 
@@ -138,7 +149,7 @@ Between two transmit bursts the time-gain code usually returns from 31 to 0 whil
 
 ## Bias
 
-fg_bias is a constant-gm reference with an lvt NMOS core (K = 4) and a res_high_po resistor, mirrored by pfet_01v8 (16/3) into five 10 uA outputs. A capacitive kick starts it after a supply ramp, and a weak always-on pull-up (0.2 uA) keeps the start-up node high whenever the core is off, so the zero-current state is not a DC solution either.
+fg_bias is a constant-gm reference with an lvt NMOS core (7/6 and 28/6, K = 4) and a res_high_po resistor (2.82/97.8), mirrored by pfet_01v8 (16/3) into five 10 uA outputs. Each PMOS device has a res_high_po resistor of about 14.5 kOhm under its source, which drops 145 mV and cuts the current error from the mirrors' threshold offsets (see Gain ranges). The schematic is ahead of the drawing, which still has the 2.5/2 and 10/2 core and no source resistors. A capacitive kick starts it after a supply ramp, and a weak always-on pull-up (0.2 uA) keeps the start-up node high whenever the core is off, so the zero-current state is not a DC solution either.
 
 ## Test mode
 

@@ -152,7 +152,17 @@ These entries cover M1 in three gate groups. Every figure is from the schematics
 
 **Input range at codes 11 and 21 under 0.5 Vppd.** In the first run of the `range` bench the largest input for -40 dBc was 0.43 Vppd at code 11 (tt) and 0.38 Vppd at ss. At the bottom of range B each branch carries three times the current of range A at the same VC - VS, so the follower sources sat about 0.13 V over VSS and met the floor's saturation voltage first. Fix: a 5 kOhm segment under the VCMI replica, shorted in range C, lifts VCMI and the follower sources by 50 mV in ranges A and B, which gave 0.52 Vppd at tt and 0.50 Vppd at ss, and 0.52 and 0.49 Vppd with the taps that followed (next entries). Code 21 stays at 0.48 Vppd at tt (0.46 at ss, 0.44 at ff) because the output reaches -40 dBc first, at 1.68 Vppd at tt with the 11 dB of code 21, as code 31 does at 1.69 Vppd. Not fixed.
 
-**Gain spread over mismatch set by the string current.** Over 10 mismatch samples at tt the gain spread 1.18 dB at code 0, 0.96 dB at code 11 and 0.55 dB at code 31 (standard deviation), against the aim of 0.2 dB, and the present circuit spread 1.21, 0.92 and 0.35 dB in the same deck. Every code moved together in each sample. VC - VS at code 31 ran from 0.474 to 0.583 V over the samples, and the voltage of the string's diode followed it (8.7 mV over the samples, in weak inversion), so the string current from fg_bias varies by about 10 % from sample to sample. A 2.7 mV threshold offset between the two devices of the constant-gm core is about 5 % of its 10 uA. The units of M1 are no longer the limit. In ranges A and B the gain follows the string current by more than one to one, because the taps there sit 40 to 80 mV above what M1's overdrive needs. Not fixed in this cut, since fg_bias is a drawn block outside this change. A copy of the project with the two devices of the constant-gm core at 16 times their gate area (same W/L, L = 8 um) roughly halved the spread in the same deck (0.67 dB at code 0, 0.53 dB at code 11, 0.30 dB at code 31), so the core pair is most of it and its mirrors hold the rest. That copy was not run for start-up or stability and is not part of the project.
+**Gain spread over mismatch set by the string current.** Over 10 mismatch samples at tt the gain spread 1.18 dB at code 0, 0.96 dB at code 11 and 0.55 dB at code 31 (standard deviation), against the aim of 0.2 dB, and the present circuit spread 1.21, 0.92 and 0.35 dB in the same deck. Every code moved together in each sample. VC - VS at code 31 ran from 0.474 to 0.583 V over the samples, and the voltage of the string's diode followed it (8.7 mV over the samples, in weak inversion), so the string current from fg_bias varies by about 10 % from sample to sample. A 2.7 mV threshold offset between the two devices of the constant-gm core is about 5 % of its 10 uA. The units of M1 are no longer the limit. In ranges A and B the gain follows the string current by more than one to one, because the taps there sit 40 to 80 mV above what M1's overdrive needs. The three entries that follow record what was tried on fg_bias. A copy of the project with the two devices of the constant-gm core at 16 times their gate area (same W/L, L = 8 um) roughly halved the spread in the same deck (0.67 dB at code 0, 0.53 dB at code 11, 0.30 dB at code 31), so the core pair is most of it and its mirrors hold the rest. That copy was not run for start-up or stability and is not part of the project.
+
+**Gain spread, first attempt: a reference of four and sixteen times the area, too slow to start.** Before any change, 30 fixed-seed samples of the `gain_spread` bench at tt (commit 0a77cc9) gave a standard deviation of 0.82, 0.54, 0.68, 0.46, 0.57 and 0.37 dB at codes 0, 10, 11, 21, 22 and 31. A deck of fg_bias alone (outside the project), which moved each device by one sigma of the kit's mismatch and read the IDAC current at tt, put the spread of that current at 4.3 %, of which XMN1 gave 3.2 %, XMP2 1.9 %, XMN2 1.6 %, XMP1 1.2 % and XMO1 0.7 %. The constant-gm pair went to 16 times its gate area at the same W/L (10/8 and 40/8), the mirrors and outputs to four times (32/6), and XRB to twice its width (2.82/95.7), which trims the current back to 10.39 uA. The current spread fell to 1.45 %, and 30 samples gave 0.34, 0.21, 0.28, 0.17, 0.23 and 0.14 dB. Start-up failed. The `startup` bench read 1.52 us at ss against at most 1 us, and `wake_change` read 2.0 us at ss. After the kick the current overshoots to about three times its final value, and PG then settles with a time constant near 0.3 us, set by the gate capacitance of the seven PMOS devices, which grew fourfold. A kick of four times the current (XMS1 1.68/1) still took 1.47 us, and a weaker one was slower. The change was not kept.
+
+**Gain spread, second attempt: a reference sized for its start-up.** A sweep of the same deck over the pair's and the mirrors' sizes traded the current spread against the start-up time at ss, from 4.3 % and 0.35 us (as drawn) to 1.45 % and 1.5 us. With the pair at 7/6 and 28/6, the mirrors at 16/4 and XRB at 2.82/98.5, the current spread was 2.2 % and the start-up 0.68 us at ss. The 30 samples gave 0.44, 0.28, 0.36, 0.23, 0.30 and 0.19 dB, the `wake_change` bench 1.0 us at ss, and the `ac` bench met every row at ss and ff (19.50 and 20.05 dB at code 31, -8.70 and -4.63 dB at code 0, steps of at least 0.55 dB). The mirrors then held most of what was left (XMP2 1.45 %, XMN1 1.06 %, XMP1 0.93 %), and a longer mirror cost start-up time, so this was replaced by the third attempt.
+
+**Gain spread, third attempt: degenerated mirrors (kept).** A res_high_po resistor of about 14.5 kOhm (1.41/60) under the source of each of the seven PMOS devices takes 145 mV, which lowers the current error from a mirror's threshold offset by about 2.2 times without adding gate capacitance on PG. The pair stays at 7/6 and 28/6, the mirrors go back to 16/3 and XRB is 2.82/97.8 for 10.39 uA. The bias deck gave a current spread of 1.5 % (XMN1 1.02 %, XMP2 0.75 %, XMN2 0.51 %, the source resistors about 0.45 % together). The 30 samples gave 0.40, 0.23, 0.32, 0.19, 0.26 and 0.16 dB, the `startup` bench 0.71 us at ss, and the other rows that were run are met (see the design guide, Gain ranges). The spread still misses 0.2 dB at codes 0, 10, 11 and 22. At code 0 the sensitivities of the schematics (one sigma a device, code 0 only, tt) leave 0.20 dB from fg_vcbuf (its input pair and its load mirror in equal parts), 0.13 dB from fg_core (M1's first group, the replica XMR) and 0.08 dB from the string's diode and sink in fg_dac, 0.25 dB together even with a perfect bias current. That part needs a lower offset in fg_vcbuf and larger units in M1's first group. The degenerated mirrors also leave XMN2 less headroom (0.19 V from drain to source at ss, against 0.34 V before), and fg_bias must be redrawn with the resistors and the new pair.
+
+**Common-mode rejection at code 0 set by M1's first group and the loads.** Over 30 samples at tt the input common mode reached the differential output 23.0 dB under the gain of code 0 in the worst sample (39.2 dB at code 31), against 40 dB. The `spread` bench now also moves each device by one sigma and reads the common-mode transfer at code 0 as a complex number, whose changes add in quadrature. On the schematics before any change, fg_core gave -38.5 dB against a gain of -6.7 dB, so about 32 dB of rejection for one sigma, and every other block was under -200 dB. The first group of M1 gave -40.3 dB (its top device, next to the follower source, most), the PMOS loads -43.2 dB, the followers -61 dB, the load resistors -73 dB, the floor -80 dB, and the sense resistors, the VCMI replica and the other groups of M1 under -140 dB. At 1 MHz VC follows VS (1.03 V/V), the follower sources move by 0.79 V/V and VCP by 0.5 V/V, so each branch carries the common mode as a current about twice its differential signal current, and the loads carry it too. A threshold offset of M1 changes gds1 and with it the gain of one side, and a threshold offset of a load changes the share of that common-mode current that it takes. A test deck with VC held by 1 F at signal frequency cut the loads' share by 8.5 dB but raised M1's by 2.9 dB, about 1 dB worse in all, so VC following VS is not the cause.
+
+**Common-mode rejection, first attempt: M1's first group at four times its area.** G1 became two parallel stacks of six 4/0.5 devices on each side (same 8/3, four times the gate), which the sensitivities put at -45.9 dB for the group and -41.2 dB for fg_core, 2.3 dB more rejection with code 0 at -7.07 dB. The loads then set the limit. Their -43.2 dB alone leaves about 36 dB of rejection for one sigma, so no sizing of M1 reaches 40 dB in the worst of 30 samples, and longer or larger loads cost the common-mode loop its margin (see Stretch rows). The attempt was judged from the sensitivities alone, because added devices move the fixed-seed draws among the devices, so the worst of 30 samples compares poorly with the one before. The change was not kept, because the gain is small and the drawn fg_core would need the new group too. Common-mode current that reaches the outputs through one matched path, such as a source at VMID in place of the loads' common-mode swing, is the next candidate.
 
 **Taps of two ranges closer than the shortest segment.** Taps of different ranges interleave along the string, and up to nine pairs wanted less than the 118 ohm (2.4 mV) of the shortest 0.8 um segment. The lower tap of each pair takes that segment, which moves its code by up to 2 mV.
 
@@ -163,3 +173,5 @@ These entries cover M1 in three gate groups. Every figure is from the schematics
 **CI over 30 minutes.** With the range and rejection benches, CI took 2127 to 2310 s on this machine (1796 s where it landed) against its aim of 30 minutes. Three causes were found in the run folders. The `ac` and `offset` decks set each of their 32 codes with `alterparam` and `reset`, which parse the whole netlist again, and each operating point began with a plain Newton start that fails at every code but 31 and costs as long as the gmin stepping that follows it. The twelve runs of the two edge rows ran all 32 codes and their responses for two figures. The six block configurations ran one after another. Fix: the two decks set the code on the pins with `alter` and go straight to gmin stepping (`.option noopiter`); `ac` sweeps the whole response only at codes 0, 16 and 31 and takes one point at 1 MHz elsewhere; the edge rows read a deck of their own, `ac_edges`, with codes 31 and 0 only; CI runs the block configurations side by side. The figures are those of a fresh start within the solver's tolerance: 0.006 dB of gain and 0.05 mV of output common mode at worst over the 32 codes at tt, ss and ff, and 0.003 mV of offset and 0.0002 dB of gain over the 10 samples. On this machine the three `ac` runs at tt, ss and ff took 82 to 112 s (145 s before), the four edge runs at tt took 23 s together, and the 10 offset samples 111 s on five cores (87 s each before).
 
 **Sensitivity bench over signoff's time limit.** The first `spread` run moved 140 devices and measured codes 31, 16 and 0 after each move, two operating points a code. With the other benches of the machine running, it had reached 116 devices when signoff ended it at its 30-minute limit for a command bench. Fix: codes 31 and 0 only, the two that the design's question needs, which takes about 9 minutes on one core.
+
+**Sensitivity bench stopped on the grouped M1 and then out of memory.** With M1 in gate groups, `make spread` stopped at once, because its check looked for the old XM1P and its cell list lacked the gates of the settled tap table. The bench moves 211 devices, now also reads the common-mode transfer at code 0, and took about 10 s a device on a busy machine, so one deck would pass signoff's 30-minute limit. Fix: the check looks for XM1P1A, the cell list names the table's gates, and the devices are shared among three decks that run side by side. In the first run of the three decks one stopped after 42 devices at ngspice's data limit, and the others grew past 8 GB each, because every op and ac plot was kept with every node. Fix: each deck saves only outp, outn and inp_s and destroys its plots after each code, which holds it near 0.43 GB.
