@@ -113,7 +113,7 @@ The string current from fg_bias scales every VC - VS, so its spread from sample 
 | Gain sigma, commit 0a77cc9 (dB) | 0.82 | 0.54 | 0.68 | 0.46 | 0.57 | 0.37 |
 | Gain sigma, present fg_bias (dB) | 0.40 | 0.23 | 0.32 | 0.19 | 0.26 | 0.16 |
 
-The bias start-up is 0.71 us (`startup`), the wake 1.0 us (`wake`) and the wake after a code change 1.0 us (`wake_change`), all at ss. The `ac` bench meets every row at tt, ss and ff, with code 31 at 19.90, 19.49 and 19.97 dB, code 0 at -6.70, -8.73 and -4.82 dB and every step at least 0.55 dB. At the edges (`ac_edges`) code 31 gives 18.91 dB at ss, 1.71 V and the driver 25 mV low, and code 0 gives -4.67 dB at ff, 1.89 V and the driver 25 mV high. The larger pair in fg_bias tracks the core's lvt devices less closely, so the bias current moves 2 to 3 % further over the corners than before (7.56 uA at ss and 16.36 uA at ff for 10.39 uA at tt), and code 31 at ss sits about 0.2 dB under the 19.72 dB of commit 7ff82f4. The worst sample's common-mode rejection reads 23.0 dB at code 0 and 46.1 dB at code 31, against 23.0 and 39.2 dB at commit 0a77cc9. fg_bias takes no part in it, and the difference at code 31 comes from the mismatch draws, which the seven added resistors move among the devices.
+The bias start-up is 0.71 us (`startup`), the wake 1.0 us (`wake`) and the wake after a code change 1.0 us (`wake_change`), all at ss. At ff the start-up is 0.42 us, the wake after a code change 0.6 us and the power-down current 0.24 uA at 85 C (`pd`). The `ac` bench meets every row at tt, ss and ff, with code 31 at 19.90, 19.49 and 19.97 dB, code 0 at -6.70, -8.73 and -4.82 dB and every step at least 0.55 dB. At the edges (`ac_edges`) code 31 gives 18.91 dB at ss, 1.71 V and the driver 25 mV low, and code 0 gives -4.67 dB at ff, 1.89 V and the driver 25 mV high. The larger pair in fg_bias tracks the core's lvt devices less closely, so the bias current moves 2 to 3 % further over the corners than before (7.56 uA at ss and 16.36 uA at ff for 10.39 uA at tt), and code 31 at ss sits about 0.2 dB under the 19.72 dB of commit 7ff82f4. The worst sample's common-mode rejection reads 23.0 dB at code 0 and 46.1 dB at code 31, against 23.0 and 39.2 dB at commit 0a77cc9. fg_bias takes no part in it, and the difference at code 31 comes from the mismatch draws, which the seven added resistors move among the devices.
 
 The `model` bench does not know the gate groups, and layout/fg_core.py still draws the single-range block, so `signoff run` fails LVS on fg_core until it is redrawn. The one row of signoff/fg_dac.toml, dac_monotonic, asks VC - VS to rise from each code to the next. Every range now has its own taps, so VC - VS falls by about 0.24 V from code 10 to 11 and from code 21 to 22, and the row fails on the schematic as on the drawing (-243 mV at tt, -272 mV at ss).
 
