@@ -52,7 +52,7 @@ def test_devices_of_the_schematics():
     assert {device.cell for device in found} == set(spread.CELLS)
     first = next(device for device in found if device.name == "XMN1")
     assert first.path == "m.x1.xb.x1.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt"
-    assert first.sigma == pytest.approx(5e-3 / math.sqrt(7 * 6))
+    assert first.sigma == pytest.approx(5e-3 / math.sqrt(2.5 * 2))
     resistor = next(device for device in found if device.name == "XRLP")
     assert resistor.parameter == "resistance" and resistor.path.endswith(".xrlp.rbody")
 
