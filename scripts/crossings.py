@@ -29,6 +29,7 @@ CASES = [
 # Shortest bench of each block, longest first
 # block, configuration, bench, schematic only
 BENCHES = [
+    ("whole channel", "signoff/freqgain.toml", "range", False),
     ("whole channel", "signoff/freqgain.toml", "ac", False),
     ("whole channel", "signoff/freqgain.toml", "ac_edges", False),
     ("fg_dac", "signoff/freqgain.toml", "dac_block", False),

@@ -32,15 +32,13 @@ The output common mode is held at VDD/2 from a divider on VDD, so the supply rea
 
 fg_dac holds a string of res_high_po segments (5.73 um wide) that carries 20 uA from TOP to one sink at its bottom. fg_vcbuf, a two-stage Miller amplifier with an lvt PMOS input pair, drives TOP so that the tap selected by the code sits at VS. VC is a string node 750 ohm below TOP and above every tap, so VC - VS is 20 uA times the resistance from VC to the selected tap. No switch carries DC current, and an offset of fg_vcbuf moves every code alike.
 
-That offset matters most at code 0, which sits only 2.4 mV above VS, where the gain moves by about 0.3 dB a millivolt. The input pair is 40/1 in eight fingers, which brings the offset from 7.8 mV to 3.2 mV (standard deviation over 10 mismatch samples at tt, schematic). A standard-threshold pair would halve it again for the same area, but at ss and 1.71 V its tail source ran out of headroom (see Design failures). The wider pair loads the tap tree, so the Miller capacitor is 3.3 pF, which keeps 56.8 degrees of margin at ff on the extracted blocks. What remains of the gain spread at code 0 (0.73 dB standard deviation at tt, 10 samples) comes as much from the threshold mismatch of M1 against M2 in the core, which adds to VC - VS in the same way.
+The input pair of fg_vcbuf is 40/1 in eight fingers, which brings its offset from 7.8 mV to 3.2 mV (standard deviation over 10 mismatch samples at tt, schematic). A standard-threshold pair would halve it again for the same area, but at ss and 1.71 V its tail source ran out of headroom (see Design failures). The wider pair loads the tap tree, so the Miller capacitor is 3.3 pF, which keeps 56.8 degrees of margin at ff on the extracted blocks.
 
-Every code has its own tap, and the taps of the three gain ranges interleave along the string (see Gain ranges). The shortest segment is 0.8 um, the shortest that passes Magic's check of the resistor's width. The tap tree is a binary tree of lvt transmission gates, one 2:1 selector a node. The string current comes from the constant-gm bias, I = 1/(K R^2), so K1 I R RL is a ratio of like devices and the gain law holds over process.
+Every code has its own tap, set for its gain range, and the taps of the three ranges interleave along the string (see Gain ranges). The taps are numbered in string order, so VC - VS rises with the tap select, and the range decoder maps each code to its tap. The shortest segment is 0.8 um, the shortest that passes Magic's check of the resistor's width. The tap tree is a binary tree of lvt transmission gates, one 2:1 selector a node. The string current comes from the constant-gm bias, I = 1/(K R^2), so K1 I R RL is a ratio of like devices. That ratio sets the gain only where VC - VS makes up most of M1's margin from the edge of saturation, and the ranges raise that margin at code 0 from 14 mV to about 130 mV (see Gain ranges).
 
-The tap resistances follow the gain the core measured against VC at tt, spaced for about 0.8 dB a code, and now run from -6.8 dB at code 0 (VC - VS = 2.4 mV) to 20.0 dB at code 31 (518 mV). Code 0 sits on a first segment of 0.8 um, the shortest that passes Magic's check of the resistor's width, because the wider M1 raised code 0 more than code 31 and the fast corner needs code 0 at least 1 dB under 0 dB with the driver 25 mV high and 1.89 V (-1.13 dB). The tap tree is a binary tree of lvt transmission gates, one 2:1 selector a node. The string current comes from the constant-gm bias, I = 1/(K R^2), so K1 I R RL is a ratio of like devices. That ratio sets the gain only where VC - VS makes up most of M1's margin from the edge of saturation, which is the case near code 31 alone.
+With one range, the gain of the low codes moved widely with process, temperature and mismatch. In the sign-off run of commit de7378d (every analog block extracted) code 0 gave -10.00 dB at ss, -6.75 dB at tt and -2.69 dB at ff, and -13.67 to -1.13 dB with the supply and common-mode edges. Its margin was 14 mV at tt, of which VC - VS was 2.3 mV, so a few millivolts of threshold mismatch between M1 and M2, of offset in fg_vcbuf or of error in the replica that sets VCMI moved it by a large share. The figures of the three ranges are in Gain ranges.
 
-The gain of the low codes therefore moves with process, temperature and mismatch. In the sign-off run of commit de7378d (build/signoff/freqgain, every analog block extracted), code 31 spans 19.80 to 19.98 dB over tt, ss and ff. Code 0 gives -10.00 dB at ss, -6.75 dB at tt and -2.69 dB at ff, and -13.67 to -1.13 dB with the supply and common-mode edges. Over 10 mismatch samples at tt, the standard deviation of the gain is 0.73 dB at code 0, 0.48 dB at code 16 and 0.23 dB at code 31. M1's margin (gds1/K1 in the model at tt, see Input range) is only 14 mV at code 0, of which VC - VS is 2.3 mV, against 556 mV at code 31. A few millivolts of threshold mismatch between M1 and M2, of offset in fg_vcbuf or of error in the replica that sets VCMI are a large share of 14 mV and a small one of 556 mV. More margin at the low codes, such as M1 split into groups of gates (see Input range), would bring the ratio back there.
-
-The `spread` bench (`make spread`) finds where the mismatch spread comes from. On the schematics at tt it moves the threshold of every transistor and the resistance of every res_high_po resistor in fg_core, fg_cmfb, fg_dac, fg_vcbuf and fg_bias by one standard deviation of the kit's mismatch, one device at a time, and adds the gain changes in quadrature. It knows only the kit's threshold and sheet-resistance mismatch. Its run of commit 5b15f7c (build/signoff/spread.tt) predicts 0.30 dB at code 31 and 1.14 dB at code 0. Ten mismatch samples of the same schematics at tt give 0.35 and 1.21 dB (the `offset` bench with `--schematic`, run build/signoff/offset_schematic.tt of the same commit), and of the extracted blocks 0.23 and 0.73 dB (sign-off run of commit de7378d), but ten samples leave a standard deviation uncertain by about a quarter.
+The `spread` bench (`make spread`) finds where the mismatch spread comes from. On the schematics at tt it moves the threshold of every transistor and the resistance of every res_high_po resistor in fg_core, fg_cmfb, fg_dac, fg_vcbuf and fg_bias by one standard deviation of the kit's mismatch, one device at a time, and adds the gain changes in quadrature. It knows only the kit's threshold and sheet-resistance mismatch. Its run of commit 5b15f7c, with one range (build/signoff/spread.tt at that commit), predicted 0.30 dB at code 31 and 1.14 dB at code 0. Ten mismatch samples of the same schematics at tt give 0.35 and 1.21 dB (the `offset` bench with `--schematic`, run build/signoff/offset_schematic.tt of the same commit), and of the extracted blocks 0.23 and 0.73 dB (sign-off run of commit de7378d), but ten samples leave a standard deviation uncertain by about a quarter.
 
 | Block | Code 31 (dB) | Code 0 (dB) |
 |---|---|---|
@@ -55,7 +53,7 @@ At code 31 the spread is that of the bias current. The string current is a copy 
 
 The bench also reads the transfer from the input common mode to the differential output at code 0, as a complex number for each device, and adds those in quadrature. Its run on the schematics of the third attempt on fg_bias (Design failures, Gain ranges), with the gate groups of M1 (build/signoff/spread.tt, 211 devices in three decks, 10 minutes on three cores) predicts a gain spread of 0.13 dB at code 31 and 0.34 dB at code 0. At code 0 fg_bias gives 0.24 dB, fg_vcbuf 0.20 dB, fg_core 0.13 dB and fg_dac 0.08 dB, and at code 31 fg_bias gives 0.11 dB. The common-mode transfer comes to -38.5 dB at code 0, all of it from fg_core (M1's first group and the PMOS loads, see Design failures, Gain ranges), and every other block stays under -130 dB.
 
-The taps are not in code order, so the sink sits at the bottom of the string, below the tap of code 31. With the shallowest tap (code 22) selected, the bottom sits about 0.37 V under VS. The string's diode and the sink therefore run deep in weak inversion (0.042 uA/um, nfet_01v8 at L = 1 um), where the gm/ID tables give a saturation voltage of 44 mV at tt and about 50 mV at ff, so the sink keeps its current with VS down to about 0.42 V (finding R10).
+One sink sits at the bottom of the string, below the deepest tap (code 31). With the shallowest tap (tap 0, code 11) selected, the bottom sits about 0.37 V under VS. The string's diode and the sink therefore run deep in weak inversion (0.042 uA/um, nfet_01v8 at L = 1 um), where the gm/ID tables give a saturation voltage of 44 mV at tt and about 50 mV at ff, so the sink keeps its current with VS down to about 0.42 V (finding R10).
 
 ## Gain ranges
 
@@ -67,9 +65,9 @@ M1 is built from nine matched units in three gate groups, and the 32 codes fall 
 | B | 11 to 21 | G1, G2 | 3 | high | low | on | +50 mV |
 | C | 22 to 31 | G1, G2, G3 | 9 | high | high | off | as at code 31 |
 
-A unit is three 4/0.5 devices in series, each of three 1.33 um fingers. It has the W/L of one pair of fingers (8/3) on 6 um2 of gate, so its threshold sigma is about 2.2 mV, where a single finger would have about 6.7 mV. Nine units make the 12/0.5 of M1 at code 31, so code 31 keeps its current, its gain and its bandwidth. G1 sits on VC in every range. G2 and G3 take VC through an lvt transmission gate while their enable is high, and a switch holds their gates at VSS otherwise, so an off group carries no current and does not load VC. fg_core makes the complements of G2EN and G3EN itself. The enables come from three kit gates in fg_analog (G2EN for codes from 11, G3EN for codes from 22), which are not glitch-free and will be replaced by a separate decoder.
+A unit is three 4/0.5 devices in series, each of three 1.33 um fingers. It has the W/L of one pair of fingers (8/3) on 6 um2 of gate, so its threshold sigma is about 2.2 mV, where a single finger would have about 6.7 mV. Nine units make the 12/0.5 of M1 at code 31, so code 31 keeps its current, its gain and its bandwidth. G1 sits on VC in every range. G2 and G3 take VC through an lvt transmission gate while their enable is high, and a switch holds their gates at VSS otherwise, so an off group carries no current and does not load VC. fg_core makes the complements of G2EN and G3EN itself. The enables and the tap come from the range decoder (see Range decoder).
 
-In ranges A and B a current floor of 5 uA sinks from each follower source. It mirrors the string's diode in fg_dac through the new IBIAS port of fg_core, at the same 0.042 uA/um in weak inversion, so it stays saturated down to about 50 mV (44 mV at tt from the gm/ID tables). G3EN cuts its gate off in range C, so code 31 draws what it drew before. The branch carries a few times less current in ranges A and B than at code 31 for the same VC - VS, so the follower's VGS is smaller and its source sits higher. At the bottom of range B the sources were still only about 0.13 V over VSS and limited the input first. A 5 kOhm segment under the VCMI replica therefore lifts VCMI, VS and the follower sources by 50 mV in ranges A and B, and a switch shorts it in range C. VC - VS does not change with it. Note that VCMI steps by 50 mV at a change between ranges B and C, which the driver follows as a common-mode step.
+In ranges A and B a current floor of 5 uA sinks from each follower source. It mirrors the string's diode in fg_dac through the new IBIAS port of fg_core, at the same 0.042 uA/um in weak inversion, so it stays saturated down to about 50 mV (44 mV at tt from the gm/ID tables). Its gates stay on IBIAS, and a minimum switch in each drain, driven by the complement of G3EN, opens it in range C, so code 31 draws what it drew before. A switch on the gates instead would share their charge with IBIAS, the gate of the string's sink, at every change out of range C (Design failures, Gain ranges). The branch carries a few times less current in ranges A and B than at code 31 for the same VC - VS, so the follower's VGS is smaller and its source sits higher. At the bottom of range B the sources were still only about 0.13 V over VSS and limited the input first. A 5 kOhm segment under the VCMI replica therefore lifts VCMI, VS and the follower sources by 50 mV in ranges A and B, and a switch shorts it in range C. VC - VS does not change with it. Note that VCMI steps by 50 mV at a change between ranges B and C, which the driver follows as a common-mode step.
 
 The load replica holds a sixth of each gate group on the same gate nets (G1 as six fingers in series, G2 as three, G3 as one unit) and a sixth of the floor, so the loads carry the branch current in every range and fg_cmfb still trims only the mismatch. The output common mode stays within 25 mV of VDD/2 over the 32 codes at tt, ss and ff, and within 33 mV over 10 mismatch samples at tt.
 
