@@ -12,7 +12,7 @@ AT := $(if $(TEMP),--at temp=$(TEMP))
 unexport PYTHON CONFIG CORNER TEMP AT
 MAKEOVERRIDES :=
 
-.PHONY: all rtl gds gmid sim test logic gates decoder decoder_flow signoff layout model spread testmode flow datasheet crossings pending clean
+.PHONY: all rtl gds gmid sim test logic gates decoder decoder_figures decoder_flow signoff layout model spread testmode flow datasheet crossings pending clean
 
 all: rtl gds
 
@@ -33,7 +33,7 @@ build/fg_decoder_hd.spice: rtl/fg_decoder.sv rtl/fg_range_map.sv scripts/sequenc
 
 # The decoder's table as ideal sources, its outputs once settled
 build/fg_range_map_ideal.spice: rtl/fg_range_map.sv scripts/range_map_ideal.py
-	$(PYTHON) scripts/range_map_ideal.py $@
+	PYTHONPATH=. $(PYTHON) scripts/range_map_ideal.py $@
 
 # The analog blocks with the settled table in place of the decoder, for decks that hold the code
 # The decoder's delay lines and latches make a run five times longer and move no output while
@@ -53,10 +53,13 @@ build/tb_fg_sequencer.vvp: benches/logic/tb_fg_sequencer.sv rtl/fg_sequencer.sv
 	iverilog -g2012 -o $@ $^
 
 # Self-checking bench of the range decoder, with skewed code bits
-decoder: build/tb_fg_decoder.vvp
-	vvp -n $< > build/decoder.log; status=$$?; cat build/decoder.log; test $$status -eq 0
+decoder: decoder_figures
 	@grep -qx "failures = 0" build/decoder.log \
 	  || { echo "make decoder: the range decoder failed its bench" >&2; exit 1; }
+
+# The same bench for signoff, which judges its failure count and fails it only when it cannot run
+decoder_figures: build/tb_fg_decoder.vvp
+	vvp -n $< > build/decoder.log; status=$$?; cat build/decoder.log; test $$status -eq 0
 
 build/tb_fg_decoder.vvp: benches/logic/tb_fg_decoder.sv rtl/fg_decoder.sv rtl/fg_range_map.sv
 	mkdir -p build

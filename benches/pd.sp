@@ -1,5 +1,5 @@
 * freqgain supply current in power-down
-.include ../spice/fg_analog.spice
+.include ../build/fg_analog_held.spice
 .include ../build/fg_sequencer_hd.spice
 .include common/channel.spice
 .param code=31

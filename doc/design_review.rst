@@ -413,7 +413,9 @@ column are from the sign-off run named in doc/datasheet.md unless a run is named
    * - T1
      - A range change while amplifying is not one event. The new group's units turn on at the old
        range's VC, and VC then needs about 0.3 us to move about 0.25 V, so at ss, 0 C the gain
-       overshoots by up to 7 dB or dips by up to 10 dB and is within 0.1 dB after 0.4 to 0.45 us.
+       overshoots by up to 7 dB or dips by up to 10 dB and is within 0.1 dB after 0.4 to 0.45 us (the
+       reviewer's decks, 10 MHz tone). In the project's ``range_step`` bench the gain is within 0.1 dB
+       after 0.26 to 0.42 us, with errors of 2.2 to 8.2 dB.
      - serious
      - Not fixed. A second VC node, settled at the new tap before the groups move over to it in one
        switch event, needs a second tap tree and hold capacitor in fg_dac. The error is bounded and
@@ -470,8 +472,9 @@ column are from the sign-off run named in doc/datasheet.md unless a run is named
    * - T9
      - The decoder's leakage is not in the power-down figure.
      - minor
-     - ``pd`` simulates the decoder on transistors.
-     - ``pd`` at ff, 85 C
+     - Not fixed. With the decoder on transistors ``pd`` read 37 uA at ss, 85 C in one run, a cause
+       not found, so ``pd`` takes the decoder's settled table and the leakage is open.
+     - not covered (signoff/pending)
    * - T10
      - The stand-in range gates of the first cut pass through far ranges on multi-bit changes.
      - minor

@@ -335,11 +335,12 @@ def word_at(bits, when):
     return word
 
 
-def decoder_steps(columns, quiet=20e-9):
+def decoder_steps(columns, taps, quiet=20e-9):
     """Check each code step of the decoder bench and return its figures as a dict.
 
-    columns holds time, code0 to code4, tap0 to tap4, g2en and g3en. A step is a burst of
-    code edges with no gap longer than quiet, and it is judged up to the next burst.
+    columns holds time, code0 to code4, tap0 to tap4, g2en and g3en, and taps maps each code to
+    its tap. A step is a burst of code edges with no gap longer than quiet, and it is judged up to
+    the next burst.
     """
     named = {signal_name(name): values for name, values in columns.items()}
     time = named.pop("time")
@@ -371,7 +372,8 @@ def decoder_steps(columns, quiet=20e-9):
         old = word_at(code, first - quiet / 2)
         new = word_at(code, last)
         good = {range_word(old), range_word(new)}
-        if word_at(tap, first) != old or word_at(enables, first) != range_word(old):
+        tap_old, tap_new = taps[old], taps[new]
+        if word_at(tap, first) != tap_old or word_at(enables, first) != range_word(old):
             figures["failures"] += 1
 
         # Walk the outputs through the step
@@ -384,7 +386,7 @@ def decoder_steps(columns, quiet=20e-9):
             span = when - previous
             if word_at(enables, previous) not in good:
                 far += span
-            if word_at(tap, previous) in (old, new):
+            if word_at(tap, previous) in (tap_old, tap_new):
                 intermediate = 0.0
             else:
                 intermediate += span
@@ -395,7 +397,7 @@ def decoder_steps(columns, quiet=20e-9):
         for index, (_, bit) in enumerate(tap + enables):
             inside = [edge for edge in bit if first < edge <= end]
             if index < 5:
-                needed = (old ^ new) >> index & 1
+                needed = (tap_old ^ tap_new) >> index & 1
             else:
                 needed = (range_word(old) ^ range_word(new)) >> (index - 5) & 1
             if len(inside) > needed:
@@ -405,7 +407,7 @@ def decoder_steps(columns, quiet=20e-9):
                     far += sum(back[pair + 1] - back[pair] for pair in range(0, len(back) - 1, 2))
 
         # Check the final outputs and time the last move
-        if word_at(tap, end) != new or word_at(enables, end) != range_word(new):
+        if word_at(tap, end) != tap_new or word_at(enables, end) != range_word(new):
             figures["failures"] += 1
         if moves:
             figures["settle_ns"] = max(figures["settle_ns"], (moves[-1] - last) * 1e9)

@@ -5,7 +5,7 @@ import os
 from pathlib import Path
 import sys
 
-from freqgain import measure
+from freqgain import measure, tables
 
 
 def load(name):
@@ -65,7 +65,8 @@ def post_testmode(arguments):
 
 def post_decoder(arguments):
     columns = load("decoder.txt")
-    figures = measure.decoder_steps(columns)
+    taps, _ = tables.read_tap_table(arguments.table)
+    figures = measure.decoder_steps(columns, taps)
     print(f"steps = {figures['steps']}")
     print(f"failures = {figures['failures']}")
     print(f"far_range_ns = {figures['far_range_ns']:.4f}")
@@ -106,6 +107,7 @@ def main(argv=None):
     testmode.set_defaults(run=post_testmode)
 
     decoder = commands.add_parser("decoder", help="code steps of the range decoder in decoder.txt")
+    decoder.add_argument("--table", default=str(tables.TAP_TABLE), help="RTL of the code-to-tap table")
     decoder.set_defaults(run=post_decoder)
 
     range_step = commands.add_parser("range_step", help="gain after a code step in range_step.txt")
@@ -117,7 +119,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except measure.MeasurementError as error:
+    except (measure.MeasurementError, tables.TableError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -232,3 +232,24 @@ def greatest(values, row, count):
         raise TableError(f"values.csv gives {row} twice at one place")
     top = max(found, key=lambda value: value["value"])
     return top["value"], top["where"]
+
+
+TAP_TABLE = Path(__file__).resolve().parent.parent / "rtl" / "fg_range_map.sv"
+TAP_ENTRY = re.compile(r"5'd(\d+):\s+TAP = 5'd(\d+);")
+RANGE_FIRST = re.compile(r"localparam logic \[4:0\] RANGE_([BC])_FIRST = 5'd(\d+);")
+
+
+def read_tap_table(path):
+    """Return the code-to-tap table and the first codes of ranges B and C from the RTL of fg_range_map."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such file")
+    text = path.read_text()
+    table = {int(code): int(tap) for code, tap in TAP_ENTRY.findall(text)}
+    if sorted(table) != list(range(32)) or sorted(table.values()) != list(range(32)):
+        raise TableError(f"{path}: the case table does not map the 32 codes onto the 32 taps")
+    bounds = {name: int(code) for name, code in RANGE_FIRST.findall(text)}
+    if set(bounds) != {"B", "C"}:
+        raise TableError(f"{path}: no RANGE_B_FIRST and RANGE_C_FIRST")
+    return table, bounds
+

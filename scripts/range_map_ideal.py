@@ -2,26 +2,12 @@
 """fg_range_map as ideal sources, for decks that hold the code"""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
+from freqgain import tables
+
 RTL = Path("rtl/fg_range_map.sv")
-ENTRY = re.compile(r"5'd(\d+):\s+TAP = 5'd(\d+);")
-BOUNDS = re.compile(r"localparam logic \[4:0\] RANGE_([BC])_FIRST = 5'd(\d+);")
-
-
-def read_table(path):
-    text = path.read_text()
-    table = {int(code): int(tap) for code, tap in ENTRY.findall(text)}
-    if sorted(table) != list(range(32)) or sorted(table.values()) != list(range(32)):
-        raise ValueError(f"{path}: the case table does not map the 32 codes onto the 32 taps")
-    bounds = {name: int(code) for name, code in BOUNDS.findall(text)}
-    if set(bounds) != {"B", "C"}:
-        raise ValueError(f"{path}: no RANGE_B_FIRST and RANGE_C_FIRST")
-    return table, bounds
-
-
 def netlist(table, bounds, source):
     supply = "v(VDD, VSS)"
     code = " + ".join(f"{2 ** bit} * u(v(CODE{bit}, VSS) - {supply} / 2)" for bit in range(5))
@@ -44,8 +30,8 @@ def main():
     parser.add_argument("output", type=Path, help="SPICE file to write")
     args = parser.parse_args()
     try:
-        table, bounds = read_table(RTL)
-    except (OSError, ValueError) as error:
+        table, bounds = tables.read_tap_table(RTL)
+    except tables.TableError as error:
         print(f"range_map_ideal: {error}", file=sys.stderr)
         return 1
     args.output.parent.mkdir(parents=True, exist_ok=True)

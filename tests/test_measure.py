@@ -6,12 +6,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from freqgain import measure, post
+from freqgain import measure, tables, post
 
 CASES = Path(__file__).parent / "cases"
 GENERATED = CASES / "generated"
 TCLK = 50e-9
 
+
+# a code-to-tap table that maps each code onto its own number
+IDENTITY = list(range(32))
 
 def write_wrdata(name, time, signals):
     GENERATED.mkdir(exist_ok=True)
@@ -463,11 +466,11 @@ def test_tone_fit_needs_points():
 # Range decoder steps
 
 
-def decoder_record(steps, outputs=None, glitch=None):
+def decoder_record(steps, outputs=None, glitch=None, taps=IDENTITY):
     """Code bits stepped with 1 ns between bits, and outputs that follow 10 ns later.
 
     steps lists (from, to) pairs 100 ns apart from 100 ns. glitch is (name, start, width) in s,
-    a pulse that inverts one output column.
+    a pulse that inverts one output column. taps maps each code to the tap shown.
     """
     time = np.arange(0, (len(steps) + 2) * 100e-9, 20e-12)
     vdd = 1.8
@@ -485,7 +488,7 @@ def decoder_record(steps, outputs=None, glitch=None):
     columns = {"time": time}
     for bit in range(5):
         columns[f"v(code{bit})"] = vdd * bits[bit]
-        columns[f"v(tap{bit})"] = vdd * ((shown >> bit) & 1)
+        columns[f"v(tap{bit})"] = vdd * ((np.array(taps)[shown] >> bit) & 1)
     columns["v(g2en)"] = vdd * (shown >= 11)
     columns["v(g3en)"] = vdd * (shown >= 22)
     if glitch is not None:
@@ -496,7 +499,7 @@ def decoder_record(steps, outputs=None, glitch=None):
 
 
 def test_decoder_clean_steps():
-    figures = measure.decoder_steps(decoder_record([(15, 16), (16, 21), (21, 22), (22, 21)]))
+    figures = measure.decoder_steps(decoder_record([(15, 16), (16, 21), (21, 22), (22, 21)]), IDENTITY)
     print(figures)
     assert figures["steps"] == 4
     assert figures["failures"] == 0
@@ -514,7 +517,7 @@ def test_decoder_clean_steps():
     ],
 )
 def test_decoder_wrong_range(steps, glitch, expected):
-    figures = measure.decoder_steps(decoder_record(steps, glitch=glitch))
+    figures = measure.decoder_steps(decoder_record(steps, glitch=glitch), IDENTITY)
     print(figures)
     assert figures["far_range_ns"] == pytest.approx(expected, abs=0.05)
     assert figures["failures"] == 1
@@ -522,7 +525,7 @@ def test_decoder_wrong_range(steps, glitch, expected):
 
 def test_decoder_intermediate_tap():
     columns = decoder_record([(15, 16)], glitch=("v(tap0)", 109e-9, 1e-9))
-    figures = measure.decoder_steps(columns)
+    figures = measure.decoder_steps(columns, IDENTITY)
     print(figures)
     assert figures["tap_intermediate_ns"] == pytest.approx(1, abs=0.05)
     assert figures["far_range_ns"] == 0
@@ -530,11 +533,12 @@ def test_decoder_intermediate_tap():
 
 def test_decoder_wrong_final_code():
     columns = decoder_record([(15, 16)], glitch=("v(tap3)", 150e-9, 100e-9))
-    assert measure.decoder_steps(columns)["failures"] >= 1
+    assert measure.decoder_steps(columns, IDENTITY)["failures"] >= 1
 
 
 def test_post_decoder(monkeypatch, capsys):
-    columns = decoder_record([(10, 11), (11, 10)])
+    taps, _ = tables.read_tap_table(tables.TAP_TABLE)
+    columns = decoder_record([(10, 11), (11, 10)], taps=[taps[code] for code in range(32)])
     time = columns.pop("time")
     write_wrdata("decoder.txt", time, columns)
     status, figures = run_post(monkeypatch, capsys, "decoder")
@@ -542,3 +546,10 @@ def test_post_decoder(monkeypatch, capsys):
     assert status == 0
     assert figures["failures"] == 0
     assert figures["steps"] == 2
+
+
+def test_decoder_steps_judge_the_tap_of_each_code():
+    # a record whose tap equals its code fails against the product's table
+    taps, _ = tables.read_tap_table(tables.TAP_TABLE)
+    figures = measure.decoder_steps(decoder_record([(10, 11), (11, 10)]), taps)
+    assert figures["failures"] >= 1

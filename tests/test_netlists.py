@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from freqgain import tables
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
 
@@ -58,7 +60,7 @@ def test_ideal_table_follows_the_rtl(tmp_path):
     spec = importlib.util.spec_from_file_location("range_map_ideal", ROOT / "scripts" / "range_map_ideal.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    table, bounds = module.read_table(ROOT / "rtl" / "fg_range_map.sv")
+    table, bounds = tables.read_tap_table(ROOT / "rtl" / "fg_range_map.sv")
     assert bounds == {"B": 11, "C": 22}
     text = module.netlist(table, bounds, "rtl/fg_range_map.sv")
     for bit in range(5):
@@ -70,5 +72,5 @@ def test_ideal_table_follows_the_rtl(tmp_path):
     # a table that maps two codes onto one tap is refused
     broken = tmp_path / "broken.sv"
     broken.write_text((ROOT / "rtl" / "fg_range_map.sv").read_text().replace("5'd0:  TAP = 5'd4;", "5'd0:  TAP = 5'd6;"))
-    with pytest.raises(ValueError):
-        module.read_table(broken)
+    with pytest.raises(tables.TableError):
+        tables.read_tap_table(broken)

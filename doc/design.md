@@ -73,36 +73,35 @@ The load replica holds a sixth of each gate group on the same gate nets (G1 as s
 
 Each range has its own taps on the string. They were set from the gain of the core against VC - VS, measured in each range with VC - VS forced and swept from 60 to 650 mV at tt (a deck outside the project, with fg_bias, fg_core and fg_cmfb as schematics), and then corrected once from the gains that the `ac` bench printed at tt. The steps are 0.81 dB inside a range and 1.65 dB and 1.6 dB across the two boundaries at tt. The bottom of each range loses more gain than the top of the range below at ss and with the driver's common mode low, and with these steps the gain still rises by at least 0.55 dB a code at ss and ff at both supply edges and both common-mode edges (see Design failures, Gain ranges). The taps of the three ranges interleave along the string, and nine pairs lie closer than the shortest segment, which moves the lower tap by up to 2 mV.
 
-The figures below are from `signoff sim signoff/freqgain.toml BENCH --schematic` at commit 7ff82f4, with every block as a schematic, against the single-range circuit of commit ad1399f run the same way. The mismatch figures are from 10 samples at tt.
+The figures below are from the sign-off run of commit 0b860e5 (build/signoff/freqgain), with all six analog blocks drawn and extracted. The mismatch figures are from 30 fixed-seed samples at tt.
 
-| Figure | Corner | Single range | Three ranges |
-|---|---|---|---|
-| Gain at code 31 (dB) | tt, ss, ff | 19.91, 19.87, 19.71 | 19.90, 19.72, 19.87 |
-| Gain at code 0 (dB) | tt, ss, ff | -6.74, -9.24, -3.14 | -6.70, -8.21, -5.04 |
-| Smallest gain at code 31, supply and common-mode edges (dB) | every corner | 19.21 (ff) | 19.16 (ss) |
-| Largest gain at code 0, supply and common-mode edges (dB) | every corner | -1.59 (ff) | -4.88 (ff) |
-| Smallest to largest step over the 32 codes (dB) | tt | 0.67 to 0.96 | 0.66 to 1.64 |
-| | ss | 0.72 to 1.04 | 0.75 to 1.07 |
-| | ff | 0.58 to 0.94 | 0.56 to 2.48 |
-| | ss and ff, supply and common-mode edges | not run | 0.55 to 2.60 |
-| Steps at codes 10 to 11 and 21 to 22 (dB) | tt, ss, ff | 0.91 and 0.83, 1.03 and 0.93, 0.74 and 0.71 | 1.64 and 1.62, 0.90 and 1.07, 2.48 and 2.29 |
-| Bandwidth at code 31 (MHz) | tt, ss, ff | 30.4, 27.2, 35.2 | 30.4, 27.1, 35.2 |
-| Noise at code 31 and 1 MHz (nV/rtHz) | tt, ss, ff | 7.04, 6.82, 7.96 | 6.18, 6.26, 6.45 |
-| Power at code 31 (mW) | tt | 1.596 | 1.594 |
-| THD at 0.5 Vppd out, code 31 (dBc) | tt, ss, ff | -65.7, -67.1, -58.7 | -65.9, -67.3, -59.1 |
-| Wake at codes 0, 16 and 31 (us) | tt, ss, ff | 0.4, 0.6, 0.4 | 0.4, 0.4, 0.2 |
-| Input for -40 dBc at code 0 (Vppd) | tt, ss, ff | 0.12, 0.10, 0.18 | 1.26, 1.14, 0.97 |
-| Input for -40 dBc at code 10 (Vppd) | tt, ss, ff | 0.80, 0.22, 0.66 | 0.68, 0.58, 0.90 |
-| Input for -40 dBc at code 11 (Vppd) | tt, ss, ff | 0.74, 0.30, 0.55 | 0.52, 0.49, 0.65 |
-| Input for -40 dBc at code 21 (Vppd) | tt, ss, ff | 0.33, 0.29, 0.35 | 0.48, 0.46, 0.44 |
-| Gain sigma at codes 0, 10, 11, 21, 22, 31 (dB) | tt | 1.21, 0.96, 0.92, 0.59, 0.56, 0.35 | 1.18, 0.79, 0.96, 0.67, 0.81, 0.55 |
-| Input common mode to output, worst sample, codes 0 and 31 (dB) | tt | -16.7, -19.3 | -30.4, -25.4 |
-| Output offset at code 31, sigma (mV) | tt | 16.2 | 8.4 |
-| Output common mode from VDD/2, worst sample and code (mV) | tt | 41.5 | 32.9 |
+| Figure | Corner | Value |
+|---|---|---|
+| Gain at code 31 (dB) | tt, ss, ff | 19.96, 19.63, 20.03 |
+| Gain at code 0 (dB) | tt, ss, ff | -6.90, -8.93, -4.97 |
+| Smallest to largest step, and steps 10 to 11 and 21 to 22 (dB) | tt | 0.67 to 1.57; 1.57 and 1.55 |
+| Smallest to largest step, and steps 10 to 11 and 21 to 22 (dB) | ss | 0.63 to 1.07; 0.63 and 0.86 |
+| Smallest to largest step, and steps 10 to 11 and 21 to 22 (dB) | ff | 0.56 to 2.50; 2.50 and 2.29 |
+| Gain at code 31 and code 0 at the supply and common-mode edges (dB) | every corner | 19.05 to 20.42; -9.44 to -4.80 |
+| Largest distance from the stated line (dB) | tt, ss, ff | 0.64, 2.33, 1.63 |
+| Bandwidth at code 31 (MHz) | tt, ss, ff | 27.2, 24.1, 31.6 |
+| Noise at code 31 and 1 MHz (nV/rtHz) | tt, ss, ff | 6.29, 6.44, 6.52 |
+| Power at code 31 (mW) | tt | 1.524 |
+| THD at 0.5 Vppd out, code 31 (dBc) | tt, ss, ff | -66.2, -67.4, -59.4 |
+| Wake with a code change (us) | tt, ss, ff | 1.0, 1.4, 0.6 |
+| Input for -40 dBc at code 0 (Vppd) | tt, ss, ff | 1.30, 0.58, 1.03 |
+| Input for -40 dBc at code 10 (Vppd) | tt, ss, ff | 0.68, 0.57, 0.90 |
+| Input for -40 dBc at code 11 (Vppd) | tt, ss, ff | 0.52, 0.56, 0.65 |
+| Input for -40 dBc at code 21 (Vppd) | tt, ss, ff | 0.48, 0.46, 0.44 |
+| Gain sigma at codes 0, 10, 11, 21, 22, 31, 30 samples (dB) | tt | 0.65, 0.45, 0.51, 0.37, 0.43, 0.30 |
+| Common-mode rejection, worst of 30 samples, codes 0 and 31 (dB) | tt | 20.2, 43.0 |
+| Range step: within 0.1 dB after (us), largest error (dB), common-mode excursion (mV) | tt, ss, ff, three steps | 0.26 to 0.42; 2.2 to 8.2; 226 to 551 |
 
-The rows of the specification that these benches judge are all met on schematics at tt, ss and ff. The three-range circuit also gives a wake of 0.4 to 1.0 us with the code changed in power-down (`wake_change`), 0.23 uA in power-down at ff and 85 C (`pd`), at least 54.0 degrees of margin in the common-mode loop and 52.9 degrees in the VC buffer loop (`cmfb_stb` and `vcbuf_stb`, both at ff), and a bias start-up of 0.35 us (`startup`, ss).
+Against the single-range circuit (sign-off run of commit de7378d), code 0 now takes 1.30 Vppd for -40 dBc at tt instead of 0.12 Vppd, spans -8.93 to -4.97 dB over the corners instead of -10.00 to -2.69 dB, and spreads 0.65 dB over 30 samples instead of 0.73 dB over 10. The noise at code 31 falls from 7.13 to 6.29 nV/rtHz at tt, because M1 has nine times the gate area and less 1/f noise, and the power at code 31 is 1.524 mW at tt. The bandwidth at code 31 is 27.2 MHz at tt against 27.4 MHz before, still over the 25 MHz of the stretch row, because the grouped units, their gate tracks and the floor add capacitance at the follower sources.
 
-The noise at code 31 falls because M1 now has nine times the gate area, which cuts its 1/f noise. The smallest input for -40 dBc over codes 0, 10, 11 and 21 and the three corners rises from 0.10 to 0.44 Vppd. Code 11 takes 0.49 Vppd at ss. Code 21 is limited by the output swing (1.68 Vppd out at tt), as code 31 is, and stays under 0.5 Vppd. Three more aims are missed. The boundary steps leave 0.5 to 1.2 dB (1.64 dB at tt, 2.6 dB at ff), because the bottom of each range moves over the corners and with the driver's common mode differently from the top of the range below, and the taps keep the gain monotonic at the cost of the larger steps. The gain spread over mismatch misses 0.2 dB at codes 0, 10, 11 and 22 (see below). The input common mode reaches the output 23 dB under the gain of code 0 in the worst of 30 samples, against 40 dB. Each of these is recorded in Design failures, Gain ranges.
+Five aims are missed, and each stands in signoff/pending with its attempts (Design failures, Gain ranges). The boundary steps leave 0.5 to 1.2 dB (1.57 dB at tt, 2.50 dB at ff), because the bottom of each range moves over the corners and with the driver's common mode differently from the top of the range below, and the taps keep the gain monotonic at the cost of the larger steps. For the same reason code 0 lies 2.33 dB from the stated line at ss (2.84 dB with the edges). The gain spread over mismatch misses 0.2 dB at every code. The input common mode reaches the output 20.2 dB under the gain of code 0 in the worst sample, against 40 dB. Code 21 takes 0.48 Vppd at tt, because the output swing limits it as at code 31.
+
+A code step across a range boundary is not one event. The new group's units turn on at the old range's VC, and the gain stays off until fg_vcbuf has moved VC to the new tap. The `range_step` bench puts the gain within 0.1 dB after 0.26 to 0.42 us, against 0.5 us, with errors of 2.2 to 8.2 dB and output common-mode excursions of 226 to 551 mV before that.
 
 The string current from fg_bias scales every VC - VS, so its spread from sample to sample sets most of the gain spread, and in ranges A and B the gain follows it by more than one to one. Three attempts enlarged the constant-gm pair and the mirrors of fg_bias and degenerated the mirrors, as far as the bias start-up allows (Design failures, Gain ranges). None is in the product: the third, the best, costs the 1 dB margin of the maximum gain at the edges, and fg_bias would have to be redrawn. The table gives the standard deviation over 30 fixed-seed samples of the `gain_spread` bench at tt with every block as a schematic (`signoff sim signoff/freqgain.toml gain_spread --corner tt --schematic --samples 30`), for commit 0a77cc9 (the product's fg_bias) and for the third attempt.
 
@@ -190,7 +189,7 @@ Figures of the Icarus bench and the flow are from `make decoder` and `make decod
 
 The range enables never show a range other than the old or the new one, and each output moves at most once. TAP does show another code for up to 0.19 ns: when the latches open, an output that falls moves 120 ps (tt) to 180 ps (ss) before one that rises, so TAP passes through the bits that the old and the new code share (code 0 between 15 and 16). The flag reaches all seven latches from one gate, so this is the latch's own difference between its rising and falling output, not skew between the latches.
 
-In the whole-circuit decks the decoder is simulated on transistors where the code moves while the channel amplifies (`range_step`) and where its leakage counts (`pd`). Its delay lines and latches hold about 1,300 transistors and make a run five times longer, and with the code held for a whole run they move no output. Every other whole-circuit deck therefore takes build/fg_analog_held.spice, which make writes from spice/fg_analog.spice with the decoder replaced by its settled outputs: ideal sources that scripts/range_map_ideal.py writes from the table of rtl/fg_range_map.sv. These decks simulate every analog block and the code's input buffers on transistors, but not the decoder's gates. tests/test_netlists.py checks that the two netlists differ only there, that the sources follow the RTL table and that the table follows the string.
+In the whole-circuit decks the decoder is simulated on transistors where the code moves while the channel amplifies (`range_step`). Its delay lines and latches hold about 1,300 transistors and make a run five times longer, and with the code held for a whole run they move no output. Every other whole-circuit deck therefore takes build/fg_analog_held.spice, which make writes from spice/fg_analog.spice with the decoder replaced by its settled outputs: ideal sources that scripts/range_map_ideal.py writes from the table of rtl/fg_range_map.sv. These decks simulate every analog block and the code's input buffers on transistors, but not the decoder's gates. tests/test_netlists.py checks that the two netlists differ only there, that the sources follow the RTL table and that the table follows the string.
 
 The decoder goes through the flow as a design of its own, not under a top level with the sequencer. flow/fg_decoder.mk takes every setting of flow/config.mk and changes only the design, its constraints (flow/fg_decoder.sdc) and the hook that keeps the delay cells. The decoder belongs to each channel, after the input buffers of the analog blocks, while the array keeps one sequencer for eight channels, and the two share no clock. In the flow, the flag's driver is declared as a clock of 100 ns, so every latch input is timed from the code pins through the line and the compare against the flag's fall, and the outputs against the same edge. Setup slack is then the margin of the settling against half that period.
 
