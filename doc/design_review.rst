@@ -6,7 +6,7 @@ was built is the one fixed after that review. Each finding below names the bench
 covers it. Figures are from simulations of the whole circuit with ``signoff sim`` or ``signoff run``
 and name their corner. Since every block is drawn, they simulate the six extracted netlists; the
 rows up to F6 were first closed with only fg_core drawn. A second set of cases (S1 to S4) came from a later reading of the plan. The
-departures of the first cut from the plan (doc/design.md) were reviewed again in the same way, by
+departures of the first cut from the plan (freqgain design) were reviewed again in the same way, by
 hand, which gave C1 and C2. The first cut was then run at more cases than its own benches (F1 to F6).
 
 .. list-table::
@@ -34,7 +34,7 @@ hand, which gave C1 and C2. The first cut was then run at more cases than its ow
      - nfet_01v8_lvt for M1 and M2, PMOS loads at L = 2 um, every term referred through the real
        transconductance.
      - ``noise`` at every corner (8.0 to 9.5 nV/rtHz, extracted core); the ``model`` noise table,
-       fitted per device with its own 1/f exponent, beside it in doc/datasheet.md
+       fitted per device with its own 1/f exponent, beside it in the freqgain datasheet
    * - R3
      - Follower drains add 0.42 pF to each output, so the output pole is 12.7 MHz at ss with high
        resistors.
@@ -167,7 +167,7 @@ hand, which gave C1 and C2. The first cut was then run at more cases than its ow
      - A supply ramp with PD low and code 31 stopped at 0.17 us on a tiny time step, so no run showed
        the chip reaching its working state by itself.
      - serious
-     - The cause was the p-well diode model of the core (doc/failures.md), not the circuit. With the
+     - The cause was the p-well diode model of the core (Design failures), not the circuit. With the
        junctions as Magic extracts them, a 10 us ramp without hints ends within 0.0013 dB of the
        ``ac`` gain at every corner.
      - project row ``powerup_gain`` at every corner
@@ -184,7 +184,7 @@ hand, which gave C1 and C2. The first cut was then run at more cases than its ow
        cathode (ff, 85 C), which adds current to the follower. Magic extracts the junction as area
        capacitance only, so the schematic carries no diode and the extracted core carries the
        capacitance.
-     - doc/failures.md; every extracted row at every corner
+     - Design failures; every extracted row at every corner
    * - F6
      - The review table named a planted fault ``core_follower_flavour`` that the configuration did not
        plant.
@@ -197,7 +197,7 @@ hand, which gave C1 and C2. The first cut was then run at more cases than its ow
 The signed-off channel was then run at more cases (W1 to W4), and the plan to draw the other five
 blocks was read by one fresh reviewer, from the specification, the plan and the built project, by
 reading and hand arithmetic only (D1 to D4). Figures are from the sign-off run of every
-configuration with all six blocks drawn and extracted, at the commit named in doc/datasheet.md.
+configuration with all six blocks drawn and extracted, at the commit named in the freqgain datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +213,7 @@ configuration with all six blocks drawn and extracted, at the commit named in do
        within 0.1 dB of its gain, against 0.6 us with the code held, and no row held that case.
      - serious
      - A row at every corner, held to the specification's 2 us. VC keeps the old code until the
-       release timer closes the hold switch, then moves through fg_vcbuf (doc/design.md). It takes
+       release timer closes the hold switch, then moves through fg_vcbuf (freqgain design). It takes
        1.4 us at ss and 0.6 us at ff with every block extracted.
      - project row ``wake_code_change`` (``wake_change`` bench, 31 to 0 and 0 to 31), every corner
    * - W2
@@ -272,45 +272,8 @@ configuration with all six blocks drawn and extracted, at the commit named in do
      - minor
      - The margin is stated from the runs that gave it: 1.36 dB over the corners (ss, 1.71 V,
        driver 25 mV low, ``gain_max_edges``) and 1.30 dB over the crossed cases (ss at 85 C,
-       1.71 V, driver 25 mV low), doc/crossings.md.
+       1.71 V, driver 25 mV low), Crossed cases.
      - ``gain_max_edges`` at every corner; ``make crossings``
-   * - E1
-     - Taps shared by the three gain ranges give the wrong VC - VS in ranges A and B, because the
-       follower gain and V0 move with the follower current, so the boundary steps come out at 0.6 to
-       2.1 dB.
-     - serious
-     - One tap per code, each range's taps set from the gain measured in that range. Every step is
-       at least 0.55 dB at every corner and at the supply and common-mode edges, but the boundary
-       steps reach 1.64 dB at tt and 2.6 dB at ff (schematics, doc/failures.md).
-     - ``ac`` over 32 codes at tt, ss and ff, and at ss and ff at the supply and common-mode edges
-   * - E2
-     - In range A the follower sources sit 0.16 to 0.19 V over VSS, so 0.5 Vppd at code 0 reaches
-       only -34 to -37 dBc at 0 C with the driver 25 mV low.
-     - serious
-     - A 5 uA current floor with 44 mV of saturation voltage, off in range C, and VCMI 50 mV higher
-       in ranges A and B. At tt the inputs for -40 dBc are 1.26, 0.69 and 0.52 Vppd at codes 0, 10
-       and 11 (schematics), and code 21 is held to 0.48 Vppd by the output swing.
-     - ``range`` at codes 0, 10, 11, 21 and 31 at tt, ss and ff; the crossed cases are not run yet
-   * - E3
-     - A single finger per unit has a threshold sigma of about 7.5 mV, which is 0.24 to 0.35 dB of
-       gain at the bottom of a range, and code 31 already spreads 0.28 dB.
-     - serious
-     - Units of three 4/0.5 devices in series (about 2.2 mV). The spread that remains comes from the
-       string current, which varies by about 10 % with the mismatch of fg_bias (doc/failures.md).
-     - ``gain_spread`` at codes 0, 10, 11, 21, 22 and 31 over 10 samples at tt; 30 samples and ss
-       are not run yet
-   * - E4
-     - A range change while the channel amplifies moves VC by about 310 mV, and an unclocked decoder
-       can pass through a far range.
-     - serious
-     - Open. The range enables come from three kit gates until the separate decoder replaces them,
-       and the range change is not yet measured.
-     - none yet
-   * - E5
-     - Eight channels on one fg_bias slow its start-up past 1 us.
-     - serious
-     - Open, part of the eight-channel array.
-     - none yet
 
 The review also checked these cases and found no fault in them. Each is now run as named.
 
@@ -373,7 +336,7 @@ product now contains the ranges, and each finding names its run in the sign-off 
      - Series-parallel units, 30 samples, and the cause of the code-31 spread found first. It is
        the bias current: the string current copies the constant-gm reference, whose XMN1, XMN2,
        XMP1 and XMP2 give 0.29 of the 0.30 dB predicted at code 31, while fg_vcbuf's offset gives
-       0.03 dB (doc/design.md, Gain control).
+       0.03 dB (freqgain design, Gain control).
      - cause: ``spread`` at tt on the schematics (``make spread``); the ranges: ``gain_spread``
        over 30 samples at tt (range_gain_sigma rows)
    * - E4
@@ -399,7 +362,7 @@ A second fresh reviewer read the built change (the schematics of fg_core, fg_dac
 range decoder and the designers' own figures) with only the specification and the plan beside it,
 and worked each case at its worst corner, by hand and with its own decks on the schematics (the
 stand-in range gates of the first cut, not the decoder). It found T1 to T11. Figures in the last
-column are from the sign-off run named in doc/datasheet.md unless a run is named.
+column are from the sign-off run named in the freqgain datasheet unless a run is named.
 
 .. list-table::
    :header-rows: 1

@@ -158,7 +158,7 @@ The stretch rows ask for 8 nV/rtHz and 25 MHz at tt, where the channel gave 8.36
 
 ## Gain ranges
 
-These entries cover M1 in three gate groups. Every figure is from the schematics of every block, because the layouts were not redrawn for the groups, and from `signoff sim --schematic` unless the entry names another deck.
+These entries cover M1 in three gate groups. A figure is from `signoff sim --schematic` with every block as a schematic unless the entry names another run, such as a sign-off run on the extracted blocks.
 
 **Boundary steps follow the corner.** With every range's taps set at tt for 0.86 dB a step, the `ac` bench gave steps of 0.78 to 0.98 dB at tt, but 0.18 and 0.28 dB at ss and 1.90 and 1.60 dB at ff across the two boundaries (codes 10 to 11 and 21 to 22), against 0.5 to 1.2 dB. Inside each range the steps stayed between 0.63 and 1.05 dB at every corner. A deck that forced VC - VS and swept it in each range (fg_bias, fg_core and fg_cmfb as schematics) showed two parts. At 0.5 V of VC - VS the gain of range A moves by +1.28 dB at ss and -2.28 dB at ff against tt, and range C by only +0.76 and -1.55 dB, because the follower gain Af is near 0.9 in range A and 0.62 in range C. In every range the gain also moves less over the corners at the bottom of the range than at its top (range A +1.00 dB at 0.2 V against +1.28 dB at 0.5 V at ss), because M1's overdrive sits an offset away from VC - VS that moves with the corner and weighs more where VC - VS is small. A boundary joins the top of one range to the bottom of the next, so both parts add there. Two changes were tried in the same deck and left the spread nearly as it was. A current floor of 100 uA a side, which brought the followers of range A closer to the current density of range C, gave boundary steps of 0.30 to 1.70 dB over tt, ss and ff. Followers split into groups like M1, so that Af is the same in every range, brought the ranges' shifts together (range A +0.92 dB, range C +0.75 dB at ss) but still gave 0.47 to 1.54 dB, from the second part alone. The taps first put 1.2 and 1.1 dB across the boundaries at tt, which gave 0.39 dB at ss and 2.07 dB at ff (see the next entry for what that left). Not fixed in this cut. More units per range at the bottom of each range, or a VC offset that follows M1's threshold against the follower's, are the next candidates.
 
