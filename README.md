@@ -110,7 +110,7 @@ The [datasheet](doc/datasheet.md) gives these results with their minimum, typica
 
 The project needs the SKY130 PDK under `PDK_ROOT`, ngspice with XSPICE and its Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (its stage scripts need Python's yaml module), Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on this machine (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
 
-On a fresh machine, this runs the AC, noise, THD and wake-up benches on the whole circuit at one corner:
+On a fresh machine, this runs the AC, noise, THD and wake-up benches on the whole circuit at one corner. It ends non-zero when a row is missed at that corner, as the rows in `signoff/pending` are:
 
     python3 -m pip install -r requirements.txt && make sim CORNER=ss TEMP=0
 
