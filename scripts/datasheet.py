@@ -29,7 +29,7 @@ CONFIG = Path("signoff/freqgain.toml")
 CORNERS = ("tt", "ss", "ff")
 RESPONSE_CODES = (0, 16, 31)
 WAKE_CODES = (31, 16, 0)
-RANGE_PLOT_CODES = (0, 16, 31)
+RANGE_PLOT_CODES = (0, 11, 21, 31)
 RANGE_LIMIT_DBC = -40.0
 THD_TONE_HZ = 2e6
 WAKE_RELEASE_S = 14e-6
@@ -60,7 +60,8 @@ RANGES = (("A", 0, 10, "G1", 1, "on", "+50 mV"), ("B", 11, 21, "G1, G2", 3, "on"
 RANGE_END_CODES = (0, 10, 11, 21, 22, 31)
 RANGE_STEPS = ((9, 12), (20, 23), (23, 20))
 GAIN_LINE = Path("benches/common/gain_line.spice")
-COMMAND_SOURCES = {"model": "model", "logic": "RTL in Icarus", "gates": "gates in Icarus", "flow": "OpenROAD flow"}
+COMMAND_SOURCES = {"model": "model", "logic": "RTL in Icarus", "gates": "gates in Icarus", "flow": "OpenROAD flow",
+                   "decoder": "RTL in Icarus", "decoder_flow": "OpenROAD flow"}
 
 
 class DataError(Exception):
@@ -322,20 +323,19 @@ def gain_law_text(spread, margins, run, model_folder):
     (drive_low, margin_low), (drive_high, margin_high) = margins[0], margins[31]
     return (
         "The gain follows M1's margin from the edge of saturation (gds1/K1 in the model), which is VC - VS plus a "
-        "residue set by the thresholds of M1 and M2 and by the follower source voltage that VCMI sets. The ratio of "
-        "like devices and resistors holds the gain over process and temperature only where VC - VS makes up most of "
-        f"that margin, which is near code 31 ({drive_high:.0f} of {margin_high:.0f} mV at tt). There the gain spans "
-        f"{min(corners[31].values()):.2f} to {max(corners[31].values()):.2f} dB over tt, ss and ff, and "
-        f"{edges[31][0]:.2f} to {edges[31][1]:.2f} dB with the supply and common-mode edges. At code 0 the margin is "
-        f"only {margin_low:.0f} mV, of which VC - VS is {drive_low:.1f} mV, so millivolts of threshold error or of "
-        "error in the replica that sets VCMI are a large share of it. Code 0 gives "
+        "residue set by the thresholds of M1 and M2, by the follower's current and by the follower source voltage "
+        "that VCMI sets. The ranges keep that margin large at every code, "
+        f"{margin_low:.0f} mV at code 0 (VC - VS {drive_low:.0f} mV) and {margin_high:.0f} mV at code 31 "
+        f"(VC - VS {drive_high:.0f} mV) at tt, so the ratio of like devices and resistors sets most of the gain. "
+        "The residue still moves with process, temperature and the driver's common mode, most at the bottom of each "
+        f"range. Code 31 spans {min(corners[31].values()):.2f} to {max(corners[31].values()):.2f} dB over tt, ss and ff, "
+        f"and {edges[31][0]:.2f} to {edges[31][1]:.2f} dB with the supply and common-mode edges. Code 0 gives "
         f"{corners[0]['ss']:.2f} dB at ss, {corners[0]['tt']:.2f} dB at tt and {corners[0]['ff']:.2f} dB at ff, and "
         f"{edges[0][0]:.2f} to {edges[0][1]:.2f} dB with the edges. Over {spread['samples']} mismatch samples at tt, "
         f"the standard deviation of the gain is {sigma[0]:.2f} dB at code 0, {sigma[16]:.2f} dB at code 16 and "
-        f"{sigma[31]:.2f} dB at code 31. The gains come from the sign-off {run.label}, {netlist}, and the margins "
-        f"from the model's tables in `{model_folder}`."
+        f"{sigma[31]:.2f} dB at code 31 (30 samples at the ends of the ranges are in Gain ranges). The gains come from "
+        f"the sign-off {run.label}, {netlist}, and the margins from the model's tables in `{model_folder}`."
     )
-
 
 def gain_line(path=GAIN_LINE):
     """Return the code-0 gain and the step of the stated gain line, from the benches' include."""
@@ -468,12 +468,20 @@ def bench_data(run):
     return data
 
 
+def input_figure(values, code, corner):
+    """Return the input range of a code at a corner, from its own row or from its corners' row."""
+    for name in (f"input_range_code{code}", f"input_range_code{code}_corners"):
+        found = [value["value"] for value in values if value["row"] == name and value["where"] == corner]
+        if len(found) == 1:
+            return found[0]
+    raise DataError(f"values.csv holds no single value of input_range_code{code} at {corner}")
+
+
 def range_data(result_run, bench_run, values):
     """Read the range bench's figures from the result run and its levels at tt from the bench run."""
     data = {"inputs": {}, "outputs": {}}
     for corner in CORNERS:
-        data["inputs"][corner] = {code: figure_value(values, f"input_range_code{code}", corner)
-                                  for code in tables.RANGE_CODES}
+        data["inputs"][corner] = {code: input_figure(values, code, corner) for code in tables.RANGE_CODES}
     log = result_run.file("range", "tt", "command.log")
     data["outputs"] = {code: printed_figure(log, f"vout_code{code}_vppd") for code in tables.RANGE_CODES}
 
@@ -844,7 +852,7 @@ def datasheet(result_run, bench_run, rows, values, data, input_range, models, mo
         ("response_tt.png", "Frequency response", f"Differential gain from 100 kHz to 1 GHz at codes 0, 16 and 31, tt ({data['sources']['ac']}, {bench_name})."),
         ("noise_tt.png", "Input-referred noise", f"Input-referred noise density at code 31, tt, from .noise ({data['sources']['noise']}, {bench_name}), with the model's curve ({model_folder}/tt)."),
         ("thd_spectrum_tt.png", "Output spectrum", f"Output spectrum of the THD transient at code 31 and 0.5 Vppd, tt ({data['sources']['thd']}, {bench_name})."),
-        ("thd_vs_input_tt.png", "THD against input", f"THD at 2 MHz against the differential input at codes 0, 16 and 31, tt, from the levels that the range bench leaves in its run folder (range.csv, {input_range['plot_source']}, {bench_name}). Circles mark the largest input for -40 dBc."),
+        ("thd_vs_input_tt.png", "THD against input", f"THD at 2 MHz against the differential input at codes 0, 11, 21 and 31, tt, from the levels that the range bench leaves in its run folder (range.csv, {input_range['plot_source']}, {bench_name}). Circles mark the largest input for -40 dBc."),
         ("wake_tt.png", "Wake-up", f"Differential output around the power-down release at codes 0, 16 and 31, tt ({data['sources']['wake']}, {bench_name})."),
     ]
     figures = "\n\n".join(f"![{title}](plots/{name})\n\n{caption}" for name, title, caption in plots)

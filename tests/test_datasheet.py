@@ -211,9 +211,9 @@ def test_gain_law_text(tmp_path, config):
     spread = datasheet.gain_spread(run, config, spread_values())
     text = datasheet.gain_law_text(spread, datasheet.saturation_margins(model_corner()), run, Path("build/model"))
     print(text)
-    assert "near code 31 (520 of 636 mV at tt)" in text
+    assert "and 636 mV at code 31 (VC - VS 520 mV) at tt" in text
     assert "19.80 to 19.98 dB over tt, ss and ff" in text
-    assert "only 16 mV, of which VC - VS is 2.5 mV" in text
+    assert "16 mV at code 0 (VC - VS 2 mV)" in text
     assert "-10.00 dB at ss, -6.75 dB at tt and -2.69 dB at ff" in text
     assert "-12.00 to -6.50 dB with the edges" in text
     assert "Over 10 mismatch samples at tt" in text

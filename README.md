@@ -23,8 +23,8 @@ Each block is drawn by its own gdstk script and signed off in its own configurat
 
 | Block | DRC | LVS | Extraction | Area (um2) | Wiring (fF) | Own configuration |
 |---|---|---|---|---|---|---|
-| fg_core | pass | pass | pass | 10260 | 727 | SIGNOFF PASS |
-| fg_dac | pass | pass | pass | 39189 | 2234 | SIGNOFF PASS |
+| fg_core | pass | pass | pass | 12906 | 1116 | SIGNOFF PASS |
+| fg_dac | pass | pass | pass | 32671 | 2094 | SIGNOFF PASS |
 | fg_vcbuf | pass | pass | pass | 7810 | 431 | SIGNOFF PASS |
 | fg_cmfb | pass | pass | pass | 10860 | 437 | SIGNOFF PASS |
 | fg_bias | pass | pass | pass | 5549 | 300 | SIGNOFF PASS |
@@ -38,56 +38,86 @@ The crossed cases of the specification are in doc/crossings.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Maximum gain at 1 MHz (code 31) | at least 18 | 19.797 | dB | ss | 19.797 | 19.978 | met on the schematic |
-| Minimum gain at 1 MHz (code 0) | at most 0 | -2.6876 | dB | ff | -9.9966 | -2.6876 | met on the schematic |
-| Smallest rise in gain from one code to the next, over all 32 codes (two codes on one tap fail) | at least 0.01 | 0.58135 | dB | ff | 0.58135 | 0.75161 | met on the schematic |
-| -3 dB bandwidth at maximum gain | at least 15 | 24.364 | MHz | ss | 24.364 | 31.682 | met on the schematic |
-| -3 dB bandwidth at maximum gain, stretch target at typical | at least 25 | 27.358 | MHz | tt | 27.358 | 27.358 | met on the schematic (stretch) |
-| Input-referred noise at 1 MHz and maximum gain, from .noise | at most 12 | 8.0116 | nV/rtHz | ff | 6.9796 | 8.0116 | met on the schematic |
-| Input-referred noise at 1 MHz and maximum gain, stretch target at typical | at most 8 | 7.1342 | nV/rtHz | tt | 7.1342 | 7.1342 | met on the schematic (stretch) |
-| THD at 0.5 Vppd output, 2 MHz, maximum gain | at most -40 | -59.093 | dBc | ff | -67.316 | -59.093 | met on the schematic |
-| THD at 0.5 Vppd output, 2 MHz, maximum gain, every mismatch sample at typical | at most -40 | -65.304 | dBc | tt sample 3 | -66.64 | -65.304 | met on the schematic |
-| Untrimmed differential output offset at maximum gain, standard deviation over mismatch (reported) | no limit | 8.9944 | mV | tt, sigma of 10 samples | 8.9944 | 8.9944 | measured on the schematic (stretch) |
-| From power-down release to within 0.1 dB of final gain, at codes 0, 16 and 31 | at most 2 | 0.8 | us | ss | 0.4 | 0.8 | met on the schematic |
-| Supply power at maximum gain, from a transient | at most 1.6 | 1.5259 | mW | tt | 1.5259 | 1.5259 | met on the schematic |
-| Supply current in power-down at 85 C | at most 5 | 0.14684 | uA | ff temp=85 | 0.0053696 | 0.14684 | met on the schematic |
-| Whole circuit wakes from power-down with code 31 on the pins and amplifies a 1 MHz tone, from a transient | at least 18 | 19.794 | dB | ss | 19.794 | 19.976 | met on the schematic |
+| Maximum gain at 1 MHz (code 31) | at least 18 | 19.63 | dB | ss | 19.63 | 20.027 | met on the schematic |
+| Minimum gain at 1 MHz (code 0) | at most 0 | -4.9651 | dB | ff | -8.9337 | -4.9651 | met on the schematic |
+| Smallest rise in gain from one code to the next, over all 32 codes (two codes on one tap fail) | at least 0.01 | 0.55916 | dB | ff | 0.55916 | 0.6746 | met on the schematic |
+| -3 dB bandwidth at maximum gain | at least 15 | 24.147 | MHz | ss | 24.147 | 31.574 | met on the schematic |
+| -3 dB bandwidth at maximum gain, stretch target at typical | at least 25 | 27.183 | MHz | tt | 27.183 | 27.183 | met on the schematic (stretch) |
+| Input-referred noise at 1 MHz and maximum gain, from .noise | at most 12 | 6.5247 | nV/rtHz | ff | 6.2926 | 6.5247 | met on the schematic |
+| Input-referred noise at 1 MHz and maximum gain, stretch target at typical | at most 8 | 6.2926 | nV/rtHz | tt | 6.2926 | 6.2926 | met on the schematic (stretch) |
+| THD at 0.5 Vppd output, 2 MHz, maximum gain | at most -40 | -59.416 | dBc | ff | -67.442 | -59.416 | met on the schematic |
+| THD at 0.5 Vppd output, 2 MHz, maximum gain, every mismatch sample at typical | at most -40 | -63.006 | dBc | tt sample 7 | -66.795 | -63.006 | met on the schematic |
+| Untrimmed differential output offset at maximum gain, standard deviation over mismatch (reported) | no limit | 8.809 | mV | tt, sigma of 10 samples | 8.809 | 8.809 | measured on the schematic (stretch) |
+| From power-down release to within 0.1 dB of final gain, at codes 0, 16 and 31 | at most 2 | 0.6 | us | ss | 0.4 | 0.6 | met on the schematic |
+| Supply power at maximum gain, from a transient | at most 1.6 | 1.5238 | mW | tt | 1.5238 | 1.5238 | met on the schematic |
+| Supply current in power-down at 85 C | at most 5 | 0.23465 | uA | ff temp=85 | 0.0073703 | 0.23465 | met on the schematic |
+| Whole circuit wakes from power-down with code 31 on the pins and amplifies a 1 MHz tone, from a transient | at least 18 | 19.627 | dB | ss | 19.627 | 20.021 | met on the schematic |
 | Test sequence on the whole circuit: missing strobes, wrong wake wait and steps whose output does not rise | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Output common-mode loop phase margin | at least 45 | 56.818 | deg | ff | 56.818 | 82.159 | met |
-| Vc buffer loop phase margin, with its string and gate load | at least 45 | 56.809 | deg | ff | 56.809 | 75.709 | met |
+| Output common-mode loop phase margin | at least 45 | 52.635 | deg | ff | 52.635 | 82.292 | met |
+| Vc buffer loop phase margin, with its string and gate load | at least 45 | 47.663 | deg | ff | 47.663 | 68.501 | met |
 | Test-bus buffer loop phase margin, worst of its buffers, with 50 pF on ATB | at least 45 | 104.22 | deg | tt | 104.22 | 105.1 | met |
 | Bias current within 1% of final after a supply ramp and after power-down release | at most 1 | 0.38072 | us | ss | 0 | 0.38072 | met |
-| Model maximum gain against the transistors, magnitude of the difference | at most 0.5 | 0.21182 | dB | ff | 0.091159 | 0.21182 | met |
+| Model maximum gain against the transistors, magnitude of the difference | at most 0.5 | 0.045234 | dB | ss | 0.009358 | 0.045234 | met on the schematic |
 | Self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Setup slack at slow and fast corners, 5% derate | at least 0 | 7.939 | ns | tt | 7.939 | 7.939 | met |
 | Hold slack at slow and fast corners, 5% derate | at least 0 | 0.306 | ns | tt | 0.306 | 0.306 | met |
-| Largest distance of the output common mode from VDD/2 over the 32 codes | at most 100 | 20.196 | mV | ff | 10.041 | 20.196 | met on the schematic |
-| Largest distance of the output common mode from VDD/2 over the 32 codes, every mismatch sample at typical | at most 100 | 53.889 | mV | tt sample 5 | 7.7085 | 53.889 | met on the schematic |
-| Gain at code 0 and 1 MHz, standard deviation over mismatch (reported) | no limit | 0.72797 | dB | tt, sigma of 10 samples | 0.72797 | 0.72797 | measured on the schematic (stretch) |
-| Gain at code 16 and 1 MHz, standard deviation over mismatch (reported) | no limit | 0.47528 | dB | tt, sigma of 10 samples | 0.47528 | 0.47528 | measured on the schematic (stretch) |
-| Gain at code 31 and 1 MHz, standard deviation over mismatch (reported) | no limit | 0.23451 | dB | tt, sigma of 10 samples | 0.23451 | 0.23451 | measured on the schematic (stretch) |
-| Input common mode to differential output at code 0 and 1 MHz, every mismatch sample at typical (reported, the greatest is the worst) | no limit | -23.562 | dB | tt sample 1 | -59.38 | -17.184 | measured on the schematic (stretch) |
-| Input common mode to differential output at code 31 and 1 MHz, every mismatch sample at typical (reported, the greatest is the worst) | no limit | -28.237 | dB | tt sample 1 | -47.885 | -24.484 | measured on the schematic (stretch) |
-| Supply to differential output at code 0 and 1 MHz, every mismatch sample at typical (reported, the greatest is the worst) | no limit | -53.489 | dB | tt sample 1 | -71.58 | -47.268 | measured on the schematic (stretch) |
-| Supply to differential output at code 31 and 1 MHz, every mismatch sample at typical (reported, the greatest is the worst) | no limit | -57.611 | dB | tt sample 1 | -79.227 | -50.327 | measured on the schematic (stretch) |
-| Supply to output common mode at code 0 and 1 MHz (reported, the greatest is the worst) | no limit | -5.0219 | dB | tt | -5.1291 | -4.959 | measured on the schematic (stretch) |
-| Supply to output common mode at code 31 and 1 MHz (reported, the greatest is the worst) | no limit | -4.2541 | dB | tt | -4.2541 | -4.1782 | measured on the schematic (stretch) |
-| Maximum gain at both supply edges, with the driver's common mode 25 mV either side of VCMI | at least 18 | 19.237 | dB | ss cm_offset=-0.025 vdd=1.71 | 19.237 | 20.49 | met on the schematic |
-| Minimum gain at both supply edges, with the driver's common mode 25 mV either side of VCMI | at most 0 | -1.1309 | dB | ff cm_offset=0.025 vdd=1.89 | -13.667 | -1.1309 | met on the schematic |
+| Largest differential input for -40 dBc THD at 2 MHz, code 0, typical | at least 0.5 | 1.2982 | Vppd | tt | 1.2982 | 1.2982 | met on the schematic |
+| Largest differential input for -40 dBc THD at 2 MHz, code 0, slow and fast corners | at least 0.3 | 0.58144 | Vppd | ss | 0.58144 | 1.0283 | met on the schematic |
+| Largest differential input for -40 dBc THD at 2 MHz, code 10, typical | at least 0.5 | 0.67925 | Vppd | tt | 0.67925 | 0.67925 | met on the schematic |
+| Largest differential input for -40 dBc THD at 2 MHz, code 10, slow and fast corners | at least 0.3 | 0.56768 | Vppd | ss | 0.56768 | 0.89501 | met on the schematic |
+| Largest differential input for -40 dBc THD at 2 MHz, code 11, typical | at least 0.5 | 0.52438 | Vppd | tt | 0.52438 | 0.52438 | met on the schematic |
+| Largest differential input for -40 dBc THD at 2 MHz, code 11, slow and fast corners | at least 0.3 | 0.56485 | Vppd | ss | 0.56485 | 0.64812 | met on the schematic |
+| Largest differential input for -40 dBc THD at 2 MHz, code 21, typical | at least 0.5 | 0.48274 | Vppd | tt | 0.48274 | 0.48274 | missed on the schematic |
+| Largest differential input for -40 dBc THD at 2 MHz, code 21, slow and fast corners | at least 0.3 | 0.43761 | Vppd | ff | 0.43761 | 0.45871 | met on the schematic |
+| Largest differential input for -40 dBc THD at 2 MHz, code 31 (reported) | no limit | 0.17693 | Vppd | tt | 0.13437 | 0.19794 | measured on the schematic (stretch) |
 | From power-down release to within 0.1 dB of final gain, with the code changed from 31 to 0 or 0 to 31 in power-down | at most 2 | 1.4 | us | ss | 0.6 | 1.4 | met on the schematic |
+| Gain at code 31 after a 10 us supply ramp with PD low and no node hints, against the ac bench | at most 0.1 | 0.00070673 | dB | ff | 0.00027122 | 0.00070673 | met on the schematic |
+| Longest time a range enable is wrong across the 10/11, 21/22 and 15/16 steps with 1 and 2 ns of bit skew, synthesised decoder on transistors | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| Steps of the synthesised decoder on transistors that end at a wrong output or move an output more than once | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| From the last code bit to the last output move, synthesised decoder on transistors | at most 100 | 6.474 | ns | tt | 5.178 | 6.474 | met on the schematic |
+| Longest time TAP shows a code other than the old or the new one during a step (reported) | no limit | 0.1193 | ns | tt | 0.0939 | 0.1861 | measured on the schematic (stretch) |
+| From a code step 9 to 12, 20 to 23 or 23 to 20 with 1 ns of bit skew under a 1 MHz tone, to within 0.1 dB of the final gain, decoder on transistors | at most 0.5 | 0.4218 | us | ss first=23 | 0.2576 | 0.4218 | met on the schematic |
+| Largest gain error against the final gain after the same code steps (reported) | no limit | 4.247 | dB | tt first=9 | 2.193 | 8.231 | measured on the schematic (stretch) |
+| Largest output common-mode excursion after the same code steps (reported) | no limit | 294.08 | mV | tt first=9 | 225.85 | 551.33 | measured on the schematic (stretch) |
+| Largest distance of the output common mode from VDD/2 over the 32 codes | at most 100 | 21.55 | mV | ff | 11.132 | 21.55 | met on the schematic |
+| Largest distance of the output common mode from VDD/2 over the 32 codes, every mismatch sample at typical | at most 100 | 63.038 | mV | tt sample 7 | 6.0933 | 63.038 | met on the schematic |
+| Gain at code 0 and 1 MHz, standard deviation over mismatch (reported) | no limit | 0.57508 | dB | tt, sigma of 10 samples | 0.57508 | 0.57508 | measured on the schematic (stretch) |
+| Gain at code 16 and 1 MHz, standard deviation over mismatch (reported) | no limit | 0.37184 | dB | tt, sigma of 10 samples | 0.37184 | 0.37184 | measured on the schematic (stretch) |
+| Gain at code 31 and 1 MHz, standard deviation over mismatch (reported) | no limit | 0.24478 | dB | tt, sigma of 10 samples | 0.24478 | 0.24478 | measured on the schematic (stretch) |
+| Gain at code 0 and 1 MHz, standard deviation over 30 mismatch samples | at most 0.2 | 0.65343 | dB | tt, sigma of 30 samples | 0.65343 | 0.65343 | missed on the schematic |
+| Gain at code 10 and 1 MHz, standard deviation over 30 mismatch samples | at most 0.2 | 0.44786 | dB | tt, sigma of 30 samples | 0.44786 | 0.44786 | missed on the schematic |
+| Gain at code 11 and 1 MHz, standard deviation over 30 mismatch samples | at most 0.2 | 0.50811 | dB | tt, sigma of 30 samples | 0.50811 | 0.50811 | missed on the schematic |
+| Gain at code 21 and 1 MHz, standard deviation over 30 mismatch samples | at most 0.2 | 0.37249 | dB | tt, sigma of 30 samples | 0.37249 | 0.37249 | missed on the schematic |
+| Gain at code 22 and 1 MHz, standard deviation over 30 mismatch samples | at most 0.2 | 0.43208 | dB | tt, sigma of 30 samples | 0.43208 | 0.43208 | missed on the schematic |
+| Gain at code 31 and 1 MHz, standard deviation over 30 mismatch samples | at most 0.2 | 0.30436 | dB | tt, sigma of 30 samples | 0.30436 | 0.30436 | missed on the schematic |
+| Gain at code 0 over the gain from input common mode to differential output, 1 MHz, every one of 30 mismatch samples | at least 40 | 20.17 | dB | tt sample 24 | 20.17 | 56.91 | missed on the schematic |
+| Gain at code 31 over the gain from input common mode to differential output, 1 MHz, every one of 30 mismatch samples | at least 40 | 43.048 | dB | tt sample 12 | 43.048 | 80.024 | met on the schematic |
+| Input common mode to differential output at code 0 and 1 MHz, every mismatch sample at typical (reported, the greatest is the worst) | no limit | -43.964 | dB | tt sample 1 | -47.716 | -34.983 | measured on the schematic (stretch) |
+| Input common mode to differential output at code 31 and 1 MHz, every mismatch sample at typical (reported, the greatest is the worst) | no limit | -32.144 | dB | tt sample 1 | -46.44 | -27.186 | measured on the schematic (stretch) |
+| Supply to differential output at code 0 and 1 MHz, every mismatch sample at typical (reported, the greatest is the worst) | no limit | -56.539 | dB | tt sample 1 | -69.35 | -50.321 | measured on the schematic (stretch) |
+| Supply to differential output at code 31 and 1 MHz, every mismatch sample at typical (reported, the greatest is the worst) | no limit | -52.358 | dB | tt sample 1 | -58.602 | -49.554 | measured on the schematic (stretch) |
+| Supply to output common mode at code 0 and 1 MHz (reported, the greatest is the worst) | no limit | -4.9451 | dB | tt | -4.9502 | -4.9192 | measured on the schematic (stretch) |
+| Supply to output common mode at code 31 and 1 MHz (reported, the greatest is the worst) | no limit | -4.3443 | dB | tt | -4.3443 | -4.2884 | measured on the schematic (stretch) |
+| Maximum gain at both supply edges, with the driver's common mode 25 mV either side of VCMI | at least 18 | 19.047 | dB | ss cm_offset=-0.025 vdd=1.71 | 19.047 | 20.418 | met on the schematic |
+| Minimum gain at both supply edges, with the driver's common mode 25 mV either side of VCMI | at most 0 | -4.803 | dB | ff cm_offset=0.025 vdd=1.89 | -9.438 | -4.803 | met on the schematic |
+| Maximum gain 1 dB over its limit at both supply edges, with the driver's common mode 25 mV either side of VCMI | at least 19 | 19.047 | dB | ss cm_offset=-0.025 vdd=1.71 | 19.047 | 20.418 | met on the schematic |
+| Minimum gain 1 dB under its limit at both supply edges, with the driver's common mode 25 mV either side of VCMI | at most -1 | -4.803 | dB | ff cm_offset=0.025 vdd=1.89 | -9.438 | -4.803 | met on the schematic |
+| Largest distance of any code's gain at 1 MHz from the stated line, -6.6 dB at code 0 and 0.855 dB a code | at most 1.5 | 2.3337 | dB | ss | 0.64165 | 2.3337 | missed on the schematic |
+| Largest distance from the stated line at codes 0, 10, 11, 21, 22 and 31, at both supply edges with the driver's common mode 25 mV either side of VCMI | at most 1.5 | 2.838 | dB | ss cm_offset=-0.025 vdd=1.71 | 0.68682 | 2.838 | missed on the schematic |
+| Smallest rise in gain at 1 MHz from one code to the next over the 32 codes | at least 0.5 | 0.55916 | dB | ff | 0.55916 | 0.6746 | met on the schematic |
+| Largest rise in gain at 1 MHz from one code to the next over the 32 codes | at most 1.2 | 2.5005 | dB | ff | 1.0687 | 2.5005 | missed on the schematic |
 | Sequencer flops left set at the end of the power-down run, gates on transistors with TCLK stopped | at most 0 | 0 |  | tt temp=85 | 0 | 0 | met on the schematic |
-| Gain at code 31 after a 10 us supply ramp with PD low and no node hints, against the ac bench | at most 0.1 | 0.00070903 | dB | ff | 0.00028413 | 0.00070903 | met on the schematic |
 | Self-checking bench failures on the synthesised sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset on the synthesised sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Hold slack at slow and fast corners, 5% derate, kept for logic still to be added | at least 0.2 | 0.306 | ns | tt | 0.306 | 0.306 | met |
-| Smallest rise in gain from one code to the next in the model's 32-code table | at least 0.01 | 0.57281 | dB | ff | 0.57281 | 0.72499 | met |
-| Largest differential input for -40 dBc THD at 2 MHz, code 0 (reported) | no limit | 0.11737 | Vppd | tt | 0.099683 | 0.18487 | measured on the schematic (stretch) |
-| Largest differential input for -40 dBc THD at 2 MHz, code 8 (reported) | no limit | 0.24702 | Vppd | tt | 0.14107 | 0.86576 | measured on the schematic (stretch) |
-| Largest differential input for -40 dBc THD at 2 MHz, code 16 (reported) | no limit | 0.35106 | Vppd | tt | 0.35106 | 0.40205 | measured on the schematic (stretch) |
-| Largest differential input for -40 dBc THD at 2 MHz, code 24 (reported) | no limit | 0.31644 | Vppd | tt | 0.28163 | 0.31644 | measured on the schematic (stretch) |
-| Largest differential input for -40 dBc THD at 2 MHz, code 31 (reported) | no limit | 0.17495 | Vppd | tt | 0.13501 | 0.19284 | measured on the schematic (stretch) |
+| Self-checking bench failures of the range decoder: every code, every code pair in every order of its bits up to 2 ns apart, changes inside the filter and single-bit pulses | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing violations of the range decoder after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Setup slack of the range decoder at slow and fast corners, 5% derate | at least 0 | 36.068 | ns | tt | 36.068 | 36.068 | met |
+| Hold slack of the range decoder at slow and fast corners, 5% derate | at least 0 | 3.627 | ns | tt | 3.627 | 3.627 | met |
+| Smallest rise in gain from one code to the next in the model's 32-code table | at least 0.01 | 0.58068 | dB | ff | 0.58068 | 0.71279 | met on the schematic |
+| Largest difference between the model's gain and the whole circuit's AC gain at 1 MHz over the 32 codes | at most 0.5 | 0.33036 | dB | ss | 0.16322 | 0.33036 | met on the schematic |
 
 <!-- results end -->
 
@@ -129,6 +159,7 @@ CI runs `.ci/run`, which installs what it uses, builds the sequencer (for co-sim
 | `make logic` | Icarus self-checking bench and reset test of the sequencer |
 | `make gates` | the same bench on the sequencer synthesised onto sky130_fd_sc_hd, with the kit's cell models |
 | `make decoder` | Icarus self-checking bench of the range decoder, with every code pair stepped in every order of its bits up to 2 ns apart (about 2 minutes) |
+| `make decoder_figures` | the same bench as signoff runs it, which ends non-zero only when the bench cannot run and prints its failure count |
 | `make decoder_flow` | the stock OpenROAD flow on the range decoder alone, in build/flow_fg_decoder; prints route_violations, setup_slack_ns and hold_slack_ns |
 | `make gmid` | gm/ID tables for the devices used, at tt, ss and ff, in build/gmid |
 | `make signoff` | `signoff run` on every configuration, as CI runs it, noting the commit in each run folder |

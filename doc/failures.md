@@ -198,6 +198,8 @@ These entries cover M1 in three gate groups. A figure is from `signoff sim --sch
 
 **CI over 30 minutes.** With the range and rejection benches, CI took 2127 to 2310 s on this machine (1796 s where it landed) against its aim of 30 minutes. Three causes were found in the run folders. The `ac` and `offset` decks set each of their 32 codes with `alterparam` and `reset`, which parse the whole netlist again, and each operating point began with a plain Newton start that fails at every code but 31 and costs as long as the gmin stepping that follows it. The twelve runs of the two edge rows ran all 32 codes and their responses for two figures. The six block configurations ran one after another. Fix: the two decks set the code on the pins with `alter` and go straight to gmin stepping (`.option noopiter`); `ac` sweeps the whole response only at codes 0, 16 and 31 and takes one point at 1 MHz elsewhere; the edge rows read a deck of their own, `ac_edges`, with codes 31 and 0 only; CI runs the block configurations side by side. The figures are those of a fresh start within the solver's tolerance: 0.006 dB of gain and 0.05 mV of output common mode at worst over the 32 codes at tt, ss and ff, and 0.003 mV of offset and 0.0002 dB of gain over the 10 samples. On this machine the three `ac` runs at tt, ss and ff took 82 to 112 s (145 s before), the four edge runs at tt took 23 s together, and the 10 offset samples 111 s on five cores (87 s each before).
 
+**CI over 30 minutes with the three ranges.** The first green `.ci/run` of the three ranges on a clean clone took 2834 s: 464 s for `make sim` at ss, about 90 s for the six block configurations side by side, and 2276 s for the whole channel, whose spec check took 2064 s. The new work adds the decoder's transistor bench (about 13 minutes a corner on one core), 30 samples of `gain_spread`, nine `range_step` runs with the decoder on transistors and six codes in each of the twelve `ac_edges` runs, and fg_core's drawing has grown. signoff starts the benches of the locked rows before any project row, so the project rows list their longest benches first. Not fixed: the decoder's transistor bench could run its steps as separate decks, and `range_step` could share one run among its three steps.
+
 **Decoder on transistors in every whole-circuit deck.** With fg_decoder's synthesised netlist in fg_analog, the `thd` deck at tt took 157 s where the stand-in gates took 29 s, and one operating point of the `ac` deck about 4.5 s where it took 0.8 s (schematics, one core). The decoder's 183 cells hold about 1,300 transistors, and the kit's device model gives each about five equations, so the circuit grew from 2,598 to 9,716 equations. The KLU solver brought the `thd` deck only to 113 s, and node hints for the decoder's nets made its operating point slower. The decoder's table alone, synthesised onto 42 kit gates, still took 44 s, and a sign-off run with it took over 40 minutes on a loaded machine before its first wave of decks ended. Fix: decks that hold the code for the whole run take build/fg_analog_held.spice, with the decoder's settled outputs as ideal sources written from the RTL table (as fast as the three stand-in gates, and the same THD to 0.001 dB), and `range_step` and `pd` keep the decoder on transistors.
 
 **Sensitivity bench over signoff's time limit.** The first `spread` run moved 140 devices and measured codes 31, 16 and 0 after each move, two operating points a code. With the other benches of the machine running, it had reached 116 devices when signoff ended it at its 30-minute limit for a command bench. Fix: codes 31 and 0 only, the two that the design's question needs, which takes about 9 minutes on one core.
