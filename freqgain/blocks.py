@@ -17,7 +17,6 @@ from freqgain.model import ModelError
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 CORE = ROOT / "spice" / "fg_core.spice"
-RANGE_MAP = ROOT / "rtl" / "fg_range_map.sv"
 
 # The kit needs HSPICE compatibility, and every run takes one thread.
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -101,15 +100,12 @@ def check_ranges(schematic=CORE):
                              f"the model {gain_range.units}")
 
 
-def read_taps(path=RANGE_MAP):
-    """The string tap of every code, and the first codes of ranges B and C, from the range map"""
-    text = Path(path).read_text()
-    taps = {int(code): int(tap) for code, tap in re.findall(r"5'd(\d+):\s*TAP\s*=\s*5'd(\d+);", text)}
-    if sorted(taps) != list(range(model.CODES)):
-        raise ModelError(f"{path}: taps for {len(taps)} of {model.CODES} codes")
-    if sorted(taps.values()) != list(range(model.CODES)):
-        raise ModelError(f"{path}: the codes do not take every tap once")
-    firsts = {name: int(value) for name, value in re.findall(r"localparam logic \[4:0\] RANGE_(\w)_FIRST = 5'd(\d+);", text)}
+def read_taps(path=tables.TAP_TABLE):
+    """The string tap of every code from the range map, whose range starts must be the model's"""
+    try:
+        taps, firsts = tables.read_tap_table(path)
+    except tables.TableError as error:
+        raise ModelError(str(error)) from error
     expected = {gain_range.name: gain_range.first for gain_range in model.RANGES[1:]}
     if firsts != expected:
         raise ModelError(f"{path}: range starts {firsts}, the model {expected}")

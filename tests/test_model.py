@@ -210,14 +210,14 @@ def test_taps_follow_the_range_map():
 
 def test_range_map_with_a_tap_twice_fails(tmp_path):
     path = tmp_path / "fg_range_map.sv"
-    path.write_text(blocks.RANGE_MAP.read_text().replace("5'd1:  TAP = 5'd6;", "5'd1:  TAP = 5'd4;"))
-    with pytest.raises(model.ModelError, match="every tap"):
+    path.write_text(tables.TAP_TABLE.read_text().replace("5'd1:  TAP = 5'd6;", "5'd1:  TAP = 5'd4;"))
+    with pytest.raises(model.ModelError, match="onto the 32 taps"):
         blocks.read_taps(path)
 
 
 def test_range_map_with_other_range_starts_fails(tmp_path):
     path = tmp_path / "fg_range_map.sv"
-    path.write_text(blocks.RANGE_MAP.read_text().replace("RANGE_B_FIRST = 5'd11", "RANGE_B_FIRST = 5'd12"))
+    path.write_text(tables.TAP_TABLE.read_text().replace("RANGE_B_FIRST = 5'd11", "RANGE_B_FIRST = 5'd12"))
     with pytest.raises(model.ModelError, match="range starts"):
         blocks.read_taps(path)
 

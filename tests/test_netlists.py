@@ -48,10 +48,8 @@ def test_tap_table_follows_the_string():
         fields = line.split()
         if fields and re.fullmatch(r"Xseg\d+", fields[0]):
             string[int(fields[2][3:])] = int(fields[-1])
-    table = {}
-    for match in re.finditer(r"5'd(\d+):\s+TAP = 5'd(\d+);", (ROOT / "rtl" / "fg_range_map.sv").read_text()):
-        table[int(match.group(1))] = int(match.group(2))
-    assert sorted(string) == list(range(32)) and sorted(table) == list(range(32))
+    table, _ = tables.read_tap_table(tables.TAP_TABLE)
+    assert sorted(string) == list(range(32))
     for tap, code in string.items():
         assert table[code] == tap, f"code {code}: string tap {tap}, table tap {table[code]}"
 
