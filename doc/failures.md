@@ -200,6 +200,10 @@ These entries cover M1 in three gate groups. A figure is from `signoff sim --sch
 
 **CI over 30 minutes with the three ranges.** The first green `.ci/run` of the three ranges on a clean clone took 2834 s: 464 s for `make sim` at ss, about 90 s for the six block configurations side by side, and 2276 s for the whole channel, whose spec check took 2064 s. The new work adds the decoder's transistor bench (about 13 minutes a corner on one core), 30 samples of `gain_spread`, nine `range_step` runs with the decoder on transistors and six codes in each of the twelve `ac_edges` runs, and fg_core's drawing has grown. signoff starts the benches of the locked rows before any project row, so the project rows list their longest benches first. Not fixed: the decoder's transistor bench could run its steps as separate decks, and `range_step` could share one run among its three steps.
 
+**CI stopped at the README's set-up command.** The first `.ci/run` of the three ranges ended with rc=2 after 485 s, because `make sim CORNER=ss TEMP=0` ended non-zero: signoff sim fails a missed row as it fails a crash, and the gain line is missed at ss (it stands in signoff/pending). Fix: .ci/run prints the status of the set-up command and goes on, and `signoff run` then runs the same benches and judges both a crash and a missed row against signoff/pending. The README says that `make sim` ends non-zero while a row at its corner is missed.
+
+**Sign-off runs beside other work timed out and ran out of memory.** A whole-channel sign-off run started while three other sensitivity and mismatch runs shared the machine (load near 12 on 8 cores) lost `wake` at tt and ss and `testmode` to signoff's 30-minute limit, and one `pd` run to the kernel's memory killer. The sensitivity bench's first decks had grown past 8 GB each (see the last entry of this section). Fix: the sign-off runs that feed the datasheet and CI ran with nothing else on the machine, where `wake` takes a few minutes a corner.
+
 **Decoder on transistors in every whole-circuit deck.** With fg_decoder's synthesised netlist in fg_analog, the `thd` deck at tt took 157 s where the stand-in gates took 29 s, and one operating point of the `ac` deck about 4.5 s where it took 0.8 s (schematics, one core). The decoder's 183 cells hold about 1,300 transistors, and the kit's device model gives each about five equations, so the circuit grew from 2,598 to 9,716 equations. The KLU solver brought the `thd` deck only to 113 s, and node hints for the decoder's nets made its operating point slower. The decoder's table alone, synthesised onto 42 kit gates, still took 44 s, and a sign-off run with it took over 40 minutes on a loaded machine before its first wave of decks ended. Fix: decks that hold the code for the whole run take build/fg_analog_held.spice, with the decoder's settled outputs as ideal sources written from the RTL table (as fast as the three stand-in gates, and the same THD to 0.001 dB), and `range_step` and `pd` keep the decoder on transistors.
 
 **Sensitivity bench over signoff's time limit.** The first `spread` run moved 140 devices and measured codes 31, 16 and 0 after each move, two operating points a code. With the other benches of the machine running, it had reached 116 devices when signoff ended it at its 30-minute limit for a command bench. Fix: codes 31 and 0 only, the two that the design's question needs, which takes about 9 minutes on one core.
