@@ -435,8 +435,8 @@ column are from the sign-off run named in the freqgain datasheet unless a run is
    * - T9
      - The decoder's leakage is not in the power-down figure.
      - minor
-     - Not fixed. With the decoder on transistors ``pd`` read 37 uA at ss, 85 C in one run, a cause
-       not found, so ``pd`` takes the decoder's settled table and the leakage is open.
+     - Not fixed. On transistors it draws 37 uA at ss, 85 C, against 5 uA, from the delay cells'
+       off hvt PMOS in the kit's ss model.
      - not covered (signoff/pending)
    * - T10
      - The stand-in range gates of the first cut pass through far ranges on multi-bit changes.

@@ -63,6 +63,13 @@ GAIN_LINE = Path("benches/common/gain_line.spice")
 COMMAND_SOURCES = {"model": "model", "logic": "RTL in Icarus", "gates": "gates in Icarus", "flow": "OpenROAD flow",
                    "decoder": "RTL in Icarus", "decoder_flow": "OpenROAD flow"}
 
+# Rows whose status signoff cannot give, by the row's text
+# The pd bench takes the decoder's settled table, and with its gates on transistors the row fails at ss, 85 C.
+STATUS = {
+    "Supply current in power-down at 85 C":
+        "missed at ss with the decoder's gates on transistors (37 uA); the figures leave the decoder out",
+}
+
 
 class DataError(Exception):
     pass
@@ -223,7 +230,7 @@ def results(run, config):
             raise DataError(f"{run.spec / 'table.md'}: row {line['Row']!r} is in no [[spec]] of {CONFIG}")
         measured = [value for value in values if value["row"] == spec["name"]]
         row = {"about": line["Row"], "limit": line["Limit"], "unit": spec.get("unit", ""),
-               "status": line["Status"], "least": "", "typical": "", "greatest": "", "over": "", "source": ""}
+               "status": STATUS.get(line["Row"], line["Status"]), "least": "", "typical": "", "greatest": "", "over": "", "source": ""}
         if measured:
             numbers = [value["value"] for value in measured]
             typical = [value["value"] for value in measured if where_parts(value["where"])[0] == "tt"]
@@ -968,12 +975,31 @@ def replace_between(text, start, end, body, name):
     return before + "\n".join([start, "", body.strip(), "", end]) + after
 
 
+def restate(table):
+    """Return signoff's table.md with the status of each row of STATUS replaced."""
+    lines = table.splitlines()
+    header = next((line.split("|") for line in lines if line.startswith("|")), [""])
+    if "Row" not in [cell.strip() for cell in header] or header[-2].strip() != "Status":
+        raise DataError("table.md: no Row column or no Status column last")
+    found = set()
+    for number, line in enumerate(lines):
+        cells = line.split("|")
+        about = cells[1].strip() if len(cells) > 2 else ""
+        if about in STATUS:
+            cells[-2] = f" {STATUS[about]} "
+            lines[number] = "|".join(cells)
+            found.add(about)
+    if missing := set(STATUS) - found:
+        raise DataError(f"table.md: no row {', '.join(sorted(missing))}")
+    return "\n".join(lines) + "\n"
+
+
 def update_readme(readme, run, blocks):
     text = readme.read_text()
     table = run.spec / "table.md"
     if not table.is_file():
         raise DataError(f"{table}: no such file")
-    text = replace_between(text, START, END, table.read_text(), readme)
+    text = replace_between(text, START, END, restate(table.read_text()), readme)
     status = markdown_table(["Block", "DRC", "LVS", "Extraction", "Area (um2)", "Wiring (fF)", "Own configuration"], blocks)
     text = replace_between(text, BLOCKS_START, BLOCKS_END, status, readme)
     readme.write_text(text)

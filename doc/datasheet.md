@@ -76,7 +76,7 @@ The figures below come from the sign-off run build/signoff/freqgain, commit ae1a
 | Untrimmed differential output offset at maximum gain, standard deviation over mismatch (reported) | 8.809 | 8.809 | 8.809 | no limit | mV | tt (sigma of 10 samples) | extracted blocks | measured on the schematic (stretch) |
 | From power-down release to within 0.1 dB of final gain, at codes 0, 16 and 31 | 0.4 | 0.4 | 0.6 | at most 2 | us | tt, ss, ff | extracted blocks | met on the schematic |
 | Supply power at maximum gain, from a transient | 1.524 | 1.524 | 1.524 | at most 1.6 | mW | tt | extracted blocks | met on the schematic |
-| Supply current in power-down at 85 C | 0.00737 | 0.03555 to 0.03559 | 0.2346 | at most 5 | uA | tt, ss, ff (temp 85) | extracted blocks | met on the schematic |
+| Supply current in power-down at 85 C | 0.00737 | 0.03555 to 0.03559 | 0.2346 | at most 5 | uA | tt, ss, ff (temp 85) | extracted blocks | missed at ss with the decoder's gates on transistors (37 uA); the figures leave the decoder out |
 | Whole circuit wakes from power-down with code 31 on the pins and amplifies a 1 MHz tone, from a transient | 19.63 | 19.96 | 20.02 | at least 18 | dB | tt, ss, ff | extracted blocks | met on the schematic |
 | Test sequence on the whole circuit: missing strobes, wrong wake wait and steps whose output does not rise | 0 | 0 | 0 | at most 0 |  | tt | extracted blocks | met on the schematic |
 | Output common-mode loop phase margin | 52.64 | 54.57 to 81.17 | 82.29 | at least 45 | deg | tt, ss, ff | extracted blocks | met |

@@ -169,7 +169,7 @@ Each code bit runs down a line of twelve sky130_fd_sc_hd__dlygate4sd3_1 cells. A
 
 Each window spans two cells, so an edge that moves from one window to the next is always inside a third, and the flag is a plain OR tree of the kept window nets. The flag thus stays high through every hand-over. The delay cells are instantiated in the RTL with a keep attribute, and the flow marks them dont_touch before its first repair.
 
-The decoder draws only leakage while the code is still and does not look at PD, so a code changed in power-down is decoded before the wake. On transistors the outputs settle 5.1 to 6.4 ns after the last bit moves (below), well inside the 100 ns allowed.
+The decoder draws only leakage while the code is still and does not look at PD, so a code changed in power-down is decoded before the wake. At ss and 85 C, with its gates on transistors, this leakage is 37 uA, from the off hvt PMOS of the delay cells in the kit's ss model, so the power-down row fails there against its 5 uA limit. On transistors the outputs settle 5.1 to 6.4 ns after the last bit moves (below), well inside the 100 ns allowed.
 
 ### Verification
 

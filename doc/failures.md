@@ -190,7 +190,7 @@ These entries cover M1 in three gate groups. A figure is from `signoff sim --sch
 
 **Decoder fault read as a bench that did not run.** The planted short delay line made `make decoder` stop with an error once it counted failures, so signoff took the bench as not run and the fault as not caught. Its patch also no longer applied cleanly after the tap table moved into its own module. Fix: signoff runs `make decoder_figures`, which fails only when the bench cannot run and prints the failure count, and the patch was made again against the present RTL.
 
-**Power-down current with the decoder on transistors.** In one sign-off run the `pd` deck, with the decoder on transistors in both of its channels, read 0.25 uA at ff and 0.04 uA at tt but 37 uA at ss and 85 C on both channels, where an earlier run of the same circuit had passed at ss. The cause was not found in the time available. `pd` takes the decoder's settled table again, and its leakage stays an open item in signoff/pending.
+**Power-down current with the decoder on transistors.** In one sign-off run the `pd` deck, with the decoder on transistors in both of its channels, read 0.25 uA at ff and 0.04 uA at tt but 37 uA at ss and 85 C on both channels, which fails the 5 uA limit, where an earlier run of the same circuit had passed at ss. The cause is the off hvt PMOS (W 0.42 um, L 0.5 um) in each of the decoder's 60 dlygate4sd3_1 cells, which conducts in the kit's ss model, whose parameters for that size fail ngspice's model check, which sign-off turns off. `pd` takes the decoder's settled table again, and its leakage stays an open item in signoff/pending.
 
 ## Make targets
 
