@@ -976,21 +976,16 @@ def replace_between(text, start, end, body, name):
 
 
 def restate(table):
-    """Return signoff's table.md with the status of each row of STATUS replaced."""
+    """Return signoff's table.md with the last cell of each row of STATUS replaced."""
     lines = table.splitlines()
-    header = next((line.split("|") for line in lines if line.startswith("|")), [""])
-    if "Row" not in [cell.strip() for cell in header] or header[-2].strip() != "Status":
-        raise DataError("table.md: no Row column or no Status column last")
-    found = set()
-    for number, line in enumerate(lines):
-        cells = line.split("|")
-        about = cells[1].strip() if len(cells) > 2 else ""
-        if about in STATUS:
-            cells[-2] = f" {STATUS[about]} "
-            lines[number] = "|".join(cells)
-            found.add(about)
-    if missing := set(STATUS) - found:
-        raise DataError(f"table.md: no row {', '.join(sorted(missing))}")
+    if not lines or not lines[0].rstrip().endswith("| Status |"):
+        raise DataError("table.md: Status is not the last column")
+    for about, status in STATUS.items():
+        numbers = [number for number, line in enumerate(lines) if line.startswith(f"| {about} |")]
+        if len(numbers) != 1:
+            raise DataError(f"table.md: {len(numbers)} rows {about!r}, expected one")
+        cells = lines[numbers[0]].rstrip().rstrip("|").rpartition("|")[0]
+        lines[numbers[0]] = f"{cells}| {status} |"
     return "\n".join(lines) + "\n"
 
 

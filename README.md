@@ -15,7 +15,7 @@ freqgain is a fully differential low-noise variable-gain amplifier for one recei
 
 ## Results
 
-Figures from the whole circuit by `signoff run` at the three corners of the specification: tt (1.8 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and ff (1.89 V, 85 C, low). All six analog blocks are simulated from their extracted layouts. The level above them (fg_analog) stays a schematic, with the sky130_fd_sc_hd input buffers, the range decoder (on transistors in the `range_step` bench, as its settled table elsewhere) and estimates of the wires between blocks, so signoff calls the whole-circuit rows "on the schematic", as the Status column shows. Each row gives the worst corner. The table below was written by `make datasheet` from the sign-off run named in doc/datasheet.md. Every row of the specification is met at every corner, the two stretch rows included, except the supply current in power-down. The `pd` bench leaves the decoder out, and with the decoder's gates on transistors that row fails at ss and 85 C (37 uA against 5 uA), as signoff/pending says. Rows of the project's own that are still missed (the gain spread over mismatch, the common-mode rejection at code 0, the gain line, the largest step and the input range at code 21) stand in `signoff/pending` with their best figures and the attempts made, so the whole-channel configuration ends SIGNOFF OPEN. Rows marked "no limit" are reported figures that gate nothing. For a rejection row, which runs over mismatch samples, the Worst column shows the first sample and the Greatest column the worst one.
+Figures from the whole circuit by `signoff run` at the three corners of the specification: tt (1.8 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and ff (1.89 V, 85 C, low). All six analog blocks are simulated from their extracted layouts. The level above them (fg_analog) stays a schematic, with the sky130_fd_sc_hd input buffers, the range decoder (on transistors in the `range_step` bench, as its settled table elsewhere) and estimates of the wires between blocks, so signoff calls the whole-circuit rows "on the schematic", as the Status column shows. Each row gives the worst corner. The table below was written by `make datasheet` from the sign-off run named in doc/datasheet.md. Every row of the specification is met at every corner, the two stretch rows included, except the supply current in power-down, which fails at ss once the decoder's gates are on transistors, as its Status says. Rows of the project's own that are still missed (the gain spread over mismatch, the common-mode rejection at code 0, the gain line, the largest step and the input range at code 21) stand in `signoff/pending` with their best figures and the attempts made, so the whole-channel configuration ends SIGNOFF OPEN. Rows marked "no limit" are reported figures that gate nothing. For a rejection row, which runs over mismatch samples, the Worst column shows the first sample and the Greatest column the worst one.
 
 Each block is drawn by its own gdstk script and signed off in its own configuration (`make layout`): DRC, LVS, extraction, and its locked row with the block and its drawn neighbours extracted, at tt, ss and ff. The table below is written by `make datasheet` from those runs, with each block's area and wiring capacitance.
 
